@@ -1,0 +1,40 @@
+PAD to IN transients into one load on IN
+* Deck template: the deck writer fills each field between at signs, and repeats the block
+* from "*@corner" to "*@end" once for each corner of the job.
+@MODELS@
+.include "@NETLIST@"
+
+* Supplies and ties
+vvddio vddio 0 dc @VDDIO@
+vvccd vccd 0 dc @VCCD@
+
+* PAD as straight ramps between the rails of VDDIO, edges in sequence; the
+* 1 ohm source resistance lets the 17 ps ramps converge with reltol 1e-4
+vramp ramp 0 pwl(@RAMP@)
+bpad pad_source 0 v = v(vddio) * v(ramp)
+rpad pad_source pad 1
+
+* Pad with its output disabled
+@INSTANCE@
+
+* Load on IN
+cload in 0 @CLOAD@
+
+.control
+set num_threads=1
+*@corner
+@PROCESS@
+* Set options after any reset, which restores the netlist's own; the
+* tighter reltol holds the edge times at the largest step that follows
+option reltol=1e-4
+option temp=@TEMP@
+alter vvddio dc=@VDDIO@
+alter vvccd dc=@VCCD@
+tran @TSTEP@ @TSTOP@ 0 @TMAX@
+* Measure the first rise with meas as well, for the cross-check of the parser
+meas tran ucpadmod_meas_rise trig v(pad) val=@HALF_VDDIO@ rise=1 targ v(in) val=@HALF_VCCD@ rise=1
+wrdata @WAVE@ v(pad) v(in) v(vddio) v(vccd)
+echo "ucpadmod done @TAG@"
+*@end
+.endc
+.end

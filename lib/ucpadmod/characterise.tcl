@@ -1,0 +1,300 @@
+# Characterisation runs: jobs and results
+
+package provide ucpadmod::characterise 1.0
+package require ucpadmod::pad
+package require ucpadmod::decks
+package require ucpadmod::measure
+package require ucpadmod::run
+
+namespace eval ::ucpadmod::characterise {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    # Corners per ngspice process, so that the models load once for several
+    variable chunk 3
+}
+
+# Name of a corner, usable as a folder name
+proc ::ucpadmod::characterise::corner_id {corner} {
+    return [format "p%+.2f_v%.2f_c%.3f_t%+.1f" [dict get $corner process] \
+        [dict get $corner vddio] [dict get $corner vccd] [dict get $corner temp]]
+}
+
+# Expected settling window of an OUT to PAD edge, in seconds
+proc ::ucpadmod::characterise::out_pad_window {external transition} {
+    # Take a delay and a 20-80 % time above those of the slowest corner of
+    # the band, and wait three such transition times after the delay, so
+    # that PAD is within 1 % of its rail before the next edge. The
+    # measurement checks the settling and fails where this is too short.
+    set delay [expr {6e-9 + 0.2e-9 * $external}]
+    set slew [expr {2.3e-9 + 0.14e-9 * $external}]
+    return [expr {$delay + 3.0 * $slew}]
+}
+
+# Expected settling window of a PAD to IN edge after its ramp, in seconds
+proc ::ucpadmod::characterise::pad_in_window {load transition} {
+    return [expr {5e-9 + 3e-9 * $load}]
+}
+
+proc ::ucpadmod::characterise::pincap_window {transition} {
+    return 4e-9
+}
+
+# Largest time step for an edge set
+proc ::ucpadmod::characterise::tmax {kind value} {
+    switch -- $kind {
+        out_pad { return [expr {min(4e-10, max(1e-10, 3e-11 * (1.0 + 0.14 * $value)))}] }
+        pad_in { return 1e-10 }
+        pincap { return 5e-11 }
+    }
+    error "unknown run kind $kind"
+}
+
+# Split corners by process direction and into chunks
+proc ::ucpadmod::characterise::groups {corners} {
+    variable chunk
+    set by [dict create]
+    foreach corner $corners {
+        lassign [::ucpadmod::decks::section [dict get $corner process]] direction
+        dict lappend by $direction $corner
+    }
+    set result {}
+    dict for {direction list} $by {
+        for {set i 0} {$i < [llength $list]} {incr i $chunk} {
+            lappend result [lrange $list $i [expr {$i + $chunk - 1}]]
+        }
+    }
+    return $result
+}
+
+# Write every deck of a set of corners and return the jobs
+proc ::ucpadmod::characterise::jobs {pad mode corners folder netlist} {
+    variable root
+    set netlist [file normalize $netlist]
+    set models [::ucpadmod::decks::models $pad]
+    set ports [::ucpadmod::pad::kit_ports $pad]
+    set jobs {}
+    set manifest {}
+    set grid [dict get $pad grids out_pad]
+    set group 0
+    foreach chunk [groups $corners] {
+        incr group
+
+        # OUT to PAD into each external load
+        set index 0
+        foreach external [dict get $grid external] {
+            set name vt_g${group}_l$index
+            set window [list ::ucpadmod::characterise::out_pad_window $external]
+            set edges [::ucpadmod::decks::edges [dict get $grid transition] $window]
+            lappend jobs [Deck $pad $ports vt.sp $folder $name $chunk $models $netlist \
+                [::ucpadmod::decks::mode_signals $pad $mode] \
+                [dict create CLOAD ${external}p] $edges [tmax out_pad $external]]
+            lappend manifest [dict create name $name kind out_pad load $external \
+                load_index $index edges $edges corners $chunk]
+            incr index
+        }
+
+        # PAD to IN into each load on IN
+        set padin [dict get $pad grids pad_in]
+        set index 0
+        foreach load [dict get $padin load] {
+            set name arcs_g${group}_l$index
+            set window [list ::ucpadmod::characterise::pad_in_window $load]
+            set edges [::ucpadmod::decks::edges [dict get $padin transition] $window]
+            lappend jobs [Deck $pad $ports arcs.sp $folder $name $chunk $models $netlist \
+                [::ucpadmod::decks::mode_signals $pad $mode 0] \
+                [dict create CLOAD ${load}p] $edges [tmax pad_in $load]]
+            lappend manifest [dict create name $name kind pad_in load $load \
+                load_index $index edges $edges corners $chunk]
+            incr index
+        }
+
+        # Capacitance of every input and of PAD with the driver off
+        set name cap_g$group
+        lassign [pincap_drivers $pad $mode] signals drivers probes windows
+        lappend jobs [Deck $pad $ports pincap.sp $folder $name $chunk $models $netlist \
+            $signals [dict create DRIVERS $drivers PROBES $probes] $windows [tmax pincap 0]]
+        lappend manifest [dict create name $name kind pincap pins [pins $pad] \
+            edges $windows corners $chunk]
+    }
+    set f [open [file join $folder manifest.tcl] w]
+    puts $f "# Written by ucpadmod characterise: one entry a job"
+    foreach entry $manifest {
+        puts $f [list job $entry]
+    }
+    close $f
+    ::ucpadmod::run::write_jobs [file join $folder jobs.txt] $jobs
+    return $jobs
+}
+
+# Pins whose capacitance is measured
+proc ::ucpadmod::characterise::pins {pad} {
+    set result {}
+    dict for {name port} [dict get $pad ports] {
+        set direction [dict get $port direction]
+        if {$direction eq "output"} {
+            continue
+        }
+        set bus [dict get $port bus]
+        if {$bus ne ""} {
+            lassign $bus high low
+            for {set bit $high} {$bit >= $low} {incr bit -1} {
+                lappend result $name\[$bit\]
+            }
+        } else {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
+# Sources that toggle each pin in its own window from its tie level
+proc ::ucpadmod::characterise::pincap_drivers {pad mode} {
+    set signals [::ucpadmod::decks::mode_signals $pad $mode 0]
+    set drivers {}
+    set probes {v(vddio) v(vccd)}
+    set windows {}
+    set start 1e-9
+    set ramp [expr {1e-9}]
+    set length [expr {$ramp + [pincap_window 0.6]}]
+    foreach pin [pins $pad] {
+        set node p_[string tolower [string map {[ "" ] ""} $pin]]
+        set rest [dict get $signals $pin]
+        set rail [expr {$pin eq "PAD" ? "vddio" : "vccd"}]
+        set base [expr {$rest in {0 pad out in} ? 0 : 1}]
+        set points [list 0 0 [format %.6g $start] 0 [format %.6g [expr {$start + $ramp}]] 1 \
+            [format %.6g [expr {$start + $length}]] 1 \
+            [format %.6g [expr {$start + $length + $ramp}]] 0]
+        append drivers "vr_$node r_$node 0 pwl($points)\n"
+        append drivers "bd_$node d_$node 0 v = v($rail) * ($base + [expr {1 - 2 * $base}] * v(r_$node))\n"
+        append drivers "vs_$node d_$node $node dc 0\n"
+        lappend probes i(vs_$node)
+        lappend windows [dict create pin $pin start $start end [expr {$start + $length}] rail $rail] \
+            [dict create pin $pin start [expr {$start + $length}] end [expr {$start + 2 * $length}] rail $rail]
+        dict set signals $pin $node
+        set start [expr {$start + 2 * $length}]
+    }
+    return [list $signals [string trimright $drivers] [join $probes] $windows]
+}
+
+proc ::ucpadmod::characterise::Deck {pad ports template folder name chunk models netlist signals extra edges tmax} {
+    variable root
+    set run [file join $folder $name]
+    file mkdir $run
+    ::ucpadmod::decks::spiceinit $run
+    lassign [::ucpadmod::decks::corner_fields $chunk "" "wave"] direction fields
+    set stop [dict get [lindex $edges end] end]
+    set common [dict merge [dict create MODELS ".lib \"$models\" $direction" NETLIST $netlist \
+        VDDIO [dict get [lindex $chunk 0] vddio] VCCD [dict get [lindex $chunk 0] vccd] \
+        RAMP [expr {[dict exists [lindex $edges 0] ramp] ? [::ucpadmod::decks::pwl $edges] : ""}] \
+        INSTANCE [::ucpadmod::decks::instance $pad $signals $ports] \
+        TSTEP [format %.3g [expr {$tmax / 5}]] TSTOP [format %.9g $stop] \
+        TMAX [format %.3g $tmax]] $extra]
+    set text [::ucpadmod::decks::fill [file join $root decks $template] $common $fields]
+    set f [open [file join $run deck.sp] w]
+    puts -nonewline $f $text
+    close $f
+    return [list $name $run "ngspice -b deck.sp > ngspice.log 2>&1"]
+}
+
+# Read the manifest of a run folder
+proc ::ucpadmod::characterise::manifest {folder} {
+    set path [file join $folder manifest.tcl]
+    if {![file readable $path]} {
+        error "no manifest in $folder"
+    }
+    set f [open $path]
+    set result {}
+    foreach line [split [read $f] \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} {
+            continue
+        }
+        if {[lindex $line 0] ne "job" || [llength $line] != 2} {
+            error "$path: line not understood: $line"
+        }
+        lappend result [lindex $line 1]
+    }
+    close $f
+    return $result
+}
+
+# Measure every job of a run folder into table entries per corner
+proc ::ucpadmod::characterise::collect {folder} {
+    set results [dict create]
+    foreach job [manifest $folder] {
+        set name [dict get $job name]
+        set run [file join $folder $name]
+        set corners [dict get $job corners]
+        set tags {}
+        for {set i 0} {$i < [llength $corners]} {incr i} {
+            lappend tags $i
+        }
+        set log [file join $run ngspice.log]
+        ::ucpadmod::measure::check_log $log $tags
+        set stop [dict get [lindex [dict get $job edges] end] end]
+        if {[dict get $job kind] ne "pincap"} {
+            set meas [::ucpadmod::measure::meas_values $log ucpadmod_meas_rise]
+            if {[llength $meas] != [llength $corners]} {
+                error "$log: [llength $meas] meas results for [llength $corners] corners"
+            }
+        }
+        set i 0
+        foreach corner $corners {
+            set id [corner_id $corner]
+            dict set results $id corner $corner
+            set wave [file join $run wave$i.dat]
+            if {[dict get $job kind] ne "pincap"} {
+                lassign [::ucpadmod::measure::read_wrdata $wave 4 $stop] time first second vddio vccd
+                set vddio [lindex $vddio end]
+                set vccd [lindex $vccd end]
+            }
+            switch -- [dict get $job kind] {
+                out_pad {
+                    set j [dict get $job load_index]
+                    set measured [::ucpadmod::measure::edges $time $first $second $vccd $vddio [dict get $job edges]]
+                    ::ucpadmod::measure::cross_check [dict get [lindex $measured 0] delay] [lindex $meas $i]
+                    foreach m $measured {
+                        Store results $id out_pad $m $j
+                    }
+                }
+                pad_in {
+                    set j [dict get $job load_index]
+                    set measured [::ucpadmod::measure::edges $time $first $second $vddio $vccd [dict get $job edges]]
+                    ::ucpadmod::measure::cross_check [dict get [lindex $measured 0] delay] [lindex $meas $i]
+                    foreach m $measured {
+                        Store results $id pad_in $m $j
+                    }
+                }
+                pincap {
+                    set pins [dict get $job pins]
+                    set data [::ucpadmod::measure::read_wrdata $wave [expr {2 + [llength $pins]}] $stop]
+                    lassign $data time vddio vccd
+                    set columns [lrange $data 3 end]
+                    set vddio [lindex $vddio end]
+                    set vccd [lindex $vccd end]
+                    set k 0
+                    foreach window [dict get $job edges] {
+                        set pin [dict get $window pin]
+                        set current [lindex $columns [lsearch -exact $pins $pin]]
+                        set swing [expr {[dict get $window rail] eq "vddio" ? $vddio : $vccd}]
+                        set q [::ucpadmod::measure::charge $time $current \
+                            [dict get $window start] [dict get $window end]]
+                        set edge [expr {$k % 2 ? "second" : "first"}]
+                        dict set results $id entries cap.$pin.$edge [expr {abs($q) / $swing * 1e12}]
+                        incr k
+                    }
+                }
+            }
+            incr i
+        }
+    }
+    return $results
+}
+
+# Name the table entry of one measured edge
+proc ::ucpadmod::characterise::Store {var id arc m j} {
+    upvar 1 $var results
+    set transition [dict get $m transition_in]
+    set direction [dict get $m direction]
+    set key $arc.$transition.$j
+    dict set results $id entries $arc.cell_$direction.$transition.$j [expr {[dict get $m delay] * 1e9}]
+    dict set results $id entries $arc.${direction}_transition.$transition.$j [expr {[dict get $m transition] * 1e9}]
+}

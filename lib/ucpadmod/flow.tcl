@@ -1,0 +1,700 @@
+# Command flow of ucpadmod
+
+package provide ucpadmod::flow 1.0
+package require ucpadmod::pad
+package require ucpadmod::band
+package require ucpadmod::netlist
+package require ucpadmod::characterise
+package require ucpadmod::run
+package require ucpadmod::model
+
+namespace eval ::ucpadmod::flow {
+    variable root ""
+    variable pad_file pads/sky130_fd_io__top_gpiov2.tcl
+    variable band 3v3
+    variable mode push_pull
+    # Fixed training design of this sample: count and exchange seed
+    variable design_count 20
+    variable design_seed 130
+    # Training corners that CI simulates again, by their place in the design
+    variable check_corners {0 19}
+    variable liberty_corners {tt_tt_025C_1v80_3v30 ss_ss_100C_1v60_3v00}
+    variable training_file pads/training/sky130_fd_io__top_gpiov2_3v3_push_pull.tcl
+    # Relative difference allowed between a committed and a repeated run,
+    # which only covers the nine digits that the training file keeps
+    variable repeat_tolerance 1e-6
+}
+
+proc ::ucpadmod::flow::main {root_folder command options} {
+    variable root
+    set root $root_folder
+    cd $root
+    switch -- $command {
+        netlist { netlist $options }
+        design { design $options }
+        train { train $options }
+        liberty { liberty $options }
+        kit { kit_bench $options }
+        padin { padin_bench $options }
+        pending { pending $options }
+        default { error "unknown command '$command'" }
+    }
+}
+
+# Parse options against their defaults; a flag has the default 0
+proc ::ucpadmod::flow::Options {options defaults} {
+    set result $defaults
+    while {[llength $options]} {
+        set options [lassign $options name]
+        if {![dict exists $defaults $name]} {
+            error "unknown option $name, expected one of [join [dict keys $defaults] {, }]"
+        }
+        if {[dict get $defaults $name] in {0 1} && [string match -* $name] && $name in {-check -commit}} {
+            dict set result $name 1
+            continue
+        }
+        if {![llength $options]} {
+            error "option $name needs a value"
+        }
+        set options [lassign $options value]
+        if {$name eq "-corner"} {
+            dict lappend result $name $value
+        } else {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+proc ::ucpadmod::flow::Pad {} {
+    variable pad_file
+    return [::ucpadmod::pad::load $pad_file]
+}
+
+proc ::ucpadmod::flow::NetlistPath {pad} {
+    return [file join build netlist [dict get $pad cell].spice]
+}
+
+# Netlist stage
+proc ::ucpadmod::flow::netlist {options} {
+    package require ucpadmod::lvs
+    set pad [Pad]
+    set folder [file join build netlist]
+    set magic [file join $folder magic]
+    file delete -force $magic
+    set seconds [::ucpadmod::netlist::extract $pad $magic]
+    set out [NetlistPath $pad]
+    set report [::ucpadmod::netlist::prepare $pad [file join $magic c_thresh.spice] $out]
+    set all [::ucpadmod::netlist::capacitance \
+        [::ucpadmod::netlist::lines [file join $magic c_all.spice]]]
+    set kept [dict get $report capacitance_ff]
+    puts [format "netlist: %d elements, %.0f fF of %.0f fF kept (%.1f %%), %d ESD instances mapped" \
+        [dict get $report elements] $kept $all [expr {100.0 * $kept / $all}] [dict get $report mapped]]
+    if {$kept < 0.5 * $all} {
+        error "the netlist keeps less than half of Magic's capacitance"
+    }
+    foreach island [dict get $report islands] {
+        puts "netlist: dropped the capacitors of $island, which no device or resistor touches"
+    }
+
+    # Compare the device-only extraction with the kit's schematic
+    set kit_spice [file join $::env(PDK_ROOT) [dict get $pad kit] libs.ref \
+        [dict get $pad library] spice [dict get $pad library].spice]
+    set setup [file join $::env(PDK_ROOT) [dict get $pad kit] libs.tech netgen \
+        [dict get $pad kit]_setup.tcl]
+    set lvs [file join $folder lvs]
+    file mkdir $lvs
+    ::ucpadmod::lvs::prepare [file join $magic lvs.spice] [file join $lvs layout_lvs.spice]
+    ::ucpadmod::lvs::prepare $kit_spice [file join $lvs schematic_lvs.spice]
+    set here [pwd]
+    cd $lvs
+    set code [catch {::ucpadmod::lvs::run layout_lvs.spice schematic_lvs.spice \
+        [dict get $pad cell] $setup lvs_report.txt} result]
+    cd $here
+    if {$code} {
+        error "LVS: $result"
+    }
+    set paths {}
+    foreach {from to} {OUT PAD PAD IN} {
+        lappend paths {*}[::ucpadmod::lvs::path_nets [file join $lvs layout_lvs.spice] \
+            [dict get $pad cell] $from $to]
+    }
+    set off [::ucpadmod::lvs::judge $result [lsort -unique $paths] {}]
+    puts [format "netlist: LVS %s, %s devices and %s nets in the layout, %s and %s in the schematic" \
+        [expr {[dict get $result match] ? "matches uniquely" : "differs off the signal path"}] \
+        [dict get $result devices layout] [dict get $result nets layout] \
+        [dict get $result devices schematic] [dict get $result nets schematic]]
+    foreach item $off {
+        puts "netlist: LVS difference off the signal path: $item"
+    }
+
+    # Record the stage
+    set f [open [file join $folder report.txt] w]
+    puts $f [list extraction_seconds $seconds]
+    puts $f [list capacitance_ff $kept magic_ff $all]
+    puts $f [list islands [dict get $report islands] dropped_ff [dict get $report dropped_ff]]
+    puts $f [list devices [dict get $report devices]]
+    puts $f [list lvs_match [dict get $result match] lvs_off_path $off]
+    puts $f [list hash [::ucpadmod::netlist::hash $out]]
+    close $f
+    puts "netlist: wrote $out"
+}
+
+# Training design
+proc ::ucpadmod::flow::Design {} {
+    variable band
+    variable design_count
+    variable design_seed
+    variable liberty_corners
+    set exclude [lmap name $liberty_corners {::ucpadmod::band::kit_corner $name}]
+    return [::ucpadmod::band::design $band $design_count $design_seed $exclude]
+}
+
+proc ::ucpadmod::flow::design {options} {
+    variable band
+    variable design_count
+    variable design_seed
+    variable check_corners
+    set corners [Design]
+    set path [file join doc reports training_design.md]
+    set f [open $path w]
+    puts $f "# Training design of the $band band"
+    puts $f ""
+    puts $f "Generated by `bin/ucpadmod design` from the exchange algorithm of the fit extension."
+    puts $f ""
+    puts $f "The design is a D-optimal subset of the band's three-level grid (81 corners)"
+    puts $f "for a full quadratic in the four coordinates (15 terms), drawn with the fixed"
+    puts $f "seed $design_seed. It holds $design_count corners, against [::ucpadmod::band::sweep_count]"
+    puts $f "corners of the full sweep of the band (5 process, 5 VDDIO, 4 VCCD and 6"
+    puts $f "temperature levels). The corners marked as checked are simulated again in CI."
+    puts $f ""
+    puts $f "| # | process | VDDIO (V) | VCCD (V) | T (C) | checked in CI |"
+    puts $f "|---|---|---|---|---|---|"
+    set i 0
+    foreach corner $corners {
+        puts $f [format "| %d | %g | %.3f | %.3f | %g | %s |" $i [dict get $corner process] \
+            [dict get $corner vddio] [dict get $corner vccd] [dict get $corner temp] \
+            [expr {$i in $check_corners ? "yes" : ""}]]
+        incr i
+    }
+    close $f
+    puts "design: $design_count corners of [::ucpadmod::band::sweep_count], written to $path"
+}
+
+# Training runs, or the repeat of the check corners against the committed file
+proc ::ucpadmod::flow::train {options} {
+    variable mode
+    variable band
+    variable check_corners
+    variable training_file
+    set options [Options $options {-check 0 -commit 0 -workers 0}]
+    set pad [Pad]
+    set netlist [NetlistPath $pad]
+    if {![file exists $netlist]} {
+        error "no netlist; run the netlist stage first"
+    }
+    set hash [::ucpadmod::netlist::hash $netlist]
+    set corners [Design]
+    if {[dict get $options -check]} {
+        set committed [::ucpadmod::model::read_training $training_file]
+        if {[dict get $committed header netlist_hash] ne $hash} {
+            error "the committed training data were simulated on another netlist\
+                ([dict get $committed header netlist_hash], now $hash)"
+        }
+        set corners [lmap i $check_corners {lindex $corners $i}]
+    }
+    set folder [file join build runs train[expr {[dict get $options -check] ? "_check" : ""}]]
+    file delete -force $folder
+    file mkdir $folder
+    set jobs [::ucpadmod::characterise::jobs $pad $mode $corners $folder $netlist]
+    puts "train: [llength $corners] corners, [llength $jobs] ngspice jobs in $folder"
+    set workers [dict get $options -workers]
+    if {$workers == 0} {
+        set workers [::ucpadmod::run::DefaultWorkers]
+    }
+    set start [clock seconds]
+    ::ucpadmod::run::pool_or_die [file join $folder jobs.txt] -workers $workers
+    puts "train: simulation took [expr {[clock seconds] - $start}] s on $workers workers"
+    set results [::ucpadmod::characterise::collect $folder]
+    package require ucpadmod::model
+    set header [dict create netlist_hash $hash band $band mode $mode corners [llength $corners]]
+    set out [file join $folder training.tcl]
+    ::ucpadmod::model::write_training $out $header $results
+    if {[dict get $options -check]} {
+        Compare $training_file $out
+    } elseif {[dict get $options -commit]} {
+        file mkdir [file dirname $training_file]
+        file copy -force $out $training_file
+        puts "train: wrote $training_file"
+    } else {
+        puts "train: wrote $out"
+    }
+}
+
+# Compare repeated corners with the committed training data
+proc ::ucpadmod::flow::Compare {committed repeated} {
+    variable repeat_tolerance
+    set a [::ucpadmod::model::read_training $committed]
+    set b [::ucpadmod::model::read_training $repeated]
+    set worst 0.0
+    set count 0
+    dict for {id item} [dict get $b corners] {
+        if {![dict exists $a corners $id]} {
+            error "corner $id is not in the committed training data"
+        }
+        set old [dict get $a corners $id entries]
+        set new [dict get $item entries]
+        if {[lsort [dict keys $old]] ne [lsort [dict keys $new]]} {
+            error "corner $id: the repeated run has other entries than the committed one"
+        }
+        dict for {key value} $new {
+            set reference [dict get $old $key]
+            set difference [expr {abs($value - $reference) / max(abs($reference), 1e-30)}]
+            if {$difference > $worst} {
+                set worst $difference
+            }
+            if {$difference > $repeat_tolerance} {
+                error [format "corner %s entry %s: repeated %.9g against committed %.9g" \
+                    $id $key $value $reference]
+            }
+            incr count
+        }
+    }
+    puts [format "train: %d entries of %d corners repeat the committed data (worst relative difference %.2g)" \
+        $count [dict size [dict get $b corners]] $worst]
+}
+
+# Print the pending list, and with -check refuse an accuracy gate on it
+proc ::ucpadmod::flow::pending {options} {
+    set options [Options $options {-check 0 -list signoff/pending -config signoff/gpiov2.toml}]
+    set text [Read [dict get $options -list]]
+    puts -nonewline $text
+    if {[dict get $options -check]} {
+        CheckPending $text [Read [dict get $options -config]]
+        puts "pending: no accuracy gate of a built bench stands on the list"
+    }
+}
+
+# Accuracy rows of the specification and the bench that makes each figure
+namespace eval ::ucpadmod::flow {
+    variable accuracy_rows {
+        kit_median kit pad_to_in padin heldout_iv heldout heldout_vt_time heldout
+        heldout_vt_voltage heldout sta_path sta playback_path playback
+    }
+}
+
+proc ::ucpadmod::flow::CheckPending {text config} {
+    variable accuracy_rows
+    set benches [regexp -all -inline {(?n)^\s*name\s*=\s*"([^"]+)"} \
+        [join [regexp -all -inline {(?s)\[\[bench\]\][^\[]*} $config] \n]]
+    set built {}
+    foreach {- name} $benches {
+        lappend built $name
+    }
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            error "pending:$number: a row needs a key and a reason: $line"
+        }
+        set parts [split $key :]
+        if {[llength $parts] < 2} {
+            error "pending:$number: key '$key' is neither NAME:CHECK nor NAME:CHECK:ITEM"
+        }
+        if {[lindex $parts 1] eq "spec" && [dict exists $accuracy_rows [lindex $parts 2]]} {
+            set bench [dict get $accuracy_rows [lindex $parts 2]]
+            if {$bench in $built} {
+                error "pending:$number: the accuracy gate [lindex $parts 2] stands on the list,\
+                    while its bench $bench is built; a missed accuracy gate must fail"
+            }
+        }
+    }
+}
+
+# Liberty files at the kit corners, from the fitted surfaces
+proc ::ucpadmod::flow::liberty {options} {
+    variable training_file
+    variable liberty_corners
+    variable band
+    variable mode
+    package require ucpadmod::model
+    package require ucpadmod::liberty
+    set options [Options $options [dict create -training $training_file -corner {} -out build/lib]]
+    set pad [Pad]
+    set training [::ucpadmod::model::read_training [dict get $options -training]]
+    Hash $pad $training
+    set fits [::ucpadmod::model::fit $band $training]
+    foreach {kind worst} [::ucpadmod::model::loo_report $fits] {
+        puts [format "liberty: leave-one-out error of %-28s %6.2f %% (%s)" $kind {*}$worst]
+    }
+    set corners [dict get $options -corner]
+    if {$corners eq ""} {
+        set corners $liberty_corners
+    }
+    file mkdir [dict get $options -out]
+    foreach name $corners {
+        set corner [::ucpadmod::band::kit_corner $name]
+        ::ucpadmod::band::check $band $corner
+        foreach other [dict keys [dict get $training corners]] {
+            if {[::ucpadmod::band::Same $corner [dict get $training corners $other corner]]} {
+                error "kit corner $name is a training corner"
+            }
+        }
+        set values [::ucpadmod::model::predict $fits $corner]
+        set lib [Library $pad $mode $corner $values]
+        set path [file join [dict get $options -out] [dict get $pad cell]_$name.lib]
+        ::ucpadmod::liberty::write $path $lib
+        puts [format "liberty: wrote %s (C_PAD %.6f pF)" $path [Cpad $values]]
+    }
+}
+
+# Check that training data belong to the netlist built here
+proc ::ucpadmod::flow::Hash {pad training} {
+    set netlist [NetlistPath $pad]
+    if {![file exists $netlist]} {
+        error "no netlist; run the netlist stage first"
+    }
+    set hash [::ucpadmod::netlist::hash $netlist]
+    if {[dict get $training header netlist_hash] ne $hash} {
+        error "the training data were simulated on another netlist\
+            ([dict get $training header netlist_hash], now $hash)"
+    }
+}
+
+# Capacitance of PAD with the driver off, rounded as the Liberty file writes it
+proc ::ucpadmod::flow::Cpad {values} {
+    set c [expr {0.5 * ([dict get $values cap.PAD.first] + [dict get $values cap.PAD.second])}]
+    return [format %.6f $c]
+}
+
+# Table of one arc from predicted entries
+proc ::ucpadmod::flow::Table {values arc table index_1 index_2} {
+    set rows {}
+    foreach x1 $index_1 {
+        set row {}
+        foreach j [lsort -integer [Loads $values $arc]] {
+            set key $arc.$table.$x1.$j
+            if {![dict exists $values $key]} {
+                error "no prediction for $key"
+            }
+            lappend row [dict get $values $key]
+        }
+        if {[llength $row] != [llength $index_2]} {
+            error "$arc $table: [llength $row] loads predicted, [llength $index_2] in the grid"
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc ::ucpadmod::flow::Loads {values arc} {
+    set result {}
+    foreach key [dict keys $values $arc.cell_rise.*] {
+        lappend result [lindex [split $key .] end]
+    }
+    return [lsort -unique -integer $result]
+}
+
+# Library dict of one corner
+proc ::ucpadmod::flow::Library {pad mode corner values} {
+    set cpad [Cpad $values]
+    set settings [dict get $pad modes $mode]
+    set grid [dict get $pad grids out_pad]
+    set padin [dict get $pad grids pad_in]
+    set vddio [dict get $corner vddio]
+    set vccd [dict get $corner vccd]
+
+    # Pins with their measured capacitances
+    set pins {}
+    foreach name {OUT OE_N DM SLOW INP_DIS} {
+        set port [dict get $pad ports $name]
+        set pin [dict create name $name direction input related_power_pin VCCD related_ground_pin VSSD]
+        set bus [dict get $port bus]
+        if {$bus ne ""} {
+            dict set pin bus $bus
+            set caps {}
+            lassign $bus high low
+            for {set bit $high} {$bit >= $low} {incr bit -1} {
+                foreach edge {first second} {
+                    set key cap.$name\[$bit\].$edge
+                    if {![dict exists $values $key]} {
+                        error "no prediction for $key"
+                    }
+                    lappend caps [dict get $values $key]
+                }
+            }
+        } else {
+            set caps [list [dict get $values cap.$name.first] [dict get $values cap.$name.second]]
+        }
+        set sum 0.0
+        foreach c $caps {
+            set sum [expr {$sum + $c}]
+        }
+        dict set pin capacitance [expr {$sum / [llength $caps]}]
+        lappend pins $pin
+    }
+    set index_2 [lmap c [dict get $grid external] {expr {$cpad + $c}}]
+    lappend pins [dict create name PAD direction inout capacitance $cpad function OUT \
+        three_state OE_N is_pad true related_power_pin VDDIO related_ground_pin VSSIO \
+        max_capacitance [lindex $index_2 end] max_transition [lindex [dict get $padin transition] end]]
+    lappend pins [dict create name IN direction output function "(PAD&!INP_DIS)" \
+        related_power_pin VCCHIB related_ground_pin VSSD \
+        max_capacitance [lindex [dict get $padin load] end]]
+
+    # Arcs
+    set arcs {}
+    set arc [dict create pin PAD related_pin OUT timing_type combinational \
+        timing_sense positive_unate when [dict get $settings when] \
+        index_1 [dict get $grid transition] index_2 $index_2]
+    foreach table {cell_rise cell_fall rise_transition fall_transition} {
+        dict set arc $table [Table $values out_pad $table [dict get $grid transition] $index_2]
+    }
+    lappend arcs $arc
+    set arc [dict create pin IN related_pin PAD timing_type combinational \
+        timing_sense positive_unate when "" \
+        index_1 [dict get $padin transition] index_2 [dict get $padin load]]
+    foreach table {cell_rise cell_fall rise_transition fall_transition} {
+        dict set arc $table [Table $values pad_in $table [dict get $padin transition] [dict get $padin load]]
+    }
+    lappend arcs $arc
+
+    set name [dict get $corner name]
+    set voltages [dict create VCCD $vccd VCCHIB $vccd VDDIO $vddio VDDIO_Q $vddio VDDA $vddio \
+        VSWITCH $vddio VSSIO 0 VSSIO_Q 0 VSSD 0 VSSA 0]
+    return [dict create library [dict get $pad cell]_$name \
+        generator "ucpadmod liberty: surfaces fitted to the committed training runs, predicted at $name" \
+        corner [dict create name $name process [dict get $corner process] vddio $vddio \
+            vccd $vccd temp [dict get $corner temp]] \
+        voltages $voltages cell [dict get $pad cell] pins $pins arcs $arcs]
+}
+
+# Corner of a bench: an option, else signoff's environment
+proc ::ucpadmod::flow::BenchCorner {options} {
+    set corner [dict get $options -corner]
+    if {$corner eq "" && [info exists ::env(SIGNOFF_CORNER)]} {
+        set corner $::env(SIGNOFF_CORNER)
+    }
+    if {[llength $corner] != 1} {
+        error "name one corner with -corner, or run under signoff"
+    }
+    return [lindex $corner 0]
+}
+
+proc ::ucpadmod::flow::LibertyPath {pad corner} {
+    set path [file join build lib [dict get $pad cell]_$corner.lib]
+    if {![file readable $path]} {
+        error "no Liberty file for $corner at $path"
+    }
+    return $path
+}
+
+# Ties of the pad as logic levels, for the kit's conditions
+proc ::ucpadmod::flow::Ties {pad} {
+    set result {}
+    dict for {name tie} [dict get $pad ties] {
+        switch -- [dict get $tie value] {
+            0 { dict set result $name 0 }
+            vddio - vccd { dict set result $name 1 }
+        }
+    }
+    return $result
+}
+
+# Kit bench: median error against the kit's own table of the corner
+proc ::ucpadmod::flow::kit_bench {options} {
+    package require ucpadmod::kit
+    set options [Options $options {-corner {}}]
+    set pad [Pad]
+    set corner [BenchCorner $options]
+    set ours [LibertyPath $pad $corner]
+    set kit [::ucpadmod::kit::kit_path $corner]
+    set result [::ucpadmod::kit::bench $ours $kit [Ties $pad]]
+    set worst [dict get $result worst]
+    puts "kit: $ours against the kit's table of $corner"
+    puts "kit: [dict get $result count] entries of [llength [dict get $result matched]] arcs compared"
+    puts "kit: worst entry $worst"
+    puts [format "median_error_pct = %.4f" [dict get $result median_error_pct]]
+}
+
+# Points of the PAD to IN bench: the grid and the middle of each cell
+proc ::ucpadmod::flow::PadinPoints {grid} {
+    set mids {}
+    foreach axis {transition load} {
+        set values [dict get $grid $axis]
+        set middle {}
+        for {set i 1} {$i < [llength $values]} {incr i} {
+            set low [lindex $values [expr {$i - 1}]]
+            lappend middle [format %.6g [expr {0.5 * ($low + [lindex $values $i])}]]
+        }
+        dict set mids $axis $middle
+    }
+    return [list [dict get $grid transition] [dict get $grid load] \
+        [dict get $mids transition] [dict get $mids load]]
+}
+
+# PAD to IN bench: direct runs on and off the grid against the written tables
+proc ::ucpadmod::flow::padin_bench {options} {
+    variable mode
+    package require ucpadmod::libread
+    package require sha256
+    set options [Options $options {-corner {} -workers 0}]
+    set pad [Pad]
+    set name [BenchCorner $options]
+    set corner [::ucpadmod::band::kit_corner $name]
+    set ours [::ucpadmod::libread::arcs [::ucpadmod::libread::read [LibertyPath $pad $name]]]
+    set arc {}
+    foreach candidate $ours {
+        if {[dict get $candidate pin] eq "IN" && [dict get $candidate related_pin] eq "PAD"} {
+            set arc $candidate
+        }
+    }
+    if {$arc eq ""} {
+        error "the Liberty file of $name has no PAD to IN arc"
+    }
+
+    # Models and netlist: signoff's when it runs the bench, else the project's
+    if {[info exists ::env(SIGNOFF_NETLIST)] && [info exists ::env(SIGNOFF_HEADER)]} {
+        set netlist [file normalize $::env(SIGNOFF_NETLIST)]
+        set models ".include \"[file normalize $::env(SIGNOFF_HEADER)]\""
+        set header_text [Read $::env(SIGNOFF_HEADER)]
+        set vccd $::env(SIGNOFF_VDD)
+        set vddio $::env(SIGNOFF_VDDIO)
+        set temp $::env(SIGNOFF_TEMP)
+        set process "* process set by the header"
+    } else {
+        set netlist [file normalize [NetlistPath $pad]]
+        lassign [::ucpadmod::decks::section [dict get $corner process]] direction factor
+        set models ".lib \"[::ucpadmod::decks::models $pad]\" $direction"
+        set header_text $models
+        set vccd [dict get $corner vccd]
+        set vddio [dict get $corner vddio]
+        set temp [dict get $corner temp]
+        set process "alterparam corner_factor=$factor\nreset"
+    }
+    foreach {what value} [list VDD $vccd VDDIO $vddio TEMP $temp] {
+        if {![string is double -strict $value]} {
+            error "corner value $what '$value' is no number"
+        }
+    }
+
+    # Reuse direct runs made before on the same netlist, models and points
+    set grid [dict get $pad grids pad_in]
+    lassign [PadinPoints $grid] transitions loads mid_transitions mid_loads
+    set template [file join decks arcs.sp]
+    set key [::sha2::sha256 -hex [join [list [::ucpadmod::netlist::hash $netlist] $header_text \
+        $name $vccd $vddio $temp $transitions $loads $mid_transitions $mid_loads \
+        [Read $template] [::ucpadmod::characterise::tmax pad_in 0]] \n]]
+    set cache [file join build padin $name [string range $key 0 15]]
+    set results_file [file join $cache results.tcl]
+    if {[file exists $results_file]} {
+        puts "padin: reusing the direct runs in $cache"
+        set direct [Read $results_file]
+    } else {
+        set direct [PadinRuns $pad $mode $cache $netlist $models $process $vccd $vddio $temp \
+            $transitions $loads $mid_transitions $mid_loads [dict get $options -workers]]
+        set f [open $results_file w]
+        puts $f $direct
+        close $f
+    }
+
+    # Compare every point with the written tables
+    set worst 0.0
+    set where ""
+    set count 0
+    dict for {point measured} $direct {
+        lassign $point transition load
+        dict for {table value} $measured {
+            set predicted [::ucpadmod::libread::lookup [dict get $arc tables $table] $transition $load]
+            set bound [expr {max(0.05 * $value, 0.002)}]
+            set ratio [expr {abs($predicted - $value) / $bound}]
+            incr count
+            if {$ratio > $worst} {
+                set worst $ratio
+                set where [format "%s at %s ns, %s pF: table %.5f ns, ngspice %.5f ns" \
+                    $table $transition $load $predicted $value]
+            }
+        }
+    }
+    puts "padin: $count entries compared at $name, worst $where"
+    puts [format "error_ratio = %.4f" $worst]
+}
+
+proc ::ucpadmod::flow::Read {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# Direct PAD to IN runs of the bench, one job a load
+proc ::ucpadmod::flow::PadinRuns {pad mode folder netlist models process vccd vddio temp
+        transitions loads mid_transitions mid_loads workers} {
+    variable root
+    file delete -force $folder
+    file mkdir $folder
+    set ports [::ucpadmod::pad::kit_ports $pad]
+    set signals [::ucpadmod::decks::mode_signals $pad $mode 0]
+    set jobs {}
+    set plan {}
+    set index 0
+    foreach {set_loads set_transitions} [list $loads $transitions $mid_loads $mid_transitions] {
+        foreach load $set_loads {
+            set window [list ::ucpadmod::characterise::pad_in_window $load]
+            set edges [::ucpadmod::decks::edges $set_transitions $window]
+            set name padin_$index
+            set run [file join $folder $name]
+            file mkdir $run
+            ::ucpadmod::decks::spiceinit $run
+            set tmax [::ucpadmod::characterise::tmax pad_in $load]
+            set fields [dict create MODELS $models NETLIST $netlist VDDIO $vddio VCCD $vccd \
+                RAMP [::ucpadmod::decks::pwl $edges] \
+                INSTANCE [::ucpadmod::decks::instance $pad $signals $ports] \
+                CLOAD ${load}p TSTEP [format %.3g [expr {$tmax / 5}]] \
+                TSTOP [format %.9g [dict get [lindex $edges end] end]] TMAX [format %.3g $tmax]]
+            set corner [dict create PROCESS $process TEMP $temp TAG 0 WAVE wave0.dat \
+                HALF_VDDIO [expr {0.5 * $vddio}] HALF_VCCD [expr {0.5 * $vccd}]]
+            set text [::ucpadmod::decks::fill [file join $root decks arcs.sp] $fields [list $corner]]
+            set f [open [file join $run deck.sp] w]
+            puts -nonewline $f $text
+            close $f
+            lappend jobs [list $name $run "ngspice -b deck.sp > ngspice.log 2>&1"]
+            lappend plan $name $load $edges
+            incr index
+        }
+    }
+    ::ucpadmod::run::write_jobs [file join $folder jobs.txt] $jobs
+    if {$workers == 0} {
+        set workers [::ucpadmod::run::DefaultWorkers]
+    }
+    puts "padin: [llength $jobs] ngspice jobs in $folder"
+    ::ucpadmod::run::pool_or_die [file join $folder jobs.txt] -workers $workers
+
+    # Measure each edge
+    set direct [dict create]
+    foreach {name load edges} $plan {
+        set run [file join $folder $name]
+        set log [file join $run ngspice.log]
+        ::ucpadmod::measure::check_log $log 0
+        set stop [dict get [lindex $edges end] end]
+        lassign [::ucpadmod::measure::read_wrdata [file join $run wave0.dat] 4 $stop] \
+            time pad_wave in_wave vddio_wave vccd_wave
+        set measured [::ucpadmod::measure::edges $time $pad_wave $in_wave \
+            [lindex $vddio_wave end] [lindex $vccd_wave end] $edges]
+        ::ucpadmod::measure::cross_check [dict get [lindex $measured 0] delay] \
+            [lindex [::ucpadmod::measure::meas_values $log ucpadmod_meas_rise] 0]
+        foreach m $measured {
+            set point [list [dict get $m transition_in] $load]
+            set direction [dict get $m direction]
+            dict set direct $point cell_$direction [expr {[dict get $m delay] * 1e9}]
+            dict set direct $point ${direction}_transition [expr {[dict get $m transition] * 1e9}]
+        }
+    }
+    return $direct
+}

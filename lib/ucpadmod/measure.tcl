@@ -1,0 +1,211 @@
+# Waveform measurements
+
+package provide ucpadmod::measure 1.0
+
+namespace eval ::ucpadmod::measure {}
+
+# Fail on any ngspice error in a log, and check each expected tag
+proc ::ucpadmod::measure::check_log {path tags} {
+    if {![file readable $path]} {
+        error "ngspice log not found: $path"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set patterns {
+        {(?i)^\s*error}
+        {(?i)\merror:}
+        {(?i)timestep too small}
+        {(?i)singular matrix}
+        {(?i)iteration limit reached}
+        {(?i)simulation\(s\) aborted}
+        {(?i)could not find a valid modelname}
+        {(?i)no such vector}
+        {(?i)gmin stepping failed.*\n.*source stepping failed}
+        {(?i)^\s*fatal}
+    }
+    foreach line [split $text \n] {
+        foreach pattern $patterns {
+            if {[regexp $pattern $line]} {
+                error "$path: ngspice reported: [string trim $line]"
+            }
+        }
+    }
+    foreach tag $tags {
+        if {![regexp "(?n)^ucpadmod done [string map {. \\.} $tag]\\s*$" $text]} {
+            error "$path: run $tag did not finish"
+        }
+    }
+}
+
+# Read a wrdata file of time-value column pairs
+proc ::ucpadmod::measure::read_wrdata {path count {stop {}}} {
+    if {![file readable $path]} {
+        error "waveform file not found: $path"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set time {}
+    set columns [lrepeat $count {}]
+    set number 0
+    foreach line [split [string trimright $text] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2 * $count} {
+            error "$path:$number: expected [expr {2 * $count}] numbers, found [llength $words]"
+        }
+        foreach word $words {
+            if {![string is double -strict $word] || [string match -nocase *n* $word]} {
+                error "$path:$number: '$word' is no finite number"
+            }
+        }
+        lappend time [lindex $words 0]
+        for {set i 0} {$i < $count} {incr i} {
+            lset columns $i end+1 [lindex $words [expr {2 * $i + 1}]]
+        }
+    }
+    if {[llength $time] < 3} {
+        error "$path: fewer than three time points"
+    }
+    if {$stop ne "" && [lindex $time end] < $stop * (1 - 1e-6)} {
+        error "$path: ends at [lindex $time end] s before the stop time $stop s"
+    }
+    return [list $time {*}$columns]
+}
+
+# Time at which a waveform crosses a level once in a window
+proc ::ucpadmod::measure::crossing {time values level direction from to} {
+    set found {}
+    set n [llength $time]
+    for {set i 1} {$i < $n} {incr i} {
+        set t1 [lindex $time $i]
+        if {$t1 <= $from} {
+            continue
+        }
+        set t0 [lindex $time [expr {$i - 1}]]
+        if {$t0 >= $to} {
+            break
+        }
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        set up [expr {$v0 < $level && $v1 >= $level}]
+        set down [expr {$v0 > $level && $v1 <= $level}]
+        if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+            set t [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+            if {$t >= $from && $t <= $to} {
+                lappend found $t
+            }
+        } elseif {($direction eq "rise" && $down) || ($direction eq "fall" && $up)} {
+            set t [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+            if {$t >= $from && $t <= $to && [llength $found]} {
+                error "waveform crosses $level back against the $direction edge at $t s"
+            }
+        }
+    }
+    if {$direction ni {rise fall}} {
+        error "direction '$direction' is neither rise nor fall"
+    }
+    if {[llength $found] == 0} {
+        error "waveform never crosses $level ($direction) between $from and $to s"
+    }
+    if {[llength $found] > 1} {
+        error "waveform crosses $level ($direction) [llength $found] times between $from and $to s"
+    }
+    return [lindex $found 0]
+}
+
+# Value of a waveform at a time, by linear interpolation
+proc ::ucpadmod::measure::value_at {time values t} {
+    set n [llength $time]
+    if {$t < [lindex $time 0] || $t > [lindex $time end]} {
+        error "time $t s lies outside the waveform"
+    }
+    for {set i 1} {$i < $n} {incr i} {
+        set t1 [lindex $time $i]
+        if {$t1 >= $t} {
+            set t0 [lindex $time [expr {$i - 1}]]
+            set v0 [lindex $values [expr {$i - 1}]]
+            set v1 [lindex $values $i]
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $values end]
+}
+
+# Delay and transition of each edge, with its settling check
+proc ::ucpadmod::measure::edges {time input output vin vout edges {settle 0.01}} {
+    set result {}
+    foreach edge $edges {
+        set direction [dict get $edge direction]
+        set from [dict get $edge start]
+        set to [dict get $edge end]
+        set t_in [crossing $time $input [expr {0.5 * $vin}] $direction $from $to]
+        set t_out [crossing $time $output [expr {0.5 * $vout}] $direction $t_in $to]
+        set t20 [crossing $time $output [expr {0.2 * $vout}] $direction $from $to]
+        set t80 [crossing $time $output [expr {0.8 * $vout}] $direction $from $to]
+        set transition [expr {abs($t80 - $t20)}]
+        set final [value_at $time $output [expr {$to * (1 - 1e-9)}]]
+        set target [expr {$direction eq "rise" ? $vout : 0.0}]
+        if {abs($final - $target) > $settle * $vout} {
+            error [format "%s edge at %.4g s: output at %.4g V, not within %g %% of %.4g V by the next edge" \
+                $direction $from $final [expr {100 * $settle}] $target]
+        }
+        lappend result [dict create direction $direction transition_in [dict get $edge transition] \
+            delay [expr {$t_out - $t_in}] transition $transition]
+    }
+    return $result
+}
+
+# Charge through a source over a window, by the trapezoidal rule
+proc ::ucpadmod::measure::charge {time current from to} {
+    set q 0.0
+    set n [llength $time]
+    for {set i 1} {$i < $n} {incr i} {
+        set t0 [lindex $time [expr {$i - 1}]]
+        set t1 [lindex $time $i]
+        if {$t1 <= $from || $t0 >= $to} {
+            continue
+        }
+        set a [expr {max($t0, $from)}]
+        set b [expr {min($t1, $to)}]
+        set ia [value_at $time $current $a]
+        set ib [value_at $time $current $b]
+        set q [expr {$q + 0.5 * ($ia + $ib) * ($b - $a)}]
+    }
+    return $q
+}
+
+# Values that ngspice's meas printed under one name, in run order
+proc ::ucpadmod::measure::meas_values {path name} {
+    if {![file readable $path]} {
+        error "ngspice log not found: $path"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp "^$name\\s*=\\s*(\\S+)" $line -> value]} {
+            if {![string is double -strict $value]} {
+                error "$path: $name is no number: $value"
+            }
+            lappend values $value
+        }
+    }
+    return $values
+}
+
+# Compare a parsed delay with meas on the same waveform
+proc ::ucpadmod::measure::cross_check {parsed meas {absolute 1e-13} {relative 1e-3}} {
+    if {![string is double -strict $parsed] || ![string is double -strict $meas]} {
+        error "cross-check needs two numbers, got '$parsed' and '$meas'"
+    }
+    if {abs($parsed - $meas) > $absolute + $relative * abs($meas)} {
+        error [format "parsed delay %.6g s differs from meas %.6g s" $parsed $meas]
+    }
+    return [expr {abs($parsed - $meas)}]
+}

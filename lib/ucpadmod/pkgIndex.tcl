@@ -1,0 +1,16 @@
+# Package index for ucpadmod
+
+package ifneeded ucpadmod::run 1.0 [list source [file join $dir run.tcl]]
+package ifneeded ucpadmod::liberty 1.0 [list source [file join $dir liberty.tcl]]
+package ifneeded ucpadmod::libread 1.0 [list source [file join $dir libread.tcl]]
+package ifneeded ucpadmod::kit 1.0 [list source [file join $dir kit.tcl]]
+package ifneeded ucpadmod::pad 1.0 [list source [file join $dir pad.tcl]]
+package ifneeded ucpadmod::netlist 1.0 [list source [file join $dir netlist.tcl]]
+package ifneeded ucpadmod::surface 1.0 [list source [file join $dir surface.tcl]]
+package ifneeded ucpadmod::lvs 1.0 [list source [file join $dir lvs.tcl]]
+package ifneeded ucpadmod::decks 1.0 [list source [file join $dir decks.tcl]]
+package ifneeded ucpadmod::measure 1.0 [list source [file join $dir measure.tcl]]
+package ifneeded ucpadmod::characterise 1.0 [list source [file join $dir characterise.tcl]]
+package ifneeded ucpadmod::band 1.0 [list source [file join $dir band.tcl]]
+package ifneeded ucpadmod::flow 1.0 [list source [file join $dir flow.tcl]]
+package ifneeded ucpadmod::model 1.0 [list source [file join $dir model.tcl]]

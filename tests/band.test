@@ -1,0 +1,144 @@
+# Corner band tests
+
+lappend auto_path [file join [file dirname [info script]] .. lib]
+package require tcltest 2
+namespace import ::tcltest::*
+
+# Name each test as it passes
+configure -verbose {body pass error} {*}$argv
+
+# Work from the repository root
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+package require ucpadmod::band
+
+# Make a scratch folder
+set scratch build/test-tmp/band
+file delete -force $scratch
+file mkdir $scratch
+
+# Design only with the compiled fitter, built by make -C src
+testConstraint fitter [file exists build/ext/libucpadmodfit.so]
+
+set middle {process 0 vddio 3.30 vccd 1.775 temp 42.5}
+
+# Round each number of a list, without a sign on zero
+proc rounded {values} {
+    lmap value $values {format %.9f [expr {abs($value) < 1e-12 ? 0.0 : $value}]}
+}
+
+# Name a corner by its four coordinates
+proc key {corner} {
+    format "%g/%g/%g/%g" [dict get $corner process] [dict get $corner vddio] \
+        [dict get $corner vccd] [dict get $corner temp]
+}
+
+test band-1.1 {a corner 1 mV above the 3v3 band fails} -body {
+    ::ucpadmod::band::check 3v3 [dict replace $middle vddio 3.631]
+} -returnCodes error -result {vddio 3.631 lies outside the 3v3 band's range 2.97 to 3.63}
+
+test band-1.2 {a corner 1 mV below the 3v3 band fails} -body {
+    ::ucpadmod::band::check 3v3 [dict replace $middle vddio 2.969]
+} -returnCodes error -result {vddio 2.969 lies outside the 3v3 band's range 2.97 to 3.63}
+
+test band-1.3 {the ends of the 3v3 band pass} -body {
+    set passed {}
+    foreach corner [list {process -1 vddio 2.97 vccd 1.60 temp -40} \
+            {process 1 vddio 3.63 vccd 1.95 temp 125}] {
+        lappend passed [expr {[::ucpadmod::band::check 3v3 $corner] eq $corner}]
+    }
+    set passed
+} -result {1 1}
+
+test band-1.4 {a vccd of the 1v8 band outside fails with its range} -body {
+    ::ucpadmod::band::check 1v8 {process 0 vddio 1.8 vccd 1.96 temp 25}
+} -returnCodes error -result {vccd 1.96 lies outside the 1v8 band's range 1.60 to 1.95}
+
+test band-1.5 {an unknown band fails} -body {
+    ::ucpadmod::band::check 2v5 $middle
+} -returnCodes error -result {unknown band '2v5', expected one of 3v3, 1v8, 5v0}
+
+test band-2.1 {normalise gives -1 at the low ends} -body {
+    rounded [::ucpadmod::band::normalise 3v3 {process -1 vddio 2.97 vccd 1.60 temp -40}]
+} -result {-1.000000000 -1.000000000 -1.000000000 -1.000000000}
+
+test band-2.2 {normalise gives +1 at the high ends} -body {
+    rounded [::ucpadmod::band::normalise 3v3 {process 1 vddio 3.63 vccd 1.95 temp 125}]
+} -result {1.000000000 1.000000000 1.000000000 1.000000000}
+
+test band-2.3 {normalise gives 0 in the middle of each axis} -body {
+    rounded [::ucpadmod::band::normalise 3v3 $middle]
+} -result {0.000000000 0.000000000 0.000000000 0.000000000}
+
+test band-2.4 {normalise keeps the axes apart} -body {
+    rounded [::ucpadmod::band::normalise 3v3 {process 0.5 vddio 2.97 vccd 1.95 temp 42.5}]
+} -result {0.500000000 -1.000000000 1.000000000 0.000000000}
+
+test band-3.1 {kit corner tt_tt_025C_1v80_3v30} -body {
+    set corner [::ucpadmod::band::kit_corner tt_tt_025C_1v80_3v30]
+    list [dict get $corner process] [dict get $corner temp] \
+        [format %.3f [dict get $corner vccd]] [format %.3f [dict get $corner vddio]]
+} -result {0 25 1.800 3.300}
+
+test band-3.2 {kit corner ss_ss_100C_1v60_3v00} -body {
+    set corner [::ucpadmod::band::kit_corner ss_ss_100C_1v60_3v00]
+    list [dict get $corner process] [dict get $corner temp] \
+        [format %.3f [dict get $corner vccd]] [format %.3f [dict get $corner vddio]]
+} -result {-1 100 1.600 3.000}
+
+test band-3.3 {kit corner ss_ss_n40C_1v60_1v65 lies at -40 C} -body {
+    set corner [::ucpadmod::band::kit_corner ss_ss_n40C_1v60_1v65]
+    list [dict get $corner temp] [format %.3f [dict get $corner vddio]]
+} -result {-40 1.650}
+
+test band-3.4 {a skew kit corner fails} -body {
+    ::ucpadmod::band::kit_corner ss_ff_025C_1v80_3v30
+} -returnCodes error -match glob -result {*is a skew corner*}
+
+test band-3.5 {a garbled kit corner fails} -body {
+    ::ucpadmod::band::kit_corner tt_tt_025C_1v8_3v30
+} -returnCodes error -match glob -result {kit corner 'tt_tt_025C_1v8_3v30' not understood*}
+
+test band-3.6 {the name nokit fails} -body {
+    ::ucpadmod::band::kit_corner nokit
+} -returnCodes error -match glob -result {kit corner 'nokit' not understood*}
+
+test band-3.7 {a hundredths field of 08 reads as a decimal number} -body {
+    set corner [::ucpadmod::band::kit_corner tt_tt_025C_1v80_3v08]
+    format %.3f [dict get $corner vddio]
+} -result 3.080
+
+test band-4.1 {the three-level grid has 81 distinct corners} -body {
+    set corners [::ucpadmod::band::grid3 3v3]
+    list [llength $corners] [llength [lsort -unique [lmap corner $corners {key $corner}]]]
+} -result {81 81}
+
+test band-4.2 {the full sweep has 600 corners} -body {
+    ::ucpadmod::band::sweep_count
+} -result 600
+
+test band-5.1 {a design holds 20 distinct corners of the grid} -constraints fitter -body {
+    puts "band: choosing 20 corners with seed 7"
+    set grid [lmap corner [::ucpadmod::band::grid3 3v3] {key $corner}]
+    set chosen [lmap corner [::ucpadmod::band::design 3v3 20 7] {key $corner}]
+    set outside [lmap name $chosen {expr {$name in $grid ? [continue] : $name}}]
+    list [llength $chosen] [llength [lsort -unique $chosen]] $outside
+} -result {20 20 {}}
+
+test band-5.2 {the same seed gives the same design} -constraints fitter -body {
+    expr {[::ucpadmod::band::design 3v3 20 7] eq [::ucpadmod::band::design 3v3 20 7]}
+} -result 1
+
+test band-5.3 {an excluded corner stays out of the design} -constraints fitter -body {
+    set chosen [::ucpadmod::band::design 3v3 20 7]
+    set excluded [lindex $chosen 0]
+    puts "band: leaving out [key $excluded]"
+    set again [lmap corner [::ucpadmod::band::design 3v3 20 7 [list $excluded]] {key $corner}]
+    list [llength $again] [expr {[key $excluded] in $again}]
+} -result {20 0}
+
+# Remove the scratch folder
+file delete -force $scratch
+catch {file delete build/test-tmp}
+
+cleanupTests

@@ -1,0 +1,298 @@
+# Result collection tests
+
+lappend auto_path [file join [file dirname [info script]] .. lib]
+package require tcltest 2
+namespace import ::tcltest::*
+
+# Name each test as it passes
+configure -verbose {body pass error} {*}$argv
+
+# Work from the repository root
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+package require ucpadmod::characterise
+
+# Make a scratch folder
+set scratch build/test-tmp/collect
+file delete -force $scratch
+file mkdir $scratch
+
+# Compare two numbers within a relative tolerance
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# Write a text file
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+    return $path
+}
+
+# Write a manifest as jobs writes it
+proc write_manifest {folder jobs} {
+    set text "# Written by ucpadmod characterise: one entry a job\n"
+    foreach job $jobs {
+        append text [list job $job] \n
+    }
+    write_text [file join $folder manifest.tcl] $text
+}
+
+# Write an ngspice log with the given lines after the run's header
+proc write_log {path lines} {
+    set text "\nNote: No compatibility mode selected!\n\n\n"
+    append text "Circuit: OUT to PAD transients into one load on PAD\n\n"
+    append text "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n\n"
+    append text "Using SPARSE 1.3 as Direct Linear Solver\n\n"
+    append text "Initial Transient Solution\n--------------------------\n\n"
+    append text " Reference value :  2.10000e-08\nNo. of Data Rows : 1507\n"
+    foreach line $lines {
+        append text $line \n
+    }
+    write_text $path $text
+}
+
+# Format the meas line of a delay in seconds
+proc meas_line {delay} {
+    format "ucpadmod_meas_rise  =  %e targ=  %e trig=  %e" $delay [expr {1.25e-9 + $delay}] 1.25e-9
+}
+
+# Write time-value pairs of equal-length columns as wrdata does
+#   cut: keep this many lines and this many numbers of the next one
+proc write_wave {path time columns {cut {}}} {
+    set lines {}
+    set n 0
+    foreach t $time {
+        set words {}
+        foreach column $columns {
+            lappend words [format %.9e $t] [format %.9e [lindex $column $n]]
+        }
+        lappend lines $words
+        incr n
+    }
+    if {$cut ne ""} {
+        lassign $cut count numbers
+        set lines [lrange $lines 0 $count-1]
+        if {$numbers > 0} {
+            lappend lines [lrange [lindex $lines end] 0 $numbers-1]
+        }
+    }
+    set text ""
+    foreach words $lines {
+        append text " " [join $words "  "] \n
+    }
+    write_text $path $text
+}
+
+# Hold the two edges of one out_pad job, 0.6 ns input transition
+set edges [list \
+    [dict create direction rise transition 0.6 start 1e-9 ramp 1e-9 end 1.1e-8] \
+    [dict create direction fall transition 0.6 start 1.1e-8 ramp 1e-9 end 2.1e-8]]
+set tt {process 0 vddio 3.3 vccd 1.8 temp 25}
+set hot {process 0.5 vddio 3.0 vccd 1.6 temp 100}
+
+# Make the OUT and PAD waves of a corner; PAD ramps take rise and fall ns
+#   OUT rises from 1 to 1.5 ns (50 % at 1.25 ns) and falls from 11 to 12 ns
+#   (50 % at 11.5 ns); PAD rises from 1.5 ns and falls from 12 ns, so
+#   cell_rise = 0.25 + rise / 2, cell_fall = 0.5 + fall / 2, and each
+#   20-80 % time is 0.6 of its ramp
+proc out_pad_wave {path corner rise fall {cut {}}} {
+    set vccd [dict get $corner vccd]
+    set vddio [dict get $corner vddio]
+    set ns {0 1 1.5}
+    lappend ns [expr {1.5 + $rise}] 11 12 [expr {12 + $fall}] 21
+    set time [lmap t $ns {expr {$t * 1e-9}}]
+    set out [list 0 0 $vccd $vccd $vccd 0 0 0]
+    set pad [list 0 0 0 $vddio $vddio $vddio 0 0]
+    write_wave $path $time [list $out $pad [lrepeat 8 $vddio] [lrepeat 8 $vccd]] $cut
+}
+
+# Build a run folder of one out_pad job: its corners and their waves
+#   waves: rise and fall ramp of PAD per corner, in ns
+proc out_pad_folder {name corners waves lines {cut {}}} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    write_manifest $folder [list [dict create name vt_g1_l0 kind out_pad load 0.01 \
+        load_index 0 edges $::edges corners $corners]]
+    set run [file join $folder vt_g1_l0]
+    write_log [file join $run ngspice.log] $lines
+    set i 0
+    foreach corner $corners {
+        lassign [lindex $waves $i] rise fall
+        out_pad_wave [file join $run wave$i.dat] $corner $rise $fall $cut
+        incr i
+    }
+    return $folder
+}
+
+# Show the entries of a corner rounded to 1e-9 ns
+proc entries {results corner} {
+    set id [::ucpadmod::characterise::corner_id $corner]
+    set shown {}
+    dict for {key value} [dict get $results $id entries] {
+        lappend shown $key [format %.9f $value]
+    }
+    lsort -stride 2 $shown
+}
+
+# By hand for ramps of 2 and 0.5 ns: rise 1.25 ns, 1.2 ns; fall 0.75 ns, 0.3 ns
+set hand [list \
+    out_pad.cell_fall.0.6.0 0.750000000 out_pad.cell_rise.0.6.0 1.250000000 \
+    out_pad.fall_transition.0.6.0 0.300000000 out_pad.rise_transition.0.6.0 1.200000000]
+
+test collect-1.1 {collect measures one out_pad job of one corner} -body {
+    puts "collect: measuring a made-up out_pad run"
+    set folder [out_pad_folder clean [list $tt] {{2 0.5}} \
+        [list [meas_line 1.25e-9] "ucpadmod done 0"]]
+    set results [::ucpadmod::characterise::collect $folder]
+    list [dict keys $results] [dict get $results p+0.00_v3.30_c1.800_t+25.0 corner] \
+        [entries $results $tt]
+} -result [list p+0.00_v3.30_c1.800_t+25.0 $tt $hand]
+
+test collect-1.2 {collect keeps each corner of a job with its own wave and meas} -body {
+    # By hand for the second corner, ramps of 3 and 1 ns: rise 1.75 ns,
+    # 1.8 ns; fall 1 ns, 0.6 ns
+    set folder [out_pad_folder two [list $tt $hot] {{2 0.5} {3 1}} \
+        [list [meas_line 1.25e-9] "ucpadmod done 0" [meas_line 1.75e-9] "ucpadmod done 1"]]
+    set results [::ucpadmod::characterise::collect $folder]
+    list [entries $results $tt] [entries $results $hot]
+} -result [list $hand [list \
+    out_pad.cell_fall.0.6.0 1.000000000 out_pad.cell_rise.0.6.0 1.750000000 \
+    out_pad.fall_transition.0.6.0 0.600000000 out_pad.rise_transition.0.6.0 1.800000000]]
+
+# The cross-check allows 1e-13 s plus 1e-3 of meas: around a parsed 1.25 ns,
+# meas may lie from 1.248651 ns to 1.251351 ns
+
+test collect-2.1 {a meas 1.4 ps above the parsed delay fails the cross-check} -body {
+    set folder [out_pad_folder above [list $tt] {{2 0.5}} \
+        [list [meas_line 1.2514e-9] "ucpadmod done 0"]]
+    ::ucpadmod::characterise::collect $folder
+} -returnCodes error -result {parsed delay 1.25e-09 s differs from meas 1.2514e-09 s}
+
+test collect-2.2 {a meas 1.3 ps above the parsed delay passes the cross-check} -body {
+    set folder [out_pad_folder above_inside [list $tt] {{2 0.5}} \
+        [list [meas_line 1.2513e-9] "ucpadmod done 0"]]
+    entries [::ucpadmod::characterise::collect $folder] $tt
+} -result $hand
+
+test collect-2.3 {a meas 1.4 ps below the parsed delay fails the cross-check} -body {
+    set folder [out_pad_folder below [list $tt] {{2 0.5}} \
+        [list [meas_line 1.2486e-9] "ucpadmod done 0"]]
+    ::ucpadmod::characterise::collect $folder
+} -returnCodes error -result {parsed delay 1.25e-09 s differs from meas 1.2486e-09 s}
+
+test collect-2.4 {a meas 1.3 ps below the parsed delay passes the cross-check} -body {
+    set folder [out_pad_folder below_inside [list $tt] {{2 0.5}} \
+        [list [meas_line 1.2487e-9] "ucpadmod done 0"]]
+    entries [::ucpadmod::characterise::collect $folder] $tt
+} -result $hand
+
+test collect-3.1 {collect fails when the meas line is missing} -body {
+    set folder [out_pad_folder no_meas [list $tt] {{2 0.5}} [list "ucpadmod done 0"]]
+    ::ucpadmod::characterise::collect $folder
+} -returnCodes error -match glob -result {*ngspice.log: 0 meas results for 1 corners}
+
+test collect-3.2 {collect fails when the run did not finish} -body {
+    set folder [out_pad_folder unfinished [list $tt] {{2 0.5}} [list [meas_line 1.25e-9]]]
+    ::ucpadmod::characterise::collect $folder
+} -returnCodes error -match glob -result {*ngspice.log: run 0 did not finish}
+
+test collect-3.3 {collect fails on an error line in the log} -body {
+    set folder [out_pad_folder error [list $tt] {{2 0.5}} \
+        [list "Error: unknown subckt: xpad out pad" [meas_line 1.25e-9] "ucpadmod done 0"]]
+    ::ucpadmod::characterise::collect $folder
+} -returnCodes error -match glob -result {*ngspice.log: ngspice reported: Error: unknown subckt: xpad out pad}
+
+test collect-3.4 {collect fails on a wave file cut inside its last line} -body {
+    # Keep seven full lines of 8 numbers and 3 numbers of the eighth line
+    set folder [out_pad_folder cut [list $tt] {{2 0.5}} \
+        [list [meas_line 1.25e-9] "ucpadmod done 0"] {7 3}]
+    ::ucpadmod::characterise::collect $folder
+} -returnCodes error -match glob -result {*wave0.dat:8: expected 8 numbers, found 3}
+
+test collect-3.5 {collect fails on a wave file that ends before the last edge} -body {
+    # Keep seven full lines, the last at 12.5 ns
+    set folder [out_pad_folder short [list $tt] {{2 0.5}} \
+        [list [meas_line 1.25e-9] "ucpadmod done 0"] {7 0}]
+    ::ucpadmod::characterise::collect $folder
+} -returnCodes error -match glob -result {*wave0.dat: ends at 1.250000000e-08 s before the stop time 2.1e-8 s}
+
+test collect-3.6 {collect fails on a missing manifest} -body {
+    file mkdir [file join $scratch bare]
+    ::ucpadmod::characterise::collect [file join $scratch bare]
+} -returnCodes error -match glob -result {no manifest in *bare}
+
+# Load the pad's pins and capacitance windows
+set pad [::ucpadmod::pad::load pads/sky130_fd_io__top_gpiov2.tcl]
+set pins [::ucpadmod::characterise::pins $pad]
+set windows [lindex [::ucpadmod::characterise::pincap_drivers $pad push_pull] 3]
+
+# Give pin k a capacitance of 0.01 (k + 1) pF on its first window and
+# 0.003 pF more on its second
+proc capacitance {pin edge} {
+    set k [lsearch -exact $::pins $pin]
+    expr {0.01 * ($k + 1) + ($edge eq "second" ? 0.003 : 0.0)}
+}
+
+# Write the pincap wave: each window holds a triangle of current from 0.5
+# to 2.5 ns after its start, of area C times the rail, into the pin on the
+# first window and out of it on the second
+proc pincap_wave {path corner} {
+    set rails [dict create vddio [dict get $corner vddio] vccd [dict get $corner vccd]]
+    set time 0.0
+    set currents [dict create]
+    foreach pin $::pins {
+        dict set currents $pin 0.0
+    }
+    set k 0
+    foreach window $::windows {
+        set pin [dict get $window pin]
+        set edge [expr {$k % 2 ? "second" : "first"}]
+        set sign [expr {$k % 2 ? -1.0 : 1.0}]
+        set charge [expr {[capacitance $pin $edge] * 1e-12 * [dict get $rails [dict get $window rail]]}]
+        set start [dict get $window start]
+        foreach offset {0 0.5e-9 1.5e-9 2.5e-9} peak {0 0 1 0} {
+            lappend time [expr {$start + $offset}]
+            foreach other $::pins {
+                dict lappend currents $other [expr {$other eq $pin ? $peak * $sign * $charge / 1e-9 : 0.0}]
+            }
+        }
+        incr k
+    }
+    lappend time [dict get [lindex $::windows end] end]
+    set columns [list [lrepeat [llength $time] [dict get $corner vddio]] \
+        [lrepeat [llength $time] [dict get $corner vccd]]]
+    foreach pin $::pins {
+        lappend columns [concat [dict get $currents $pin] 0.0]
+    }
+    write_wave $path $time $columns
+}
+
+test collect-4.1 {collect gives each pin its charge over its rail in pF} -body {
+    puts "collect: measuring a made-up pincap run of [llength $pins] pins"
+    set folder [file join $scratch pincap]
+    write_manifest $folder [list [dict create name cap_g1 kind pincap pins $pins \
+        edges $windows corners [list $hot]]]
+    write_log [file join $folder cap_g1 ngspice.log] [list "ucpadmod done 0"]
+    pincap_wave [file join $folder cap_g1 wave0.dat] $hot
+    set results [::ucpadmod::characterise::collect $folder]
+    set entries [dict get $results [::ucpadmod::characterise::corner_id $hot] entries]
+    set misses {}
+    foreach pin $pins {
+        foreach edge {first second} {
+            set expected [capacitance $pin $edge]
+            if {![near [dict get $entries cap.$pin.$edge] $expected 1e-6]} {
+                lappend misses "$pin $edge: [dict get $entries cap.$pin.$edge], not $expected"
+            }
+        }
+    }
+    list [dict size $entries] [expr {"PAD" in $pins}] $misses
+} -result {16 1 {}}
+
+# Remove the scratch folder
+file delete -force $scratch
+catch {file delete build/test-tmp}
+
+cleanupTests

@@ -1,0 +1,327 @@
+# Command flow tests
+
+lappend auto_path [file join [file dirname [info script]] .. lib]
+package require tcltest 2
+namespace import ::tcltest::*
+
+# Name each test as it passes
+configure -verbose {body pass error} {*}$argv
+
+# Work from the repository root
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+package require ucpadmod::flow
+package require ucpadmod::model
+package require ucpadmod::liberty
+package require ucpadmod::libread
+
+# Make a scratch folder
+set scratch build/test-tmp/flow
+file delete -force $scratch
+file mkdir $scratch
+
+# Compare two numbers within a relative tolerance
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# Set two corners of committed training data
+set first_id p+0.00_v3.30_c1.800_t+25.0
+set second_id p-1.00_v3.00_c1.600_t+100.0
+set committed_results [dict create \
+    $first_id [dict create corner {process 0 vddio 3.3 vccd 1.8 temp 25} \
+        entries {out_pad.cell_rise.0.01.0 2.5 out_pad.cell_fall.0.01.0 1.75 cap.PAD.first 1.25}] \
+    $second_id [dict create corner {process -1 vddio 3.0 vccd 1.6 temp 100} \
+        entries {out_pad.cell_rise.0.01.0 3.125 out_pad.cell_fall.0.01.0 2.0625 cap.PAD.first 1.5}]]
+set header {netlist_hash 0123abcd band 3v3 mode push_pull corners 2}
+
+# Write training results under a name in the scratch folder
+proc training_file {name results} {
+    set path [file join $::scratch $name.tcl]
+    ::ucpadmod::model::write_training $path $::header $results
+    return $path
+}
+
+# Scale one committed entry
+proc repeated {id key factor} {
+    set results $::committed_results
+    set value [dict get $results $id entries $key]
+    dict set results $id entries $key [expr {$value * $factor}]
+    return $results
+}
+
+set committed [training_file committed $committed_results]
+
+test flow-1.1 {Compare passes identical training data} -body {
+    ::ucpadmod::flow::Compare $committed [training_file same $committed_results]
+} -result {} -output "train: 6 entries of 2 corners repeat the committed data (worst relative difference 0)\n"
+
+test flow-1.2 {Compare passes an entry 0.9e-6 off} -body {
+    set path [training_file inside [repeated $first_id out_pad.cell_rise.0.01.0 [expr {1 + 0.9e-6}]]]
+    ::ucpadmod::flow::Compare $committed $path
+} -result {} -match glob -output "train: 6 entries of 2 corners repeat * (worst relative difference 9e-07)\n"
+
+test flow-1.3 {Compare fails on an entry 1.1e-6 off} -body {
+    set path [training_file outside [repeated $second_id cap.PAD.first [expr {1 - 1.1e-6}]]]
+    ::ucpadmod::flow::Compare $committed $path
+} -returnCodes error -result "corner $second_id entry cap.PAD.first: repeated 1.49999835 against committed 1.5"
+
+test flow-1.4 {the repeat tolerance is 1e-6} -body {
+    set ::ucpadmod::flow::repeat_tolerance
+} -result 1e-6
+
+test flow-1.5 {Compare fails on a corner missing from the committed data} -body {
+    set results $committed_results
+    dict set results p+1.00_v3.63_c1.950_t-40.0 [dict create \
+        corner {process 1 vddio 3.63 vccd 1.95 temp -40} \
+        entries [dict get $committed_results $first_id entries]]
+    ::ucpadmod::flow::Compare $committed [training_file extra $results]
+} -returnCodes error -result {corner p+1.00_v3.63_c1.950_t-40.0 is not in the committed training data}
+
+test flow-1.6 {Compare fails on a repeated corner that lacks an entry} -body {
+    set results $committed_results
+    dict unset results $second_id entries out_pad.cell_fall.0.01.0
+    ::ucpadmod::flow::Compare $committed [training_file short $results]
+} -returnCodes error -result "corner $second_id: the repeated run has other entries than the committed one"
+
+test flow-1.7 {Compare passes a repeat of one corner of two} -body {
+    ::ucpadmod::flow::Compare $committed \
+        [training_file one [dict filter $committed_results key $second_id]]
+} -result {} -output "train: 3 entries of 1 corners repeat the committed data (worst relative difference 0)\n"
+
+test flow-1.8 {Compare runs with only ucpadmod::flow loaded} -body {
+    # Load the flow as bin/ucpadmod does, in a process of its own
+    set script [list set auto_path $auto_path]
+    append script \n {package require ucpadmod::flow} \n
+    append script [list ::ucpadmod::flow::Compare $committed $committed]
+    exec [info nameofexecutable] << $script
+} -match glob -result {train: 6 entries*}
+
+test flow-2.1 {PadinPoints gives the grid and the middle of every interval} -body {
+    ::ucpadmod::flow::PadinPoints {transition {0.01 2.5 5 10} load {0.01 0.1 0.4 1.4}}
+} -result {{0.01 2.5 5 10} {0.01 0.1 0.4 1.4} {1.255 3.75 7.5} {0.055 0.25 0.9}}
+
+test flow-3.1 {Ties maps the pad's ties to logic levels and leaves out open ports} -body {
+    set pad [::ucpadmod::pad::load pads/sky130_fd_io__top_gpiov2.tcl]
+    lsort -stride 2 [::ucpadmod::flow::Ties $pad]
+} -result [lsort -stride 2 {
+    VTRIP_SEL 0 IB_MODE_SEL 0 ENABLE_H 1 HLD_H_N 1 ENABLE_VDDA_H 1 ENABLE_INP_H 0
+    ENABLE_VSWITCH_H 0 HLD_OVR 0 ANALOG_EN 0 ANALOG_SEL 0 ANALOG_POL 0 ENABLE_VDDIO 1
+    VDDIO 1 VDDIO_Q 1 VDDA 1 VSWITCH 1 VCCD 1 VCCHIB 1 VSSIO 0 VSSIO_Q 0 VSSD 0 VSSA 0}]
+
+test flow-3.2 {Ties maps each tie value of a small pad} -body {
+    ::ucpadmod::flow::Ties {ties {A {value 0} B {value vddio} C {value vccd} D {value open}}}
+} -result {A 0 B 1 C 1}
+
+test flow-4.1 {Options sets a flag to 1} -body {
+    ::ucpadmod::flow::Options {-check -workers 2} {-check 0 -commit 0 -workers 0}
+} -result {-check 1 -commit 0 -workers 2}
+
+test flow-4.2 {Options keeps the defaults of options not given} -body {
+    ::ucpadmod::flow::Options {} {-check 0 -commit 0 -workers 0}
+} -result {-check 0 -commit 0 -workers 0}
+
+test flow-4.3 {Options fails on an unknown option} -body {
+    ::ucpadmod::flow::Options {-fast} {-check 0 -commit 0 -workers 0}
+} -returnCodes error -result {unknown option -fast, expected one of -check, -commit, -workers}
+
+test flow-4.4 {Options fails on an option without its value} -body {
+    ::ucpadmod::flow::Options {-check -workers} {-check 0 -commit 0 -workers 0}
+} -returnCodes error -result {option -workers needs a value}
+
+test flow-4.5 {Options collects -corner given twice} -body {
+    ::ucpadmod::flow::Options {-corner tt_tt_025C_1v80_3v30 -out lib -corner ss_ss_100C_1v60_3v00} \
+        {-training t.tcl -corner {} -out build/lib}
+} -result {-training t.tcl -corner {tt_tt_025C_1v80_3v30 ss_ss_100C_1v60_3v00} -out lib}
+
+# Load the pad and a kit corner for the library tests
+set pad [::ucpadmod::pad::load pads/sky130_fd_io__top_gpiov2.tcl]
+set corner [::ucpadmod::band::kit_corner tt_tt_025C_1v80_3v30]
+set tables {cell_rise cell_fall rise_transition fall_transition}
+
+# Give each table entry its own value: arc, table, transition, load
+#   out_pad 1, pad_in 2; table 0.1 to 0.4; transition 0.01 each; load 0.001 each
+proc entry {arc table i j} {
+    set base [expr {$arc eq "out_pad" ? 1 : 2}]
+    set t [expr {[lsearch -exact $::tables $table] + 1}]
+    expr {$base + 0.1 * $t + 0.01 * $i + 0.001 * $j}
+}
+
+# Set input capacitances in pF, the DM bits unequal so that each one counts
+set input_caps {
+    OUT {0.011 0.013} OE_N {0.021 0.025} DM[2] {0.031 0.033} DM[1] {0.061 0.063}
+    DM[0] {0.051 0.053} SLOW {0.071 0.072} INP_DIS {0.081 0.085}
+}
+
+# Set C_PAD halves whose mean rounds up to 2.111112 pF at six decimals
+set pad_caps {2.1111114 2.1111122}
+
+# Build the values dict of the pad's grids
+proc library_values {} {
+    set values [dict create]
+    foreach arc {out_pad pad_in} {
+        set grid [dict get $::pad grids $arc]
+        set loads [dict get $grid [expr {$arc eq "out_pad" ? "external" : "load"}]]
+        set i 0
+        foreach transition [dict get $grid transition] {
+            for {set j 0} {$j < [llength $loads]} {incr j} {
+                foreach table $::tables {
+                    dict set values $arc.$table.$transition.$j [entry $arc $table $i $j]
+                }
+            }
+            incr i
+        }
+    }
+    dict for {pin pair} [concat $::input_caps [list PAD $::pad_caps]] {
+        dict set values cap.$pin.first [lindex $pair 0]
+        dict set values cap.$pin.second [lindex $pair 1]
+    }
+    return $values
+}
+
+# Write a library and read it back
+proc library_round_trip {values} {
+    set path [file join $::scratch library.lib]
+    ::ucpadmod::liberty::write $path [::ucpadmod::flow::Library $::pad push_pull $::corner $values]
+    return [::ucpadmod::libread::read $path]
+}
+
+# Find an attribute of a pin, inside a bus too
+proc pin_attribute {tree name key} {
+    set queue {}
+    foreach cell [dict get $tree groups] {
+        if {[dict get $cell type] eq "cell"} {
+            lappend queue {*}[dict get $cell groups]
+        }
+    }
+    while {[llength $queue]} {
+        set queue [lassign $queue group]
+        if {[dict get $group type] eq "bus"} {
+            lappend queue {*}[dict get $group groups]
+        }
+        if {[dict get $group type] eq "pin" && $name in [dict get $group names]} {
+            return [dict get [dict get $group attributes] $key]
+        }
+    }
+    error "no pin $name"
+}
+
+# Find the arc of a pin pair
+proc arc_of {tree pin related} {
+    foreach arc [::ucpadmod::libread::arcs $tree] {
+        if {[dict get $arc pin] eq $pin && [dict get $arc related_pin] eq $related} {
+            return $arc
+        }
+    }
+    error "no arc from $related to $pin"
+}
+
+# List every table entry that differs from the value given for it
+proc table_misses {arc name transitions count values} {
+    set misses {}
+    set tables [dict get $arc tables]
+    foreach table $::tables {
+        set rows [dict get $tables $table values]
+        set i 0
+        foreach transition $transitions {
+            for {set j 0} {$j < $count} {incr j} {
+                set expected [dict get $values $name.$table.$transition.$j]
+                set written [lindex $rows $i $j]
+                if {$written eq "" || abs($written - $expected) > 1e-9} {
+                    lappend misses "$table $transition $j: $written, not $expected"
+                }
+            }
+            incr i
+        }
+    }
+    return $misses
+}
+
+puts "flow: writing the library of tt_tt_025C_1v80_3v30 from made-up values"
+set values [library_values]
+set tree [library_round_trip $values]
+
+test flow-5.1 {Library gives PAD the mean of its two capacitances, rounded as Cpad} -body {
+    list [::ucpadmod::flow::Cpad $values] [pin_attribute $tree PAD capacitance]
+} -result {2.111112 2.111112}
+
+test flow-5.2 {Library indexes OUT to PAD by the transitions and C_PAD plus each load} -body {
+    set arc [arc_of $tree PAD OUT]
+    set table [dict get $arc tables cell_rise]
+    set grid [dict get $pad grids out_pad]
+    set loads {}
+    foreach index [dict get $table index_2] external [dict get $grid external] {
+        lappend loads [near $index [expr {2.111112 + $external}] 1e-6]
+    }
+    list [dict get $table index_1] $loads [lsort -unique [lmap table $tables {
+        expr {[dict get $arc tables $table index_2] eq [dict get $arc tables cell_rise index_2]}
+    }]]
+} -result {{0.01 0.76 1.5} {1 1 1 1 1} 1}
+
+test flow-5.3 {Library writes every OUT to PAD entry where it belongs} -body {
+    set grid [dict get $pad grids out_pad]
+    table_misses [arc_of $tree PAD OUT] out_pad [dict get $grid transition] \
+        [llength [dict get $grid external]] $values
+} -result {}
+
+test flow-5.4 {Library indexes PAD to IN by the pad's transitions and loads} -body {
+    set table [dict get [arc_of $tree IN PAD] tables cell_fall]
+    list [dict get $table index_1] [dict get $table index_2]
+} -result {{0.01 2.5 5.0 10.0} {0.01 0.1 0.4 1.4}}
+
+test flow-5.5 {Library writes every PAD to IN entry where it belongs} -body {
+    set grid [dict get $pad grids pad_in]
+    table_misses [arc_of $tree IN PAD] pad_in [dict get $grid transition] \
+        [llength [dict get $grid load]] $values
+} -result {}
+
+test flow-5.6 {Library gives PAD the largest load and transition of the grids} -body {
+    list [near [pin_attribute $tree PAD max_capacitance] 52.111112 1e-6] \
+        [pin_attribute $tree PAD max_transition] [pin_attribute $tree IN max_capacitance]
+} -result {1 10 1.4}
+
+test flow-5.7 {Library gives each input the mean of its two capacitances} -body {
+    lmap pin {OUT OE_N SLOW INP_DIS} {
+        format %.4f [pin_attribute $tree $pin capacitance]
+    }
+} -result {0.0120 0.0230 0.0715 0.0830}
+
+test flow-5.8 {Library gives every bit of DM the mean over all three bits} -body {
+    # By hand: (0.031 + 0.033 + 0.061 + 0.063 + 0.051 + 0.053) / 6 = 0.048667 pF
+    lmap pin {DM[2] DM[1] DM[0]} {
+        format %.6f [pin_attribute $tree $pin capacitance]
+    }
+} -result {0.048667 0.048667 0.048667}
+
+test flow-5.9 {Library fails on a missing OUT to PAD entry} -body {
+    ::ucpadmod::flow::Library $pad push_pull $corner \
+        [dict remove $values out_pad.fall_transition.0.76.3]
+} -returnCodes error -result {no prediction for out_pad.fall_transition.0.76.3}
+
+test flow-5.10 {Library fails on a missing PAD to IN entry} -body {
+    ::ucpadmod::flow::Library $pad push_pull $corner [dict remove $values pad_in.cell_rise.5.0.0]
+} -returnCodes error -result {no prediction for pad_in.cell_rise.5.0.0}
+
+test flow-5.11 {Library fails on a missing load of every transition} -body {
+    set short $values
+    foreach transition {0.01 0.76 1.5} {
+        foreach table $tables {
+            dict unset short out_pad.$table.$transition.4
+        }
+    }
+    ::ucpadmod::flow::Library $pad push_pull $corner $short
+} -returnCodes error -result {out_pad cell_rise: 4 loads predicted, 5 in the grid}
+
+test flow-5.12 {Library fails on a missing capacitance of PAD} -body {
+    ::ucpadmod::flow::Library $pad push_pull $corner [dict remove $values cap.PAD.second]
+} -returnCodes error -match glob -result {*cap.PAD.second*}
+
+test flow-5.13 {Library fails on a missing capacitance of a middle DM bit} -body {
+    ::ucpadmod::flow::Library $pad push_pull $corner [dict remove $values cap.DM\[1\].first]
+} -returnCodes error -match glob -result {*cap.DM\[1\].first*}
+
+# Remove the scratch folder
+file delete -force $scratch
+catch {file delete build/test-tmp}
+
+cleanupTests

@@ -1,0 +1,38 @@
+# ucpadmod
+
+ucpadmod writes Liberty models (and, as it grows, IBIS models) of the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from its own ngspice runs. It extracts the pad's layout from the kit, simulates it at training corners that it chooses itself, fits a response surface to every table entry, and predicts the tables at the corners that you ask for. The predicted corners are never training corners, so every written table is a prediction that the checks compare with fresh simulations.
+
+This release covers the push-pull drive mode (DM[2:0] = 110, SLOW low) in the 3v3 band, the arcs from OUT to PAD and from PAD to IN, and Liberty files at the kit corners `tt_tt_025C_1v80_3v30` and `ss_ss_100C_1v60_3v00`. What is not built yet is listed in `signoff/pending`.
+
+## Commands
+
+You need two commands.
+
+| command | what it does |
+|---|---|
+| `make models` | installs what is missing, builds the extension, extracts the pad, simulates every training corner and writes the Liberty files under `build/lib/` |
+| `make test` | runs the tcltest files, then extracts the pad, repeats two training corners against the committed training data, writes the Liberty files and runs `signoff run signoff/gpiov2.toml` once |
+
+`make test` is what CI runs. It takes about an hour on eight cores, most of it in `signoff`.
+
+## Tools you need
+
+The machine must provide ngspice 45, Magic, netgen, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. `make models` and `.ci/run` install the Debian packages that the project builds with (Tcl, tcllib, SWIG, Eigen, g++).
+
+`signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures that all stand in `signoff/pending`, and is not signed off.
+
+The IBIS files will be read back by the IBIS parser of PyIBIS-AMI (`pyibisami.ibis`). The PyPI package named `pybis` is an unrelated openBIS client and is not used.
+
+## How the models are made
+
+1. `bin/ucpadmod netlist` extracts the pad's layout with Magic (capacitance only, 0.1 fF threshold), maps the two out-of-bin ESD transistors of the input path to `sky130_fd_pr__nfet_g5v0d10v5` of the same size, drops conductors that only capacitors touch, fails on a floating node, and compares a device-only extraction with the kit's schematic in netgen. The result is `build/netlist/sky130_fd_io__top_gpiov2.spice`, the netlist that every run and `signoff` simulate.
+2. `bin/ucpadmod design` writes the fixed training design, a D-optimal subset of the band's three-level grid (`doc/reports/training_design.md`).
+3. `bin/ucpadmod train` simulates the training corners with the decks in `decks/`, one ngspice process for each job, and parses every waveform back. `-commit` replaces the committed training data in `pads/training/`, and `-check` repeats the two check corners and fails on any difference.
+4. `bin/ucpadmod liberty` fits one surface per table entry and writes a Liberty file per kit corner.
+5. `bin/ucpadmod kit` and `bin/ucpadmod padin` are the two benches that `signoff` runs besides its own checks.
+
+The pad is described in `pads/sky130_fd_io__top_gpiov2.tcl`, which holds the ports, the ties, the drive mode and the Liberty grids. The method and its figures are in `doc/`.
+
+## Liberty conventions
+
+The load index of OUT to PAD is the total capacitance of the PAD net, including PAD's own capacitance with the driver off, as the kit and OpenSTA count it. Delays are taken at 50 % of each supply, transitions from 20 % to 80 %, and the input edge is a straight ramp whose 20 % to 80 % time is the index.
