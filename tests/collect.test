@@ -291,6 +291,24 @@ test collect-4.1 {collect gives each pin its charge over its rail in pF} -body {
     list [dict size $entries] [expr {"PAD" in $pins}] $misses
 } -result {16 1 {}}
 
+# Tell finished runs from unfinished ones
+test collect-5.1 {finished is true when every run of a job printed its tag} -body {
+    set run [file join $scratch finished]
+    file mkdir $run
+    set f [open [file join $run ngspice.log] w]
+    puts $f "ucpadmod done 0\nucpadmod done 1"
+    close $f
+    ::ucpadmod::characterise::finished $run 2
+} -result 1
+
+test collect-5.2 {finished is false when one run is missing} -body {
+    ::ucpadmod::characterise::finished [file join $scratch finished] 3
+} -result 0
+
+test collect-5.3 {finished is false without a log} -body {
+    ::ucpadmod::characterise::finished [file join $scratch nowhere] 1
+} -result 0
+
 # Remove the scratch folder
 file delete -force $scratch
 catch {file delete build/test-tmp}

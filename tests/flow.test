@@ -320,6 +320,67 @@ test flow-5.13 {Library fails on a missing capacitance of a middle DM bit} -body
     ::ucpadmod::flow::Library $pad push_pull $corner [dict remove $values cap.DM\[1\].first]
 } -returnCodes error -match glob -result {*cap.DM\[1\].first*}
 
+# Check the pending list against the built benches
+puts "flow: checking the pending list rule"
+set config {[[bench]]
+name = "kit"
+command = "bin/ucpadmod kit"
+
+[[bench]]
+name = "padin"
+command = "bin/ucpadmod padin"
+}
+
+test flow-6.1 {a built accuracy gate on the pending list fails} -body {
+    ::ucpadmod::flow::CheckPending "gpiov2:spec:pad_to_in  missed by 1.2\n" $config
+} -returnCodes error -match glob -result {*accuracy gate pad_to_in stands on the list*}
+
+test flow-6.2 {an accuracy gate whose bench is not built may stand on the list} -body {
+    ::ucpadmod::flow::CheckPending "gpiov2:spec:heldout_iv  not built yet\n" $config
+} -result {}
+
+test flow-6.3 {the kit median on the list fails while the kit bench is built} -body {
+    ::ucpadmod::flow::CheckPending "gpiov2:spec:kit_median  10.4 %\n" $config
+} -returnCodes error -match glob -result {*kit_median*}
+
+test flow-6.4 {a row without a reason fails} -body {
+    ::ucpadmod::flow::CheckPending "ucpadmod:band:1v8\n" $config
+} -returnCodes error -match glob -result {*needs a key and a reason*}
+
+test flow-6.5 {a key without a check fails} -body {
+    ::ucpadmod::flow::CheckPending "ucpadmod  not built yet\n" $config
+} -returnCodes error -match glob -result {*neither NAME:CHECK*}
+
+# Read the C_PAD of signoff's fixture
+set toml [file join $scratch gpiov2.toml]
+set f [open $toml w]
+puts $f {[[corner]]
+name = "tt_tt_025C_1v80_3v30"
+params = {vddio = 3.30, cpad = 1.105e-12}
+
+[[corner]]
+name = "ss_ss_100C_1v60_3v00"
+params = {vddio = 3.00, cpad = 1.151e-12}
+
+[[corner]]
+name = "ff_ff_n40C_1v95_5v50"
+params = {vddio = 5.50}
+}
+close $f
+
+test flow-7.1 {SignoffCpad reads each corner's own value} -body {
+    list [::ucpadmod::flow::SignoffCpad $toml ss_ss_100C_1v60_3v00] \
+        [::ucpadmod::flow::SignoffCpad $toml tt_tt_025C_1v80_3v30]
+} -result {1.151e-12 1.105e-12}
+
+test flow-7.2 {SignoffCpad fails on a corner without cpad} -body {
+    ::ucpadmod::flow::SignoffCpad $toml ff_ff_n40C_1v95_5v50
+} -returnCodes error -match glob -result {*has no cpad*}
+
+test flow-7.3 {SignoffCpad fails on an unknown corner} -body {
+    ::ucpadmod::flow::SignoffCpad $toml nokit
+} -returnCodes error -match glob -result {*no corner nokit}
+
 # Remove the scratch folder
 file delete -force $scratch
 catch {file delete build/test-tmp}

@@ -195,6 +195,19 @@ proc ::ucpadmod::characterise::Deck {pad ports template folder name chunk models
     return [list $name $run "ngspice -b deck.sp > ngspice.log 2>&1"]
 }
 
+# Whether a job's log shows every one of its runs finished
+proc ::ucpadmod::characterise::finished {run count} {
+    set log [file join $run ngspice.log]
+    if {![file readable $log]} {
+        return 0
+    }
+    set tags {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend tags $i
+    }
+    return [expr {![catch {::ucpadmod::measure::check_log $log $tags}]}]
+}
+
 # Read the manifest of a run folder
 proc ::ucpadmod::characterise::manifest {folder} {
     set path [file join $folder manifest.tcl]

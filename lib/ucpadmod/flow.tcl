@@ -49,7 +49,7 @@ proc ::ucpadmod::flow::Options {options defaults} {
         if {![dict exists $defaults $name]} {
             error "unknown option $name, expected one of [join [dict keys $defaults] {, }]"
         }
-        if {[dict get $defaults $name] in {0 1} && [string match -* $name] && $name in {-check -commit}} {
+        if {$name in {-check -commit -resume}} {
             dict set result $name 1
             continue
         }
@@ -187,7 +187,7 @@ proc ::ucpadmod::flow::train {options} {
     variable band
     variable check_corners
     variable training_file
-    set options [Options $options {-check 0 -commit 0 -workers 0}]
+    set options [Options $options {-check 0 -commit 0 -resume 0 -workers 0}]
     set pad [Pad]
     set netlist [NetlistPath $pad]
     if {![file exists $netlist]} {
@@ -204,16 +204,40 @@ proc ::ucpadmod::flow::train {options} {
         set corners [lmap i $check_corners {lindex $corners $i}]
     }
     set folder [file join build runs train[expr {[dict get $options -check] ? "_check" : ""}]]
-    file delete -force $folder
+    set resume [dict get $options -resume]
+    if {$resume && ![file exists [file join $folder manifest.tcl]]} {
+        error "nothing to resume in $folder"
+    }
+    if {!$resume} {
+        file delete -force $folder
+    }
     file mkdir $folder
     set jobs [::ucpadmod::characterise::jobs $pad $mode $corners $folder $netlist]
     puts "train: [llength $corners] corners, [llength $jobs] ngspice jobs in $folder"
+
+    # Run again only the jobs whose runs did not all finish
+    set list [file join $folder jobs.txt]
+    if {$resume} {
+        set open {}
+        foreach job [::ucpadmod::characterise::manifest $folder] {
+            set name [dict get $job name]
+            if {![::ucpadmod::characterise::finished [file join $folder $name] \
+                    [llength [dict get $job corners]]]} {
+                lappend open [lsearch -inline -index 0 $jobs $name]
+            }
+        }
+        set list [file join $folder jobs_resume.txt]
+        ::ucpadmod::run::write_jobs $list $open
+        puts "train: resuming [llength $open] unfinished jobs"
+    }
     set workers [dict get $options -workers]
     if {$workers == 0} {
         set workers [::ucpadmod::run::DefaultWorkers]
     }
     set start [clock seconds]
-    ::ucpadmod::run::pool_or_die [file join $folder jobs.txt] -workers $workers
+    if {[llength [::ucpadmod::run::read_jobs $list]]} {
+        ::ucpadmod::run::pool_or_die $list -workers $workers
+    }
     puts "train: simulation took [expr {[clock seconds] - $start}] s on $workers workers"
     set results [::ucpadmod::characterise::collect $folder]
     package require ucpadmod::model
@@ -323,7 +347,8 @@ proc ::ucpadmod::flow::liberty {options} {
     variable mode
     package require ucpadmod::model
     package require ucpadmod::liberty
-    set options [Options $options [dict create -training $training_file -corner {} -out build/lib]]
+    set options [Options $options [dict create -training $training_file -corner {} -out build/lib \
+        -config signoff/gpiov2.toml]]
     set pad [Pad]
     set training [::ucpadmod::model::read_training [dict get $options -training]]
     Hash $pad $training
@@ -349,6 +374,13 @@ proc ::ucpadmod::flow::liberty {options} {
         set path [file join [dict get $options -out] [dict get $pad cell]_$name.lib]
         ::ucpadmod::liberty::write $path $lib
         puts [format "liberty: wrote %s (C_PAD %.6f pF)" $path [Cpad $values]]
+
+        # Check the fixture that signoff places against PAD's capacitance
+        set fixture [SignoffCpad [dict get $options -config] $name]
+        if {abs($fixture - [Cpad $values] * 1e-12) > 1e-18} {
+            error [format "signoff's fixture of %s is -%s F, but C_PAD is %s pF: set cpad = %.6fe-12" \
+                $name $fixture [Cpad $values] [Cpad $values]]
+        }
     }
 }
 
@@ -697,4 +729,19 @@ proc ::ucpadmod::flow::PadinRuns {pad mode folder netlist models process vccd vd
         }
     }
     return $direct
+}
+
+# C_PAD of a corner in signoff's configuration, which its -C_PAD fixture uses
+proc ::ucpadmod::flow::SignoffCpad {config corner} {
+    set text [Read $config]
+    set blocks [regexp -all -inline {(?s)\[\[corner\]\].*?(?=\n\[|\Z)} $text]
+    foreach block $blocks {
+        if {[regexp "(?n)^name\\s*=\\s*\"$corner\"" $block]} {
+            if {![regexp {cpad\s*=\s*([0-9.eE+-]+)} $block -> value]} {
+                error "$config: corner $corner has no cpad parameter"
+            }
+            return $value
+        }
+    }
+    error "$config: no corner $corner"
 }

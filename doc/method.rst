@@ -1,0 +1,145 @@
+Method
+======
+
+Design
+------
+
+ucpadmod simulates the extracted pad at a fixed set of training corners,
+fits one response surface to every Liberty table entry, and predicts the
+tables at the kit corners. The kit corners are never training corners, so
+every written entry is a prediction. ``signoff`` and the project's benches
+then compare the written tables with fresh ngspice runs at those corners.
+
+A corner is a point (p, VDDIO, VCCD, T). The process coordinate p follows
+the kit's continuous corners: p = -1 is ss, p = 0 is tt and p = +1 is ff. A
+negative p loads the ``ss`` section of the kit's combined library with
+``corner_factor = -p``, and a non-negative p loads ``ff`` with
+``corner_factor = p``.
+
+Decks
+-----
+
+Each deck in ``decks/`` is an ngspice control script. It loads the models
+and the netlist once, and then loops over the corners of its job with
+``alterparam corner_factor`` and ``reset``, then ``option reltol`` and
+``option temp`` (``reset`` restores the netlist's options), then ``alter``
+of the supplies. One transient carries a rise and a fall for every input
+transition of the grid, one after the other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Input
+     - Load
+     - Result
+   * - ``vt.sp``
+     - OUT, straight ramps between the rails of VCCD
+     - one capacitor on PAD a job (the external load of the grid)
+     - OUT to PAD delay (50 % to 50 %) and PAD transition (20 % to 80 %)
+   * - ``arcs.sp``
+     - PAD, straight ramps between the rails of VDDIO through 1 ohm
+     - one capacitor on IN a job
+     - PAD to IN delay and IN transition
+   * - ``pincap.sp``
+     - each input pin and PAD in turn, through its own sense source
+     - none, driver off
+     - charge over swing of each pin, rise and fall
+
+The input transition of an index is the 20 % to 80 % time of a straight
+ramp, so the full ramp lasts the index divided by 0.6. Each edge is given a
+window from the expected delay and transition of the slowest corner of the
+band. The measurement fails when the output is not within 1 % of its rail
+at the end of a window, so a window that is too short is an error and
+never a wrong number.
+
+Every deck writes its waveforms with ``wrdata``, and the project's own
+code measures the crossings. The first rise of every run is also measured
+by ngspice's ``meas`` on the same waveform, and the collection fails where
+the two differ by more than 0.1 ps plus 0.1 %. A missing ``meas`` result,
+an ngspice error, a run that does not finish, a truncated waveform or an
+unparsed line fails the job, and no default value takes its place.
+
+Time step
+---------
+
+The fastest edge of the pad is the IN edge of PAD to IN with the fastest
+PAD ramp (0.01 ns) and the lightest load on IN (0.01 pF). It was run at tt,
+25 C, VDDIO 3.30 V and VCCD 1.80 V with the ``arcs.sp`` deck, changing only
+the largest time step and ``reltol``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step
+     - reltol
+     - Time points
+     - IN rise delay (ns)
+     - IN rise transition (ps)
+     - IN fall transition (ps)
+   * - 2 ps
+     - 1e-3
+     - 9,549
+     - 1.28666
+     - 90.23
+     - 95.93
+   * - 10 ps
+     - 1e-3
+     - 1,939
+     - 1.28685
+     - 90.58
+     - 96.23
+   * - 100 ps
+     - 1e-3
+     - 252
+     - 1.30811
+     - 110.20
+     - 112.85
+   * - 100 ps
+     - 1e-4
+     - 368
+     - 1.28845
+     - 91.19
+     - 97.96
+
+At ngspice's default tolerance a 100 ps step moves the IN transition by
+20 ps against a 10 ps step, four times the 2 ps-floored bound of that
+entry. The decks therefore run with ``reltol = 1e-4``, which keeps the
+error near 2 ps against the 2 ps step for 46 % more time points.
+
+Training design
+---------------
+
+The training design is a D-optimal subset of the band's three-level grid,
+sized for a full quadratic in the four coordinates (15 terms) with a
+margin: 20 corners, drawn by the exchange algorithm of the fit extension
+with a fixed seed. ``doc/reports/training_design.md`` lists it. The Liberty
+corners lie off the three-level grid, so none of them is a training
+corner, and ``bin/ucpadmod liberty`` refuses a kit corner that is one.
+
+Response surfaces
+-----------------
+
+Every table entry is fitted as the logarithm of its value, by a polynomial
+of at most quadratic order with cross terms in the four coordinates, each
+normalised to the band. The fit is ridge-regularised least squares, and
+its terms are chosen by forward selection on the leave-one-out error
+(PRESS), which comes from the diagonal of the hat matrix. The fit fails
+when a point is fitted exactly, because its leave-one-out error would mean
+nothing.
+
+Liberty
+-------
+
+The OUT to PAD arc is written with the push-pull mode's ``when``
+condition. Its load index is the total capacitance of the PAD net, C_PAD
+plus the external load of the grid, where C_PAD is PAD's predicted
+capacitance with the driver off at that corner. ``signoff`` places the
+index value outside the pad, so its configuration adds a fixture of -C_PAD
+on PAD, with the corner's C_PAD as the parameter ``cpad``.
+``bin/ucpadmod liberty`` fails when that parameter differs from the
+written C_PAD.
+
+The PAD to IN arc has no ``when`` condition, because its kit condition
+(``!IB_MODE_SEL & !VTRIP_SEL``) is fixed by the ties. Each input pin
+carries the mean of its measured rise and fall capacitance.
