@@ -84,7 +84,7 @@ First review
    * - DR8
      - The CI sample did not fit the CI time on two cores.
      - serious
-     - CI uses a fixed design of fixed count, and repeats only two of its
+     - CI uses a fixed design of fixed count, and repeats only one of its
        corners against the committed training data.
      - ``.ci/run`` logs the time of each stage. A run under
        ``taskset -c 0,1`` has not been made.
@@ -153,9 +153,11 @@ in short.
      - CI's training runs alone exceed its time limit.
      - fixed
      - The parsed table vectors of the training corners are committed in
-       ``pads/training/`` with the netlist's hash. CI repeats two fixed
-       corners and fails on any difference (``bin/ucpadmod train
-       -check``, tests ``flow-*`` of the repeat check).
+       ``pads/training/`` with the fingerprint of the netlist they were
+       simulated on. CI extracts the netlist again, fails when its
+       fingerprint differs, repeats one fixed training corner and fails
+       on any difference beyond the repeat tolerance (``bin/ucpadmod
+       train -check``; tests ``flow-1.*`` and ``netlist-5.*``).
    * - 5
      - Weak-mode PAD edges lie far outside the PAD to IN table.
      - not built yet

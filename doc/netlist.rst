@@ -40,9 +40,17 @@ coupling capacitors, and then prepares it for ngspice.
    * - Wrapping
      - Writes the elements inside ``.subckt`` with the kit's port order
 
-The stage also records the netlist's content hash. The committed training
-data carry the hash of the netlist that they were simulated on, and every
-later stage fails when the two differ.
+The stage also records the netlist's fingerprint: a hash of every element
+line but the capacitors, the count of capacitors and their total. Magic
+writes the capacitors of the same layout in another order from one run to
+the next, and changes the seventh digit of a few values, so their lines
+cannot be hashed as they are. Two extractions of the pad, in the project's
+tree and in a fresh clone, gave the same device lines and 4,250
+capacitors, with totals of 7,363.18787 fF and 7,363.18786 fF. The committed
+training data carry the fingerprint of the netlist that they were
+simulated on, and every later stage fails when the device lines or the
+count differ, or when the totals differ by more than one part in a
+million.
 
 Results
 -------

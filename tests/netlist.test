@@ -133,6 +133,50 @@ test netlist-4.2 {hash changes when one element changes} -body {
     expr {[::ucpadmod::netlist::hash $cases/netlist_good.spice] eq [::ucpadmod::netlist::hash $changed]}
 } -result 0
 
+# Fingerprints of an extraction
+puts "netlist: fingerprints"
+set flat [file join $scratch flat.spice]
+set f [open $flat w]
+puts $f ".subckt demo A Y VDD VSS\nX0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 A VSS 2.00000f\nC1 Y VSS 1.00000f\nC2 A Y 0.50000f\n.ends"
+close $f
+
+proc fingerprint_of {name text} {
+    set path [file join $::scratch $name.spice]
+    set f [open $path w]
+    puts $f $text
+    close $f
+    return [::ucpadmod::netlist::fingerprint $path]
+}
+
+test netlist-5.1 {a fingerprint ignores the order of the capacitors} -body {
+    set other [fingerprint_of reordered ".subckt demo A Y VDD VSS\nX0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 A Y 0.50000f\nC1 A VSS 2.00000f\nC2 Y VSS 1.00000f\n.ends"]
+    ::ucpadmod::netlist::same [::ucpadmod::netlist::fingerprint $flat] $other
+} -result 1
+
+test netlist-5.2 {a change in the seventh digit of one capacitor is the same extraction} -body {
+    set other [fingerprint_of digit ".subckt demo A Y VDD VSS\nX0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 A VSS 2.000001f\nC1 Y VSS 1.00000f\nC2 A Y 0.50000f\n.ends"]
+    ::ucpadmod::netlist::same [::ucpadmod::netlist::fingerprint $flat] $other
+} -result 1
+
+test netlist-5.3 {a capacitance change just past one part in a million is another extraction} -body {
+    set other [fingerprint_of total ".subckt demo A Y VDD VSS\nX0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 A VSS 2.00001f\nC1 Y VSS 1.00000f\nC2 A Y 0.50000f\n.ends"]
+    ::ucpadmod::netlist::same [::ucpadmod::netlist::fingerprint $flat] $other
+} -result 0
+
+test netlist-5.4 {a changed transistor is another extraction} -body {
+    set other [fingerprint_of device ".subckt demo A Y VDD VSS\nX0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3\nC0 A VSS 2.00000f\nC1 Y VSS 1.00000f\nC2 A Y 0.50000f\n.ends"]
+    ::ucpadmod::netlist::same [::ucpadmod::netlist::fingerprint $flat] $other
+} -result 0
+
+test netlist-5.5 {one capacitor more is another extraction} -body {
+    set other [fingerprint_of count ".subckt demo A Y VDD VSS\nX0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 A VSS 2.00000f\nC1 Y VSS 1.00000f\nC2 A Y 0.50000f\nC3 A Y 0f\n.ends"]
+    ::ucpadmod::netlist::same [::ucpadmod::netlist::fingerprint $flat] $other
+} -result 0
+
+test netlist-5.6 {a fingerprint without its capacitance fails} -body {
+    ::ucpadmod::netlist::same [::ucpadmod::netlist::fingerprint $flat] {devices x capacitors 3}
+} -returnCodes error -result {fingerprint lacks 'capacitance_ff'}
+
 # Remove the scratch folder
 file delete -force $scratch
 catch {file delete build/test-tmp}

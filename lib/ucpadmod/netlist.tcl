@@ -259,3 +259,45 @@ proc ::ucpadmod::netlist::hash {path} {
     }
     return [::sha2::sha256 -hex $text]
 }
+
+# Fingerprint that ties results to a netlist: the exact device lines, the
+# count of capacitors and their total. Magic writes the capacitors of the
+# same layout in another order, and with the seventh digit of a few values
+# changed, from one run to the next, so their lines cannot be hashed.
+proc ::ucpadmod::netlist::fingerprint {path} {
+    package require sha256
+    set devices {}
+    set capacitors {}
+    foreach line [lines $path] {
+        set line [string trim $line]
+        if {$line eq "" || [string match {\**} $line]} {
+            continue
+        }
+        if {[string match {[Cc]*} $line]} {
+            lappend capacitors $line
+        } else {
+            append devices [join [regexp -all -inline {\S+} $line]] \n
+        }
+    }
+    return [dict create devices [::sha2::sha256 -hex $devices] \
+        capacitors [llength $capacitors] \
+        capacitance_ff [format %.6f [capacitance $capacitors]]]
+}
+
+# Whether two fingerprints belong to the same extraction
+proc ::ucpadmod::netlist::same {a b {relative 1e-6}} {
+    foreach key {devices capacitors capacitance_ff} {
+        if {![dict exists $a $key] || ![dict exists $b $key]} {
+            error "fingerprint lacks '$key'"
+        }
+    }
+    if {[dict get $a devices] ne [dict get $b devices]} {
+        return 0
+    }
+    if {[dict get $a capacitors] != [dict get $b capacitors]} {
+        return 0
+    }
+    set ca [dict get $a capacitance_ff]
+    set cb [dict get $b capacitance_ff]
+    return [expr {abs($ca - $cb) <= $relative * max(abs($ca), abs($cb))}]
+}

@@ -11,7 +11,7 @@ You need two commands.
 | command | what it does |
 |---|---|
 | `make models` | installs what is missing, builds the extension, extracts the pad, simulates every training corner and writes the Liberty files under `build/lib/` |
-| `make test` | runs the tcltest files, then extracts the pad, repeats two training corners against the committed training data, writes the Liberty files and runs `signoff run signoff/gpiov2.toml` once |
+| `make test` | runs the tcltest files, then extracts the pad, repeats one training corner against the committed training data, writes the Liberty files and runs `signoff run signoff/gpiov2.toml` once |
 
 `make test` is what CI runs. It takes about an hour on eight cores, most of it in `signoff`.
 
@@ -27,7 +27,7 @@ The IBIS files will be read back by the IBIS parser of PyIBIS-AMI (`pyibisami.ib
 
 1. `bin/ucpadmod netlist` extracts the pad's layout with Magic (capacitance only, 0.1 fF threshold), maps the two out-of-bin ESD transistors of the input path to `sky130_fd_pr__nfet_g5v0d10v5` of the same size, drops conductors that only capacitors touch, fails on a floating node, and compares a device-only extraction with the kit's schematic in netgen. The result is `build/netlist/sky130_fd_io__top_gpiov2.spice`, the netlist that every run and `signoff` simulate.
 2. `bin/ucpadmod design` writes the fixed training design, a D-optimal subset of the band's three-level grid (`doc/reports/training_design.md`).
-3. `bin/ucpadmod train` simulates the training corners with the decks in `decks/`, one ngspice process for each job, and parses every waveform back. `-commit` replaces the committed training data in `pads/training/`, and `-check` repeats the two check corners and fails on any difference.
+3. `bin/ucpadmod train` simulates the training corners with the decks in `decks/`, one ngspice process for each job, and parses every waveform back. `-commit` replaces the committed training data in `pads/training/`, `-check` repeats the check corner and fails on any difference, and `-resume` runs again only the jobs of an earlier run that did not finish.
 4. `bin/ucpadmod liberty` fits one surface per table entry and writes a Liberty file per kit corner.
 5. `bin/ucpadmod kit` and `bin/ucpadmod padin` are the two benches that `signoff` runs besides its own checks.
 
