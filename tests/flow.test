@@ -381,6 +381,35 @@ test flow-7.3 {SignoffCpad fails on an unknown corner} -body {
     ::ucpadmod::flow::SignoffCpad $toml nokit
 } -returnCodes error -match glob -result {*no corner nokit}
 
+# Follow the include line of signoff's netlist file
+test flow-8.1 {IncludedNetlist follows one include line} -body {
+    set path [file join $scratch cells.spice]
+    set f [open $path w]
+    puts $f "* The cells of bench padin\n.include \"build/netlist/pad.spice\""
+    close $f
+    ::ucpadmod::flow::IncludedNetlist $path
+} -result build/netlist/pad.spice
+
+test flow-8.2 {IncludedNetlist keeps a file without include lines} -body {
+    set path [file join $scratch plain.spice]
+    set f [open $path w]
+    puts $f ".subckt demo A Y\n.ends"
+    close $f
+    ::ucpadmod::flow::IncludedNetlist $path
+} -result [file join $scratch plain.spice]
+
+test flow-8.3 {IncludedNetlist fails on two include lines} -body {
+    set path [file join $scratch two.spice]
+    set f [open $path w]
+    puts $f ".include a.spice\n.include b.spice"
+    close $f
+    ::ucpadmod::flow::IncludedNetlist $path
+} -returnCodes error -match glob -result {*includes several files}
+
+test flow-8.4 {IncludedNetlist fails on a missing file} -body {
+    ::ucpadmod::flow::IncludedNetlist [file join $scratch missing.spice]
+} -returnCodes error -match glob -result {cannot read *missing.spice}
+
 # Remove the scratch folder
 file delete -force $scratch
 catch {file delete build/test-tmp}

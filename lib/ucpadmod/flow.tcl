@@ -550,12 +550,40 @@ proc ::ucpadmod::flow::kit_bench {options} {
     set corner [BenchCorner $options]
     set ours [LibertyPath $pad $corner]
     set kit [::ucpadmod::kit::kit_path $corner]
+
+    # Check that the Liberty file comes from the netlist that signoff judges
+    if {[info exists ::env(SIGNOFF_NETLIST)]} {
+        variable training_file
+        set netlist [IncludedNetlist $::env(SIGNOFF_NETLIST)]
+        set training [::ucpadmod::model::read_training $training_file]
+        set then {}
+        foreach key {devices capacitors capacitance_ff} {
+            dict set then $key [dict get $training header netlist_$key]
+        }
+        if {![::ucpadmod::netlist::same $then [::ucpadmod::netlist::fingerprint $netlist]]} {
+            error "signoff's netlist $netlist is not the one the training data come from"
+        }
+        puts "kit: signoff's netlist is the training data's ($netlist)"
+    }
     set result [::ucpadmod::kit::bench $ours $kit [Ties $pad]]
     set worst [dict get $result worst]
     puts "kit: $ours against the kit's table of $corner"
     puts "kit: [dict get $result count] entries of [llength [dict get $result matched]] arcs compared"
     puts "kit: worst entry $worst"
     puts [format "median_error_pct = %.4f" [dict get $result median_error_pct]]
+}
+
+# Netlist that a file holds, following the include lines that signoff writes
+proc ::ucpadmod::flow::IncludedNetlist {path} {
+    set text [Read $path]
+    set includes [regexp -all -inline -line {^\s*\.include\s+"?([^"\s]+)"?\s*$} $text]
+    if {[llength $includes] == 2} {
+        return [lindex $includes 1]
+    }
+    if {[llength $includes] > 2} {
+        error "$path includes several files"
+    }
+    return $path
 }
 
 # Points of the PAD to IN bench: the grid and the middle of each cell
@@ -623,7 +651,8 @@ proc ::ucpadmod::flow::padin_bench {options} {
     set grid [dict get $pad grids pad_in]
     lassign [PadinPoints $grid] transitions loads mid_transitions mid_loads
     set template [file join decks arcs.sp]
-    set key [::sha2::sha256 -hex [join [list [::ucpadmod::netlist::hash $netlist] $header_text \
+    set key [::sha2::sha256 -hex [join [list \
+        [::ucpadmod::netlist::fingerprint [IncludedNetlist $netlist]] $header_text \
         $name $vccd $vddio $temp $transitions $loads $mid_transitions $mid_loads \
         [Read $template] [::ucpadmod::characterise::tmax pad_in 0]] \n]]
     set cache [file join build padin $name [string range $key 0 15]]
