@@ -29,4 +29,4 @@ temperature levels). The corners marked as checked are simulated again in CI.
 | 16 | 1 | 3.300 | 1.950 | -40 |  |
 | 17 | 1 | 3.630 | 1.600 | 125 |  |
 | 18 | 1 | 3.630 | 1.775 | -40 |  |
-| 19 | 1 | 3.630 | 1.950 | 125 | yes |
+| 19 | 1 | 3.630 | 1.950 | 125 |  |
