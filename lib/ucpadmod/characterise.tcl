@@ -260,20 +260,15 @@ proc ::ucpadmod::characterise::collect {folder} {
                 set vccd [lindex $vccd end]
             }
             switch -- [dict get $job kind] {
-                out_pad {
-                    set j [dict get $job load_index]
-                    set measured [::ucpadmod::measure::edges $time $first $second $vccd $vddio [dict get $job edges]]
+                out_pad - pad_in {
+                    # Take OUT in VCCD and PAD in VDDIO, or PAD in and IN out
+                    set arc [dict get $job kind]
+                    set rails [expr {$arc eq "out_pad" ? [list $vccd $vddio] : [list $vddio $vccd]}]
+                    set measured [::ucpadmod::measure::edges $time $first $second {*}$rails \
+                        [dict get $job edges]]
                     ::ucpadmod::measure::cross_check [dict get [lindex $measured 0] delay] [lindex $meas $i]
                     foreach m $measured {
-                        Store results $id out_pad $m $j
-                    }
-                }
-                pad_in {
-                    set j [dict get $job load_index]
-                    set measured [::ucpadmod::measure::edges $time $first $second $vddio $vccd [dict get $job edges]]
-                    ::ucpadmod::measure::cross_check [dict get [lindex $measured 0] delay] [lindex $meas $i]
-                    foreach m $measured {
-                        Store results $id pad_in $m $j
+                        Store results $id $arc $m [dict get $job load_index]
                     }
                 }
                 pincap {

@@ -4,14 +4,20 @@ package provide ucpadmod::measure 1.0
 
 namespace eval ::ucpadmod::measure {}
 
-# Fail on any ngspice error in a log, and check each expected tag
-proc ::ucpadmod::measure::check_log {path tags} {
+# Text of an ngspice log
+proc ::ucpadmod::measure::ReadLog {path} {
     if {![file readable $path]} {
         error "ngspice log not found: $path"
     }
     set f [open $path]
     set text [read $f]
     close $f
+    return $text
+}
+
+# Fail on any ngspice error in a log, and check each expected tag
+proc ::ucpadmod::measure::check_log {path tags} {
+    set text [ReadLog $path]
     set patterns {
         {(?i)^\s*error}
         {(?i)\merror:}
@@ -181,14 +187,8 @@ proc ::ucpadmod::measure::charge {time current from to} {
 
 # Values that ngspice's meas printed under one name, in run order
 proc ::ucpadmod::measure::meas_values {path name} {
-    if {![file readable $path]} {
-        error "ngspice log not found: $path"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
     set values {}
-    foreach line [split $text \n] {
+    foreach line [split [ReadLog $path] \n] {
         if {[regexp "^$name\\s*=\\s*(\\S+)" $line -> value]} {
             if {![string is double -strict $value]} {
                 error "$path: $name is no number: $value"
