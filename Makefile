@@ -13,8 +13,18 @@ models: deps ext netlist
 	$(UCPADMOD) train
 	$(UCPADMOD) liberty -training build/runs/train/training.tcl
 
-# Unit tests, then the whole sign-off on the committed training data
-test: deps ext unit netlist check-training liberty signoff
+# Unit tests, then the whole sign-off on the committed training data. The
+# repeat of the check corner runs beside the sign-off on four workers,
+# because neither needs the other, and both must pass.
+test: deps ext unit netlist
+	@mkdir -p build
+	@($(STAGE) check-training $(UCPADMOD) train -check -workers 4 > build/check-training.log 2>&1; \
+		echo $$? > build/check-training.status) & \
+	$(MAKE) --no-print-directory liberty signoff; status=$$?; \
+	wait; cat build/check-training.log; \
+	check=$$(cat build/check-training.status); \
+	echo "test: sign-off exit $$status, check-training exit $$check"; \
+	[ $$status -eq 0 ] && [ $$check -eq 0 ]
 
 deps:
 	sh .ci/install
