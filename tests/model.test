@@ -186,6 +186,32 @@ test model-3.2 {fit names the first corner when that one lacks an entry} -body {
     ::ucpadmod::model::fit 3v3 $data
 } -returnCodes error -result {corner c00 lacks entry out_pad.rise_transition.0.01.0 that other corners have}
 
+test model-3.5 {a corner may lack a whole kind, and its surfaces refuse corners outside their box} -body {
+    set inputs pad_in.cell_rise.0.01.0
+    set data [training [list $rise linear $inputs quadratic]]
+    dict for {id item} [dict get $data corners] {
+        if {[dict get $item corner process] > 0} {
+            dict unset data corners $id entries $inputs
+        }
+    }
+    set fits [::ucpadmod::model::fit 3v3 $data]
+    set inside [::ucpadmod::model::predict $fits $tt]
+    set outside [catch {::ucpadmod::model::predict $fits {process 0.5 vddio 3.3 vccd 1.8 temp 25}} message]
+    list [near [dict get $inside $inputs] [quadratic $tt] 1e-6] $outside $message
+} -result {1 1 {entry pad_in.cell_rise.0.01.0 was fitted on corners whose process does not reach this corner's}}
+
+test model-3.6 {fit fails on an entry with fewer corners than the minimum} -body {
+    set inputs pad_in.cell_rise.0.01.0
+    set data [training [list $rise linear $inputs quadratic]]
+    set kept 0
+    dict for {id item} [dict get $data corners] {
+        if {[incr kept] > 7} {
+            dict unset data corners $id entries $inputs
+        }
+    }
+    ::ucpadmod::model::fit 3v3 $data
+} -returnCodes error -result {entry pad_in.cell_rise.0.01.0 has 7 training corners, fewer than 8}
+
 test model-3.3 {fit fails on an entry of zero} -body {
     set data [training [list $rise linear $slew quadratic]]
     dict set data corners c11 entries $slew 0

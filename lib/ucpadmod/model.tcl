@@ -72,45 +72,83 @@ proc ::ucpadmod::model::write_training {path header results} {
     file rename -force $tmp $path
 }
 
-# Fit one surface per entry, on the logarithm of the entry
-proc ::ucpadmod::model::fit {band training} {
+# Fit one surface per entry, on the logarithm of the entry. A corner holds
+# every entry of a kind (out_pad, pad_in, cap) or none of that kind, and
+# each surface remembers the box of the corners it was fitted on.
+proc ::ucpadmod::model::fit {band training {minimum 8}} {
     set corners [dict get $training corners]
     set keys {}
     dict for {id item} $corners {
         lappend keys {*}[dict keys [dict get $item entries]]
     }
     set keys [lsort -unique $keys]
+
+    # Check that each corner has whole kinds
+    set kinds [dict create]
+    foreach key $keys {
+        dict lappend kinds [lindex [split $key .] 0] $key
+    }
     dict for {id item} $corners {
-        foreach key $keys {
-            if {![dict exists $item entries $key]} {
-                error "corner $id lacks entry $key that other corners have"
+        dict for {kind members} $kinds {
+            set present [dict filter [dict get $item entries] script {key value} {
+                expr {$key in $members}
+            }]
+            if {[dict size $present] && [dict size $present] != [llength $members]} {
+                foreach key $members {
+                    if {![dict exists $item entries $key]} {
+                        error "corner $id lacks entry $key that other corners have"
+                    }
+                }
             }
         }
     }
-    set rows {}
-    dict for {id item} $corners {
-        lappend rows [::ucpadmod::band::normalise $band [dict get $item corner]]
-    }
+
     set models [dict create]
     foreach key $keys {
+        set rows {}
         set y {}
         dict for {id item} $corners {
+            if {![dict exists $item entries $key]} {
+                continue
+            }
             set value [dict get $item entries $key]
             if {$value <= 0} {
                 error "entry $key of corner $id is not positive: $value"
             }
+            lappend rows [::ucpadmod::band::normalise $band [dict get $item corner]]
             lappend y [expr {log($value)}]
         }
-        dict set models $key [::ucpadmod::surface::fit $rows $y]
+        if {[llength $rows] < $minimum} {
+            error "entry $key has [llength $rows] training corners, fewer than $minimum"
+        }
+        set model [::ucpadmod::surface::fit $rows $y]
+        set low {}
+        set high {}
+        for {set i 0} {$i < [llength [lindex $rows 0]]} {incr i} {
+            set column [lmap row $rows {lindex $row $i}]
+            lappend low [tcl::mathfunc::min {*}$column]
+            lappend high [tcl::mathfunc::max {*}$column]
+        }
+        dict set model low $low
+        dict set model high $high
+        dict set models $key $model
     }
     return [dict create band $band models $models]
 }
 
-# Predict every entry at a corner
+# Predict every entry at a corner, never outside an entry's training box
 proc ::ucpadmod::model::predict {fits corner} {
     set x [::ucpadmod::band::normalise [dict get $fits band] $corner]
     set result [dict create]
     dict for {key model} [dict get $fits models] {
+        if {[dict exists $model low]} {
+            foreach value $x low [dict get $model low] high [dict get $model high] \
+                    axis {process vddio vccd temp} {
+                if {$value < $low - 1e-9 || $value > $high + 1e-9} {
+                    error "entry $key was fitted on corners whose $axis does not reach this corner's"
+                }
+            }
+        }
         dict set result $key [expr {exp([::ucpadmod::surface::predict $model $x])}]
     }
     return $result
