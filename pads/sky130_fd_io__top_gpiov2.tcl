@@ -66,7 +66,7 @@ grid out_pad {
 # Liberty grids of PAD to IN: PAD transition (ns) and the load on IN (pF)
 grid pad_in {
     transition {0.01 2.5 5.0 10.0}
-    load       {0.01 0.1 0.4 1.4}
+    load       {0.01 0.1 0.4}
 }
 
 # Cost of one corner on the extracted netlist, one ngspice thread

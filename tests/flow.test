@@ -267,7 +267,7 @@ test flow-5.3 {Library writes every OUT to PAD entry where it belongs} -body {
 test flow-5.4 {Library indexes PAD to IN by the pad's transitions and loads} -body {
     set table [dict get [arc_of $tree IN PAD] tables cell_fall]
     list [dict get $table index_1] [dict get $table index_2]
-} -result {{0.01 2.5 5.0 10.0} {0.01 0.1 0.4 1.4}}
+} -result {{0.01 2.5 5.0 10.0} {0.01 0.1 0.4}}
 
 test flow-5.5 {Library writes every PAD to IN entry where it belongs} -body {
     set grid [dict get $pad grids pad_in]
@@ -278,7 +278,7 @@ test flow-5.5 {Library writes every PAD to IN entry where it belongs} -body {
 test flow-5.6 {Library gives PAD the largest load and transition of the grids} -body {
     list [near [pin_attribute $tree PAD max_capacitance] 52.111112 1e-6] \
         [pin_attribute $tree PAD max_transition] [pin_attribute $tree IN max_capacitance]
-} -result {1 10 1.4}
+} -result {1 10 0.4}
 
 test flow-5.7 {Library gives each input the mean of its two capacitances} -body {
     lmap pin {OUT OE_N SLOW INP_DIS} {
