@@ -309,6 +309,20 @@ test collect-5.3 {finished is false without a log} -body {
     ::ucpadmod::characterise::finished [file join $scratch nowhere] 1
 } -result 0
 
+# Leave a job out of the collection
+test collect-6.1 {collect fails on a job whose run is missing} -body {
+    set folder [file join $scratch skipped]
+    file mkdir $folder
+    set f [open [file join $folder manifest.tcl] w]
+    puts $f "# Written by the test\njob {name lost kind pad_in load 0.1 load_index 1 edges {} corners {{process 0 vddio 3.3 vccd 1.8 temp 25}}}"
+    close $f
+    ::ucpadmod::characterise::collect $folder
+} -returnCodes error -match glob -result {ngspice log not found: *lost*}
+
+test collect-6.2 {collect leaves out a skipped job} -body {
+    ::ucpadmod::characterise::collect [file join $scratch skipped] {lost}
+} -result {}
+
 # Remove the scratch folder
 file delete -force $scratch
 catch {file delete build/test-tmp}

@@ -174,17 +174,19 @@ test model-2.3 {predict refuses a corner outside the band} -body {
     ::ucpadmod::model::predict $fits {process 0 vddio 1.8 vccd 1.8 temp 25}
 } -returnCodes error -result {vddio 1.8 lies outside the 3v3 band's range 2.97 to 3.63}
 
-test model-3.1 {fit fails when a corner lacks an entry} -body {
+test model-3.1 {an entry that a corner lacks is fitted on the other corners} -body {
     set data [training [list $rise linear $slew quadratic]]
     dict unset data corners c07 entries $slew
-    ::ucpadmod::model::fit 3v3 $data
-} -returnCodes error -result {corner c07 lacks entry out_pad.rise_transition.0.01.0 that other corners have}
+    set fits [::ucpadmod::model::fit 3v3 $data]
+    list [dict get $fits models $slew n] [dict get $fits models $rise n]
+} -result {19 20}
 
-test model-3.2 {fit names the first corner when that one lacks an entry} -body {
+test model-3.2 {the surface of an entry that a corner lacks still predicts it} -body {
     set data [training [list $rise linear $slew quadratic]]
     dict unset data corners c00 entries $slew
-    ::ucpadmod::model::fit 3v3 $data
-} -returnCodes error -result {corner c00 lacks entry out_pad.rise_transition.0.01.0 that other corners have}
+    set fits [::ucpadmod::model::fit 3v3 $data]
+    near [dict get [::ucpadmod::model::predict $fits $tt] $slew] [quadratic $tt] 1e-6
+} -result 1
 
 test model-3.5 {a corner may lack a whole kind, and its surfaces refuse corners outside their box} -body {
     set inputs pad_in.cell_rise.0.01.0

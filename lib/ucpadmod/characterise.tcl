@@ -230,10 +230,13 @@ proc ::ucpadmod::characterise::manifest {folder} {
 }
 
 # Measure every job of a run folder into table entries per corner
-proc ::ucpadmod::characterise::collect {folder} {
+proc ::ucpadmod::characterise::collect {folder {skip {}}} {
     set results [dict create]
     foreach job [manifest $folder] {
         set name [dict get $job name]
+        if {$name in $skip} {
+            continue
+        }
         set run [file join $folder $name]
         set corners [dict get $job corners]
         set tags {}

@@ -214,7 +214,8 @@ proc ::ucpadmod::flow::train {options} {
     variable band
     variable check_corners
     variable training_file
-    set options [Options $options {-check 0 -commit 0 -resume 0 -workers 0}]
+    set options [Options $options {-check 0 -commit 0 -resume 0 -workers 0 -skip {}}]
+    set skip [split [dict get $options -skip] ,]
     set pad [Pad]
     set netlist [NetlistPath $pad]
     if {![file exists $netlist]} {
@@ -244,6 +245,9 @@ proc ::ucpadmod::flow::train {options} {
         set open {}
         foreach job [::ucpadmod::characterise::manifest $folder] {
             set name [dict get $job name]
+            if {$name in $skip} {
+                continue
+            }
             if {![::ucpadmod::characterise::finished [file join $folder $name] \
                     [llength [dict get $job corners]]]} {
                 lappend open [lsearch -inline -index 0 $jobs $name]
@@ -262,9 +266,12 @@ proc ::ucpadmod::flow::train {options} {
         ::ucpadmod::run::pool_or_die $list -workers $workers
     }
     puts "train: simulation took [expr {[clock seconds] - $start}] s on $workers workers"
-    set results [::ucpadmod::characterise::collect $folder]
+    foreach name $skip {
+        puts "train: job $name is left out, and its entries are fitted on the other corners"
+    }
+    set results [::ucpadmod::characterise::collect $folder $skip]
     package require ucpadmod::model
-    set header [dict create band $band mode $mode corners [llength $corners]]
+    set header [dict create band $band mode $mode corners [llength $corners] skipped $skip]
     dict for {key value} $fingerprint {
         dict set header netlist_$key $value
     }

@@ -72,9 +72,8 @@ proc ::ucpadmod::model::write_training {path header results} {
     file rename -force $tmp $path
 }
 
-# Fit one surface per entry, on the logarithm of the entry. A corner holds
-# every entry of a kind (out_pad, pad_in, cap) or none of that kind, and
-# each surface remembers the box of the corners it was fitted on.
+# Fit one surface per entry, on the logarithm of the entry, over the
+# corners that hold it. Each surface remembers the box of its corners.
 proc ::ucpadmod::model::fit {band training {minimum 8}} {
     set corners [dict get $training corners]
     set keys {}
@@ -82,26 +81,6 @@ proc ::ucpadmod::model::fit {band training {minimum 8}} {
         lappend keys {*}[dict keys [dict get $item entries]]
     }
     set keys [lsort -unique $keys]
-
-    # Check that each corner has whole kinds
-    set kinds [dict create]
-    foreach key $keys {
-        dict lappend kinds [lindex [split $key .] 0] $key
-    }
-    dict for {id item} $corners {
-        dict for {kind members} $kinds {
-            set present [dict filter [dict get $item entries] script {key value} {
-                expr {$key in $members}
-            }]
-            if {[dict size $present] && [dict size $present] != [llength $members]} {
-                foreach key $members {
-                    if {![dict exists $item entries $key]} {
-                        error "corner $id lacks entry $key that other corners have"
-                    }
-                }
-            }
-        }
-    }
 
     set models [dict create]
     foreach key $keys {
