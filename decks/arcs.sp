@@ -14,7 +14,8 @@ vramp ramp 0 pwl(@RAMP@)
 bpad pad_source 0 v = v(vddio) * v(ramp)
 rpad pad_source pad 1
 
-* Pad with its output disabled
+* Pad with its output disabled, and OUT held low so that no gate floats
+vout out 0 dc 0
 @INSTANCE@
 
 * Load on IN

@@ -17,7 +17,7 @@ namespace eval ::ucpadmod::flow {
     variable design_count 20
     variable design_seed 130
     # Training corners that CI simulates again, by their place in the design
-    variable check_corners {0}
+    variable check_corners {11}
     variable liberty_corners {tt_tt_025C_1v80_3v30 ss_ss_100C_1v60_3v00}
     # Highest process coordinate of the design's corners that this sample
     # simulates. Its PAD to IN runs cost 15 to 25 core-minutes a corner and

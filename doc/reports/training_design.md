@@ -14,7 +14,7 @@ The corner marked as checked is simulated again in CI.
 
 | # | process | VDDIO (V) | VCCD (V) | T (C) | simulated | checked in CI |
 |---|---|---|---|---|---|---|
-| 0 | -1 | 2.970 | 1.600 | 125 | yes | yes |
+| 0 | -1 | 2.970 | 1.600 | 125 | yes |  |
 | 1 | -1 | 2.970 | 1.950 | -40 | yes |  |
 | 2 | -1 | 2.970 | 1.950 | 125 | yes |  |
 | 3 | -1 | 3.300 | 1.600 | -40 | yes |  |
@@ -25,7 +25,7 @@ The corner marked as checked is simulated again in CI.
 | 8 | 0 | 2.970 | 1.775 | 42.5 | yes |  |
 | 9 | 0 | 3.300 | 1.775 | 125 | yes |  |
 | 10 | 0 | 3.630 | 1.600 | -40 | yes |  |
-| 11 | 0 | 3.630 | 1.950 | -40 | yes |  |
+| 11 | 0 | 3.630 | 1.950 | -40 | yes | yes |
 | 12 | 1 | 2.970 | 1.600 | -40 | no |  |
 | 13 | 1 | 2.970 | 1.600 | 125 | no |  |
 | 14 | 1 | 2.970 | 1.950 | 125 | no |  |
