@@ -117,12 +117,8 @@ with a fixed seed. ``doc/reports/training_design.md`` lists it. The Liberty
 corners lie off the three-level grid, so none of them is a training
 corner, and ``bin/ucpadmod liberty`` refuses a kit corner that is one.
 
-This sample simulates the 12 corners of the design with p of 0 or less.
-The PAD to IN runs cost 15 to 25 core-minutes a corner and load, and the
-eight corners at p = +1 did not fit in the time of the run. Both Liberty
-corners (p = 0 and p = -1) lie inside the simulated corners. Each surface
-keeps the box of the corners it was fitted on, and a prediction outside
-that box is refused, so no table is extrapolated towards p = +1.
+Each surface keeps the box of the corners it was fitted on, and a
+prediction outside that box is refused, so no table is extrapolated.
 
 Response surfaces
 -----------------

@@ -19,12 +19,6 @@ namespace eval ::ucpadmod::flow {
     # Training corners that CI simulates again, by their place in the design
     variable check_corners {11}
     variable liberty_corners {tt_tt_025C_1v80_3v30 ss_ss_100C_1v60_3v00}
-    # Highest process coordinate of the design's corners that this sample
-    # simulates. Its PAD to IN runs cost 15 to 25 core-minutes a corner and
-    # load, so the eight corners at p = +1 are left out; both Liberty
-    # corners lie at p = 0 and p = -1, inside the corners that are fitted,
-    # and a prediction outside them is refused.
-    variable process_max 0
     variable training_file pads/training/sky130_fd_io__top_gpiov2_3v3_push_pull.tcl
     # Relative difference allowed between a committed and a repeated run.
     # Magic orders the capacitors of each extraction differently, which
@@ -157,26 +151,12 @@ proc ::ucpadmod::flow::Design {} {
     return [::ucpadmod::band::design $band $design_count $design_seed $exclude]
 }
 
-# Corners of the design that this sample simulates
-proc ::ucpadmod::flow::Simulated {corners} {
-    variable process_max
-    set result {}
-    foreach corner $corners {
-        if {[dict get $corner process] <= $process_max} {
-            lappend result $corner
-        }
-    }
-    return $result
-}
-
 proc ::ucpadmod::flow::design {options} {
     variable band
     variable design_count
     variable design_seed
     variable check_corners
-    variable process_max
     set corners [Design]
-    set simulated [Simulated $corners]
     set path [file join doc reports training_design.md]
     set f [open $path w]
     puts $f "# Training design of the $band band"
@@ -187,25 +167,19 @@ proc ::ucpadmod::flow::design {options} {
     puts $f "for a full quadratic in the four coordinates (15 terms), drawn with the fixed"
     puts $f "seed $design_seed. It holds $design_count corners, against [::ucpadmod::band::sweep_count]"
     puts $f "corners of the full sweep of the band (5 process, 5 VDDIO, 4 VCCD and 6"
-    puts $f "temperature levels)."
+    puts $f "temperature levels). The corner marked as checked is simulated again in CI."
     puts $f ""
-    puts $f "This sample simulates the [llength $simulated] corners with a process coordinate of"
-    puts $f "$process_max or less, which hold both Liberty corners, and leaves the others out."
-    puts $f "The corner marked as checked is simulated again in CI."
-    puts $f ""
-    puts $f "| # | process | VDDIO (V) | VCCD (V) | T (C) | simulated | checked in CI |"
-    puts $f "|---|---|---|---|---|---|---|"
+    puts $f "| # | process | VDDIO (V) | VCCD (V) | T (C) | checked in CI |"
+    puts $f "|---|---|---|---|---|---|"
     set i 0
     foreach corner $corners {
-        set index [lsearch -exact $simulated $corner]
-        puts $f [format "| %d | %g | %.3f | %.3f | %g | %s | %s |" $i [dict get $corner process] \
+        puts $f [format "| %d | %g | %.3f | %.3f | %g | %s |" $i [dict get $corner process] \
             [dict get $corner vddio] [dict get $corner vccd] [dict get $corner temp] \
-            [expr {$index >= 0 ? "yes" : "no"}] \
-            [expr {$index >= 0 && $index in $check_corners ? "yes" : ""}]]
+            [expr {$i in $check_corners ? "yes" : ""}]]
         incr i
     }
     close $f
-    puts "design: $design_count corners of [::ucpadmod::band::sweep_count], [llength $simulated] simulated, written to $path"
+    puts "design: $design_count corners of [::ucpadmod::band::sweep_count], written to $path"
 }
 
 # Training runs, or the repeat of the check corners against the committed file
@@ -222,7 +196,7 @@ proc ::ucpadmod::flow::train {options} {
         error "no netlist; run the netlist stage first"
     }
     set fingerprint [::ucpadmod::netlist::fingerprint $netlist]
-    set corners [Simulated [Design]]
+    set corners [Design]
     if {[dict get $options -check]} {
         Hash $pad [::ucpadmod::model::read_training $training_file]
         set corners [lmap i $check_corners {lindex $corners $i}]

@@ -6,31 +6,27 @@ The design is a D-optimal subset of the band's three-level grid (81 corners)
 for a full quadratic in the four coordinates (15 terms), drawn with the fixed
 seed 130. It holds 20 corners, against 600
 corners of the full sweep of the band (5 process, 5 VDDIO, 4 VCCD and 6
-temperature levels).
+temperature levels). The corner marked as checked is simulated again in CI.
 
-This sample simulates the 12 corners with a process coordinate of
-0 or less, which hold both Liberty corners, and leaves the others out.
-The corner marked as checked is simulated again in CI.
-
-| # | process | VDDIO (V) | VCCD (V) | T (C) | simulated | checked in CI |
-|---|---|---|---|---|---|---|
-| 0 | -1 | 2.970 | 1.600 | 125 | yes |  |
-| 1 | -1 | 2.970 | 1.950 | -40 | yes |  |
-| 2 | -1 | 2.970 | 1.950 | 125 | yes |  |
-| 3 | -1 | 3.300 | 1.600 | -40 | yes |  |
-| 4 | -1 | 3.630 | 1.600 | 125 | yes |  |
-| 5 | -1 | 3.630 | 1.775 | -40 | yes |  |
-| 6 | -1 | 3.630 | 1.950 | 42.5 | yes |  |
-| 7 | -1 | 3.630 | 1.950 | 125 | yes |  |
-| 8 | 0 | 2.970 | 1.775 | 42.5 | yes |  |
-| 9 | 0 | 3.300 | 1.775 | 125 | yes |  |
-| 10 | 0 | 3.630 | 1.600 | -40 | yes |  |
-| 11 | 0 | 3.630 | 1.950 | -40 | yes | yes |
-| 12 | 1 | 2.970 | 1.600 | -40 | no |  |
-| 13 | 1 | 2.970 | 1.600 | 125 | no |  |
-| 14 | 1 | 2.970 | 1.950 | 125 | no |  |
-| 15 | 1 | 3.300 | 1.600 | 42.5 | no |  |
-| 16 | 1 | 3.300 | 1.950 | -40 | no |  |
-| 17 | 1 | 3.630 | 1.600 | 125 | no |  |
-| 18 | 1 | 3.630 | 1.775 | -40 | no |  |
-| 19 | 1 | 3.630 | 1.950 | 125 | no |  |
+| # | process | VDDIO (V) | VCCD (V) | T (C) | checked in CI |
+|---|---|---|---|---|---|
+| 0 | -1 | 2.970 | 1.600 | 125 |  |
+| 1 | -1 | 2.970 | 1.950 | -40 |  |
+| 2 | -1 | 2.970 | 1.950 | 125 |  |
+| 3 | -1 | 3.300 | 1.600 | -40 |  |
+| 4 | -1 | 3.630 | 1.600 | 125 |  |
+| 5 | -1 | 3.630 | 1.775 | -40 |  |
+| 6 | -1 | 3.630 | 1.950 | 42.5 |  |
+| 7 | -1 | 3.630 | 1.950 | 125 |  |
+| 8 | 0 | 2.970 | 1.775 | 42.5 |  |
+| 9 | 0 | 3.300 | 1.775 | 125 |  |
+| 10 | 0 | 3.630 | 1.600 | -40 |  |
+| 11 | 0 | 3.630 | 1.950 | -40 | yes |
+| 12 | 1 | 2.970 | 1.600 | -40 |  |
+| 13 | 1 | 2.970 | 1.600 | 125 |  |
+| 14 | 1 | 2.970 | 1.950 | 125 |  |
+| 15 | 1 | 3.300 | 1.600 | 42.5 |  |
+| 16 | 1 | 3.300 | 1.950 | -40 |  |
+| 17 | 1 | 3.630 | 1.600 | 125 |  |
+| 18 | 1 | 3.630 | 1.775 | -40 |  |
+| 19 | 1 | 3.630 | 1.950 | 125 |  |
