@@ -26,8 +26,10 @@ set num_threads=1
 *@corner
 @PROCESS@
 * Set options after any reset, which restores the netlist's own; the
-* tighter reltol holds the edge times at the largest step that follows
-option reltol=1e-4
+* tighter reltol holds the edge times at the largest step that follows.
+* Gear integration stops the steps from collapsing on the flat stretch
+* after a slow PAD ramp, where trapezoidal integration rang at some corners.
+option reltol=1e-4 method=gear
 option temp=@TEMP@
 alter vvddio dc=@VDDIO@
 alter vvccd dc=@VCCD@
