@@ -38,7 +38,8 @@ transition of the grid, one after the other.
      - one capacitor on PAD a job (the external load of the grid)
      - OUT to PAD delay (50 % to 50 %) and PAD transition (20 % to 80 %)
    * - ``arcs.sp``
-     - PAD, straight ramps between the rails of VDDIO through 1 ohm
+     - PAD, straight ramps between the rails of VDDIO through 1 ohm, with
+       OUT held low and Gear integration
      - one capacitor on IN a job
      - PAD to IN delay and IN transition
    * - ``pincap.sp``
@@ -65,8 +66,10 @@ Time step
 
 The fastest edge of the pad is the IN edge of PAD to IN with the fastest
 PAD ramp (0.01 ns) and the lightest load on IN (0.01 pF). It was run at tt,
-25 C, VDDIO 3.30 V and VCCD 1.80 V with the ``arcs.sp`` deck, changing only
-the largest time step and ``reltol``.
+25 C, VDDIO 3.30 V and VCCD 1.80 V with the ``arcs.sp`` deck as it stood
+before OUT was held low and Gear integration was set (trapezoidal
+integration, PAD driven without the 1 ohm), changing only the largest time
+step and ``reltol``.
 
 .. list-table::
    :header-rows: 1
@@ -106,6 +109,14 @@ At ngspice's default tolerance a 100 ps step moves the IN transition by
 20 ps against a 10 ps step, four times the 2 ps-floored bound of that
 entry. The decks therefore run with ``reltol = 1e-4``, which keeps the
 error near 2 ps against the 2 ps step for 46 % more time points.
+
+In the training runs, trapezoidal integration at ``reltol = 1e-4`` made
+the time step collapse on the flat stretch after a slow PAD ramp at some
+corners (a few femtoseconds a step, 0.01 ns of progress a minute), and an
+OUT pin left floating in the first version of the deck gave singular
+matrices at the operating point. ``arcs.sp`` therefore holds OUT low and
+integrates with Gear, and every PAD to IN run of the training data was
+made with that deck.
 
 Training design
 ---------------
