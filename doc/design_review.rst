@@ -56,9 +56,9 @@ First review
      - The ``padin`` bench simulates PAD to IN at every grid point and at
        the middle of every cell of the grid, and the locked row
        ``pad_to_in`` holds its worst error ratio to 1.
-     - ``padin`` bench at both Liberty corners. Fault
-       ``tests/faults/padin_scaled.patch``, which scales the PAD to IN
-       tables by 1.08, must fail the row.
+     - Not built yet. The ``padin`` bench and its deck exist, but the PAD
+       to IN arc is not trained in this sample, so the bench, its fault
+       (tables scaled by 1.08) and the arc stand in ``signoff/pending``.
    * - DR5
      - IBIS I-V tables share one voltage column, so entries stored
        relative to VDDIO land at different voltages in each column.
@@ -100,9 +100,9 @@ First review
      - serious
      - The 5 % is divided into 2 % interpolation, 2 % surface and 0.5 %
        time step.
-     - Time step measured on the fastest IN edge (see Method). The
-       ``padin`` bench and ``signoff``'s arcs check read the tables
-       between grid points.
+     - Time step measured on the fastest IN edge (see Method).
+       ``signoff``'s arcs check reads the OUT to PAD tables between grid
+       points. The PAD to IN part is not built yet.
    * - DR11
      - The period search of the playback estimator ran on the behavioural
        path only.

@@ -110,13 +110,17 @@ At ngspice's default tolerance a 100 ps step moves the IN transition by
 entry. The decks therefore run with ``reltol = 1e-4``, which keeps the
 error near 2 ps against the 2 ps step for 46 % more time points.
 
-In the training runs, trapezoidal integration at ``reltol = 1e-4`` made
+This sample does not train PAD to IN. In its training runs, trapezoidal
+integration at ``reltol = 1e-4`` made
 the time step collapse on the flat stretch after a slow PAD ramp at some
 corners (a few femtoseconds a step, 0.01 ns of progress a minute), and an
 OUT pin left floating in the first version of the deck gave singular
 matrices at the operating point. ``arcs.sp`` therefore holds OUT low and
-integrates with Gear, and every PAD to IN run of the training data was
-made with that deck.
+integrates with Gear. With Gear, one PAD to IN run of a slow corner took
+about 11 minutes of one core for each load on IN, and the runs of the
+design's 20 corners did not finish in the time of the first training run.
+The PAD to IN arc, the ``padin`` bench and its fault therefore stand in
+``signoff/pending``.
 
 Training design
 ---------------
@@ -154,6 +158,6 @@ on PAD, with the corner's C_PAD as the parameter ``cpad``.
 ``bin/ucpadmod liberty`` fails when that parameter differs from the
 written C_PAD.
 
-The PAD to IN arc has no ``when`` condition, because its kit condition
-(``!IB_MODE_SEL & !VTRIP_SEL``) is fixed by the ties. Each input pin
-carries the mean of its measured rise and fall capacitance.
+The PAD to IN arc, once trained, has no ``when`` condition, because its
+kit condition (``!IB_MODE_SEL & !VTRIP_SEL``) is fixed by the ties. Each
+input pin carries the mean of its measured rise and fall capacitance.

@@ -66,7 +66,7 @@ proc ::ucpadmod::characterise::groups {corners} {
 }
 
 # Write every deck of a set of corners and return the jobs
-proc ::ucpadmod::characterise::jobs {pad mode corners folder netlist} {
+proc ::ucpadmod::characterise::jobs {pad mode corners folder netlist {kinds {out_pad pad_in pincap}}} {
     variable root
     set netlist [file normalize $netlist]
     set models [::ucpadmod::decks::models $pad]
@@ -80,7 +80,7 @@ proc ::ucpadmod::characterise::jobs {pad mode corners folder netlist} {
 
         # OUT to PAD into each external load
         set index 0
-        foreach external [dict get $grid external] {
+        foreach external [expr {"out_pad" in $kinds ? [dict get $grid external] : {}}] {
             set name vt_g${group}_l$index
             set window [list ::ucpadmod::characterise::out_pad_window $external]
             set edges [::ucpadmod::decks::edges [dict get $grid transition] $window]
@@ -95,7 +95,7 @@ proc ::ucpadmod::characterise::jobs {pad mode corners folder netlist} {
         # PAD to IN into each load on IN
         set padin [dict get $pad grids pad_in]
         set index 0
-        foreach load [dict get $padin load] {
+        foreach load [expr {"pad_in" in $kinds ? [dict get $padin load] : {}}] {
             set name arcs_g${group}_l$index
             set window [list ::ucpadmod::characterise::pad_in_window $load]
             set edges [::ucpadmod::decks::edges [dict get $padin transition] $window]
@@ -108,6 +108,9 @@ proc ::ucpadmod::characterise::jobs {pad mode corners folder netlist} {
         }
 
         # Capacitance of every input and of PAD with the driver off
+        if {"pincap" ni $kinds} {
+            continue
+        }
         set name cap_g$group
         lassign [pincap_drivers $pad $mode] signals drivers probes windows
         lappend jobs [Deck $pad $ports pincap.sp $folder $name $chunk $models $netlist \

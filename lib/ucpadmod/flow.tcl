@@ -19,6 +19,11 @@ namespace eval ::ucpadmod::flow {
     # Training corners that CI simulates again, by their place in the design
     variable check_corners {11}
     variable liberty_corners {tt_tt_025C_1v80_3v30 ss_ss_100C_1v60_3v00}
+    # Kinds of run that this sample trains. PAD to IN is left out: with the
+    # step control it needs, its runs at the slow corners did not finish in
+    # the time of the first training run (see the method document), so the
+    # arc and its bench stand in signoff/pending.
+    variable kinds {out_pad pincap}
     variable training_file pads/training/sky130_fd_io__top_gpiov2_3v3_push_pull.tcl
     # Relative difference allowed between a committed and a repeated run.
     # Magic orders the capacitors of each extraction differently, which
@@ -210,7 +215,8 @@ proc ::ucpadmod::flow::train {options} {
         file delete -force $folder
     }
     file mkdir $folder
-    set jobs [::ucpadmod::characterise::jobs $pad $mode $corners $folder $netlist]
+    variable kinds
+    set jobs [::ucpadmod::characterise::jobs $pad $mode $corners $folder $netlist $kinds]
     puts "train: [llength $corners] corners, [llength $jobs] ngspice jobs in $folder"
 
     # Run again only the jobs whose runs did not all finish
@@ -500,13 +506,17 @@ proc ::ucpadmod::flow::Library {pad mode corner values} {
         dict set arc $table [Table $values out_pad $table [dict get $grid transition] $index_2]
     }
     lappend arcs $arc
-    set arc [dict create pin IN related_pin PAD timing_type combinational \
-        timing_sense positive_unate when "" \
-        index_1 [dict get $padin transition] index_2 [dict get $padin load]]
-    foreach table {cell_rise cell_fall rise_transition fall_transition} {
-        dict set arc $table [Table $values pad_in $table [dict get $padin transition] [dict get $padin load]]
+
+    # PAD to IN, where it was trained
+    if {[llength [dict keys $values pad_in.*]]} {
+        set arc [dict create pin IN related_pin PAD timing_type combinational \
+            timing_sense positive_unate when "" \
+            index_1 [dict get $padin transition] index_2 [dict get $padin load]]
+        foreach table {cell_rise cell_fall rise_transition fall_transition} {
+            dict set arc $table [Table $values pad_in $table [dict get $padin transition] [dict get $padin load]]
+        }
+        lappend arcs $arc
     }
-    lappend arcs $arc
 
     set name [dict get $corner name]
     set voltages [dict create VCCD $vccd VCCHIB $vccd VDDIO $vddio VDDIO_Q $vddio VDDA $vddio \

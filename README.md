@@ -2,7 +2,7 @@
 
 ucpadmod writes Liberty models (and, as it grows, IBIS models) of the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from its own ngspice runs. It extracts the pad's layout from the kit, simulates it at training corners that it chooses itself, fits a response surface to every table entry, and predicts the tables at the corners that you ask for. The predicted corners are never training corners, so every written table is a prediction that the checks compare with fresh simulations.
 
-This release covers the push-pull drive mode (DM[2:0] = 110, SLOW low) in the 3v3 band, the arcs from OUT to PAD and from PAD to IN, and Liberty files at the kit corners `tt_tt_025C_1v80_3v30` and `ss_ss_100C_1v60_3v00`. What is not built yet is listed in `signoff/pending`.
+This release covers the push-pull drive mode (DM[2:0] = 110, SLOW low) in the 3v3 band, the arc from OUT to PAD, and Liberty files at the kit corners `tt_tt_025C_1v80_3v30` and `ss_ss_100C_1v60_3v00`. The PAD to IN arc has its deck and its bench but is not trained yet. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -29,7 +29,7 @@ The IBIS files will be read back by the IBIS parser of PyIBIS-AMI (`pyibisami.ib
 2. `bin/ucpadmod design` writes the fixed training design, a D-optimal subset of the band's three-level grid (`doc/reports/training_design.md`).
 3. `bin/ucpadmod train` simulates the training corners with the decks in `decks/`, one ngspice process for each job, and parses every waveform back. `-commit` replaces the committed training data in `pads/training/`, `-check` repeats the check corner and fails on any difference, and `-resume` runs again only the jobs of an earlier run that did not finish.
 4. `bin/ucpadmod liberty` fits one surface per table entry and writes a Liberty file per kit corner.
-5. `bin/ucpadmod kit` and `bin/ucpadmod padin` are the two benches that `signoff` runs besides its own checks.
+5. `bin/ucpadmod kit` is the bench that `signoff` runs besides its own checks. `bin/ucpadmod padin`, the PAD to IN bench, waits for the PAD to IN arc.
 
 The pad is described in `pads/sky130_fd_io__top_gpiov2.tcl`, which holds the ports, the ties, the drive mode and the Liberty grids. The method and its figures are in `doc/`.
 
