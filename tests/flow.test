@@ -250,18 +250,20 @@ test flow-5.2 {Library indexes OUT to PAD by the transitions and C_PAD plus each
     set table [dict get $arc tables cell_rise]
     set grid [dict get $pad grids out_pad]
     set loads {}
-    foreach index [dict get $table index_2] external [dict get $grid external] {
+    set written [lrange [dict get $grid external] 0 end-1]
+    foreach index [dict get $table index_2] external $written {
         lappend loads [near $index [expr {2.111112 + $external}] 1e-6]
     }
     list [dict get $table index_1] $loads [lsort -unique [lmap table $tables {
         expr {[dict get $arc tables $table index_2] eq [dict get $arc tables cell_rise index_2]}
     }]]
-} -result {{0.01 0.76 1.5} {1 1 1 1 1} 1}
+} -result {{0.01 0.76 1.5} {1 1 1 1} 1}
 
 test flow-5.3 {Library writes every OUT to PAD entry where it belongs} -body {
     set grid [dict get $pad grids out_pad]
+    # Leave out the 50 pF column, which the Liberty files do not hold
     table_misses [arc_of $tree PAD OUT] out_pad [dict get $grid transition] \
-        [llength [dict get $grid external]] $values
+        [expr {[llength [dict get $grid external]] - 1}] $values
 } -result {}
 
 test flow-5.4 {Library indexes PAD to IN by the pad's transitions and loads} -body {
@@ -276,7 +278,7 @@ test flow-5.5 {Library writes every PAD to IN entry where it belongs} -body {
 } -result {}
 
 test flow-5.6 {Library gives PAD the largest load and transition of the grids} -body {
-    list [near [pin_attribute $tree PAD max_capacitance] 52.111112 1e-6] \
+    list [near [pin_attribute $tree PAD max_capacitance] 16.571112 1e-6] \
         [pin_attribute $tree PAD max_transition] [pin_attribute $tree IN max_capacitance]
 } -result {1 10 0.4}
 
@@ -306,11 +308,22 @@ test flow-5.11 {Library fails on a missing load of every transition} -body {
     set short $values
     foreach transition {0.01 0.76 1.5} {
         foreach table $tables {
-            dict unset short out_pad.$table.$transition.4
+            dict unset short out_pad.$table.$transition.3
         }
     }
     ::ucpadmod::flow::Library $pad push_pull $corner $short
-} -returnCodes error -result {out_pad cell_rise: 4 loads predicted, 5 in the grid}
+} -returnCodes error -result {no prediction for out_pad.cell_rise.0.01.3}
+
+test flow-5.14 {Library leaves out the load columns above the written range} -body {
+    set short $values
+    foreach transition {0.01 0.76 1.5} {
+        foreach table $tables {
+            dict unset short out_pad.$table.$transition.4
+        }
+    }
+    set lib [::ucpadmod::flow::Library $pad push_pull $corner $short]
+    llength [dict get [lindex [dict get $lib arcs] 0] index_2]
+} -result 4
 
 test flow-5.12 {Library fails on a missing capacitance of PAD} -body {
     ::ucpadmod::flow::Library $pad push_pull $corner [dict remove $values cap.PAD.second]

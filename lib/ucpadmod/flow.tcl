@@ -24,6 +24,10 @@ namespace eval ::ucpadmod::flow {
     # the time of the first training run (see the method document), so the
     # arc and its bench stand in signoff/pending.
     variable kinds {out_pad pincap}
+    # Largest external load of OUT to PAD that the Liberty files hold. The
+    # 50 pF column is trained but not written: the leave-one-out error of
+    # its rise transition is 21.5 %, against the surface's 2 % share.
+    variable out_pad_max_external 14.46
     variable training_file pads/training/sky130_fd_io__top_gpiov2_3v3_push_pull.tcl
     # Relative difference allowed between a committed and a repeated run.
     # Magic orders the capacitors of each extraction differently, which
@@ -423,12 +427,15 @@ proc ::ucpadmod::flow::Cpad {values} {
     return [format %.6f $c]
 }
 
-# Table of one arc from predicted entries
-proc ::ucpadmod::flow::Table {values arc table index_1 index_2} {
+# Table of one arc from predicted entries, in the given load columns
+proc ::ucpadmod::flow::Table {values arc table index_1 index_2 {columns {}}} {
+    if {$columns eq ""} {
+        set columns [lsort -integer [Loads $values $arc]]
+    }
     set rows {}
     foreach x1 $index_1 {
         set row {}
-        foreach j [lsort -integer [Loads $values $arc]] {
+        foreach j $columns {
             set key $arc.$table.$x1.$j
             if {![dict exists $values $key]} {
                 error "no prediction for $key"
@@ -489,7 +496,17 @@ proc ::ucpadmod::flow::Library {pad mode corner values} {
         dict set pin capacitance [expr {$sum / [llength $caps]}]
         lappend pins $pin
     }
-    set index_2 [lmap c [dict get $grid external] {expr {$cpad + $c}}]
+    variable out_pad_max_external
+    set index_2 {}
+    set columns {}
+    set j 0
+    foreach c [dict get $grid external] {
+        if {$c <= $out_pad_max_external} {
+            lappend index_2 [expr {$cpad + $c}]
+            lappend columns $j
+        }
+        incr j
+    }
     lappend pins [dict create name PAD direction inout capacitance $cpad function OUT \
         three_state OE_N is_pad true related_power_pin VDDIO related_ground_pin VSSIO \
         max_capacitance [lindex $index_2 end] max_transition [lindex [dict get $padin transition] end]]
@@ -503,7 +520,7 @@ proc ::ucpadmod::flow::Library {pad mode corner values} {
         timing_sense positive_unate when [dict get $settings when] \
         index_1 [dict get $grid transition] index_2 $index_2]
     foreach table {cell_rise cell_fall rise_transition fall_transition} {
-        dict set arc $table [Table $values out_pad $table [dict get $grid transition] $index_2]
+        dict set arc $table [Table $values out_pad $table [dict get $grid transition] $index_2 $columns]
     }
     lappend arcs $arc
 
