@@ -69,6 +69,8 @@ grid pad_in {
     load       {0.01 0.1 0.4}
 }
 
-# Cost of one corner on the extracted netlist, one ngspice thread
-cost out_pad "one transient per load, 8 edges each"
-cost pad_in  "one transient per IN load, 8 edges each"
+# Cost of one corner on the extracted netlist, one ngspice thread, as run in
+# the first training run (8 to 11 ngspice processes sharing 8 cores)
+cost out_pad "one transient per load, 6 edges each: 240 to 290 s of wall time a load, 5 loads"
+cost pad_in  "one transient per IN load, 8 edges each: about 11 core-minutes a load at a slow corner with Gear integration"
+cost pincap  "one transient, 2 edges for each of 8 pins: about 290 s of wall time"

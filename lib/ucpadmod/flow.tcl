@@ -31,8 +31,10 @@ namespace eval ::ucpadmod::flow {
     variable training_file pads/training/sky130_fd_io__top_gpiov2_3v3_push_pull.tcl
     # Relative difference allowed between a committed and a repeated run.
     # Magic orders the capacitors of each extraction differently, which
-    # moved repeated entries by up to 1e-6; this is ten times that.
-    variable repeat_tolerance 1e-5
+    # changes ngspice's step sequence: a repeat of check corner 11 in a
+    # fresh clone moved one entry by 1.5e-4 and the others by 8e-5 or less.
+    # This is about seven times that, and a twentieth of the surface's share.
+    variable repeat_tolerance 1e-3
 }
 
 proc ::ucpadmod::flow::main {root_folder command options} {
