@@ -170,3 +170,74 @@ in short.
        on each input (``ucpadmod:liberty:tied_ports``). The inputs that
        the cell has now (OUT, OE_N, DM, SLOW, INP_DIS) carry measured
        capacitances.
+
+Review of the OUT to PAD stand-in
+---------------------------------
+
+``signoff``'s arcs transients stalled at both kit corners on two of three
+extractions (the method document, section Proof at the kit corners). The
+plan to list the time-out as a ``tool:`` row and let a project bench stand
+in was reviewed on its own, from the requirements and the plan only. The
+review found eight cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 20 34
+
+   * - Case
+     - Failing case
+     - State
+     - Rule or test
+   * - S1
+     - A stalled run holds a core for 30 minutes at each corner, and the
+       bench adds its own runs, so CI may pass its time limit.
+     - measured
+     - The corners run at the same time. The CI time of a run with a
+       stalled extraction is in the closing record of this change.
+   * - S2
+     - The bench reuses the training deck, so a fault in that deck's
+       ramp, thresholds or load convention is confirmed by it.
+     - open in part
+     - The deck's conventions were compared with ``signoff``'s own decks
+       on the extraction whose arcs check passed (18 of 18, worst 1.3 %
+       at tt and 3.6 % at ss). The planted fault ``outpad_scaled``
+       writes OUT to PAD 8 % high and must fail ``out_to_pad``.
+   * - S3
+     - The row on the arcs run covers every arcs item of a stalled
+       corner, while the bench judges only OUT to PAD.
+     - accepted
+     - The row says so. Delays and slews of OUT to PAD are the only
+       tables, and the capacitance items are not judged at a stalled
+       corner. ``bin/ucpadmod pending -check`` refuses an arcs row that
+       names anything but a run, or that stands without the ``outpad``
+       bench and ``out_to_pad`` at 1 (tests ``flow-6.6`` to
+       ``flow-6.13``).
+   * - S4
+     - Only the charge tolerance was compared, so the gap between the
+       bench's deck and ``signoff``'s is unknown.
+     - measured
+     - One bench value is compared with ``signoff``'s own deck at the
+       same point (the method document).
+   * - S5
+     - A single denominator would not be the per-point rule.
+     - fixed
+     - The ratio is taken at each point and table and the worst is kept
+       (tests ``flow-9.*``).
+   * - S6
+     - The ``out_to_pad`` row lies in the unlocked configuration.
+     - fixed
+     - The pending check requires the row at a bound of 1 while an arcs
+       row stands.
+   * - S7
+     - What a miss does is not said.
+     - fixed
+     - ``out_to_pad`` is an accuracy gate. A miss fails CI, and the arc
+       or corner is then left out of the library and listed by name.
+   * - S8
+     - The extraction changes from run to run, and the four transistors'
+       bulks could be open.
+     - open in part
+     - Their bulks are tied to VSSD, VCCHIB and VCCD in the netlist. The
+       extraction is tied to the training data by its fingerprint, and
+       the row stands whether or not an extraction stalls. A
+       reproducible extraction is not built.

@@ -158,6 +158,109 @@ on PAD, with the corner's C_PAD as the parameter ``cpad``.
 ``bin/ucpadmod liberty`` fails when that parameter differs from the
 written C_PAD.
 
+The load axis of OUT to PAD holds the kit's points 0.01, 0.38, 2.345 and
+14.46 pF and two more, 6 and 10 pF. The first ``outpad`` runs at the kit
+corners were made on the kit's points alone, and in the middle of the cell
+between 2.345 and 14.46 pF the rise transition of the table was 9 % above
+the direct run at tt (1.733 ns against 1.588 ns at 0.385 ns and 8.40 pF,
+an error ratio of 1.82) and 4 % above it at ss (ratio 0.86). The rise
+transition grows slowly up to about 8 pF and steeply beyond, so a straight
+line across that cell misses the bend. The two added loads were trained at
+every training corner with ``bin/ucpadmod train -loads 6,10``, which
+simulates those loads only, renumbers the committed load columns and
+merges the new ones in. Its output is the committed training data.
+
 The PAD to IN arc, once trained, has no ``when`` condition, because its
 kit condition (``!IB_MODE_SEL & !VTRIP_SEL``) is fixed by the ties. Each
 input pin carries the mean of its measured rise and fall capacitance.
+
+Proof at the kit corners
+------------------------
+
+``signoff``'s arcs check simulates the written OUT to PAD tables again at
+both kit corners. Its decks set ``chgtol = 1e-16`` and ``trtol = 0.15``
+(signoff 1.6c). In two of three fresh extractions the transient of OUT
+rising in 0.01 ns into the top load stopped gaining time at 1.225 ns, the
+end of the OUT ramp, at both corners, and the check timed out after 30
+minutes; the third extraction passed all 18 of its items. The runs below
+were made on 2026-12-20 with the arcs deck that signoff had written for
+one of the stalled extractions, each on one core, changing one option
+line only:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added option
+     - Result
+   * - none (chgtol 1e-16)
+     - stalled at 1.22505 ns at tt and at ss
+   * - ``chgtol=1e-15``
+     - stalled at 1.22505 ns at tt
+   * - ``chgtol=1e-14`` (ngspice's default)
+     - all six transients finished, 315 s at tt and 297 s at ss
+   * - ``trtol=7`` (ngspice's default)
+     - the stalled transient, cut at 6 ns, finished
+   * - ``method=trap``, ``sparse``, ``itl4=100``, ``maxord=1`` or
+       ``abstol=1e-12``
+     - stalled
+   * - ``reltol=1e-4``
+     - gmin and source stepping failed at the operating point; stopped
+
+A run counts as stalled here when it did not pass 1.22505 ns in five
+minutes or more, against one to two minutes for each whole transient that
+finishes.
+
+The waveform written up to the stall shows steps of 1e-16 s to 2e-15 s,
+and the nodes that moved most in those steps are the body-resistor nodes
+(``body``, ``dbody``, ``sbody``) of four 1.8 V transistors. Where a
+transient finished both with ``chgtol = 1e-16`` and with ``1e-14``, the
+50 % delay from OUT to PAD moved by 0.37 % at most and the 20 % to 80 %
+transition by 0.06 % at most (four transients at tt, two at ss).
+``signoff`` writes the ``[spice]`` options of the configuration before its
+own option line, so the configuration cannot change this.
+
+The time-out therefore stands in ``signoff/pending`` as a ``tool:`` row on
+the arcs run alone, and the ``outpad`` bench stands in for it.
+``bin/ucpadmod outpad`` runs the project's ``vt.sp`` deck at the kit
+corner, with ``signoff``'s models and netlist when ``signoff`` runs it, at
+every grid point of the written tables and in the middle of every cell
+(both axes halfway), and prints ``error_ratio``, the worst delay or
+transition error divided by 5 % of the direct value or 2 ps, whichever is
+larger. The spec row ``out_to_pad`` holds it to 1. ``bin/ucpadmod padin``
+does the same for PAD to IN with ``arcs.sp``, once that arc is trained.
+
+The bench's deck differs from ``signoff``'s in its integration (the
+trapezoidal rule at ``reltol = 1e-4`` against Gear at ``1e-3``), and in
+driving OUT through a behavioural source. Four points that both simulate
+were compared at tt, on two extractions with the same fingerprint, with
+``signoff``'s deck run at ``chgtol = 1e-14``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - OUT edge, transition, external load
+     - ``signoff``'s deck (ns)
+     - ``outpad`` (ns)
+     - Difference
+   * - fall, 0.01 ns, 0.38 pF
+     - delay 3.6712, transition 1.0301
+     - delay 3.6425, transition 1.0002
+     - -0.8 %, -2.9 %
+   * - rise, 0.01 ns, 14.46 pF
+     - delay 5.0802, transition 1.9903
+     - delay 5.0706, transition 1.9883
+     - -0.2 %, -0.1 %
+   * - fall, 1.13 ns, 8.4025 pF
+     - delay 5.3886, transition 1.8135
+     - delay 5.3361, transition 1.8043
+     - -1.0 %, -0.5 %
+   * - rise, 1.13 ns, 0.195 pF
+     - delay 3.4810, transition 1.2804
+     - delay 3.4729, transition 1.2708
+     - -0.2 %, -0.7 %
+
+The two decks agree to 1 % but for the fast fall into the lightest load,
+whose transition differs by 2.9 %. That share of the 5 % bound is not
+resolved here. The training runs use the bench's deck, so a table that
+passes the bench can still be up to about 3 % off ``signoff``'s own
+simulation at such a point.

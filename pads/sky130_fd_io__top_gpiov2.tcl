@@ -57,10 +57,13 @@ mode push_pull {dm 110 slow 0 class push-pull model_type I/O
     confirmed "PAD swings rail to rail into 0.01 pF at tt, 3.30 V, 1.80 V, 25 C"}
 
 # Liberty grids of OUT to PAD: OUT transition (ns, 20 % to 80 %) and the
-# capacitance outside the pad (pF); the index is this plus C_PAD
+# capacitance outside the pad (pF); the index is this plus C_PAD. 6 and
+# 10 pF lie between the kit's points 2.345 and 14.46 pF, because the rise
+# transition bends there: in the middle of that cell a table without them
+# was 9 % off the direct run at tt.
 grid out_pad {
     transition {0.01 0.76 1.5}
-    external   {0.01 0.38 2.345 14.46 50}
+    external   {0.01 0.38 2.345 6 10 14.46 50}
 }
 
 # Liberty grids of PAD to IN: PAD transition (ns) and the load on IN (pF)
@@ -71,6 +74,6 @@ grid pad_in {
 
 # Cost of one corner on the extracted netlist, one ngspice thread, as run in
 # the first training run (8 to 11 ngspice processes sharing 8 cores)
-cost out_pad "one transient per load, 6 edges each: 240 to 290 s of wall time a load, 5 loads"
+cost out_pad "one transient per load, 6 edges each: 240 to 290 s of wall time a load, 7 loads"
 cost pad_in  "one transient per IN load, 8 edges each: about 11 core-minutes a load at a slow corner with Gear integration"
 cost pincap  "one transient, 2 edges for each of 8 pins: about 290 s of wall time"

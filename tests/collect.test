@@ -323,6 +323,24 @@ test collect-6.2 {collect leaves out a skipped job} -body {
     ::ucpadmod::characterise::collect [file join $scratch skipped] {lost}
 } -result {}
 
+# Write the jobs of two corners, some loads only
+package require ucpadmod::pad
+set pad [::ucpadmod::pad::load pads/sky130_fd_io__top_gpiov2.tcl]
+set job_corners {{process 0.0 vddio 3.3 vccd 1.8 temp 25} {process 0.0 vddio 3.63 vccd 1.95 temp -40}}
+
+test collect-7.1 {jobs writes every load, the PAD to IN loads and the capacitance run} -body {
+    set jobs [::ucpadmod::characterise::jobs $pad push_pull $job_corners \
+        [file join $scratch jobs_all] tests/cases/netlist_good.spice]
+    lmap job $jobs {lindex $job 0}
+} -result {vt_g1_l0 vt_g1_l1 vt_g1_l2 vt_g1_l3 vt_g1_l4 vt_g1_l5 vt_g1_l6 arcs_g1_l0 arcs_g1_l1 arcs_g1_l2 cap_g1}
+
+test collect-7.2 {jobs writes only the OUT to PAD loads it is given, by their index} -body {
+    set jobs [::ucpadmod::characterise::jobs $pad push_pull $job_corners \
+        [file join $scratch jobs_some] tests/cases/netlist_good.spice out_pad {3 4}]
+    set manifest [::ucpadmod::characterise::manifest [file join $scratch jobs_some]]
+    list [lmap job $jobs {lindex $job 0}] [lmap entry $manifest {dict get $entry load}]
+} -result {{vt_g1_l3 vt_g1_l4} {6 10}}
+
 # Remove the scratch folder
 file delete -force $scratch
 catch {file delete build/test-tmp}

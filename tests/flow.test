@@ -257,7 +257,7 @@ test flow-5.2 {Library indexes OUT to PAD by the transitions and C_PAD plus each
     list [dict get $table index_1] $loads [lsort -unique [lmap table $tables {
         expr {[dict get $arc tables $table index_2] eq [dict get $arc tables cell_rise index_2]}
     }]]
-} -result {{0.01 0.76 1.5} {1 1 1 1} 1}
+} -result {{0.01 0.76 1.5} {1 1 1 1 1 1} 1}
 
 test flow-5.3 {Library writes every OUT to PAD entry where it belongs} -body {
     set grid [dict get $pad grids out_pad]
@@ -318,12 +318,12 @@ test flow-5.14 {Library leaves out the load columns above the written range} -bo
     set short $values
     foreach transition {0.01 0.76 1.5} {
         foreach table $tables {
-            dict unset short out_pad.$table.$transition.4
+            dict unset short out_pad.$table.$transition.6
         }
     }
     set lib [::ucpadmod::flow::Library $pad push_pull $corner $short]
     llength [dict get [lindex [dict get $lib arcs] 0] index_2]
-} -result 4
+} -result 6
 
 test flow-5.12 {Library fails on a missing capacitance of PAD} -body {
     ::ucpadmod::flow::Library $pad push_pull $corner [dict remove $values cap.PAD.second]
@@ -332,6 +332,49 @@ test flow-5.12 {Library fails on a missing capacitance of PAD} -body {
 test flow-5.13 {Library fails on a missing capacitance of a middle DM bit} -body {
     ::ucpadmod::flow::Library $pad push_pull $corner [dict remove $values cap.DM\[1\].first]
 } -returnCodes error -match glob -result {*cap.DM\[1\].first*}
+
+# Add loads to committed training data
+set two_corners [dict create \
+    a [dict create corner {process 0} entries {out_pad.cell_rise.0.01.0 1.0 out_pad.cell_rise.0.01.1 2.0 out_pad.cell_rise.0.01.2 3.0 cap.PAD.first 1.5}] \
+    b [dict create corner {process 1} entries {out_pad.cell_rise.0.01.0 1.1 out_pad.cell_rise.0.01.1 2.1 out_pad.cell_rise.0.01.2 3.1 cap.PAD.first 1.6}]]
+
+test flow-10.1 {Reindex moves each load to its place in the larger grid} -body {
+    set moved [::ucpadmod::flow::Reindex $two_corners {0.01 2.345 14.46} {0.01 2.345 6 10 14.46}]
+    dict get $moved b entries
+} -result {out_pad.cell_rise.0.01.0 1.1 out_pad.cell_rise.0.01.1 2.1 out_pad.cell_rise.0.01.4 3.1 cap.PAD.first 1.6}
+
+test flow-10.2 {Reindex fails on a load that the larger grid lacks} -body {
+    ::ucpadmod::flow::Reindex $two_corners {0.01 2.345 14.46} {0.01 2.345 6 10}
+} -returnCodes error -result {load 14.46 of the committed data is not in the grid 0.01 2.345 6 10}
+
+test flow-10.3 {Reindex fails on an entry beyond the old grid} -body {
+    ::ucpadmod::flow::Reindex $two_corners {0.01 2.345} {0.01 2.345 6}
+} -returnCodes error -result {corner a: entry out_pad.cell_rise.0.01.2 has no load 2 in the grid 0.01 2.345}
+
+test flow-10.4 {Merge adds the entries of new loads} -body {
+    set added [dict create \
+        a [dict create corner {process 0} entries {out_pad.cell_rise.0.01.3 5.0}] \
+        b [dict create corner {process 1} entries {out_pad.cell_rise.0.01.3 5.1}]]
+    dict get [::ucpadmod::flow::Merge $two_corners $added] a entries out_pad.cell_rise.0.01.3
+} -result 5.0
+
+test flow-10.5 {Merge fails on an entry that is committed already} -body {
+    set added [dict create \
+        a [dict create corner {process 0} entries {out_pad.cell_rise.0.01.1 5.0}] \
+        b [dict create corner {process 1} entries {out_pad.cell_rise.0.01.3 5.1}]]
+    ::ucpadmod::flow::Merge $two_corners $added
+} -returnCodes error -result {corner a: entry out_pad.cell_rise.0.01.1 is committed already}
+
+test flow-10.6 {Merge fails on a missing corner} -body {
+    ::ucpadmod::flow::Merge $two_corners [dict create \
+        a [dict create corner {process 0} entries {out_pad.cell_rise.0.01.3 5.0}]]
+} -returnCodes error -result {the added runs have other corners than the committed data}
+
+test flow-10.7 {Merge fails on a corner with other coordinates} -body {
+    ::ucpadmod::flow::Merge $two_corners [dict create \
+        a [dict create corner {process 0.5} entries {out_pad.cell_rise.0.01.3 5.0}] \
+        b [dict create corner {process 1} entries {out_pad.cell_rise.0.01.3 5.1}]]
+} -returnCodes error -result {corner a: the added run has other coordinates}
 
 # Check the pending list against the built benches
 puts "flow: checking the pending list rule"
@@ -363,6 +406,152 @@ test flow-6.4 {a row without a reason fails} -body {
 test flow-6.5 {a key without a check fails} -body {
     ::ucpadmod::flow::CheckPending "ucpadmod  not built yet\n" $config
 } -returnCodes error -match glob -result {*neither NAME:CHECK*}
+
+# Configuration with the outpad bench and its spec row at a given bound
+proc outpad_config {bound} {
+    return "$::config\n\[\[bench\]\]\nname = \"outpad\"\ncommand = \"bin/ucpadmod outpad\"\n\n\[\[spec\]\]\nname = \"out_to_pad\"\nfigure = \"outpad.error_ratio\"\nmax = $bound\n"
+}
+
+test flow-6.6 {a row on signoff's arcs run may stand while outpad stands in at 1} -body {
+    ::ucpadmod::flow::CheckPending "gpiov2:arcs:cell/tt/run  tool: did not finish\n" [outpad_config 1.0]
+} -result {}
+
+test flow-6.10 {a row on signoff's arcs run fails without the outpad bench} -body {
+    ::ucpadmod::flow::CheckPending "gpiov2:arcs:cell/tt/run  tool: did not finish\n" $config
+} -returnCodes error -match glob -result {*needs the outpad bench and the spec row out_to_pad*}
+
+test flow-6.11 {a row on signoff's arcs run fails with out_to_pad just above 1} -body {
+    ::ucpadmod::flow::CheckPending "gpiov2:arcs:cell/tt/run  tool: did not finish\n" [outpad_config 1.01]
+} -returnCodes error -match glob -result {*spec row out_to_pad with max = 1.0*}
+
+test flow-6.12 {a row on signoff's arcs run fails with a garbled bound} -body {
+    ::ucpadmod::flow::CheckPending "gpiov2:arcs:cell/tt/run  tool: did not finish\n" [outpad_config 1.0x]
+} -returnCodes error -match glob -result {*spec row out_to_pad*}
+
+test flow-6.13 {SpecMax reads the bound of the named row only} -body {
+    list [::ucpadmod::flow::SpecMax [outpad_config 0.5] out_to_pad] \
+        [::ucpadmod::flow::SpecMax [outpad_config 0.5] pad_to_in]
+} -result {0.5 -1}
+
+test flow-6.7 {a row on signoff's arcs check that names a table item fails} -body {
+    ::ucpadmod::flow::CheckPending "gpiov2:arcs:*capacitance/PAD*  tool: reads low\n" $config
+} -returnCodes error -match glob -result {*arcs row * names no run item*}
+
+test flow-6.8 {a row on signoff's whole arcs check fails} -body {
+    ::ucpadmod::flow::CheckPending "gpiov2:arcs  tool: slow\n" $config
+} -returnCodes error -match glob -result {*arcs row gpiov2:arcs names no run item*}
+
+test flow-6.9 {the OUT to PAD gate on the list fails while its bench is built} -body {
+    ::ucpadmod::flow::CheckPending "gpiov2:spec:out_to_pad  1.3\n" \
+        "$config\n\[\[bench\]\]\nname = \"outpad\"\n"
+} -returnCodes error -match glob -result {*accuracy gate out_to_pad stands on the list*}
+
+# Direct bench: the table against direct values. The table's corners all
+# differ; its load index is offset by 2 pF, as C_PAD offsets OUT to PAD.
+set direct_arc [dict create tables [dict create cell_rise [dict create \
+    index_1 {0.1 1.0 2.0} index_2 {2.01 2.4 4.0} \
+    values {{1.0 1.2 2.0} {1.3 1.6 2.6} {1.7 2.1 3.4}}]]]
+
+test flow-9.1 {Compare_direct looks up the table at the load plus the offset} -body {
+    # 0.4 pF plus 2 pF lies at the grid point 2.4 of the second row
+    ::ucpadmod::flow::Compare_direct $direct_arc {{1.0 0.4} {cell_rise 1.6}} 2.0
+} -result {1 0.0 {cell_rise at 1.0 ns, 0.4 pF: table 1.60000 ns, ngspice 1.60000 ns}}
+
+test flow-9.2 {Compare_direct interpolates off the grid in both axes in the last interval} -body {
+    # 1.5 ns and 3.2 pF (1.2 + 2): halfway in the last row interval and
+    # halfway in the last column interval: mean of 1.6 2.6 2.1 3.4 = 2.425
+    lassign [::ucpadmod::flow::Compare_direct $direct_arc {{1.5 1.2} {cell_rise 2.425}} 2.0] \
+        count ratio where
+    list $count [expr {$ratio < 1e-9}]
+} -result {1 1}
+
+test flow-9.3 {Compare_direct divides by 5 % of the direct value} -body {
+    # table 1.6 against ngspice 1.5: 0.1 / 0.075
+    near [lindex [::ucpadmod::flow::Compare_direct $direct_arc {{1.0 0.4} {cell_rise 1.5}} 2.0] 1] \
+        [expr {0.1 / 0.075}] 1e-9
+} -result 1
+
+test flow-9.4 {Compare_direct takes 2 ps where 5 % is less} -body {
+    # a 0.01 ns table entry: 5 % is 0.5 ps, so 2 ps bounds the 1 ps error
+    set arc [dict create tables [dict create cell_rise [dict create \
+        index_1 {0.1 1.0} index_2 {1.0 2.0} values {{0.010 0.020} {0.030 0.040}}]]]
+    near [lindex [::ucpadmod::flow::Compare_direct $arc {{0.1 1.0} {cell_rise 0.011}} 0.0] 1] 0.5 1e-9
+} -result 1
+
+test flow-9.5 {Compare_direct keeps the worst point, the larger first} -body {
+    lindex [::ucpadmod::flow::Compare_direct $direct_arc \
+        {{0.1 0.01} {cell_rise 0.8} {1.0 0.4} {cell_rise 1.58}} 2.0] 2
+} -result {cell_rise at 0.1 ns, 0.01 pF: table 1.00000 ns, ngspice 0.80000 ns}
+
+test flow-9.6 {Compare_direct keeps the worst point, the larger last} -body {
+    lindex [::ucpadmod::flow::Compare_direct $direct_arc \
+        {{1.0 0.4} {cell_rise 1.58} {0.1 0.01} {cell_rise 0.8}} 2.0] 2
+} -result {cell_rise at 0.1 ns, 0.01 pF: table 1.00000 ns, ngspice 0.80000 ns}
+
+test flow-9.7 {Compare_direct fails on a garbled direct value} -body {
+    ::ucpadmod::flow::Compare_direct $direct_arc {{1.0 0.4} {cell_rise 1.6x}} 2.0
+} -returnCodes error -match glob -result {*no positive number: '1.6x'}
+
+test flow-9.8 {Compare_direct fails with nothing to compare} -body {
+    ::ucpadmod::flow::Compare_direct $direct_arc {} 2.0
+} -returnCodes error -result {no direct value to compare}
+
+test flow-9.9 {Compare_direct fails on a table the arc lacks} -body {
+    ::ucpadmod::flow::Compare_direct $direct_arc {{1.0 0.4} {fall_transition 1.6}} 2.0
+} -returnCodes error -match glob -result {*fall_transition*}
+
+test flow-9.16 {Compare_direct reads a grid column whose sum falls below it by rounding} -body {
+    # 0.01 + 2.025111 is 2.0351109999999997, below the written 2.035111
+    set arc [dict create tables [dict create cell_rise [dict create \
+        index_1 {0.01 1.5} index_2 {2.035111 16.48511} values {{3.0 5.0} {3.5 6.0}}]]]
+    lindex [::ucpadmod::flow::Compare_direct $arc {{0.01 0.01} {cell_rise 3.0}} 2.025111] 1
+} -result 0.0
+
+test flow-9.18 {Compare_direct reads the last column written to seven digits} -body {
+    # 14.46 + 2.025111 is 16.485111, written as 16.48511
+    lindex [::ucpadmod::flow::Compare_direct $arc {{1.5 14.46} {cell_rise 6.0}} 2.025111] 1
+} -result 0.0
+
+test flow-9.17 {Compare_direct still refuses a load below the grid by more than rounding} -body {
+    ::ucpadmod::flow::Compare_direct $arc {{0.01 0.005} {cell_rise 3.0}} 2.025111
+} -returnCodes error -match glob -result {*outside the table grid*}
+
+test flow-9.10 {DirectArc keeps the OUT to PAD loads of the written range} -body {
+    set pad [dict create grids [dict create \
+        out_pad {transition {0.01 0.76 1.5} external {0.01 0.38 2.345 14.46 50}} \
+        pad_in {transition {0.01 2.5} load {0.01 0.1}}]]
+    set what [::ucpadmod::flow::DirectArc $pad out_pad]
+    list [dict get $what grid] [dict get $what rails] [dict get $what template]
+} -result {{transition {0.01 0.76 1.5} load {0.01 0.38 2.345 14.46}} {vccd vddio} vt.sp}
+
+test flow-9.11 {DirectArc gives PAD to IN its own grid and rails} -body {
+    set what [::ucpadmod::flow::DirectArc $pad pad_in]
+    list [dict get $what grid] [dict get $what rails] [dict get $what pin]
+} -result {{transition {0.01 2.5} load {0.01 0.1}} {vddio vccd} IN}
+
+test flow-9.12 {DirectArc fails on an unknown arc kind} -body {
+    ::ucpadmod::flow::DirectArc $pad in_out
+} -returnCodes error -result {no direct bench for the arc kind in_out}
+
+set cap_lib {library (l) {
+  cell (c) {
+    pin (OUT) { direction : input; capacitance : 0.004; }
+    pin (PAD) { direction : inout; capacitance : 2.025111; }
+    pin (IN) { direction : output; }
+  }
+}}
+
+test flow-9.13 {PinCapacitance reads the written capacitance of a pin} -body {
+    ::ucpadmod::flow::PinCapacitance [::ucpadmod::libread::parse $cap_lib] PAD
+} -result 2.025111
+
+test flow-9.14 {PinCapacitance fails on a pin without a capacitance} -body {
+    ::ucpadmod::flow::PinCapacitance [::ucpadmod::libread::parse $cap_lib] IN
+} -returnCodes error -result {pin IN has no positive capacitance: ''}
+
+test flow-9.15 {PinCapacitance fails on a missing pin} -body {
+    ::ucpadmod::flow::PinCapacitance [::ucpadmod::libread::parse $cap_lib] OE_N
+} -returnCodes error -result {the Liberty file has no pin OE_N}
 
 # Read the C_PAD of signoff's fixture
 set toml [file join $scratch gpiov2.toml]

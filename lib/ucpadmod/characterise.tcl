@@ -66,7 +66,8 @@ proc ::ucpadmod::characterise::groups {corners} {
 }
 
 # Write every deck of a set of corners and return the jobs
-proc ::ucpadmod::characterise::jobs {pad mode corners folder netlist {kinds {out_pad pad_in pincap}}} {
+proc ::ucpadmod::characterise::jobs {pad mode corners folder netlist {kinds {out_pad pad_in pincap}}
+        {out_pad_loads {}}} {
     variable root
     set netlist [file normalize $netlist]
     set models [::ucpadmod::decks::models $pad]
@@ -81,6 +82,10 @@ proc ::ucpadmod::characterise::jobs {pad mode corners folder netlist {kinds {out
         # OUT to PAD into each external load
         set index 0
         foreach external [expr {"out_pad" in $kinds ? [dict get $grid external] : {}}] {
+            if {[llength $out_pad_loads] && $index ni $out_pad_loads} {
+                incr index
+                continue
+            }
             set name vt_g${group}_l$index
             set window [list ::ucpadmod::characterise::out_pad_window $external]
             set edges [::ucpadmod::decks::edges [dict get $grid transition] $window]

@@ -48,6 +48,7 @@ proc ::ucpadmod::flow::main {root_folder command options} {
         liberty { liberty $options }
         kit { kit_bench $options }
         padin { padin_bench $options }
+        outpad { outpad_bench $options }
         pending { pending $options }
         default { error "unknown command '$command'" }
     }
@@ -199,8 +200,12 @@ proc ::ucpadmod::flow::train {options} {
     variable band
     variable check_corners
     variable training_file
-    set options [Options $options {-check 0 -commit 0 -resume 0 -workers 0 -skip {}}]
+    set options [Options $options {-check 0 -commit 0 -resume 0 -workers 0 -skip {} -loads {}}]
     set skip [split [dict get $options -skip] ,]
+    set loads [split [dict get $options -loads] ,]
+    if {[llength $loads] && [dict get $options -check]} {
+        error "-loads adds loads to the committed data and cannot be checked"
+    }
     set pad [Pad]
     set netlist [NetlistPath $pad]
     if {![file exists $netlist]} {
@@ -222,7 +227,23 @@ proc ::ucpadmod::flow::train {options} {
     }
     file mkdir $folder
     variable kinds
-    set jobs [::ucpadmod::characterise::jobs $pad $mode $corners $folder $netlist $kinds]
+    set run_kinds $kinds
+    set external [dict get $pad grids out_pad external]
+    set indices {}
+    if {[llength $loads]} {
+        set run_kinds out_pad
+        foreach value $loads {
+            set j -1
+            if {[string is double -strict $value]} {
+                set j [lsearch -exact -real $external $value]
+            }
+            if {$j < 0} {
+                error "-loads: '$value' is no load of the OUT to PAD grid ($external)"
+            }
+            lappend indices $j
+        }
+    }
+    set jobs [::ucpadmod::characterise::jobs $pad $mode $corners $folder $netlist $run_kinds $indices]
     puts "train: [llength $corners] corners, [llength $jobs] ngspice jobs in $folder"
 
     # Run again only the jobs whose runs did not all finish
@@ -257,11 +278,32 @@ proc ::ucpadmod::flow::train {options} {
     }
     set results [::ucpadmod::characterise::collect $folder $skip]
     package require ucpadmod::model
-    set header [dict create band $band mode $mode corners [llength $corners] skipped $skip]
+    set header [dict create band $band mode $mode corners [llength $corners] skipped $skip \
+        out_pad_external $external]
     dict for {key value} $fingerprint {
         dict set header netlist_$key $value
     }
     set out [file join $folder training.tcl]
+    if {[llength $loads]} {
+        # Add the new loads to the committed data of the same netlist,
+        # whose load indices follow the grid without them
+        set committed [::ucpadmod::model::read_training $training_file]
+        Hash $pad $committed
+        set before {}
+        foreach c $external {
+            if {[lsearch -exact -real $loads $c] < 0} {
+                lappend before $c
+            }
+        }
+        if {[dict exists $committed header out_pad_external]
+                && [dict get $committed header out_pad_external] ne $before} {
+            error "the committed data were trained on the loads\
+                [dict get $committed header out_pad_external], not on $before"
+        }
+        set corners [Reindex [dict get $committed corners] $before $external]
+        set results [Merge $corners $results]
+        set header [dict merge [dict get $committed header] [dict create out_pad_external $external]]
+    }
     ::ucpadmod::model::write_training $out $header $results
     if {[dict get $options -check]} {
         Compare $training_file $out
@@ -272,6 +314,59 @@ proc ::ucpadmod::flow::train {options} {
     } else {
         puts "train: wrote $out"
     }
+}
+
+# Renumber the OUT to PAD load index of every entry from one grid to a
+# grid that holds every load of the first
+proc ::ucpadmod::flow::Reindex {corners from to} {
+    set map {}
+    set i 0
+    foreach c $from {
+        set j [lsearch -exact -real $to $c]
+        if {$j < 0} {
+            error "load $c of the committed data is not in the grid $to"
+        }
+        dict set map $i $j
+        incr i
+    }
+    set result {}
+    dict for {id item} $corners {
+        set entries {}
+        dict for {key value} [dict get $item entries] {
+            if {[string match out_pad.* $key]} {
+                set parts [split $key .]
+                set i [lindex $parts end]
+                if {![dict exists $map $i]} {
+                    error "corner $id: entry $key has no load $i in the grid $from"
+                }
+                set key [join [lreplace $parts end end [dict get $map $i]] .]
+            }
+            dict set entries $key $value
+        }
+        dict set result $id [dict create corner [dict get $item corner] entries $entries]
+    }
+    return $result
+}
+
+# Committed corners with the entries of added runs; the corners must be
+# the same, and no added entry may be there already
+proc ::ucpadmod::flow::Merge {committed added} {
+    if {[lsort [dict keys $committed]] ne [lsort [dict keys $added]]} {
+        error "the added runs have other corners than the committed data"
+    }
+    set merged $committed
+    dict for {id item} $added {
+        if {[dict get $item corner] ne [dict get $committed $id corner]} {
+            error "corner $id: the added run has other coordinates"
+        }
+        dict for {key value} [dict get $item entries] {
+            if {[dict exists $committed $id entries $key]} {
+                error "corner $id: entry $key is committed already"
+            }
+            dict set merged $id entries $key $value
+        }
+    }
+    return $merged
 }
 
 # Compare repeated corners with the committed training data
@@ -321,7 +416,7 @@ proc ::ucpadmod::flow::pending {options} {
 # Accuracy rows of the specification and the bench that makes each figure
 namespace eval ::ucpadmod::flow {
     variable accuracy_rows {
-        kit_median kit pad_to_in padin heldout_iv heldout heldout_vt_time heldout
+        kit_median kit pad_to_in padin out_to_pad outpad heldout_iv heldout heldout_vt_time heldout
         heldout_vt_voltage heldout sta_path sta playback_path playback
     }
 }
@@ -348,6 +443,19 @@ proc ::ucpadmod::flow::CheckPending {text config} {
         if {[llength $parts] < 2} {
             error "pending:$number: key '$key' is neither NAME:CHECK nor NAME:CHECK:ITEM"
         }
+        # A row on signoff's arcs check may only hold a run that could not
+        # finish, and only while the outpad bench stands in at its bound: an
+        # arc that misses is left out of the library instead
+        if {[lindex $parts 1] eq "arcs"} {
+            if {![string match */run [lindex $parts 2]]} {
+                error "pending:$number: the arcs row $key names no run item; an arc that\
+                    misses is left out of the library, never listed"
+            }
+            if {"outpad" ni $built || [SpecMax $config out_to_pad] != 1.0} {
+                error "pending:$number: the arcs row $key needs the outpad bench and\
+                    the spec row out_to_pad with max = 1.0 to stand in"
+            }
+        }
         if {[lindex $parts 1] eq "spec" && [dict exists $accuracy_rows [lindex $parts 2]]} {
             set bench [dict get $accuracy_rows [lindex $parts 2]]
             if {$bench in $built} {
@@ -356,6 +464,18 @@ proc ::ucpadmod::flow::CheckPending {text config} {
             }
         }
     }
+}
+
+# Bound of a spec row of the configuration, or -1 where it has none
+proc ::ucpadmod::flow::SpecMax {config name} {
+    foreach block [regexp -all -inline {(?s)\[\[spec\]\][^\[]*} $config] {
+        if {[regexp "(?n)^\\s*name\\s*=\\s*\"$name\"\\s*$" $block]
+                && [regexp {(?n)^\s*max\s*=\s*([0-9.eE+-]+)\s*$} $block -> value]
+                && [string is double -strict $value]} {
+            return $value
+        }
+    }
+    return -1
 }
 
 # Liberty files at the kit corners, from the fitted surfaces
@@ -623,7 +743,7 @@ proc ::ucpadmod::flow::IncludedNetlist {path} {
     return $path
 }
 
-# Points of the PAD to IN bench: the grid and the middle of each cell
+# Points of a direct bench: the grid and the middle of each cell
 proc ::ucpadmod::flow::PadinPoints {grid} {
     set mids {}
     foreach axis {transition load} {
@@ -639,8 +759,62 @@ proc ::ucpadmod::flow::PadinPoints {grid} {
         [dict get $mids transition] [dict get $mids load]]
 }
 
+# What a direct bench runs for each arc: the arc's pins, its deck, the
+# grid of the written table (load: the external load on the arc's output),
+# and the rails of the input and output waveforms
+proc ::ucpadmod::flow::DirectArc {pad kind} {
+    variable out_pad_max_external
+    switch -- $kind {
+        pad_in {
+            return [dict create pin IN related_pin PAD template arcs.sp enabled 0 \
+                grid [dict get $pad grids pad_in] rails {vddio vccd}]
+        }
+        out_pad {
+            set grid [dict get $pad grids out_pad]
+            set loads {}
+            foreach c [dict get $grid external] {
+                if {$c <= $out_pad_max_external} {
+                    lappend loads $c
+                }
+            }
+            return [dict create pin PAD related_pin OUT template vt.sp enabled 1 \
+                grid [dict create transition [dict get $grid transition] load $loads] \
+                rails {vccd vddio}]
+        }
+    }
+    error "no direct bench for the arc kind $kind"
+}
+
+# Capacitance of a pin as the Liberty file writes it
+proc ::ucpadmod::flow::PinCapacitance {tree pin} {
+    foreach cell [::ucpadmod::libread::Children $tree cell] {
+        foreach group [::ucpadmod::libread::Children $cell pin] {
+            if {[lindex [dict get $group names] 0] eq $pin} {
+                set value [::ucpadmod::libread::Attribute $group capacitance]
+                if {![string is double -strict $value] || $value <= 0} {
+                    error "pin $pin has no positive capacitance: '$value'"
+                }
+                return $value
+            }
+        }
+    }
+    error "the Liberty file has no pin $pin"
+}
+
 # PAD to IN bench: direct runs on and off the grid against the written tables
 proc ::ucpadmod::flow::padin_bench {options} {
+    DirectBench pad_in padin $options
+}
+
+# OUT to PAD bench: the same against the written tables of OUT to PAD
+proc ::ucpadmod::flow::outpad_bench {options} {
+    DirectBench out_pad outpad $options
+}
+
+# Direct bench of one arc: ngspice runs at the corner, at every grid point
+# and in the middle of every cell, against the written tables; prints the
+# worst error divided by 5 % or 2 ps, whichever is larger
+proc ::ucpadmod::flow::DirectBench {kind word options} {
     variable mode
     package require ucpadmod::libread
     package require sha256
@@ -648,15 +822,22 @@ proc ::ucpadmod::flow::padin_bench {options} {
     set pad [Pad]
     set name [BenchCorner $options]
     set corner [::ucpadmod::band::kit_corner $name]
-    set ours [::ucpadmod::libread::arcs [::ucpadmod::libread::read [LibertyPath $pad $name]]]
+    set what [DirectArc $pad $kind]
+    set tree [::ucpadmod::libread::read [LibertyPath $pad $name]]
     set arc {}
-    foreach candidate $ours {
-        if {[dict get $candidate pin] eq "IN" && [dict get $candidate related_pin] eq "PAD"} {
+    foreach candidate [::ucpadmod::libread::arcs $tree] {
+        if {[dict get $candidate pin] eq [dict get $what pin]
+                && [dict get $candidate related_pin] eq [dict get $what related_pin]} {
             set arc $candidate
         }
     }
     if {$arc eq ""} {
-        error "the Liberty file of $name has no PAD to IN arc"
+        error "the Liberty file of $name has no [dict get $what related_pin] to [dict get $what pin] arc"
+    }
+    # The load index of OUT to PAD holds C_PAD as well as the external load
+    set offset 0.0
+    if {$kind eq "out_pad"} {
+        set offset [PinCapacitance $tree PAD]
     }
 
     # Models and netlist: signoff's when it runs the bench, else the project's
@@ -678,41 +859,59 @@ proc ::ucpadmod::flow::padin_bench {options} {
         set temp [dict get $corner temp]
         set process "alterparam corner_factor=$factor\nreset"
     }
-    foreach {what value} [list VDD $vccd VDDIO $vddio TEMP $temp] {
+    foreach {item value} [list VDD $vccd VDDIO $vddio TEMP $temp] {
         if {![string is double -strict $value]} {
-            error "corner value $what '$value' is no number"
+            error "corner value $item '$value' is no number"
         }
     }
 
     # Reuse direct runs made before on the same netlist, models and points
-    set grid [dict get $pad grids pad_in]
-    lassign [PadinPoints $grid] transitions loads mid_transitions mid_loads
-    set template [file join decks arcs.sp]
-    set key [::sha2::sha256 -hex [join [list \
+    lassign [PadinPoints [dict get $what grid]] transitions loads mid_transitions mid_loads
+    set template [file join decks [dict get $what template]]
+    set key [::sha2::sha256 -hex [join [list $kind \
         [::ucpadmod::netlist::fingerprint [IncludedNetlist $netlist]] $header_text \
         $name $vccd $vddio $temp $transitions $loads $mid_transitions $mid_loads \
-        [Read $template] [::ucpadmod::characterise::tmax pad_in 0]] \n]]
-    set cache [file join build padin $name [string range $key 0 15]]
+        [Read $template] [::ucpadmod::characterise::tmax $kind 0]] \n]]
+    set cache [file join build $word $name [string range $key 0 15]]
     set results_file [file join $cache results.tcl]
     if {[file exists $results_file]} {
-        puts "padin: reusing the direct runs in $cache"
+        puts "$word: reusing the direct runs in $cache"
         set direct [Read $results_file]
     } else {
-        set direct [PadinRuns $pad $mode $cache $netlist $models $process $vccd $vddio $temp \
-            $transitions $loads $mid_transitions $mid_loads [dict get $options -workers]]
+        set direct [DirectRuns $pad $mode $kind $what $cache $netlist $models $process \
+            $vccd $vddio $temp $transitions $loads $mid_transitions $mid_loads \
+            [dict get $options -workers]]
         set f [open $results_file w]
         puts $f $direct
         close $f
     }
+    lassign [Compare_direct $arc $direct $offset] count worst where
+    puts "$word: $count entries compared at $name, worst $where"
+    puts [format "error_ratio = %.4f" $worst]
+}
 
-    # Compare every point with the written tables
-    set worst 0.0
+# Worst error of the direct values against the tables: count, ratio, where.
+# offset is added to each point's load to give the table's load index.
+proc ::ucpadmod::flow::Compare_direct {arc direct offset} {
+    set worst -1.0
     set where ""
     set count 0
     dict for {point measured} $direct {
         lassign $point transition load
         dict for {table value} $measured {
-            set predicted [::ucpadmod::libread::lookup [dict get $arc tables $table] $transition $load]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "direct $table at $transition ns, $load pF is no positive number: '$value'"
+            }
+            # Take the written index value where the sum differs from it by
+            # the seven digits that the Liberty file keeps, so that a grid
+            # column is not read as outside the grid
+            set index [expr {$load + $offset}]
+            foreach column [dict get $arc tables $table index_2] {
+                if {abs($index - $column) <= 1e-6 * abs($column)} {
+                    set index $column
+                }
+            }
+            set predicted [::ucpadmod::libread::lookup [dict get $arc tables $table] $transition $index]
             set bound [expr {max(0.05 * $value, 0.002)}]
             set ratio [expr {abs($predicted - $value) / $bound}]
             incr count
@@ -723,8 +922,10 @@ proc ::ucpadmod::flow::padin_bench {options} {
             }
         }
     }
-    puts "padin: $count entries compared at $name, worst $where"
-    puts [format "error_ratio = %.4f" $worst]
+    if {$count == 0} {
+        error "no direct value to compare"
+    }
+    return [list $count $worst $where]
 }
 
 proc ::ucpadmod::flow::Read {path} {
@@ -737,26 +938,26 @@ proc ::ucpadmod::flow::Read {path} {
     return $text
 }
 
-# Direct PAD to IN runs of the bench, one job a load
-proc ::ucpadmod::flow::PadinRuns {pad mode folder netlist models process vccd vddio temp
+# Direct runs of a bench, one job a load
+proc ::ucpadmod::flow::DirectRuns {pad mode kind what folder netlist models process vccd vddio temp
         transitions loads mid_transitions mid_loads workers} {
     variable root
     file delete -force $folder
     file mkdir $folder
     set ports [::ucpadmod::pad::kit_ports $pad]
-    set signals [::ucpadmod::decks::mode_signals $pad $mode 0]
+    set signals [::ucpadmod::decks::mode_signals $pad $mode [dict get $what enabled]]
     set jobs {}
     set plan {}
     set index 0
     foreach {set_loads set_transitions} [list $loads $transitions $mid_loads $mid_transitions] {
         foreach load $set_loads {
-            set window [list ::ucpadmod::characterise::pad_in_window $load]
+            set window [list ::ucpadmod::characterise::${kind}_window $load]
             set edges [::ucpadmod::decks::edges $set_transitions $window]
-            set name padin_$index
+            set name run_$index
             set run [file join $folder $name]
             file mkdir $run
             ::ucpadmod::decks::spiceinit $run
-            set tmax [::ucpadmod::characterise::tmax pad_in $load]
+            set tmax [::ucpadmod::characterise::tmax $kind $load]
             set fields [dict create MODELS $models NETLIST $netlist VDDIO $vddio VCCD $vccd \
                 RAMP [::ucpadmod::decks::pwl $edges] \
                 INSTANCE [::ucpadmod::decks::instance $pad $signals $ports] \
@@ -764,7 +965,8 @@ proc ::ucpadmod::flow::PadinRuns {pad mode folder netlist models process vccd vd
                 TSTOP [format %.9g [dict get [lindex $edges end] end]] TMAX [format %.3g $tmax]]
             set corner [dict create PROCESS $process TEMP $temp TAG 0 WAVE wave0.dat \
                 HALF_VDDIO [expr {0.5 * $vddio}] HALF_VCCD [expr {0.5 * $vccd}]]
-            set text [::ucpadmod::decks::fill [file join $root decks arcs.sp] $fields [list $corner]]
+            set text [::ucpadmod::decks::fill [file join $root decks [dict get $what template]] \
+                $fields [list $corner]]
             set f [open [file join $run deck.sp] w]
             puts -nonewline $f $text
             close $f
@@ -777,10 +979,11 @@ proc ::ucpadmod::flow::PadinRuns {pad mode folder netlist models process vccd vd
     if {$workers == 0} {
         set workers [::ucpadmod::run::DefaultWorkers]
     }
-    puts "padin: [llength $jobs] ngspice jobs in $folder"
+    puts "$kind: [llength $jobs] ngspice jobs in $folder"
     ::ucpadmod::run::pool_or_die [file join $folder jobs.txt] -workers $workers
 
-    # Measure each edge
+    # Measure each edge, the input in its rail and the output in its own
+    set rails [dict get $what rails]
     set direct [dict create]
     foreach {name load edges} $plan {
         set run [file join $folder $name]
@@ -788,9 +991,10 @@ proc ::ucpadmod::flow::PadinRuns {pad mode folder netlist models process vccd vd
         ::ucpadmod::measure::check_log $log 0
         set stop [dict get [lindex $edges end] end]
         lassign [::ucpadmod::measure::read_wrdata [file join $run wave0.dat] 4 $stop] \
-            time pad_wave in_wave vddio_wave vccd_wave
-        set measured [::ucpadmod::measure::edges $time $pad_wave $in_wave \
-            [lindex $vddio_wave end] [lindex $vccd_wave end] $edges]
+            time first second vddio_wave vccd_wave
+        set levels [dict create vddio [lindex $vddio_wave end] vccd [lindex $vccd_wave end]]
+        set measured [::ucpadmod::measure::edges $time $first $second \
+            [dict get $levels [lindex $rails 0]] [dict get $levels [lindex $rails 1]] $edges]
         ::ucpadmod::measure::cross_check [dict get [lindex $measured 0] delay] \
             [lindex [::ucpadmod::measure::meas_values $log ucpadmod_meas_rise] 0]
         foreach m $measured {

@@ -27,9 +27,9 @@ The IBIS files will be read back by the IBIS parser of PyIBIS-AMI (`pyibisami.ib
 
 1. `bin/ucpadmod netlist` extracts the pad's layout with Magic (capacitance only, 0.1 fF threshold), maps the two out-of-bin ESD transistors of the input path to `sky130_fd_pr__nfet_g5v0d10v5` of the same size, drops conductors that only capacitors touch, fails on a floating node, and compares a device-only extraction with the kit's schematic in netgen. The result is `build/netlist/sky130_fd_io__top_gpiov2.spice`, the netlist that every run and `signoff` simulate.
 2. `bin/ucpadmod design` writes the fixed training design, a D-optimal subset of the band's three-level grid (`doc/reports/training_design.md`).
-3. `bin/ucpadmod train` simulates the training corners with the decks in `decks/`, one ngspice process for each job, and parses every waveform back. `-commit` replaces the committed training data in `pads/training/`, `-check` repeats the check corner and fails on any difference, and `-resume` runs again only the jobs of an earlier run that did not finish.
+3. `bin/ucpadmod train` simulates the training corners with the decks in `decks/`, one ngspice process for each job, and parses every waveform back. `-commit` replaces the committed training data in `pads/training/`, `-check` repeats the check corner and fails on any difference, `-resume` runs again only the jobs of an earlier run that did not finish, and `-loads 6,10` simulates only those OUT to PAD loads of the grid and adds them to the committed data.
 4. `bin/ucpadmod liberty` fits one surface per table entry and writes a Liberty file per kit corner.
-5. `bin/ucpadmod kit` is the bench that `signoff` runs besides its own checks. `bin/ucpadmod padin`, the PAD to IN bench, waits for the PAD to IN arc.
+5. `bin/ucpadmod kit` and `bin/ucpadmod outpad` are benches that `signoff` runs besides its own checks. `kit` compares the written tables with the kit's own table of the same corner. `outpad` simulates OUT to PAD at the kit corner at every grid point and in the middle of every cell of the written tables, and stands in where `signoff`'s own transients of that arc do not finish (see `signoff/pending`). `bin/ucpadmod padin`, the PAD to IN bench, waits for the PAD to IN arc.
 
 The pad is described in `pads/sky130_fd_io__top_gpiov2.tcl`, which holds the ports, the ties, the drive mode and the Liberty grids. The method and its figures are in `doc/`.
 
