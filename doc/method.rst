@@ -168,7 +168,10 @@ transition grows slowly up to about 8 pF and steeply beyond, so a straight
 line across that cell misses the bend. The two added loads were trained at
 every training corner with ``bin/ucpadmod train -loads 6,10``, which
 simulates those loads only, renumbers the committed load columns and
-merges the new ones in. Its output is the committed training data.
+merges the new ones in. Its output is the committed training data. With
+them, ``bin/ucpadmod outpad`` found a worst error ratio of 0.48 at tt
+(cell rise at 0.385 ns and 1.3625 pF, 2.4 % low) and 0.47 at ss (fall
+transition at the same point, 2.4 % low), over 112 entries at each corner.
 
 The PAD to IN arc, once trained, has no ``when`` condition, because its
 kit condition (``!IB_MODE_SEL & !VTRIP_SEL``) is fixed by the ties. Each
