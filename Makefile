@@ -5,8 +5,9 @@ STAGE := sh .ci/stage
 UCPADMOD := $(TCLSH) bin/ucpadmod
 CELL := sky130_fd_io__top_gpiov2
 NETLIST := build/netlist/$(CELL).spice
+CORNERS := tt_tt_025C_1v80_3v30 ss_ss_100C_1v60_3v00
 
-.PHONY: models test deps ext netlist design training unit check-training liberty signoff pending clean
+.PHONY: models test deps ext netlist design training unit check-training liberty outpad signoff pending clean
 
 # Build every model from fresh training runs
 models: deps ext netlist
@@ -14,13 +15,15 @@ models: deps ext netlist
 	$(UCPADMOD) liberty -training build/runs/train/training.tcl
 
 # Unit tests, then the whole sign-off on the committed training data. The
-# repeat of the check corner runs beside the sign-off on four workers,
-# because neither needs the other, and both must pass.
+# repeat of the check corner runs beside the rest on four workers, because
+# nothing else needs it, and it must pass. The direct OUT to PAD runs are
+# made on every core before signoff, whose outpad bench then reuses them:
+# signoff gives a bench one core.
 test: deps ext unit netlist
 	@mkdir -p build
 	@($(STAGE) check-training $(UCPADMOD) train -check -workers 4 > build/check-training.log 2>&1; \
 		echo $$? > build/check-training.status) & \
-	$(MAKE) --no-print-directory liberty signoff; status=$$?; \
+	$(MAKE) --no-print-directory liberty outpad signoff; status=$$?; \
 	wait; cat build/check-training.log; \
 	check=$$(cat build/check-training.status); \
 	echo "test: sign-off exit $$status, check-training exit $$check"; \
@@ -52,6 +55,16 @@ check-training: ext netlist
 
 liberty: ext
 	$(STAGE) liberty $(UCPADMOD) liberty
+
+# Direct OUT to PAD runs at the kit corners, both at once
+outpad: liberty
+	$(STAGE) outpad sh -c 'workers=$$(( ($$(nproc) + 1) / 2 )); status=0; pids=""; \
+		for corner in $(CORNERS); do \
+			$(UCPADMOD) outpad -corner $$corner -workers $$workers > build/outpad-$$corner.log 2>&1 & \
+			pids="$$pids $$!"; \
+		done; \
+		for pid in $$pids; do wait $$pid || status=1; done; \
+		cat build/outpad-*.log; exit $$status'
 
 signoff:
 	$(STAGE) signoff signoff run signoff/gpiov2.toml

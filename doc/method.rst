@@ -224,13 +224,22 @@ own option line, so the configuration cannot change this.
 
 The time-out therefore stands in ``signoff/pending`` as a ``tool:`` row on
 the arcs run alone, and the ``outpad`` bench stands in for it.
-``bin/ucpadmod outpad`` runs the project's ``vt.sp`` deck at the kit
-corner, with ``signoff``'s models and netlist when ``signoff`` runs it, at
-every grid point of the written tables and in the middle of every cell
-(both axes halfway), and prints ``error_ratio``, the worst delay or
+``bin/ucpadmod outpad`` runs the project's ``vt.sp`` deck with the
+project's models at the kit corner, at every grid point of the written
+tables and in the middle of every cell (both axes halfway), and prints
+``error_ratio``, the worst delay or
 transition error divided by 5 % of the direct value or 2 ps, whichever is
 larger. The spec row ``out_to_pad`` holds it to 1. ``bin/ucpadmod padin``
 does the same for PAD to IN with ``arcs.sp``, once that arc is trained.
+
+``signoff`` gives a bench one core, and the 22 direct runs of both corners
+took 36 and more than 45 minutes that way in a CI run. ``make test``
+therefore makes them before ``signoff``, half of the cores for each corner,
+and keeps their results under a key of the netlist's fingerprint, the
+models, the corner, the points and the deck. The bench under ``signoff``
+takes ``signoff``'s netlist, fails unless ``signoff``'s process, supplies
+and temperature are those of the kit corner, and then finds those results
+under the same key. A bench whose key has no results simulates again.
 
 The bench's deck differs from ``signoff``'s in its integration (the
 trapezoidal rule at ``reltol = 1e-4`` against Gear at ``1e-3``), and in

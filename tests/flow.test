@@ -516,6 +516,30 @@ test flow-9.17 {Compare_direct still refuses a load below the grid by more than 
     ::ucpadmod::flow::Compare_direct $arc {{0.01 0.005} {cell_rise 3.0}} 2.025111
 } -returnCodes error -match glob -result {*outside the table grid*}
 
+# signoff's corner values against the kit corner's
+set ss_corner [::ucpadmod::band::kit_corner ss_ss_100C_1v60_3v00]
+set ss_told {SIGNOFF_PROCESS ss SIGNOFF_VDD 1.6 SIGNOFF_VDDIO 3.0 SIGNOFF_TEMP 100 SIGNOFF_CORNER ss_ss_100C_1v60_3v00}
+
+test flow-9.19 {SameCorner passes signoff's values of the same corner} -body {
+    ::ucpadmod::flow::SameCorner $ss_corner $ss_told
+} -result {}
+
+test flow-9.20 {SameCorner fails on a supply just off} -body {
+    ::ucpadmod::flow::SameCorner $ss_corner [dict replace $ss_told SIGNOFF_VDD 1.601]
+} -returnCodes error -result {signoff's SIGNOFF_VDD is '1.601', the kit corner ss_ss_100C_1v60_3v00 has 1.6}
+
+test flow-9.21 {SameCorner fails on another process} -body {
+    ::ucpadmod::flow::SameCorner $ss_corner [dict replace $ss_told SIGNOFF_PROCESS tt]
+} -returnCodes error -match glob -result {signoff's SIGNOFF_PROCESS is 'tt'*}
+
+test flow-9.22 {SameCorner fails on a missing value} -body {
+    ::ucpadmod::flow::SameCorner $ss_corner [dict remove $ss_told SIGNOFF_VDDIO]
+} -returnCodes error -result {signoff gives no SIGNOFF_VDDIO}
+
+test flow-9.23 {SameCorner fails on a garbled value} -body {
+    ::ucpadmod::flow::SameCorner $ss_corner [dict replace $ss_told SIGNOFF_TEMP 100C]
+} -returnCodes error -match glob -result {signoff's SIGNOFF_TEMP is '100C'*}
+
 test flow-9.10 {DirectArc keeps the OUT to PAD loads of the written range} -body {
     set pad [dict create grids [dict create \
         out_pad {transition {0.01 0.76 1.5} external {0.01 0.38 2.345 14.46 50}} \

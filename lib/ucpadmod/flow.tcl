@@ -840,30 +840,21 @@ proc ::ucpadmod::flow::DirectBench {kind word options} {
         set offset [PinCapacitance $tree PAD]
     }
 
-    # Models and netlist: signoff's when it runs the bench, else the project's
-    if {[info exists ::env(SIGNOFF_NETLIST)] && [info exists ::env(SIGNOFF_HEADER)]} {
+    # Simulate with the project's models at the kit corner, so that the runs
+    # that make test makes before signoff serve the bench under signoff too.
+    # Under signoff, take its netlist, and check that its corner is this one.
+    set netlist [file normalize [NetlistPath $pad]]
+    if {[info exists ::env(SIGNOFF_NETLIST)]} {
         set netlist [file normalize $::env(SIGNOFF_NETLIST)]
-        set models ".include \"[file normalize $::env(SIGNOFF_HEADER)]\""
-        set header_text [Read $::env(SIGNOFF_HEADER)]
-        set vccd $::env(SIGNOFF_VDD)
-        set vddio $::env(SIGNOFF_VDDIO)
-        set temp $::env(SIGNOFF_TEMP)
-        set process "* process set by the header"
-    } else {
-        set netlist [file normalize [NetlistPath $pad]]
-        lassign [::ucpadmod::decks::section [dict get $corner process]] direction factor
-        set models ".lib \"[::ucpadmod::decks::models $pad]\" $direction"
-        set header_text $models
-        set vccd [dict get $corner vccd]
-        set vddio [dict get $corner vddio]
-        set temp [dict get $corner temp]
-        set process "alterparam corner_factor=$factor\nreset"
+        SameCorner $corner [array get ::env SIGNOFF_*]
     }
-    foreach {item value} [list VDD $vccd VDDIO $vddio TEMP $temp] {
-        if {![string is double -strict $value]} {
-            error "corner value $item '$value' is no number"
-        }
-    }
+    lassign [::ucpadmod::decks::section [dict get $corner process]] direction factor
+    set models ".lib \"[::ucpadmod::decks::models $pad]\" $direction"
+    set header_text $models
+    set vccd [dict get $corner vccd]
+    set vddio [dict get $corner vddio]
+    set temp [dict get $corner temp]
+    set process "alterparam corner_factor=$factor\nreset"
 
     # Reuse direct runs made before on the same netlist, models and points
     lassign [PadinPoints [dict get $what grid]] transitions loads mid_transitions mid_loads
@@ -888,6 +879,27 @@ proc ::ucpadmod::flow::DirectBench {kind word options} {
     lassign [Compare_direct $arc $direct $offset] count worst where
     puts "$word: $count entries compared at $name, worst $where"
     puts [format "error_ratio = %.4f" $worst]
+}
+
+# Fail unless signoff's corner values are those of the kit corner
+proc ::ucpadmod::flow::SameCorner {corner told} {
+    set expected [dict create SIGNOFF_PROCESS [dict get {0 tt -1 ss 1 ff} [dict get $corner process]] \
+        SIGNOFF_VDD [dict get $corner vccd] SIGNOFF_VDDIO [dict get $corner vddio] \
+        SIGNOFF_TEMP [dict get $corner temp]]
+    dict for {name value} $expected {
+        if {![dict exists $told $name]} {
+            error "signoff gives no $name"
+        }
+        set given [dict get $told $name]
+        if {$name eq "SIGNOFF_PROCESS"} {
+            set same [expr {$given eq $value}]
+        } else {
+            set same [expr {[string is double -strict $given] && abs($given - $value) <= 1e-9}]
+        }
+        if {!$same} {
+            error "signoff's $name is '$given', the kit corner [dict get $corner name] has $value"
+        }
+    }
 }
 
 # Worst error of the direct values against the tables: count, ratio, where.

@@ -11,7 +11,7 @@ You need two commands.
 | command | what it does |
 |---|---|
 | `make models` | installs what is missing, builds the extension, extracts the pad, simulates every training corner and writes the Liberty files under `build/lib/` |
-| `make test` | runs the tcltest files, then extracts the pad, repeats one training corner against the committed training data, writes the Liberty files and runs `signoff run signoff/gpiov2.toml` once |
+| `make test` | runs the tcltest files, then extracts the pad, repeats one training corner against the committed training data, writes the Liberty files, makes the direct OUT to PAD runs of the `outpad` bench on every core, and runs `signoff run signoff/gpiov2.toml` once |
 
 `make test` is what CI runs. It takes about an hour on eight cores, most of it in `signoff`.
 
