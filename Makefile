@@ -17,17 +17,22 @@ models: deps ext netlist
 # Unit tests, then the whole sign-off on the committed training data. The
 # repeat of the check corner runs beside the rest on four workers, because
 # nothing else needs it, and it must pass. The direct OUT to PAD runs are
-# made on every core before signoff, whose outpad bench then reuses them:
+# made on half of the cores for each corner beside signoff, whose outpad
+# bench waits for them (build/outpad.running) and reuses them, because
 # signoff gives a bench one core.
 test: deps ext unit netlist
 	@mkdir -p build
 	@($(STAGE) check-training $(UCPADMOD) train -check -workers 4 > build/check-training.log 2>&1; \
 		echo $$? > build/check-training.status) & \
-	$(MAKE) --no-print-directory liberty outpad signoff; status=$$?; \
-	wait; cat build/check-training.log; \
+	$(MAKE) --no-print-directory liberty || exit 1; \
+	($(MAKE) --no-print-directory outpad > build/outpad.log 2>&1; echo $$? > build/outpad.status) & \
+	echo $$! > build/outpad.running; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait; cat build/outpad.log build/check-training.log; \
+	direct=$$(cat build/outpad.status); \
 	check=$$(cat build/check-training.status); \
-	echo "test: sign-off exit $$status, check-training exit $$check"; \
-	[ $$status -eq 0 ] && [ $$check -eq 0 ]
+	echo "test: sign-off exit $$status, outpad exit $$direct, check-training exit $$check"; \
+	[ $$status -eq 0 ] && [ $$direct -eq 0 ] && [ $$check -eq 0 ]
 
 deps:
 	sh .ci/install

@@ -232,14 +232,16 @@ transition error divided by 5 % of the direct value or 2 ps, whichever is
 larger. The spec row ``out_to_pad`` holds it to 1. ``bin/ucpadmod padin``
 does the same for PAD to IN with ``arcs.sp``, once that arc is trained.
 
-``signoff`` gives a bench one core, and the 22 direct runs of both corners
-took 36 and more than 45 minutes that way in a CI run. ``make test``
-therefore makes them before ``signoff``, half of the cores for each corner,
-and keeps their results under a key of the netlist's fingerprint, the
-models, the corner, the points and the deck. The bench under ``signoff``
-takes ``signoff``'s netlist, fails unless ``signoff``'s process, supplies
-and temperature are those of the kit corner, and then finds those results
-under the same key. A bench whose key has no results simulates again.
+``signoff`` gives a bench one core, and the 11 direct runs of a corner
+took 36 minutes at ss and more than 45 at tt that way in a CI run.
+``make test`` therefore makes them beside ``signoff``, on half of the cores
+for each corner, and keeps their results under a key of the netlist's
+fingerprint, the models, the corner, the points and the deck. The bench
+under ``signoff`` takes ``signoff``'s netlist, and fails unless
+``signoff``'s process, supplies and temperature are those of the kit
+corner. It then waits while the process named in ``build/outpad.running``
+lives, and finds the results under the same key. A bench whose key has no
+results simulates again.
 
 The bench's deck differs from ``signoff``'s in its integration (the
 trapezoidal rule at ``reltol = 1e-4`` against Gear at ``1e-3``), and in

@@ -540,6 +540,44 @@ test flow-9.23 {SameCorner fails on a garbled value} -body {
     ::ucpadmod::flow::SameCorner $ss_corner [dict replace $ss_told SIGNOFF_TEMP 100C]
 } -returnCodes error -match glob -result {signoff's SIGNOFF_TEMP is '100C'*}
 
+# Wait for the process that makes the direct runs
+proc owner_file {name owner} {
+    set path [file join $::scratch await $name.running]
+    file mkdir [file dirname $path]
+    file delete $path
+    if {$owner ne ""} {
+        set f [open $path w]
+        puts $f $owner
+        close $f
+    }
+    return $path
+}
+
+test flow-9.24 {AwaitRuns returns 0 without an owner file} -body {
+    ::ucpadmod::flow::AwaitRuns [owner_file none {}] 10
+} -result 0
+
+test flow-9.25 {AwaitRuns returns 0 where the owner has ended} -body {
+    # A process that has ended: the shell's own, once exec returns
+    set ended [exec sh -c {echo $$}]
+    ::ucpadmod::flow::AwaitRuns [owner_file ended $ended] 10
+} -result 0
+
+test flow-9.26 {AwaitRuns returns 0 on a garbled owner} -body {
+    ::ucpadmod::flow::AwaitRuns [owner_file garbled 12x] 10
+} -result 0
+
+test flow-9.27 {AwaitRuns waits until a live owner ends} -body {
+    set done [file join $scratch await done]
+    file delete $done
+    set owner [exec sh -c "sleep 0.5; touch $done" &]
+    list [::ucpadmod::flow::AwaitRuns [owner_file live $owner] 50] [file exists $done]
+} -result {1 1}
+
+test flow-9.28 {Alive holds for this process and not for an ended one} -body {
+    list [::ucpadmod::flow::Alive [pid]] [::ucpadmod::flow::Alive [exec sh -c {echo $$}]]
+} -result {1 0}
+
 test flow-9.10 {DirectArc keeps the OUT to PAD loads of the written range} -body {
     set pad [dict create grids [dict create \
         out_pad {transition {0.01 0.76 1.5} external {0.01 0.38 2.345 14.46 50}} \

@@ -865,6 +865,11 @@ proc ::ucpadmod::flow::DirectBench {kind word options} {
         [Read $template] [::ucpadmod::characterise::tmax $kind 0]] \n]]
     set cache [file join build $word $name [string range $key 0 15]]
     set results_file [file join $cache results.tcl]
+    # Under signoff, wait while make test still makes the direct runs
+    set maker [file join build $word.running]
+    if {[info exists ::env(SIGNOFF_NETLIST)] && [AwaitRuns $maker 5000]} {
+        puts "$word: waited for the direct runs of make test"
+    }
     if {[file exists $results_file]} {
         puts "$word: reusing the direct runs in $cache"
         set direct [Read $results_file]
@@ -872,9 +877,10 @@ proc ::ucpadmod::flow::DirectBench {kind word options} {
         set direct [DirectRuns $pad $mode $kind $what $cache $netlist $models $process \
             $vccd $vddio $temp $transitions $loads $mid_transitions $mid_loads \
             [dict get $options -workers]]
-        set f [open $results_file w]
+        set f [open $results_file.tmp w]
         puts $f $direct
         close $f
+        file rename -force $results_file.tmp $results_file
     }
     lassign [Compare_direct $arc $direct $offset] count worst where
     puts "$word: $count entries compared at $name, worst $where"
@@ -900,6 +906,35 @@ proc ::ucpadmod::flow::SameCorner {corner told} {
             error "signoff's $name is '$given', the kit corner [dict get $corner name] has $value"
         }
     }
+}
+
+# Wait while the process that a file names is alive; 1 if it was, 0 if
+# the file is missing, garbled or names a process that has ended
+proc ::ucpadmod::flow::AwaitRuns {owner poll} {
+    if {![file readable $owner]} {
+        return 0
+    }
+    set f [open $owner]
+    set id [string trim [read $f]]
+    close $f
+    if {![string is integer -strict $id] || ![Alive $id]} {
+        return 0
+    }
+    while {[Alive $id]} {
+        after $poll
+    }
+    return 1
+}
+
+# Whether a process runs; one that has ended but is not yet reaped does not
+proc ::ucpadmod::flow::Alive {id} {
+    if {[catch {open /proc/$id/stat} f]} {
+        return 0
+    }
+    set stat [read $f]
+    close $f
+    set state [lindex [string range $stat [expr {[string last ")" $stat] + 1}] end] 0]
+    return [expr {$state ne "" && $state ni {Z X}}]
 }
 
 # Worst error of the direct values against the tables: count, ratio, where.
