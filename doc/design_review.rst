@@ -174,7 +174,7 @@ in short.
 Review of the OUT to PAD stand-in
 ---------------------------------
 
-``signoff``'s arcs transients stalled at both kit corners on two of three
+``signoff``'s arcs transients stalled at both kit corners on four of five
 extractions (the method document, section Proof at the kit corners). The
 plan to list the time-out as a ``tool:`` row and let a project bench stand
 in was reviewed on its own, from the requirements and the plan only. The
@@ -192,8 +192,10 @@ review found eight cases.
      - A stalled run holds a core for 30 minutes at each corner, and the
        bench adds its own runs, so CI may pass its time limit.
      - measured
-     - The corners run at the same time. The CI time of a run with a
-       stalled extraction is in the closing record of this change.
+     - The corners run at the same time, and ``make test`` makes the
+       bench's direct runs on every core beside ``signoff``. A CI run on
+       eight cores whose extraction stalled at both corners took 35
+       minutes (2,104 s), 31 of them in ``signoff``.
    * - S2
      - The bench reuses the training deck, so a fault in that deck's
        ramp, thresholds or load convention is confirmed by it.

@@ -182,13 +182,14 @@ Proof at the kit corners
 
 ``signoff``'s arcs check simulates the written OUT to PAD tables again at
 both kit corners. Its decks set ``chgtol = 1e-16`` and ``trtol = 0.15``
-(signoff 1.6c). In two of three fresh extractions the transient of OUT
-rising in 0.01 ns into the top load stopped gaining time at 1.225 ns, the
-end of the OUT ramp, at both corners, and the check timed out after 30
-minutes; the third extraction passed all 18 of its items. The runs below
-were made on 2026-12-20 with the arcs deck that signoff had written for
-one of the stalled extractions, each on one core, changing one option
-line only:
+(signoff 1.6c). In four of five fresh extractions a transient of OUT
+rising in 0.01 ns (into load indices from 2.45 to 16.49 pF) stopped gaining
+time at 1.225 ns, the end of the OUT ramp, at both corners, and the check
+timed out after 30 minutes. The fifth extraction passed all 18 of its
+items.
+The runs below were made on 2026-12-20 with the arcs deck that signoff
+had written for one of the stalled extractions, each on one core,
+changing one option line only:
 
 .. list-table::
    :header-rows: 1

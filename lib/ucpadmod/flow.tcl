@@ -300,8 +300,8 @@ proc ::ucpadmod::flow::train {options} {
             error "the committed data were trained on the loads\
                 [dict get $committed header out_pad_external], not on $before"
         }
-        set corners [Reindex [dict get $committed corners] $before $external]
-        set results [Merge $corners $results]
+        set renumbered [Reindex [dict get $committed corners] $before $external]
+        set results [Merge $renumbered $results]
         set header [dict merge [dict get $committed header] [dict create out_pad_external $external]]
     }
     ::ucpadmod::model::write_training $out $header $results
@@ -841,7 +841,7 @@ proc ::ucpadmod::flow::DirectBench {kind word options} {
     }
 
     # Simulate with the project's models at the kit corner, so that the runs
-    # that make test makes before signoff serve the bench under signoff too.
+    # that make test makes beside signoff serve the bench under signoff too.
     # Under signoff, take its netlist, and check that its corner is this one.
     set netlist [file normalize [NetlistPath $pad]]
     if {[info exists ::env(SIGNOFF_NETLIST)]} {

@@ -13,7 +13,7 @@ You need two commands.
 | `make models` | installs what is missing, builds the extension, extracts the pad, simulates every training corner and writes the Liberty files under `build/lib/` |
 | `make test` | runs the tcltest files, then extracts the pad, repeats one training corner against the committed training data, writes the Liberty files, makes the direct OUT to PAD runs of the `outpad` bench on every core, and runs `signoff run signoff/gpiov2.toml` once |
 
-`make test` is what CI runs. It takes about an hour on eight cores, most of it in `signoff`.
+`make test` is what CI runs. On eight cores it took 35 minutes in a CI run of 2026-12-20, 31 of them in `signoff`, whose arcs and logic runs timed out after 30 minutes (see `signoff/pending`).
 
 ## Tools you need
 
