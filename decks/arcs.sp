@@ -8,8 +8,9 @@ PAD to IN transients into one load on IN
 vvddio vddio 0 dc @VDDIO@
 vvccd vccd 0 dc @VCCD@
 
-* PAD as straight ramps between the rails of VDDIO, edges in sequence; the
-* 1 ohm source resistance lets the 17 ps ramps converge with reltol 1e-4
+* PAD as raised-cosine edges between the rails of VDDIO, in sequence,
+* through 1 ohm, which the fastest straight ramps of the deck's first
+* version needed to converge with reltol 1e-4
 vramp ramp 0 pwl(@RAMP@)
 bpad pad_source 0 v = v(vddio) * v(ramp)
 rpad pad_source pad 1

@@ -8,7 +8,7 @@ OUT to PAD transients into one load on PAD
 vvddio vddio 0 dc @VDDIO@
 vvccd vccd 0 dc @VCCD@
 
-* OUT as straight ramps between the rails of VCCD, edges in sequence
+* OUT as raised-cosine edges between the rails of VCCD, in sequence
 vramp ramp 0 pwl(@RAMP@)
 bout out 0 v = v(vccd) * v(ramp)
 

@@ -40,17 +40,40 @@ coupling capacitors, and then prepares it for ngspice.
    * - Wrapping
      - Writes the elements inside ``.subckt`` with the kit's port order
 
-The stage also records the netlist's fingerprint: a hash of every element
-line but the capacitors, the count of capacitors and their total. Magic
-writes the capacitors of the same layout in another order from one run to
-the next, and changes the seventh digit of a few values, so their lines
-cannot be hashed as they are. Two extractions of the pad, in the project's
-tree and in a fresh clone, gave the same device lines and 4,250
-capacitors, with totals of 7,363.18787 fF and 7,363.18786 fF. The committed
-training data carry the fingerprint of the netlist that they were
-simulated on, and every later stage fails when the device lines or the
-count differ, or when the totals differ by more than one part in a
-million.
+Canonical capacitors
+--------------------
+
+Magic writes the capacitors of the same layout in another order from one
+run to the next, and with the last of their five decimals changed on a
+few values (20.20729 fF in one run and 20.2073 fF in another, between
+VSSA and VSSIO). The netlist stage therefore puts the capacitors into a
+canonical form before it writes the netlist:
+
+1. The two nodes of each capacitor are put in ascending order, and the
+   capacitors between the same two nodes are merged into one.
+2. Each value is rounded to three significant digits and written in fF,
+   which moves no capacitor by more than 0.5 %.
+3. The capacitors are sorted by their nodes and numbered in that order.
+
+The stage then checks the result against Magic's own lines: every pair of
+nodes must appear once, in order, and no value may differ from the merged
+one by more than 0.5 %. Two runs of the stage on the same kit and Magic
+therefore write byte-identical netlists, and the training data are tied to
+the netlist by the SHA-256 hash of the whole file. Every later stage fails
+when the hash differs.
+
+Three digits were chosen against the capacitors that were seen to vary.
+In five extractions (two netlist stages in separate clones, two Magic runs
+with address randomisation turned off, one more netlist stage), nine
+capacitors varied, each by one unit of the fifth decimal. With four
+digits, 0.44736 fF and 0.44735 fF (between ``DRVLO_H_N`` and
+``a_7799_1681#``) round to different values, so four digits do not give a
+repeatable netlist. With three digits every one of the five extractions
+gave the same hash. The closest of the varying values to a rounding
+boundary is 6.56502 fF to 6.56503 fF (between ``ANALOG_SEL`` and
+``VSSIO``), 2e-5 fF above 6.565 fF. A change of three units in its last
+decimal would change the hash, and the training stage would then fail
+rather than use data of another netlist.
 
 Results
 -------
@@ -71,6 +94,12 @@ kit in ``$PDK_ROOT``.
      - 7,363 fF of 7,545 fF (97.6 %)
    * - Conductors dropped
      - one untapped n-well of the output path, 18.3 fF to VDDIO
+   * - Canonical form
+     - 4,250 capacitors, none merged, 7,363.188 fF before and 7,360.102 fF
+       after rounding; largest change of one capacitor 0.498 %
+   * - Hash
+     - ``8174ddcc2c16dd9a...`` (the header of the committed training data
+       holds it whole)
    * - LVS
      - matches uniquely, 969 devices and 519 nets on each side after
        merging

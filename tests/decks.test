@@ -12,6 +12,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 package require ucpadmod::pad
 package require ucpadmod::decks
+package require ucpadmod::measure
 
 # Make a scratch folder
 set scratch build/test-tmp/decks
@@ -108,18 +109,101 @@ test decks-2.5 {fill fails on a missing template} -body {
 } -returnCodes error -match glob -result {deck template not found: *absent.sp}
 
 test decks-3.1 {two transitions give a rise and a fall each, end to start} -body {
-    # Ramps 0.6 / 0.6 = 1 ns and 1.2 / 0.6 = 2 ns; windows 5.6 and 6.2 ns
+    # Edges 0.6 / 0.409666 = 1.4646 ns and 2.9292 ns; windows 5.6 and 6.2 ns
     nanoseconds [::ucpadmod::decks::edges {0.6 1.2} window]
-} -result {{rise 0.6 1.0000 1.0000 7.6000} {fall 0.6 7.6000 1.0000 14.2000} {rise 1.2 14.2000 2.0000 22.4000} {fall 1.2 22.4000 2.0000 30.6000}}
+} -result {{rise 0.6 1.0000 1.4646 8.0646} {fall 0.6 8.0646 1.4646 15.1292} {rise 1.2 15.1292 2.9292 24.2584} {fall 1.2 24.2584 2.9292 33.3877}}
 
-test decks-3.2 {a straight ramp of transition / 0.6 spends the transition from 20 to 80 %} -body {
-    set edge [lindex [::ucpadmod::decks::edges {0.76} window] 0]
-    format %.6f [expr {0.6 * [dict get $edge ramp] * 1e9}]
-} -result 0.760000
+test decks-3.2 {a raised cosine spends 0.40966 of its length from 20 to 80 %} -body {
+    format %.6f [::ucpadmod::decks::cosine_fraction]
+} -result 0.409666
 
-test decks-4.1 {pwl holds each edge's ramp between the rails} -body {
-    ::ucpadmod::decks::pwl [::ucpadmod::decks::edges {0.6 1.2} window]
-} -result {0 0 1e-09 0 2e-09 1 7.6e-09 1 8.6e-09 0 1.42e-08 0 1.62e-08 1 2.24e-08 1 2.44e-08 0}
+test decks-3.3 {a transition that is no positive number fails} -body {
+    lmap transition {0 -0.1 fast} {
+        catch {::ucpadmod::decks::edge_length $transition} message
+        set message
+    }
+} -result {{transition '0' is no positive number} {transition '-0.1' is no positive number} {transition 'fast' is no positive number}}
+
+# Times at which the PWL of a list of edges crosses a level, in ns from each edge's start
+proc crossings {edges level} {
+    set points [::ucpadmod::decks::pwl $edges]
+    set time {}
+    set value {}
+    foreach {t v} $points {
+        lappend time $t
+        lappend value $v
+    }
+    lmap edge $edges {
+        set start [dict get $edge start]
+        set t [::ucpadmod::measure::crossing $time $value $level [dict get $edge direction] \
+            $start [expr {$start + [dict get $edge ramp]}]]
+        format %.9f [expr {($t - $start) * 1e9}]
+    }
+}
+
+test decks-4.1 {the 20 % and 80 % crossings of rising edges at three indices, by hand} -body {
+    # T = index / 0.409666, and the cosine is at 20 % at acos(0.6) / pi = 0.295167 of T:
+    # 0.01 ns: T 0.024410157, 20 % at 0.007205079, 80 % at 0.017205079
+    # 0.76 ns: T 1.855171952, 20 % at 0.547585976, 80 % at 1.307585976
+    # 1.5 ns: T 3.661523590, 20 % at 1.080761795, 80 % at 2.580761795
+    set edges {}
+    foreach edge [::ucpadmod::decks::edges {0.01 0.76 1.5} window] {
+        if {[dict get $edge direction] eq "rise"} {
+            lappend edges $edge
+        }
+    }
+    list [crossings $edges 0.2] [crossings $edges 0.8] [nanoseconds $edges]
+} -result {{0.007205079 0.547585976 1.080761795} {0.017205079 1.307585976 2.580761795} {{rise 0.01 1.0000 0.0244 6.0344} {rise 0.76 11.0688 1.8552 18.6840} {rise 1.5 26.2992 3.6615 36.4607}}}
+
+test decks-4.2 {a falling edge crosses 80 % and 20 % as a rising one crosses 20 % and 80 %} -body {
+    set edges [lrange [::ucpadmod::decks::edges {0.76} window] 1 1]
+    list [crossings $edges 0.8] [crossings $edges 0.2]
+} -result {0.547585976 1.307585976}
+
+test decks-4.3 {sixteen segments lie on the cosine, two of their points at 20 % and 80 %} -body {
+    set shape [::ucpadmod::decks::cosine_shape 16]
+    set off 0.0
+    set previous -1
+    set rising 1
+    foreach {f share} $shape {
+        set off [expr {max($off, abs($share - 0.5 * (1 - cos(acos(-1) * $f))))}]
+        if {$f <= $previous} {
+            set rising 0
+        }
+        set previous $f
+    }
+    list [expr {[llength $shape] / 2 - 1}] [expr {$off < 1e-12}] $rising \
+        [lsearch -exact $shape 0.2] [lsearch -exact $shape 0.8] [lrange $shape 0 1] [lrange $shape end-1 end]
+} -result {16 1 1 11 23 {0.0 0.0} {1.0 1.0}}
+
+test decks-4.4 {a segment count of 15 fails} -body {
+    ::ucpadmod::decks::cosine_shape 15
+} -returnCodes error -result {a raised-cosine edge needs at least 16 segments, not '15'}
+
+test decks-4.5 {seventeen segments keep the 20 % and 80 % points} -body {
+    set shape [::ucpadmod::decks::cosine_shape 17]
+    list [expr {[llength $shape] / 2 - 1}] [expr {[lsearch -exact $shape 0.2] > 0}] \
+        [expr {[lsearch -exact $shape 0.8] > 0}]
+} -result {17 1 1}
+
+test decks-4.6 {the PWL starts at 0 and holds each edge's level until the next} -body {
+    set points [::ucpadmod::decks::pwl [::ucpadmod::decks::edges {0.6 1.2} window]]
+    list [llength $points] [lrange $points 0 3] [lrange $points 34 37] [lrange $points end-1 end]
+} -result {138 {0 0 1e-09 0} {2.4646094361e-09 1 8.0646094361e-09 1} {2.71876566166e-08 0}}
+
+test decks-4.7 {signoff's waveform is the decks' edge} -body {
+    # The configuration gives signoff the same shape, at nine digits
+    set f [open signoff/gpiov2.toml]
+    set text [read $f]
+    close $f
+    if {![regexp {(?n)^waveform = \[(.*)\]$} $text -> given]} {
+        error "signoff/gpiov2.toml has no waveform line"
+    }
+    set expected [lmap {f share} [::ucpadmod::decks::cosine_shape] {
+        format {[%.9g, %.9g]} $f $share
+    }]
+    expr {$given eq [join $expected {, }] ? "same" : "differs: $given"}
+} -result same
 
 test decks-5.1 {instance maps ties and signals in port order} -body {
     ::ucpadmod::decks::instance $pad {OUT out PAD pad} {OUT VSSD PAD VDDIO AMUX VCCD}

@@ -89,6 +89,31 @@ test flow-1.7 {Compare passes a repeat of one corner of two} -body {
         [training_file one [dict filter $committed_results key $second_id]]
 } -result {} -output "train: 3 entries of 1 corners repeat the committed data (worst relative difference 0)\n"
 
+# Committed data with a second load column, and a repeat of column 1 alone
+set two_loads [dict create $first_id [dict create corner {process 0 vddio 3.3 vccd 1.8 temp 25} \
+    entries {out_pad.cell_rise.0.01.0 2.5 out_pad.cell_rise.0.01.1 4.5 cap.PAD.first 1.25}]]
+set column_1 [dict create $first_id [dict create corner {process 0 vddio 3.3 vccd 1.8 temp 25} \
+    entries {out_pad.cell_rise.0.01.1 4.5 cap.PAD.first 1.25}]]
+
+test flow-1.9 {Compare passes a repeat of the capacitances and one load column} -body {
+    ::ucpadmod::flow::Compare [training_file two_loads $two_loads] [training_file column_1 $column_1] {1}
+} -result {} -output "train: 2 entries of 1 corners repeat the committed data (worst relative difference 0)\n"
+
+test flow-1.10 {Compare fails on a repeat of one load column that lacks an entry} -body {
+    set short $column_1
+    dict unset short $first_id entries cap.PAD.first
+    ::ucpadmod::flow::Compare [training_file two_loads $two_loads] [training_file short_1 $short] {1}
+} -returnCodes error -result "corner $first_id: the repeated run has other entries than the committed one"
+
+test flow-1.11 {Compare fails on a repeat of one load column with an entry of another} -body {
+    ::ucpadmod::flow::Compare [training_file two_loads $two_loads] [training_file whole $two_loads] {1}
+} -returnCodes error -result "corner $first_id: the repeated run has other entries than the committed one"
+
+test flow-1.12 {the check repeats OUT to PAD into the lightest and the heaviest written load} -body {
+    list $::ucpadmod::flow::check_corners $::ucpadmod::flow::check_loads \
+        $::ucpadmod::flow::out_pad_max_external
+} -result {11 {0.01 14.46} 14.46}
+
 test flow-1.8 {Compare runs with only ucpadmod::flow loaded} -body {
     # Load the flow as bin/ucpadmod does, in a process of its own
     set script [list set auto_path $auto_path]
@@ -487,6 +512,21 @@ test flow-9.6 {Compare_direct keeps the worst point, the larger last} -body {
     lindex [::ucpadmod::flow::Compare_direct $direct_arc \
         {{1.0 0.4} {cell_rise 1.58} {0.1 0.01} {cell_rise 0.8}} 2.0] 2
 } -result {cell_rise at 0.1 ns, 0.01 pF: table 1.00000 ns, ngspice 0.80000 ns}
+
+# The same table as a second one, for the worst across tables
+set two_tables [dict create tables [dict create \
+    cell_rise [dict get $direct_arc tables cell_rise] \
+    cell_fall [dict get $direct_arc tables cell_rise]]]
+
+test flow-9.6a {Compare_tables keeps the worst of each table and Compare_direct the worst of all, in both orders} -body {
+    set one {{1.0 0.4} {cell_rise 1.58 cell_fall 0.8} {0.1 0.01} {cell_rise 0.8 cell_fall 1.58}}
+    set two {{0.1 0.01} {cell_fall 1.58 cell_rise 0.8} {1.0 0.4} {cell_fall 0.8 cell_rise 1.58}}
+    lmap direct [list $one $two] {
+        set tables [::ucpadmod::flow::Compare_tables $two_tables $direct 2.0]
+        list [lindex [dict get $tables cell_rise] 2] [lindex [dict get $tables cell_fall] 2] \
+            [lindex [::ucpadmod::flow::Compare_direct $two_tables $direct 2.0] 2]
+    }
+} -result {{{cell_rise at 0.1 ns, 0.01 pF: table 1.00000 ns, ngspice 0.80000 ns} {cell_fall at 1.0 ns, 0.4 pF: table 1.60000 ns, ngspice 0.80000 ns} {cell_fall at 1.0 ns, 0.4 pF: table 1.60000 ns, ngspice 0.80000 ns}} {{cell_rise at 0.1 ns, 0.01 pF: table 1.00000 ns, ngspice 0.80000 ns} {cell_fall at 1.0 ns, 0.4 pF: table 1.60000 ns, ngspice 0.80000 ns} {cell_fall at 1.0 ns, 0.4 pF: table 1.60000 ns, ngspice 0.80000 ns}}}
 
 test flow-9.7 {Compare_direct fails on a garbled direct value} -body {
     ::ucpadmod::flow::Compare_direct $direct_arc {{1.0 0.4} {cell_rise 1.6x}} 2.0

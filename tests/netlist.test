@@ -122,60 +122,98 @@ test netlist-3.2 {capacitance fails on a garbled value} -body {
     ::ucpadmod::netlist::capacitance {"C0 A VSS 2.5f" "C1 Y VSS 2.5ff"}
 } -returnCodes error -result {capacitor value '2.5ff' not understood: C1 Y VSS 2.5ff}
 
-test netlist-4.1 {hash ignores comment lines} -body {
-    set commented [variant commented [list "* NGSPICE file" "* Another header\n* NGSPICE file" \
-        "C0 A VSS" "* a note\n  * an indented note\nC0 A VSS"]]
-    expr {[::ucpadmod::netlist::hash $cases/netlist_good.spice] eq [::ucpadmod::netlist::hash $commented]}
-} -result 1
+test netlist-4.1 {hash is that of every byte, comments too} -body {
+    set copy [variant copy {}]
+    set commented [variant commented [list "* NGSPICE file" "* NGSPICE  file"]]
+    list [expr {[::ucpadmod::netlist::hash $cases/netlist_good.spice] eq [::ucpadmod::netlist::hash $copy]}] \
+        [expr {[::ucpadmod::netlist::hash $cases/netlist_good.spice] eq [::ucpadmod::netlist::hash $commented]}]
+} -result {1 0}
 
 test netlist-4.2 {hash changes when one element changes} -body {
     set changed [variant changed {"C1 Y VSS 0.001p" "C1 Y VSS 0.002p"}]
     expr {[::ucpadmod::netlist::hash $cases/netlist_good.spice] eq [::ucpadmod::netlist::hash $changed]}
 } -result 0
 
-# Fingerprints of an extraction
-puts "netlist: fingerprints"
-set flat [file join $scratch flat.spice]
-set f [open $flat w]
-puts $f ".subckt demo A Y VDD VSS\nX0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 A VSS 2.00000f\nC1 Y VSS 1.00000f\nC2 A Y 0.50000f\n.ends"
-close $f
+test netlist-4.3 {hash of a missing netlist fails} -body {
+    ::ucpadmod::netlist::hash $scratch/absent.spice
+} -returnCodes error -match glob -result {netlist not found: *absent.spice}
 
-proc fingerprint_of {name text} {
-    set path [file join $::scratch $name.spice]
-    set f [open $path w]
-    puts $f $text
-    close $f
-    return [::ucpadmod::netlist::fingerprint $path]
-}
+# Canonical form of the capacitors
+puts "netlist: canonical capacitors"
 
-test netlist-5.1 {a fingerprint ignores the order of the capacitors} -body {
-    set other [fingerprint_of reordered ".subckt demo A Y VDD VSS\nX0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 A Y 0.50000f\nC1 A VSS 2.00000f\nC2 Y VSS 1.00000f\n.ends"]
-    ::ucpadmod::netlist::same [::ucpadmod::netlist::fingerprint $flat] $other
-} -result 1
+test netlist-5.1 {two capacitors between the same nodes merge to one, in either order} -body {
+    list [::ucpadmod::netlist::canonical {"C0 A Y 0.5f" "C7 Y A 0.25f" "C3 A VSS 2f"}] \
+        [::ucpadmod::netlist::canonical {"C3 A VSS 2f" "C7 Y A 0.25f" "C0 A Y 0.5f"}]
+} -result {{{C0 A VSS 2.00f} {C1 A Y 0.750f}} {{C0 A VSS 2.00f} {C1 A Y 0.750f}}}
 
-test netlist-5.2 {a change in the seventh digit of one capacitor is the same extraction} -body {
-    set other [fingerprint_of digit ".subckt demo A Y VDD VSS\nX0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 A VSS 2.000001f\nC1 Y VSS 1.00000f\nC2 A Y 0.50000f\n.ends"]
-    ::ucpadmod::netlist::same [::ucpadmod::netlist::fingerprint $flat] $other
-} -result 1
+test netlist-5.2 {two extractions that differ in order and in a last digit give the same lines} -body {
+    # Magic wrote 20.20729f and 0.44736f in one run, 20.2073f and 0.44735f in another
+    set one [::ucpadmod::netlist::canonical {"C0 DRVLO_H_N a_7799_1681# 0.44736f" "C1 VSSA VSSIO 20.20729f"
+        "C2 VDDIO PAD 0.15201p"}]
+    set two [::ucpadmod::netlist::canonical {"C0 PAD VDDIO 0.15201p" "C1 VSSA VSSIO 20.2073f"
+        "C2 a_7799_1681# DRVLO_H_N 0.44735f"}]
+    list [expr {$one eq $two}] $one
+} -result {1 {{C0 DRVLO_H_N a_7799_1681# 0.447f} {C1 PAD VDDIO 152f} {C2 VSSA VSSIO 20.2f}}}
 
-test netlist-5.3 {a capacitance change just past one part in a million is another extraction} -body {
-    set other [fingerprint_of total ".subckt demo A Y VDD VSS\nX0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 A VSS 2.00001f\nC1 Y VSS 1.00000f\nC2 A Y 0.50000f\n.ends"]
-    ::ucpadmod::netlist::same [::ucpadmod::netlist::fingerprint $flat] $other
-} -result 0
+test netlist-5.3 {values are rounded to three significant digits in fF, with no exponent} -body {
+    lmap value {1.2345f 0.0012355p 999.6f 0.0994999f 1234567f} {
+        lindex [::ucpadmod::netlist::canonical [list "C0 A B $value"]] 0 3
+    }
+} -result {1.23f 1.24f 1000f 0.0995f 1230000f}
 
-test netlist-5.4 {a changed transistor is another extraction} -body {
-    set other [fingerprint_of device ".subckt demo A Y VDD VSS\nX0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3\nC0 A VSS 2.00000f\nC1 Y VSS 1.00000f\nC2 A Y 0.50000f\n.ends"]
-    ::ucpadmod::netlist::same [::ucpadmod::netlist::fingerprint $flat] $other
-} -result 0
+test netlist-5.4 {the rounding fraction of three digits is 0.5 %} -body {
+    ::ucpadmod::netlist::fraction 3
+} -result 0.005
 
-test netlist-5.5 {one capacitor more is another extraction} -body {
-    set other [fingerprint_of count ".subckt demo A Y VDD VSS\nX0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 A VSS 2.00000f\nC1 Y VSS 1.00000f\nC2 A Y 0.50000f\nC3 A Y 0f\n.ends"]
-    ::ucpadmod::netlist::same [::ucpadmod::netlist::fingerprint $flat] $other
-} -result 0
+test netlist-5.5 {a value just past the rounding fraction above the extraction fails the check} -body {
+    list [format %.6f [::ucpadmod::netlist::check_canonical {"C0 A Y 1.000f"} {"C0 A Y 1.0049f"} 0.005]] \
+        [catch {::ucpadmod::netlist::check_canonical {"C0 A Y 1.000f"} {"C0 A Y 1.0051f"} 0.005} message] \
+        $message
+} -result {0.004900 1 {canonical capacitor 0 moves 1 fF to 1.0051f by 0.0051, more than 0.005: C0 A Y 1.0051f}}
 
-test netlist-5.6 {a fingerprint without its capacitance fails} -body {
-    ::ucpadmod::netlist::same [::ucpadmod::netlist::fingerprint $flat] {devices x capacitors 3}
-} -returnCodes error -result {fingerprint lacks 'capacitance_ff'}
+test netlist-5.6 {a value just past the rounding fraction below the extraction fails the check} -body {
+    list [format %.6f [::ucpadmod::netlist::check_canonical {"C0 A Y 1.000f"} {"C0 A Y 0.9951f"} 0.005]] \
+        [catch {::ucpadmod::netlist::check_canonical {"C0 A Y 1.000f"} {"C0 A Y 0.9949f"} 0.005}]
+} -result {0.004900 1}
+
+test netlist-5.7 {the check of the canonical form passes the canonical lines and gives the largest change} -body {
+    set raw {"C9 Y A 0.1234f" "C3 VSS A 2f" "C4 A VSS 0.5f"}
+    format %.6f [::ucpadmod::netlist::check_canonical $raw [::ucpadmod::netlist::canonical $raw] 0.005]
+} -result 0.003241
+
+test netlist-5.8 {the check fails on a missing pair, a second line of a pair, the wrong order or number} -body {
+    set raw {"C0 A Y 1f" "C1 A VSS 2f"}
+    lmap lines {
+        {{C0 A VSS 2.00f}}
+        {{C0 A VSS 2.00f} {C1 A Y 1.00f} {C2 A Y 1.00f}}
+        {{C0 A Y 1.00f} {C1 A VSS 2.00f}}
+        {{C0 A VSS 2.00f} {C2 A Y 1.00f}}
+        {{C0 VSS A 2.00f} {C1 A Y 1.00f}}
+        {{C0 A VSS 2.00f} {C1 A Z 1.00f}}
+    } {
+        expr {[catch {::ucpadmod::netlist::check_canonical $raw $lines 0.005}] ? "fails" : "passes"}
+    }
+} -result {fails fails fails fails fails fails}
+
+test netlist-5.9 {a garbled capacitor line fails} -body {
+    lmap line {"C0 A Y 1.2ff" "C0 A Y" "C0 A Y 1f 2f" "C0 A Y -1f" "C0 A A 1f"} {
+        catch {::ucpadmod::netlist::canonical [list $line]} message
+        set message
+    }
+} -result {{capacitor value '1.2ff' not understood: C0 A Y 1.2ff} {capacitor line not understood: C0 A Y} {capacitor line not understood: C0 A Y 1f 2f} {capacitor is not positive: C0 A Y -1f} {capacitor between a node and itself: C0 A A 1f}}
+
+test netlist-5.10 {Magic's inline comment after a capacitor is left out} -body {
+    ::ucpadmod::netlist::canonical {{C3789 li_10974_4971# VSSIO 1.38885f $ **FLOATING}}
+} -result {{C0 VSSIO li_10974_4971# 1.39f}}
+
+test netlist-5.11 {prepare writes the same bytes from two extractions that differ in order and digits} -body {
+    set reordered [variant reordered [list "C0 A VSS 2.5f\nC1 Y VSS 0.001p" \
+        "C1 VSS Y 0.00100001p\nC0 A VSS 2.50001f"]]
+    ::ucpadmod::netlist::prepare [pad 2] $cases/netlist_good.spice $scratch/one.spice $ports
+    ::ucpadmod::netlist::prepare [pad 2] $reordered $scratch/two.spice $ports
+    list [expr {[::ucpadmod::netlist::hash $scratch/one.spice] eq [::ucpadmod::netlist::hash $scratch/two.spice]}] \
+        [lmap line [split [slurp $scratch/one.spice] \n] {expr {[string match C* $line] ? $line : [continue]}}]
+} -result {1 {{C0 A VSS 2.50f} {C1 VDD VSS 1.00f} {C2 VSS Y 1.00f}}}
 
 # Remove the scratch folder
 file delete -force $scratch

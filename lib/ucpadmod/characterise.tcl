@@ -161,16 +161,18 @@ proc ::ucpadmod::characterise::pincap_drivers {pad mode} {
     set probes {v(vddio) v(vccd)}
     set windows {}
     set start 1e-9
-    set ramp [expr {1e-9}]
-    set length [expr {$ramp + [pincap_window 0.6]}]
+    # Toggle each pin with raised-cosine edges of 0.6 ns from 20 % to 80 %
+    set transition 0.6
+    set ramp [expr {[::ucpadmod::decks::edge_length $transition] * 1e-9}]
+    set length [expr {$ramp + [pincap_window $transition]}]
     foreach pin [pins $pad] {
         set node p_[string tolower [string map {[ "" ] ""} $pin]]
         set rest [dict get $signals $pin]
         set rail [expr {$pin eq "PAD" ? "vddio" : "vccd"}]
         set base [expr {$rest in {0 pad out in} ? 0 : 1}]
-        set points [list 0 0 [format %.6g $start] 0 [format %.6g [expr {$start + $ramp}]] 1 \
-            [format %.6g [expr {$start + $length}]] 1 \
-            [format %.6g [expr {$start + $length + $ramp}]] 0]
+        set points [::ucpadmod::decks::pwl [list \
+            [dict create direction rise start $start ramp $ramp] \
+            [dict create direction fall start [expr {$start + $length}] ramp $ramp]]]
         append drivers "vr_$node r_$node 0 pwl($points)\n"
         append drivers "bd_$node d_$node 0 v = v($rail) * ($base + [expr {1 - 2 * $base}] * v(r_$node))\n"
         append drivers "vs_$node d_$node $node dc 0\n"

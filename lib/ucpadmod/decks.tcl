@@ -106,13 +106,64 @@ proc ::ucpadmod::decks::mode_signals {pad mode {enabled 1}} {
     return $signals
 }
 
+# Fraction of a raised cosine's length between its 20 % and 80 % points
+proc ::ucpadmod::decks::cosine_fraction {} {
+    # v = (1 - cos(pi t / T)) / 2 is at 20 % where cos(pi t / T) = 0.6,
+    # and at 80 % as long before its end, so 1 - 2 acos(0.6) / pi = 0.40966
+    return [expr {1.0 - 2.0 * acos(0.6) / acos(-1.0)}]
+}
+
+# Length of a raised-cosine edge whose 20 % to 80 % time is the transition
+proc ::ucpadmod::decks::edge_length {transition} {
+    if {![string is double -strict $transition] || $transition <= 0} {
+        error "transition '$transition' is no positive number"
+    }
+    return [expr {$transition / [cosine_fraction]}]
+}
+
+# Points of a rising raised-cosine edge as {fraction share} pairs: the
+# segments split the edge before, between and after its 20 % and 80 %
+# points, so that those two are points of the PWL and its own 20 % to
+# 80 % time is exactly the cosine's
+proc ::ucpadmod::decks::cosine_shape {{segments 16}} {
+    if {![string is integer -strict $segments] || $segments < 16} {
+        error "a raised-cosine edge needs at least 16 segments, not '$segments'"
+    }
+
+    # Give the middle part its share of the segments, with the two outer
+    # parts equal
+    set pi [expr {acos(-1.0)}]
+    set low [expr {acos(0.6) / $pi}]
+    set high [expr {1.0 - $low}]
+    set middle [expr {int(round($segments * [cosine_fraction]))}]
+    if {($segments - $middle) % 2} {
+        incr middle [expr {$segments * [cosine_fraction] > $middle ? 1 : -1}]
+    }
+    set outer [expr {($segments - $middle) / 2}]
+
+    # Sample each part in equal steps
+    set points [list 0.0 0.0]
+    foreach {from to count} [list 0.0 $low $outer $low $high $middle $high 1.0 $outer] {
+        for {set k 1} {$k <= $count} {incr k} {
+            set f [expr {$from + ($to - $from) * $k / double($count)}]
+            set share [expr {0.5 * (1.0 - cos($pi * $f))}]
+            if {$k == $count} {
+                set f $to
+                set share [dict get [list $low 0.2 $high 0.8 1.0 1.0] $to]
+            }
+            lappend points $f $share
+        }
+    }
+    return $points
+}
+
 # Edges in sequence: a rise and a fall for each transition
 proc ::ucpadmod::decks::edges {transitions window} {
     set start 1e-9
     set edges {}
     foreach transition $transitions {
         foreach direction {rise fall} {
-            set ramp [expr {$transition * 1e-9 / 0.6}]
+            set ramp [expr {[edge_length $transition] * 1e-9}]
             set length [expr {$ramp + [{*}$window $transition]}]
             lappend edges [dict create direction $direction transition $transition \
                 start $start ramp $ramp end [expr {$start + $length}]]
@@ -122,16 +173,17 @@ proc ::ucpadmod::decks::edges {transitions window} {
     return $edges
 }
 
-# PWL points of a 0-to-1 ramp source for a list of edges
-proc ::ucpadmod::decks::pwl {edges} {
+# PWL points of a 0-to-1 source of raised-cosine edges
+proc ::ucpadmod::decks::pwl {edges {segments 16}} {
+    set shape [cosine_shape $segments]
     set points [list 0 0]
     foreach edge $edges {
         set start [dict get $edge start]
-        set stop [expr {$start + [dict get $edge ramp]}]
-        if {[dict get $edge direction] eq "rise"} {
-            lappend points [format %.9g $start] 0 [format %.9g $stop] 1
-        } else {
-            lappend points [format %.9g $start] 1 [format %.9g $stop] 0
+        set length [dict get $edge ramp]
+        set rise [expr {[dict get $edge direction] eq "rise"}]
+        foreach {f share} $shape {
+            lappend points [format %.12g [expr {$start + $f * $length}]] \
+                [format %.12g [expr {$rise ? $share : 1.0 - $share}]]
         }
     }
     return [join $points " "]

@@ -16,8 +16,12 @@ namespace eval ::ucpadmod::flow {
     # Fixed training design of this sample: count and exchange seed
     variable design_count 20
     variable design_seed 130
-    # Training corners that CI simulates again, by their place in the design
+    # Training corners that CI simulates again, by their place in the design,
+    # and the jobs that it repeats of each: OUT to PAD into the lightest and
+    # the heaviest external load of the Liberty files, both edges at every
+    # transition, and the pin capacitances
     variable check_corners {11}
+    variable check_loads {0.01 14.46}
     variable liberty_corners {tt_tt_025C_1v80_3v30 ss_ss_100C_1v60_3v00}
     # Kinds of run that this sample trains. PAD to IN is left out: with the
     # step control it needs, its runs at the slow corners did not finish in
@@ -50,6 +54,7 @@ proc ::ucpadmod::flow::main {root_folder command options} {
         padin { padin_bench $options }
         outpad { outpad_bench $options }
         pending { pending $options }
+        waveform { waveform $options }
         default { error "unknown command '$command'" }
     }
 }
@@ -106,6 +111,9 @@ proc ::ucpadmod::flow::netlist {options} {
     if {$kept < 0.5 * $all} {
         error "the netlist keeps less than half of Magic's capacitance"
     }
+    puts [format "netlist: %d capacitors merged into %d, rounded to %d digits: largest change %.3g (bound %g), %.3f fF in all against %.3f fF" \
+        [dict get $report capacitors] [dict get $report merged] $::ucpadmod::netlist::digits \
+        [dict get $report largest_change] [::ucpadmod::netlist::fraction] $kept [dict get $report raw_ff]]
     foreach island [dict get $report islands] {
         puts "netlist: dropped the capacitors of $island, which no device or resistor touches"
     }
@@ -148,9 +156,21 @@ proc ::ucpadmod::flow::netlist {options} {
     puts $f [list islands [dict get $report islands] dropped_ff [dict get $report dropped_ff]]
     puts $f [list devices [dict get $report devices]]
     puts $f [list lvs_match [dict get $result match] lvs_off_path $off]
-    puts $f [list fingerprint [::ucpadmod::netlist::fingerprint $out]]
+    puts $f [list capacitors [dict get $report capacitors] merged [dict get $report merged] \
+        largest_change [dict get $report largest_change] raw_ff [dict get $report raw_ff]]
+    puts $f [list sha256 [::ucpadmod::netlist::hash $out]]
     close $f
-    puts "netlist: wrote $out"
+    puts "netlist: wrote $out, sha256 [::ucpadmod::netlist::hash $out]"
+}
+
+# The decks' input edge as signoff's waveform line: time over the edge's
+# length, share of the swing
+proc ::ucpadmod::flow::waveform {options} {
+    Options $options {}
+    set points [lmap {f share} [::ucpadmod::decks::cosine_shape] {
+        format {[%.9g, %.9g]} $f $share
+    }]
+    puts "waveform = \[[join $points {, }]\]"
 }
 
 # Training design
@@ -211,7 +231,7 @@ proc ::ucpadmod::flow::train {options} {
     if {![file exists $netlist]} {
         error "no netlist; run the netlist stage first"
     }
-    set fingerprint [::ucpadmod::netlist::fingerprint $netlist]
+    set sha256 [::ucpadmod::netlist::hash $netlist]
     set corners [Design]
     if {[dict get $options -check]} {
         Hash $pad [::ucpadmod::model::read_training $training_file]
@@ -227,11 +247,17 @@ proc ::ucpadmod::flow::train {options} {
     }
     file mkdir $folder
     variable kinds
+    variable check_loads
     set run_kinds $kinds
     set external [dict get $pad grids out_pad external]
     set indices {}
+    if {[dict get $options -check]} {
+        set loads $check_loads
+    }
     if {[llength $loads]} {
-        set run_kinds out_pad
+        if {![dict get $options -check]} {
+            set run_kinds out_pad
+        }
         foreach value $loads {
             set j -1
             if {[string is double -strict $value]} {
@@ -280,11 +306,9 @@ proc ::ucpadmod::flow::train {options} {
     package require ucpadmod::model
     set header [dict create band $band mode $mode corners [llength $corners] skipped $skip \
         out_pad_external $external]
-    dict for {key value} $fingerprint {
-        dict set header netlist_$key $value
-    }
+    dict set header netlist_sha256 $sha256
     set out [file join $folder training.tcl]
-    if {[llength $loads]} {
+    if {[llength $loads] && ![dict get $options -check]} {
         # Add the new loads to the committed data of the same netlist,
         # whose load indices follow the grid without them
         set committed [::ucpadmod::model::read_training $training_file]
@@ -306,7 +330,7 @@ proc ::ucpadmod::flow::train {options} {
     }
     ::ucpadmod::model::write_training $out $header $results
     if {[dict get $options -check]} {
-        Compare $training_file $out
+        Compare $training_file $out $indices
     } elseif {[dict get $options -commit]} {
         file mkdir [file dirname $training_file]
         file copy -force $out $training_file
@@ -369,8 +393,10 @@ proc ::ucpadmod::flow::Merge {committed added} {
     return $merged
 }
 
-# Compare repeated corners with the committed training data
-proc ::ucpadmod::flow::Compare {committed repeated} {
+# Compare repeated corners with the committed training data: every entry
+# of the repeated jobs, which are the capacitances and OUT to PAD into the
+# given load columns, or every entry where no column is given
+proc ::ucpadmod::flow::Compare {committed repeated {columns {}}} {
     variable repeat_tolerance
     set a [::ucpadmod::model::read_training $committed]
     set b [::ucpadmod::model::read_training $repeated]
@@ -382,7 +408,14 @@ proc ::ucpadmod::flow::Compare {committed repeated} {
         }
         set old [dict get $a corners $id entries]
         set new [dict get $item entries]
-        if {[lsort [dict keys $old]] ne [lsort [dict keys $new]]} {
+        set expected {}
+        foreach key [dict keys $old] {
+            set parts [split $key .]
+            if {![llength $columns] || [lindex $parts 0] ne "out_pad" || [lindex $parts end] in $columns} {
+                lappend expected $key
+            }
+        }
+        if {[lsort $expected] ne [lsort [dict keys $new]]} {
             error "corner $id: the repeated run has other entries than the committed one"
         }
         dict for {key value} $new {
@@ -525,21 +558,20 @@ proc ::ucpadmod::flow::liberty {options} {
 }
 
 # Check that training data belong to the netlist built here
-proc ::ucpadmod::flow::Hash {pad training} {
-    set netlist [NetlistPath $pad]
+proc ::ucpadmod::flow::Hash {pad training {netlist {}}} {
+    if {$netlist eq ""} {
+        set netlist [NetlistPath $pad]
+    }
     if {![file exists $netlist]} {
         error "no netlist; run the netlist stage first"
     }
-    set now [::ucpadmod::netlist::fingerprint $netlist]
-    set then {}
-    foreach key {devices capacitors capacitance_ff} {
-        if {![dict exists $training header netlist_$key]} {
-            error "the training data do not name their netlist (no netlist_$key)"
-        }
-        dict set then $key [dict get $training header netlist_$key]
+    if {![dict exists $training header netlist_sha256]} {
+        error "the training data do not name their netlist (no netlist_sha256)"
     }
-    if {![::ucpadmod::netlist::same $then $now]} {
-        error "the training data were simulated on another netlist ($then, now $now)"
+    set then [dict get $training header netlist_sha256]
+    set now [::ucpadmod::netlist::hash $netlist]
+    if {$then ne $now} {
+        error "the training data were simulated on another netlist (sha256 $then, $netlist has $now)"
     }
 }
 
@@ -657,6 +689,16 @@ proc ::ucpadmod::flow::Library {pad mode corner values} {
         lappend arcs $arc
     }
 
+    # The raised-cosine input edge of the decks at every transition index
+    set transitions [lsort -real -unique [concat [dict get $grid transition] [dict get $padin transition]]]
+    set shape [::ucpadmod::decks::cosine_shape]
+    set shares [lmap {f share} $shape {set share}]
+    set rows [lmap transition $transitions {
+        set length [::ucpadmod::decks::edge_length $transition]
+        lmap {f share} $shape {expr {$f * $length}}
+    }]
+    set waveform [dict create name raised_cosine index_1 $transitions index_2 $shares values $rows]
+
     set name [dict get $corner name]
     set voltages [dict create VCCD $vccd VCCHIB $vccd VDDIO $vddio VDDIO_Q $vddio VDDA $vddio \
         VSWITCH $vddio VSSIO 0 VSSIO_Q 0 VSSD 0 VSSA 0]
@@ -664,7 +706,7 @@ proc ::ucpadmod::flow::Library {pad mode corner values} {
         generator "ucpadmod liberty: surfaces fitted to the committed training runs, predicted at $name" \
         corner [dict create name $name process [dict get $corner process] vddio $vddio \
             vccd $vccd temp [dict get $corner temp]] \
-        voltages $voltages cell [dict get $pad cell] pins $pins arcs $arcs]
+        voltages $voltages cell [dict get $pad cell] pins $pins arcs $arcs driver_waveform $waveform]
 }
 
 # Corner of a bench: an option, else signoff's environment
@@ -713,12 +755,8 @@ proc ::ucpadmod::flow::kit_bench {options} {
         variable training_file
         set netlist [IncludedNetlist $::env(SIGNOFF_NETLIST)]
         set training [::ucpadmod::model::read_training $training_file]
-        set then {}
-        foreach key {devices capacitors capacitance_ff} {
-            dict set then $key [dict get $training header netlist_$key]
-        }
-        if {![::ucpadmod::netlist::same $then [::ucpadmod::netlist::fingerprint $netlist]]} {
-            error "signoff's netlist $netlist is not the one the training data come from"
+        if {[catch {Hash $pad $training $netlist} message]} {
+            error "signoff's netlist is not the one the training data come from: $message"
         }
         puts "kit: signoff's netlist is the training data's ($netlist)"
     }
@@ -818,7 +856,7 @@ proc ::ucpadmod::flow::DirectBench {kind word options} {
     variable mode
     package require ucpadmod::libread
     package require sha256
-    set options [Options $options {-corner {} -workers 0}]
+    set options [Options $options {-corner {} -workers 0 -report {}}]
     set pad [Pad]
     set name [BenchCorner $options]
     set corner [::ucpadmod::band::kit_corner $name]
@@ -860,7 +898,7 @@ proc ::ucpadmod::flow::DirectBench {kind word options} {
     lassign [PadinPoints [dict get $what grid]] transitions loads mid_transitions mid_loads
     set template [file join decks [dict get $what template]]
     set key [::sha2::sha256 -hex [join [list $kind \
-        [::ucpadmod::netlist::fingerprint [IncludedNetlist $netlist]] $header_text \
+        [::ucpadmod::netlist::hash [IncludedNetlist $netlist]] $header_text \
         $name $vccd $vddio $temp $transitions $loads $mid_transitions $mid_loads \
         [Read $template] [::ucpadmod::characterise::tmax $kind 0]] \n]]
     set cache [file join build $word $name [string range $key 0 15]]
@@ -884,7 +922,41 @@ proc ::ucpadmod::flow::DirectBench {kind word options} {
     }
     lassign [Compare_direct $arc $direct $offset] count worst where
     puts "$word: $count entries compared at $name, worst $where"
+    if {[dict get $options -report] ne ""} {
+        set points [expr {[llength $transitions] * [llength $loads] + [llength $mid_transitions] * [llength $mid_loads]}]
+        DirectReport [dict get $options -report] $word $kind $name $netlist $points \
+            [Compare_tables $arc $direct $offset] $count $worst $where
+    }
     puts [format "error_ratio = %.4f" $worst]
+}
+
+# Short report of a direct bench, with the command and commit that made it
+proc ::ucpadmod::flow::DirectReport {path word kind name netlist points tables count worst where} {
+    set commit [exec git rev-parse --short=12 HEAD]
+    if {[exec git status --porcelain --untracked-files=no] ne ""} {
+        append commit " with uncommitted changes"
+    }
+    set arc [dict get {out_pad "OUT to PAD" pad_in "PAD to IN"} $kind]
+    set lines {}
+    lappend lines "# $arc against direct runs at $name" ""
+    lappend lines "Written by `bin/ucpadmod $word -corner $name -report $path` at commit $commit,"
+    lappend lines "on the netlist with SHA-256 [string range [::ucpadmod::netlist::hash [IncludedNetlist $netlist]] 0 15]." ""
+    lappend lines "The bench simulated the arc's deck at the kit corner at $points points, every grid"
+    lappend lines "point of the written tables and the middle of every cell, and looked each"
+    lappend lines "direct value up in the written Liberty file. The error ratio is the error divided"
+    lappend lines "by 5 % of the direct value or 2 ps, whichever is larger, and must not exceed 1." ""
+    lappend lines "| table | entries | worst error ratio | where |" "|---|---|---|---|"
+    foreach table [lsort [dict keys $tables]] {
+        lassign [dict get $tables $table] n ratio at
+        lappend lines [format "| %s | %d | %.4f | %s |" $table $n $ratio $at]
+    }
+    lappend lines [format "| all | %d | %.4f | %s |" $count $worst $where]
+    file mkdir [file dirname $path]
+    set f [open $path.tmp w]
+    puts $f [join $lines \n]
+    close $f
+    file rename -force $path.tmp $path
+    puts "$word: wrote $path"
 }
 
 # Fail unless signoff's corner values are those of the kit corner
@@ -943,6 +1015,24 @@ proc ::ucpadmod::flow::Compare_direct {arc direct offset} {
     set worst -1.0
     set where ""
     set count 0
+    dict for {table result} [Compare_tables $arc $direct $offset] {
+        lassign $result n ratio at
+        incr count $n
+        if {$ratio > $worst} {
+            set worst $ratio
+            set where $at
+        }
+    }
+    if {$count == 0} {
+        error "no direct value to compare"
+    }
+    return [list $count $worst $where]
+}
+
+# Worst error of the direct values against each table: table, then count,
+# ratio and where
+proc ::ucpadmod::flow::Compare_tables {arc direct offset} {
+    set result [dict create]
     dict for {point measured} $direct {
         lassign $point transition load
         dict for {table value} $measured {
@@ -961,18 +1051,18 @@ proc ::ucpadmod::flow::Compare_direct {arc direct offset} {
             set predicted [::ucpadmod::libread::lookup [dict get $arc tables $table] $transition $index]
             set bound [expr {max(0.05 * $value, 0.002)}]
             set ratio [expr {abs($predicted - $value) / $bound}]
+            lassign [expr {[dict exists $result $table] ? [dict get $result $table] : {0 -1.0 {}}}] \
+                count worst where
             incr count
             if {$ratio > $worst} {
                 set worst $ratio
                 set where [format "%s at %s ns, %s pF: table %.5f ns, ngspice %.5f ns" \
                     $table $transition $load $predicted $value]
             }
+            dict set result $table [list $count $worst $where]
         }
     }
-    if {$count == 0} {
-        error "no direct value to compare"
-    }
-    return [list $count $worst $where]
+    return $result
 }
 
 proc ::ucpadmod::flow::Read {path} {

@@ -6,7 +6,7 @@ package provide ucpadmod::liberty 1.0
 namespace eval ::ucpadmod::liberty {
     namespace export write
 
-    variable library_keys {library generator corner voltages cell pins arcs area}
+    variable library_keys {library generator corner voltages cell pins arcs area driver_waveform}
     variable required_library_keys {library generator corner voltages cell pins arcs}
     variable required_corner_keys {name process vccd temp}
 
@@ -287,6 +287,36 @@ proc ::ucpadmod::liberty::Check {lib} {
         incr n
     }
     dict set lib arcs $arcs
+
+    # Check the driver waveform: times of each share of the swing, rising
+    # with the share, for each input transition
+    if {[dict exists $lib driver_waveform]} {
+        set waveform [dict get $lib driver_waveform]
+        set what "driver_waveform"
+        Require $waveform {name index_1 index_2 values} $what
+        Known $waveform {name index_1 index_2 values} $what
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $waveform name]]} {
+            error "$what: name '[dict get $waveform name]' is not a plain identifier"
+        }
+        set index_1 [Index [dict get $waveform index_1] "$what index_1"]
+        set index_2 [Index [dict get $waveform index_2] "$what index_2"]
+        if {[lindex $index_2 0] != 0 || [lindex $index_2 end] != 1} {
+            error "$what: index_2 must run from 0 to 1"
+        }
+        set rows [dict get $waveform values]
+        if {[llength $rows] != [llength $index_1]} {
+            error "$what: [llength $rows] rows for [llength $index_1] index_1 entries"
+        }
+        set formatted {}
+        foreach row $rows {
+            if {[llength $row] != [llength $index_2]} {
+                error "$what: a row has [llength $row] entries for [llength $index_2] index_2 entries"
+            }
+            lappend formatted [Index $row "$what row"]
+        }
+        dict set lib driver_waveform [dict create name [dict get $waveform name] \
+            index_1 $index_1 index_2 $index_2 values $formatted]
+    }
     return $lib
 }
 
@@ -438,6 +468,29 @@ proc ::ucpadmod::liberty::Render {lib} {
         lappend lines "  \}"
     }
 
+    # Declare the shape of the input edges that the tables assume
+    if {[dict exists $lib driver_waveform]} {
+        set waveform [dict get $lib driver_waveform]
+        lappend lines "  lu_table_template (driver_waveform_template) \{"
+        lappend lines "    variable_1 : input_net_transition ;"
+        lappend lines "    variable_2 : normalized_voltage ;"
+        lappend lines "    index_1 (\"1, 2\") ;"
+        lappend lines "    index_2 (\"1, 2\") ;"
+        lappend lines "  \}"
+        lappend lines "  normalized_driver_waveform (driver_waveform_template) \{"
+        lappend lines "    driver_waveform_name : \"[dict get $waveform name]\" ;"
+        lappend lines "    index_1 (\"[join [dict get $waveform index_1] {, }]\") ;"
+        lappend lines "    index_2 (\"[join [dict get $waveform index_2] {, }]\") ;"
+        set rows {}
+        foreach row [dict get $waveform values] {
+            lappend rows "\"[join $row {, }]\""
+        }
+        set lead "    values ("
+        set pad [string repeat " " [string length $lead]]
+        lappend lines "$lead[join $rows ", \\\n$pad"]) ;"
+        lappend lines "  \}"
+    }
+
     # Declare a type per bus
     foreach pin [dict get $lib pins] {
         if {![dict exists $pin bus]} {
@@ -458,6 +511,11 @@ proc ::ucpadmod::liberty::Render {lib} {
     lappend lines "  cell ([Name [dict get $lib cell]]) \{"
     if {[dict exists $lib area]} {
         lappend lines "    area : [dict get $lib area] ;"
+    }
+    if {[dict exists $lib driver_waveform]} {
+        set name [dict get $lib driver_waveform name]
+        lappend lines "    driver_waveform_rise : \"$name\" ;"
+        lappend lines "    driver_waveform_fall : \"$name\" ;"
     }
     dict for {supply voltage} [dict get $lib voltages] {
         # Call a 0 V supply a ground; every other one is a power

@@ -3,7 +3,10 @@
 package provide ucpadmod::netlist 1.0
 package require ucpadmod::pad
 
-namespace eval ::ucpadmod::netlist {}
+namespace eval ::ucpadmod::netlist {
+    # Significant digits of each capacitor of the canonical netlist
+    variable digits 3
+}
 
 # Extract the pad's layout with Magic, capacitance only
 proc ::ucpadmod::netlist::extract {pad folder} {
@@ -81,6 +84,31 @@ proc ::ucpadmod::netlist::lines {path} {
     return $result
 }
 
+# Value of a capacitor line in fF
+proc ::ucpadmod::netlist::farads {line} {
+    set words [Words $line]
+    if {[llength $words] != 4} {
+        error "capacitor line not understood: $line"
+    }
+    set value [lindex $words 3]
+    if {![regexp {^([-+0-9.eE]+)([fpn]?)$} $value -> number unit]
+            || ![string is double -strict $number]} {
+        error "capacitor value '$value' not understood: $line"
+    }
+    return [expr {$number * [dict get {f 1.0 p 1e3 n 1e6 {} 1e15} $unit]}]
+}
+
+# Words of an element line before any inline comment, which Magic writes
+# as "$ **FLOATING" after some capacitors
+proc ::ucpadmod::netlist::Words {line} {
+    set words [regexp -all -inline {\S+} $line]
+    set comment [lsearch -glob $words {$*}]
+    if {$comment >= 0} {
+        set words [lrange $words 0 [expr {$comment - 1}]]
+    }
+    return $words
+}
+
 # Sum the capacitors of a netlist, in fF
 proc ::ucpadmod::netlist::capacitance {lines} {
     set total 0.0
@@ -88,14 +116,106 @@ proc ::ucpadmod::netlist::capacitance {lines} {
         if {![string match {[Cc]*} $line]} {
             continue
         }
-        set value [lindex $line 3]
-        if {![regexp {^([-+0-9.eE]+)([fpn]?)$} $value -> number unit]
-                || ![string is double -strict $number]} {
-            error "capacitor value '$value' not understood: $line"
-        }
-        set total [expr {$total + $number * [dict get {f 1.0 p 1e3 n 1e6 {} 1e15} $unit]}]
+        set total [expr {$total + [farads $line]}]
     }
     return $total
+}
+
+# Capacitance between each pair of nodes, in fF, the two nodes in
+# ascending order, whichever order the lines give them in
+proc ::ucpadmod::netlist::merge {lines} {
+    set pairs [dict create]
+    foreach line $lines {
+        set value [farads $line]
+        if {$value <= 0} {
+            error "capacitor is not positive: $line"
+        }
+        set nodes [lsort [lrange [Words $line] 1 2]]
+        if {[lindex $nodes 0] eq [lindex $nodes 1]} {
+            error "capacitor between a node and itself: $line"
+        }
+        dict set pairs $nodes [expr {([dict exists $pairs $nodes] ? [dict get $pairs $nodes] : 0.0) + $value}]
+    }
+    return $pairs
+}
+
+# A value rounded to a number of significant digits, written in fF
+# without an exponent
+proc ::ucpadmod::netlist::Round {value digits} {
+    set rounded [format %.*e [expr {$digits - 1}] $value]
+    set places [expr {max(0, $digits - 1 - int(floor(log10($rounded))))}]
+    return [format %.*f $places $rounded]
+}
+
+# Capacitor lines in canonical form: one a pair of nodes, rounded, sorted
+# by node names and numbered in that order. Magic writes the capacitors of
+# one layout in another order from run to run, and with their last digit
+# changed, so only this form can be hashed.
+proc ::ucpadmod::netlist::canonical {lines {digits {}}} {
+    if {$digits eq ""} {
+        set digits $::ucpadmod::netlist::digits
+    }
+    set pairs [dict create]
+    dict for {nodes value} [merge $lines] {
+        dict set pairs [join $nodes] $value
+    }
+    set result {}
+    set i 0
+    foreach nodes [lsort -dictionary [dict keys $pairs]] {
+        lappend result "C$i $nodes [Round [dict get $pairs $nodes] $digits]f"
+        incr i
+    }
+    return $result
+}
+
+# Check canonical capacitor lines against the lines they were made from:
+# the same pairs of nodes, in order, each value within a fraction of the
+# merged one. Returns the largest relative change.
+proc ::ucpadmod::netlist::check_canonical {raw lines fraction} {
+    set pairs [merge $raw]
+    set worst 0.0
+    set previous {}
+    set seen [dict create]
+    set i 0
+    foreach line $lines {
+        set words [Words $line]
+        if {[lindex $words 0] ne "C$i"} {
+            error "canonical capacitor $i is named '[lindex $words 0]': $line"
+        }
+        set nodes [lrange $words 1 2]
+        if {$nodes ne [lsort $nodes]} {
+            error "canonical capacitor $i has its nodes out of order: $line"
+        }
+        set key [join $nodes]
+        if {$previous ne "" && [lindex [lsort -dictionary [list $previous $key]] 0] ne $previous} {
+            error "canonical capacitor $i is out of order: $line"
+        }
+        if {[dict exists $seen $key] || ![dict exists $pairs $nodes]} {
+            error "canonical capacitor $i is no pair of the extraction, or a second one: $line"
+        }
+        dict set seen $key 1
+        set merged [dict get $pairs $nodes]
+        set change [expr {abs([farads $line] - $merged) / $merged}]
+        if {$change > $fraction} {
+            error [format "canonical capacitor %d moves %.6g fF to %s by %.3g, more than %g: %s" \
+                $i $merged [lindex $words 3] $change $fraction $line]
+        }
+        set worst [expr {max($worst, $change)}]
+        set previous $key
+        incr i
+    }
+    if {[dict size $seen] != [dict size $pairs]} {
+        error "the canonical form holds [dict size $seen] of [dict size $pairs] pairs of nodes"
+    }
+    return $worst
+}
+
+# Largest relative change that rounding to a number of digits can make
+proc ::ucpadmod::netlist::fraction {{digits {}}} {
+    if {$digits eq ""} {
+        set digits $::ucpadmod::netlist::digits
+    }
+    return [expr {0.5 * 10.0 ** (1 - $digits)}]
 }
 
 # Map, check and wrap Magic's flat netlist
@@ -211,21 +331,32 @@ proc ::ucpadmod::netlist::prepare {pad in out {ports {}}} {
         error "floating nodes with no DC path: [lrange [lsort $floating] 0 9]"
     }
     set kept {}
+    set capacitors {}
     set dropped_ff 0.0
     foreach words $body {
-        if {[string match {[Cc]*} [lindex $words 0]]
-                && ([lindex $words 1] in $islands || [lindex $words 2] in $islands)} {
-            set dropped_ff [expr {$dropped_ff + [capacitance [list [join $words]]]}]
+        if {[string match {[Cc]*} [lindex $words 0]]} {
+            if {[lindex $words 1] in $islands || [lindex $words 2] in $islands} {
+                set dropped_ff [expr {$dropped_ff + [capacitance [list [join $words]]]}]
+            } else {
+                lappend capacitors [join $words]
+            }
             continue
         }
         lappend kept [join $words]
     }
 
+    # Put the capacitors into canonical form and check it
+    set canonical [canonical $capacitors]
+    set change [check_canonical $capacitors $canonical [fraction]]
+    lappend kept {*}$canonical
+
     # Write the wrapped netlist
     set tmp $out.tmp
     set f [open $tmp w]
+    variable digits
     puts $f "* $cell extracted with Magic, capacitance only, [dict get $pad cthresh] fF threshold"
     puts $f "* written by ucpadmod netlist from the kit's layout; ESD instances mapped: $mapped"
+    puts $f "* capacitors merged by node pair, rounded to $digits significant digits and sorted"
     puts $f ".subckt $cell [join $ports]"
     foreach line $kept {
         puts $f $line
@@ -244,60 +375,16 @@ proc ::ucpadmod::netlist::prepare {pad in out {ports {}}} {
         }
     }
     return [dict create mapped $mapped islands [lsort $islands] dropped_ff $dropped_ff \
-        capacitance_ff [capacitance $kept] devices $devices elements [llength $kept]]
+        capacitance_ff [capacitance $kept] devices $devices elements [llength $kept] \
+        capacitors [llength $capacitors] merged [llength $canonical] largest_change $change \
+        raw_ff [capacitance $capacitors]]
 }
 
-# Content hash of a netlist, comments left out
+# Hash of a netlist file, every byte of it
 proc ::ucpadmod::netlist::hash {path} {
     package require sha256
-    set text {}
-    foreach line [lines $path] {
-        if {[string match {\**} [string trimleft $line]] || [string trim $line] eq ""} {
-            continue
-        }
-        append text [string trim $line] \n
+    if {![file readable $path]} {
+        error "netlist not found: $path"
     }
-    return [::sha2::sha256 -hex $text]
-}
-
-# Fingerprint that ties results to a netlist: the exact device lines, the
-# count of capacitors and their total. Magic writes the capacitors of the
-# same layout in another order, and with the seventh digit of a few values
-# changed, from one run to the next, so their lines cannot be hashed.
-proc ::ucpadmod::netlist::fingerprint {path} {
-    package require sha256
-    set devices {}
-    set capacitors {}
-    foreach line [lines $path] {
-        set line [string trim $line]
-        if {$line eq "" || [string match {\**} $line]} {
-            continue
-        }
-        if {[string match {[Cc]*} $line]} {
-            lappend capacitors $line
-        } else {
-            append devices [join [regexp -all -inline {\S+} $line]] \n
-        }
-    }
-    return [dict create devices [::sha2::sha256 -hex $devices] \
-        capacitors [llength $capacitors] \
-        capacitance_ff [format %.6f [capacitance $capacitors]]]
-}
-
-# Whether two fingerprints belong to the same extraction
-proc ::ucpadmod::netlist::same {a b {relative 1e-6}} {
-    foreach key {devices capacitors capacitance_ff} {
-        if {![dict exists $a $key] || ![dict exists $b $key]} {
-            error "fingerprint lacks '$key'"
-        }
-    }
-    if {[dict get $a devices] ne [dict get $b devices]} {
-        return 0
-    }
-    if {[dict get $a capacitors] != [dict get $b capacitors]} {
-        return 0
-    }
-    set ca [dict get $a capacitance_ff]
-    set cb [dict get $b capacitance_ff]
-    return [expr {abs($ca - $cb) <= $relative * max(abs($ca), abs($cb))}]
+    return [::sha2::sha256 -hex -filename $path]
 }

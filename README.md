@@ -35,4 +35,6 @@ The pad is described in `pads/sky130_fd_io__top_gpiov2.tcl`, which holds the por
 
 ## Liberty conventions
 
-The load index of OUT to PAD is the total capacitance of the PAD net, including PAD's own capacitance with the driver off, as the kit and OpenSTA count it. Delays are taken at 50 % of each supply, transitions from 20 % to 80 %, and the input edge is a straight ramp whose 20 % to 80 % time is the index.
+The load index of OUT to PAD is the total capacitance of the PAD net, including PAD's own capacitance with the driver off, as the kit and OpenSTA count it. Delays are taken at 50 % of each supply and transitions from 20 % to 80 %.
+
+The tables assume a raised-cosine input edge, v = (1 - cos(pi t / T)) / 2, whose 20 % to 80 % time is the transition index (T = index / 0.40966). The decks drive it as a PWL of 16 segments with points at exactly the 20 % and 80 % times. Each Liberty file states this shape in its `normalized_driver_waveform` group (`raised_cosine`), and `signoff/gpiov2.toml` gives `signoff` the same points as `[models] waveform`. A tool that drives the cell with a straight ramp of the same 20 % to 80 % time sees a slightly different edge.
