@@ -9,30 +9,26 @@ CORNERS := tt_tt_025C_1v80_3v30 ss_ss_100C_1v60_3v00
 
 .PHONY: models test deps ext netlist design training unit check-training liberty outpad signoff pending clean
 
-# Build every model from fresh training runs
+# Build every model from fresh training runs, then the OUT to PAD bench on
+# the full grid at both kit corners, with its reports
 models: deps ext netlist
 	$(UCPADMOD) train
 	$(UCPADMOD) liberty -training build/runs/train/training.tcl
+	$(MAKE) --no-print-directory outpad
 
 # Unit tests, then the whole sign-off on the committed training data. The
-# repeat of the check corner runs beside the rest on four workers, because
-# nothing else needs it, and it must pass. The direct OUT to PAD runs are
-# made on half of the cores for each corner beside signoff, whose outpad
-# bench waits for them (build/outpad.running) and reuses them, because
-# signoff gives a bench one core.
+# repeat of the check corner's fixed jobs runs beside signoff on the cores
+# that it leaves free, because nothing else needs it, and it must pass.
 test: deps ext unit netlist
 	@mkdir -p build
-	@($(STAGE) check-training $(UCPADMOD) train -check -workers 4 > build/check-training.log 2>&1; \
+	@($(STAGE) check-training $(UCPADMOD) train -check -workers 3 > build/check-training.log 2>&1; \
 		echo $$? > build/check-training.status) & \
 	$(MAKE) --no-print-directory liberty || exit 1; \
-	($(MAKE) --no-print-directory outpad > build/outpad.log 2>&1; echo $$? > build/outpad.status) & \
-	echo $$! > build/outpad.running; \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
-	wait; cat build/outpad.log build/check-training.log; \
-	direct=$$(cat build/outpad.status); \
+	wait; cat build/check-training.log; \
 	check=$$(cat build/check-training.status); \
-	echo "test: sign-off exit $$status, outpad exit $$direct, check-training exit $$check"; \
-	[ $$status -eq 0 ] && [ $$direct -eq 0 ] && [ $$check -eq 0 ]
+	echo "test: sign-off exit $$status, check-training exit $$check"; \
+	[ $$status -eq 0 ] && [ $$check -eq 0 ]
 
 deps:
 	sh .ci/install
@@ -61,11 +57,13 @@ check-training: ext netlist
 liberty: ext
 	$(STAGE) liberty $(UCPADMOD) liberty
 
-# Direct OUT to PAD runs at the kit corners, both at once
-outpad: liberty
+# Direct OUT to PAD runs on the full grid at the kit corners, both at
+# once, each with its report in doc/reports
+outpad:
 	$(STAGE) outpad sh -c 'workers=$$(( ($$(nproc) + 1) / 2 )); status=0; pids=""; \
 		for corner in $(CORNERS); do \
-			$(UCPADMOD) outpad -corner $$corner -workers $$workers > build/outpad-$$corner.log 2>&1 & \
+			$(UCPADMOD) outpad -corner $$corner -workers $$workers \
+				-report doc/reports/outpad_$$corner.md > build/outpad-$$corner.log 2>&1 & \
 			pids="$$pids $$!"; \
 		done; \
 		for pid in $$pids; do wait $$pid || status=1; done; \

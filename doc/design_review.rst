@@ -153,11 +153,11 @@ in short.
      - CI's training runs alone exceed its time limit.
      - fixed
      - The parsed table vectors of the training corners are committed in
-       ``pads/training/`` with the fingerprint of the netlist they were
-       simulated on. CI extracts the netlist again, fails when its
-       fingerprint differs, repeats one fixed training corner and fails
-       on any difference beyond the repeat tolerance (``bin/ucpadmod
-       train -check``; tests ``flow-1.*`` and ``netlist-5.*``).
+       ``pads/training/`` with the SHA-256 hash of the netlist they were
+       simulated on. CI extracts the netlist again, fails when its hash
+       differs, repeats fixed jobs of one training corner and fails on
+       any difference beyond the repeat tolerance (``bin/ucpadmod train
+       -check``; tests ``flow-1.*`` and ``netlist-4.*``).
    * - 5
      - Weak-mode PAD edges lie far outside the PAD to IN table.
      - not built yet
@@ -238,8 +238,64 @@ review found eight cases.
    * - S8
      - The extraction changes from run to run, and the four transistors'
        bulks could be open.
-     - open in part
+     - fixed
      - Their bulks are tied to VSSD, VCCHIB and VCCD in the netlist. The
-       extraction is tied to the training data by its fingerprint, and
-       the row stands whether or not an extraction stalls. A
-       reproducible extraction is not built.
+       netlist stage writes its capacitors in a canonical form (merged
+       by node pair, rounded to three digits, sorted), so two
+       extractions give the same file, and the training data are tied
+       to it by its SHA-256 hash (the netlist document; tests
+       ``netlist-4.*`` and ``netlist-5.*``).
+
+Review of the raised-cosine edges and the budgets
+-------------------------------------------------
+
+The change to raised-cosine input edges and the budgets measured for the
+first cell were reviewed by one reviewer who was given only the
+requirements and the plan. Five cases were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 20 34
+
+   * - Id
+     - Failing case
+     - State
+     - Rule or test
+   * - DR13
+     - Twenty training corners cost about eight core-hours, which no
+       CI run can hold, and the 2-core CI was left at 105 minutes.
+     - fixed in part
+     - CI never trains. It fits the surfaces from the committed training
+       vectors, which carry the SHA-256 hash of the netlist they were
+       simulated on, and repeats three fixed jobs of check corner 11
+       (OUT to PAD into 0.01 pF and 14.46 pF, both edges at every
+       transition, and the pin capacitances) against them (tests
+       ``flow-1.*``). The CI log gives the time of each stage. The
+       2-core CI has not been run; its estimate from measured
+       core-minutes is in the closing note of each change.
+   * - DR14
+     - The raised-cosine edge was shown to end the stall only in reruns
+       of ``signoff``'s decks outside ``signoff``, at tt only.
+     - see the method document, section Proof at the kit corners
+     - ``signoff run`` in CI with ``[models] waveform`` set, at both kit
+       corners, with the time of each arcs item in the closing note.
+   * - DR15
+     - The pre-driver fault would be counted as caught by a time-out.
+     - not built yet
+     - The fault is caught on a value, with the unpatched run at the
+       same point (``ucpadmod:fault:predriver_length``).
+   * - DR16
+     - A weak-mode PAD edge lies far beyond the PAD to IN transition
+       index, so OpenSTA would extrapolate the receiver.
+     - not built yet
+     - The PAD to IN index reaches the slowest PAD transition that the
+       file writes (``ucpadmod:liberty:weak_pad_edges``).
+   * - DR17
+     - Sixteen equal segments of a raised cosine make the 20 % to 80 %
+       time 0.48 % longer than the index.
+     - fixed
+     - The PWL has points at exactly the cosine's 20 % and 80 % times,
+       and ``signoff`` gets the same points. Tests ``decks-4.1`` (the
+       crossings at three indices, by hand), ``decks-4.4`` (15 segments
+       fail) and ``decks-4.7`` (``signoff``'s waveform is the decks'
+       edge).

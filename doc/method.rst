@@ -34,12 +34,12 @@ transition of the grid, one after the other.
      - Load
      - Result
    * - ``vt.sp``
-     - OUT, straight ramps between the rails of VCCD
+     - OUT, raised-cosine edges between the rails of VCCD
      - one capacitor on PAD a job (the external load of the grid)
      - OUT to PAD delay (50 % to 50 %) and PAD transition (20 % to 80 %)
    * - ``arcs.sp``
-     - PAD, straight ramps between the rails of VDDIO through 1 ohm, with
-       OUT held low and Gear integration
+     - PAD, raised-cosine edges between the rails of VDDIO through 1 ohm,
+       with OUT held low and Gear integration
      - one capacitor on IN a job
      - PAD to IN delay and IN transition
    * - ``pincap.sp``
@@ -47,9 +47,21 @@ transition of the grid, one after the other.
      - none, driver off
      - charge over swing of each pin, rise and fall
 
-The input transition of an index is the 20 % to 80 % time of a straight
-ramp, so the full ramp lasts the index divided by 0.6. Each edge is given a
-window from the expected delay and transition of the slowest corner of the
+Every input edge is a raised cosine, v = (1 - cos(pi t / T)) / 2 over the
+edge, written as a PWL source of 16 segments. The cosine is at 20 % at
+acos(0.6) / pi = 0.29517 of T and at 80 % as long before its end, so its
+20 % to 80 % time is 0.40966 T, and an edge of transition index x lasts
+T = x / 0.40966. The segments split the edge before, between and after
+these two times (5, 6 and 5 segments), so both are points of the PWL and
+the PWL's own 20 % to 80 % time is exactly the index. Sixteen equal
+segments would make it 0.48 % longer. The pin capacitance runs use the
+same shape with a 20 % to 80 % time of 0.6 ns. The Liberty files state
+the shape in a ``normalized_driver_waveform`` group, and
+``signoff/gpiov2.toml`` gives ``signoff`` the same points as
+``[models] waveform`` (written by ``bin/ucpadmod waveform``), so that its
+arcs runs drive OUT exactly as the training runs did.
+
+Each edge is given a window from the expected delay and transition of the slowest corner of the
 band. The measurement fails when the output is not within 1 % of its rail
 at the end of a window, so a window that is too short is an error and
 never a wrong number.

@@ -291,6 +291,22 @@ test flow-5.3 {Library writes every OUT to PAD entry where it belongs} -body {
         [expr {[llength [dict get $grid external]] - 1}] $values
 } -result {}
 
+test flow-5.3a {Library states the decks' raised-cosine edge at every transition of both grids} -body {
+    # At 1.5 ns the edge lasts 1.5 / 0.409666 = 3.661524 ns; its 20 % point
+    # lies at 0.295167 of that, 1.080762 ns, and its 80 % point 1.5 ns later
+    set wf_text [read [set wf_f [open [file join $scratch library.lib]]]][close $wf_f]
+    regexp {normalized_driver_waveform \(driver_waveform_template\) \{(.*?)\}} $wf_text -> wf_group
+    regexp {index_1 \("([^"]*)"\)} $wf_group -> wf_index_1
+    regexp {index_2 \("([^"]*)"\)} $wf_group -> wf_index_2
+    regexp {values \((.*)\) ;} $wf_group -> wf_values
+    set wf_rows [regexp -all -inline {"[^"]*"} $wf_values]
+    set wf_shares [split [string map {" " ""} $wf_index_2] ,]
+    set wf_last [split [string map {" " "" \" ""} [lindex $wf_rows 2]] ,]
+    list $wf_index_1 [llength $wf_shares] [llength $wf_rows] \
+        [lindex $wf_last [lsearch -exact $wf_shares 0.2]] [lindex $wf_last [lsearch -exact $wf_shares 0.8]] \
+        [lindex $wf_last end] [regexp {driver_waveform_rise : "raised_cosine"} $wf_text]
+} -result {{0.01, 0.76, 1.5, 2.5, 5, 10} 17 6 1.080762 2.580762 3.661524 1}
+
 test flow-5.4 {Library indexes PAD to IN by the pad's transitions and loads} -body {
     set table [dict get [arc_of $tree IN PAD] tables cell_fall]
     list [dict get $table index_1] [dict get $table index_2]
