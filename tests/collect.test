@@ -341,6 +341,20 @@ test collect-7.2 {jobs writes only the OUT to PAD loads it is given, by their in
     list [lmap job $jobs {lindex $job 0}] [lmap entry $manifest {dict get $entry load}]
 } -result {{vt_g1_l3 vt_g1_l4} {6 10}}
 
+test collect-7.3 {every deck stops where its last edge's window ends, to twelve digits} -body {
+    # A stop written to nine digits fell up to 3.6e-9 of itself short of the
+    # window's end once the edges lasted index / 0.40966
+    set far 0.0
+    foreach entry [::ucpadmod::characterise::manifest [file join $scratch jobs_all]] {
+        set end [dict get [lindex [dict get $entry edges] end] end]
+        set f [open [file join $scratch jobs_all [dict get $entry name] deck.sp]]
+        regexp {(?n)^tran \S+ (\S+) } [read $f] -> stop
+        close $f
+        set far [expr {max($far, abs($stop - $end) / $end)}]
+    }
+    expr {$far < 1e-11}
+} -result 1
+
 # Remove the scratch folder
 file delete -force $scratch
 catch {file delete build/test-tmp}

@@ -139,6 +139,17 @@ test measure-3.3 {PAD 0.0331 V above ground, outside 1 % of 3.3 V, fails} -body 
     ::ucpadmod::measure::edges $pair_time $pair_input [settled_at 0.0331] 1.8 3.3 $windows
 } -returnCodes error -result {fall edge at 1.1e-08 s: output at 0.0331 V, not within 1 % of 0 V by the next edge}
 
+test measure-3.3a {a transient that stops 0.4 fs short of the last window reads its last point} -body {
+    # The deck wrote the stop time to nine digits, 21 ns less 0.4 fs
+    set short [lreplace $pair_time end end 2.09999996e-08]
+    picoseconds [::ucpadmod::measure::edges $short $pair_input $pair_output 1.8 3.3 $windows]
+} -result {{rise 0.6 1500.000 1200.000} {fall 0.3 1250.000 600.000}}
+
+test measure-3.3b {a late fall that has not settled at the last point still fails} -body {
+    set short [lreplace $pair_time end end 2.09999996e-08]
+    ::ucpadmod::measure::edges $short $pair_input [settled_at 0.0331] 1.8 3.3 $windows
+} -returnCodes error -result {fall edge at 1.1e-08 s: output at 0.0331 V, not within 1 % of 0 V by the next edge}
+
 test measure-3.4 {PAD 0.0331 V below 3.3 V after a rise fails} -body {
     set low [lreplace $pair_output 3 6 3.2669 3.2669 3.2669 3.2669]
     ::ucpadmod::measure::edges $pair_time $pair_input $low 1.8 3.3 [lrange $windows 0 0]

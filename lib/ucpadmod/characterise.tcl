@@ -196,7 +196,7 @@ proc ::ucpadmod::characterise::Deck {pad ports template folder name chunk models
         VDDIO [dict get [lindex $chunk 0] vddio] VCCD [dict get [lindex $chunk 0] vccd] \
         RAMP [expr {[dict exists [lindex $edges 0] ramp] ? [::ucpadmod::decks::pwl $edges] : ""}] \
         INSTANCE [::ucpadmod::decks::instance $pad $signals $ports] \
-        TSTEP [format %.3g [expr {$tmax / 5}]] TSTOP [format %.9g $stop] \
+        TSTEP [format %.3g [expr {$tmax / 5}]] TSTOP [format %.12g $stop] \
         TMAX [format %.3g $tmax]] $extra]
     set text [::ucpadmod::decks::fill [file join $root decks $template] $common $fields]
     set f [open [file join $run deck.sp] w]

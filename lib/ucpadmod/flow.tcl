@@ -1099,7 +1099,7 @@ proc ::ucpadmod::flow::DirectRuns {pad mode kind what folder netlist models proc
                 RAMP [::ucpadmod::decks::pwl $edges] \
                 INSTANCE [::ucpadmod::decks::instance $pad $signals $ports] \
                 CLOAD ${load}p TSTEP [format %.3g [expr {$tmax / 5}]] \
-                TSTOP [format %.9g [dict get [lindex $edges end] end]] TMAX [format %.3g $tmax]]
+                TSTOP [format %.12g [dict get [lindex $edges end] end]] TMAX [format %.3g $tmax]]
             set corner [dict create PROCESS $process TEMP $temp TAG 0 WAVE wave0.dat \
                 HALF_VDDIO [expr {0.5 * $vddio}] HALF_VCCD [expr {0.5 * $vccd}]]
             set text [::ucpadmod::decks::fill [file join $root decks [dict get $what template]] \

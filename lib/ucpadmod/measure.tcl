@@ -154,7 +154,10 @@ proc ::ucpadmod::measure::edges {time input output vin vout edges {settle 0.01}}
         set t20 [crossing $time $output [expr {0.2 * $vout}] $direction $from $to]
         set t80 [crossing $time $output [expr {0.8 * $vout}] $direction $from $to]
         set transition [expr {abs($t80 - $t20)}]
-        set final [value_at $time $output [expr {$to * (1 - 1e-9)}]]
+        # Read the settled level just before the window ends, or at the
+        # last time point where the transient stopped a few digits short
+        # of the window's end, which read_wrdata has checked
+        set final [value_at $time $output [expr {min($to * (1 - 1e-9), [lindex $time end])}]]
         set target [expr {$direction eq "rise" ? $vout : 0.0}]
         if {abs($final - $target) > $settle * $vout} {
             error [format "%s edge at %.4g s: output at %.4g V, not within %g %% of %.4g V by the next edge" \
