@@ -56,19 +56,19 @@ test flow-1.1 {Compare passes identical training data} -body {
     ::ucpadmod::flow::Compare $committed [training_file same $committed_results]
 } -result {} -output "train: 6 entries of 2 corners repeat the committed data (worst relative difference 0)\n"
 
-test flow-1.2 {Compare passes an entry 0.9e-3 off} -body {
-    set path [training_file inside [repeated $first_id out_pad.cell_rise.0.01.0 [expr {1 + 0.9e-3}]]]
+test flow-1.2 {Compare passes an entry 0.9e-6 off} -body {
+    set path [training_file inside [repeated $first_id out_pad.cell_rise.0.01.0 [expr {1 + 0.9e-6}]]]
     ::ucpadmod::flow::Compare $committed $path
-} -result {} -match glob -output "train: 6 entries of 2 corners repeat * (worst relative difference 0.0009)\n"
+} -result {} -match glob -output "train: 6 entries of 2 corners repeat * (worst relative difference 9e-07)\n"
 
-test flow-1.3 {Compare fails on an entry 1.1e-3 off} -body {
-    set path [training_file outside [repeated $second_id cap.PAD.first [expr {1 - 1.1e-3}]]]
+test flow-1.3 {Compare fails on an entry 1.1e-6 off} -body {
+    set path [training_file outside [repeated $second_id cap.PAD.first [expr {1 - 1.1e-6}]]]
     ::ucpadmod::flow::Compare $committed $path
-} -returnCodes error -result "corner $second_id entry cap.PAD.first: repeated 1.49835 against committed 1.5"
+} -returnCodes error -result "corner $second_id entry cap.PAD.first: repeated 1.49999835 against committed 1.5"
 
-test flow-1.4 {the repeat tolerance is 1e-3} -body {
+test flow-1.4 {the repeat tolerance is 1e-6} -body {
     set ::ucpadmod::flow::repeat_tolerance
-} -result 1e-3
+} -result 1e-6
 
 test flow-1.5 {Compare fails on a corner missing from the committed data} -body {
     set results $committed_results

@@ -30,15 +30,15 @@ namespace eval ::ucpadmod::flow {
     variable kinds {out_pad pincap}
     # Largest external load of OUT to PAD that the Liberty files hold. The
     # 50 pF column is trained but not written: the leave-one-out error of
-    # its rise transition is 21.5 %, against the surface's 2 % share.
+    # its rise transition is 21.6 %, against the surface's 2 % share.
     variable out_pad_max_external 14.46
     variable training_file pads/training/sky130_fd_io__top_gpiov2_3v3_push_pull.tcl
     # Relative difference allowed between a committed and a repeated run.
-    # Magic orders the capacitors of each extraction differently, which
-    # changes ngspice's step sequence: a repeat of check corner 11 in a
-    # fresh clone moved one entry by 1.5e-4 and the others by 8e-5 or less.
-    # This is about seven times that, and a twentieth of the surface's share.
-    variable repeat_tolerance 1e-3
+    # On the canonical netlist the repeat of the check jobs in two fresh
+    # clones gave every entry to all nine written digits. This leaves two
+    # hundred times the rounding of nine digits for another processor's
+    # last bits, and catches any change of a deck, model or netlist.
+    variable repeat_tolerance 1e-6
 }
 
 proc ::ucpadmod::flow::main {root_folder command options} {
