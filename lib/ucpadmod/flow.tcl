@@ -30,7 +30,7 @@ namespace eval ::ucpadmod::flow {
     variable kinds {out_pad pincap}
     # Largest external load of OUT to PAD that the Liberty files hold. The
     # 50 pF column is trained but not written: the leave-one-out error of
-    # its rise transition is 21.6 %, against the surface's 2 % share.
+    # its rise transition is 21.55 %, against the surface's 2 % share.
     variable out_pad_max_external 14.46
     variable training_file pads/training/sky130_fd_io__top_gpiov2_3v3_push_pull.tcl
     # Relative difference allowed between a committed and a repeated run.
