@@ -63,23 +63,29 @@ the netlist by the SHA-256 hash of the whole file. Every later stage fails
 when the hash differs.
 
 Three digits were chosen against the capacitors that were seen to vary.
-In five extractions (two netlist stages in separate clones, two Magic runs
-with address randomisation turned off, one more netlist stage), nine
-capacitors varied, each by one unit of the fifth decimal. With four
-digits, 0.44736 fF and 0.44735 fF (between ``DRVLO_H_N`` and
-``a_7799_1681#``) round to different values, so four digits do not give a
-repeatable netlist. With three digits every one of the five extractions
-gave the same hash. The closest of the varying values to a rounding
-boundary is 6.56502 fF to 6.56503 fF (between ``ANALOG_SEL`` and
-``VSSIO``), 2e-5 fF above 6.565 fF. A change of three units in its last
-decimal would change the hash, and the training stage would then fail
+Magic's own output (``build/netlist/magic/c_thresh.spice``) was compared
+value by value between the netlist stages of commit 4bdc4ce in two
+clones, two more Magic runs of the same script with address
+randomisation turned off, and the stages of commit c1b9b12 in two fresh
+clones. Nine capacitors differed between one run and another, each by one
+unit of its last decimal. With four digits, 0.44736 fF and 0.44735 fF
+(between ``DRVLO_H_N`` and ``a_7799_1681#`` of the output driver's
+control) round to different values, so four digits do not give a
+repeatable netlist. With three digits, the preparation of commit da8c618
+(``::ucpadmod::netlist::prepare``) gave every one of these extractions the
+same hash. The closest of the varying values to
+a rounding boundary is 6.56502 fF to 6.56503 fF (between ``ANALOG_SEL``
+and ``VSSIO``), 2e-5 fF above 6.565 fF. A change of three units in its
+last decimal would change the hash, and the later stages would then fail
 rather than use data of another netlist.
 
 Results
 -------
 
-The figures below come from one run of ``bin/ucpadmod netlist`` on the
-kit in ``$PDK_ROOT``.
+The figures below come from the run of ``bin/ucpadmod netlist`` at commit
+da8c618 in the project's tree, on the kit in ``$PDK_ROOT``
+(``build/netlist/report.txt``). The netlist stages of commit c1b9b12 in
+two fresh clones, each with an empty HOME, wrote the same file.
 
 .. list-table::
    :header-rows: 1
@@ -87,19 +93,19 @@ kit in ``$PDK_ROOT``.
    * - Figure
      - Value
    * - Extraction time
-     - 236 s on one core
+     - 240 s on one core, beside other runs
    * - Devices
-     - 1,836 transistors and resistors, 2 of them mapped ESD transistors
+     - 2,048: 1,799 transistors, 2 of them mapped ESD transistors, and
+       249 resistors
    * - Capacitance kept at the threshold
-     - 7,363 fF of 7,545 fF (97.6 %)
+     - 7,360 fF of 7,545 fF (97.5 %)
    * - Conductors dropped
      - one untapped n-well of the output path, 18.3 fF to VDDIO
    * - Canonical form
      - 4,250 capacitors, none merged, 7,363.188 fF before and 7,360.102 fF
        after rounding; largest change of one capacitor 0.498 %
-   * - Hash
-     - ``8174ddcc2c16dd9a...`` (the header of the committed training data
-       holds it whole)
+   * - SHA-256
+     - ``8174ddcc2c16dd9ab673c23c64cab51152c701977f1c5d584a97e781fc412a66``
    * - LVS
      - matches uniquely, 969 devices and 519 nets on each side after
        merging
@@ -108,11 +114,15 @@ Capacitance threshold
 ---------------------
 
 The threshold sets how many coupling capacitors the netlist holds. It was
-chosen from one 45 ns transient of the pad at each threshold, at tt, 25 C,
+chosen from one transient of the pad at each threshold, at tt, 25 C,
 VDDIO 3.30 V, VCCD 1.80 V, push-pull mode, 0.01 pF on PAD, with a largest
-time step of 100 ps and one ngspice thread. The deck drove OUT with a
-rise at 5 ns and a fall at 25 ns, measured the delays from 50 % of OUT to
-50 % of PAD, and was run with ``ngspice -b`` on each flat extraction.
+time step of 100 ps and one ngspice thread. The project's ``vt.sp`` deck
+drives OUT up and down once with the raised-cosine edge of the 0.01 ns
+index, and the delays are taken from 50 % of OUT to 50 % of PAD. The table
+was made by ``tclsh doc/runs/threshold.tcl`` at commit c8419cf, which
+extracts the pad once and prepares a netlist at each threshold as the
+netlist stage does. The four runs shared the machine with other runs, so
+their run times only compare with one another.
 
 .. list-table::
    :header-rows: 1
@@ -125,36 +135,36 @@ rise at 5 ns and a fall at 25 ns, measured the delays from 50 % of OUT to
      - Fall delay (ns)
      - PAD rise, 20 % to 80 % (ns)
    * - 0.01
-     - 8,039
-     - 7,534
-     - 112
-     - 3.214
-     - 3.575
-     - 1.270
+     - 8,034
+     - 7,513
+     - 1,401
+     - 3.195
+     - 3.572
+     - 1.263
    * - 0.1
-     - 4,253
-     - 7,382
-     - 88
-     - 3.180
-     - 3.542
-     - 1.251
+     - 4,250
+     - 7,360
+     - 1,339
+     - 3.163
+     - 3.529
+     - 1.244
    * - 0.3
-     - 2,655
-     - 7,089
-     - 90
-     - 3.120
-     - 3.461
-     - 1.227
+     - 2,653
+     - 7,067
+     - 1,347
+     - 3.101
+     - 3.448
+     - 1.222
    * - 1
-     - 1,061
-     - 6,205
-     - 89
-     - 2.962
-     - 3.292
-     - 1.169
+     - 1,060
+     - 6,185
+     - 1,336
+     - 2.948
+     - 3.269
+     - 1.168
 
 The threshold is 0.1 fF. It keeps 98 % of the capacitance of the 0.01 fF
-extraction, moves the delays by 1.0 % against it, and takes 21 % less time
-a transient. Higher thresholds gain no more time, because the transistors
-and not the capacitors then set the cost of a time point, while they move
-the delays by 3 % (0.3 fF) and 8 % (1 fF).
+netlist with about half of its capacitors, and moves the delays by 1.0 %
+(rise) and 1.2 % (fall) against it. Higher thresholds move them by 3 %
+(0.3 fF) and 8 % (1 fF). The run times of this run do not show what each
+threshold costs, because the four runs shared the machine.

@@ -72,8 +72,10 @@ grid pad_in {
     load       {0.01 0.1 0.4}
 }
 
-# Cost of one corner on the extracted netlist, one ngspice thread, as run in
-# the first training run (8 to 11 ngspice processes sharing 8 cores)
-cost out_pad "one transient per load, 6 edges each: 240 to 290 s of wall time a load, 7 loads"
-cost pad_in  "one transient per IN load, 8 edges each: about 11 core-minutes a load at a slow corner with Gear integration"
-cost pincap  "one transient, 2 edges for each of 8 pins: about 290 s of wall time"
+# Cost of one corner on the extracted netlist, one ngspice thread, in the
+# training run whose data commit c8419cf holds (bin/ucpadmod train -commit,
+# 56 jobs of up to three corners on 8 workers, 5,441 s, 673 core-minutes;
+# other runs shared the cores in its first half hour)
+cost out_pad "one transient per load, 6 edges each: 424 to 957 s a job of three corners, 7 loads"
+cost pad_in  "one transient per IN load, 8 edges each: about 11 core-minutes a load at a slow corner with Gear integration, from the first training run"
+cost pincap  "one transient, 2 edges for each of 8 pins: 513 to 1,038 s a job of three corners"

@@ -544,6 +544,20 @@ test flow-9.6a {Compare_tables keeps the worst of each table and Compare_direct 
     }
 } -result {{{cell_rise at 0.1 ns, 0.01 pF: table 1.00000 ns, ngspice 0.80000 ns} {cell_fall at 1.0 ns, 0.4 pF: table 1.60000 ns, ngspice 0.80000 ns} {cell_fall at 1.0 ns, 0.4 pF: table 1.60000 ns, ngspice 0.80000 ns}} {{cell_rise at 0.1 ns, 0.01 pF: table 1.00000 ns, ngspice 0.80000 ns} {cell_fall at 1.0 ns, 0.4 pF: table 1.60000 ns, ngspice 0.80000 ns} {cell_fall at 1.0 ns, 0.4 pF: table 1.60000 ns, ngspice 0.80000 ns}}}
 
+test flow-9.6b {DirectReport writes a row a table, the worst of all, the commit and a reuse} -body {
+    set report [file join $scratch report.md]
+    ::ucpadmod::flow::DirectReport $report outpad out_pad tt_tt_025C_1v80_3v30 \
+        tests/cases/netlist_good.spice 2 \
+        [::ucpadmod::flow::Compare_tables $two_tables {{1.0 0.4} {cell_rise 1.58 cell_fall 0.8}} 2.0] \
+        2 8.0 {cell_fall at 1.0 ns} abc123 build/outpad/x
+    set f [open $report]
+    set text [read $f]
+    close $f
+    list [regexp {at commit abc123,} $text] [regexp {reused from `build/outpad/x`} $text] \
+        [regexp -all -line {^\| cell_(rise|fall) \| 1 \|} $text] \
+        [regexp -line {^\| all \| 2 \| 8.0000 \| cell_fall at 1.0 ns \|$} $text]
+} -result {1 1 2 1} -output "outpad: wrote build/test-tmp/flow/report.md\n"
+
 test flow-9.7 {Compare_direct fails on a garbled direct value} -body {
     ::ucpadmod::flow::Compare_direct $direct_arc {{1.0 0.4} {cell_rise 1.6x}} 2.0
 } -returnCodes error -match glob -result {*no positive number: '1.6x'}

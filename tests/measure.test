@@ -172,6 +172,20 @@ test measure-4.4 {a singular matrix fails} -body {
     ::ucpadmod::measure::check_log [log_with singular "Warning: singular matrix:  check node pad"] {0 1}
 } -returnCodes error -match glob -result {*singular.log: ngspice reported: Warning: singular matrix*}
 
+test measure-4.4a {an operating point from the transient op after failed stepping passes} -body {
+    ::ucpadmod::measure::check_log [log_with optran [join {
+        "Warning: True gmin stepping failed" "Note: Starting source stepping"
+        "Warning: source stepping failed" "Note: Transient op started"
+        "Note: Transient op finished successfully"} \n]] {0 1}
+} -result {}
+
+test measure-4.4b {a failed transient op fails} -body {
+    ::ucpadmod::measure::check_log [log_with optran_failed [join {
+        "Warning: source stepping failed" "Note: Transient op started"
+        "Error: Transient op failed, timestep too small"
+        "Error: The operating point could not be simulated successfully."} \n]] {0 1}
+} -returnCodes error -match glob -result {*optran_failed.log: ngspice reported: Error: Transient op failed, timestep too small}
+
 test measure-4.5 {a missing tag fails} -body {
     ::ucpadmod::measure::check_log $cases/measure_clean.log {0 1 2}
 } -returnCodes error -match glob -result {*measure_clean.log: run 2 did not finish}

@@ -245,13 +245,18 @@ with open(path) as f:
         elif line.startswith('Values:'):
             break
     for line in f:
+        # The run was stopped while it wrote, so its last line may be cut
         words = line.split()
+        try:
+            numbers = [float(word) for word in words]
+        except ValueError:
+            break
         if len(words) == 2:
             if len(row) == count:
                 rows.append(row)
-            row = [float(words[1])]
+            row = [numbers[1]]
         elif len(words) == 1:
-            row.append(float(words[0]))
+            row.append(numbers[0])
 data = np.array(rows[-last:])
 steps = np.diff(data[:, 0])
 print('steps from %.3g s to %.3g s, median %.3g s' % (steps.min(), steps.max(), np.median(steps)))

@@ -859,6 +859,9 @@ proc ::ucpadmod::flow::DirectBench {kind word options} {
     set options [Options $options {-corner {} -workers 0 -report {}}]
     set pad [Pad]
     set name [BenchCorner $options]
+    if {[dict get $options -report] ne ""} {
+        set commit [Commit]
+    }
     set corner [::ucpadmod::band::kit_corner $name]
     set what [DirectArc $pad $kind]
     set tree [::ucpadmod::libread::read [LibertyPath $pad $name]]
@@ -908,7 +911,8 @@ proc ::ucpadmod::flow::DirectBench {kind word options} {
     if {[info exists ::env(SIGNOFF_NETLIST)] && [AwaitRuns $maker 5000]} {
         puts "$word: waited for the direct runs of make test"
     }
-    if {[file exists $results_file]} {
+    set reused [file exists $results_file]
+    if {$reused} {
         puts "$word: reusing the direct runs in $cache"
         set direct [Read $results_file]
     } else {
@@ -925,17 +929,23 @@ proc ::ucpadmod::flow::DirectBench {kind word options} {
     if {[dict get $options -report] ne ""} {
         set points [expr {[llength $transitions] * [llength $loads] + [llength $mid_transitions] * [llength $mid_loads]}]
         DirectReport [dict get $options -report] $word $kind $name $netlist $points \
-            [Compare_tables $arc $direct $offset] $count $worst $where
+            [Compare_tables $arc $direct $offset] $count $worst $where $commit \
+            [expr {$reused ? $cache : ""}]
     }
     puts [format "error_ratio = %.4f" $worst]
 }
 
-# Short report of a direct bench, with the command and commit that made it
-proc ::ucpadmod::flow::DirectReport {path word kind name netlist points tables count worst where} {
+# Commit of the working tree, and whether it holds uncommitted changes
+proc ::ucpadmod::flow::Commit {} {
     set commit [exec git rev-parse --short=12 HEAD]
     if {[exec git status --porcelain --untracked-files=no] ne ""} {
         append commit " with uncommitted changes"
     }
+    return $commit
+}
+
+# Short report of a direct bench, with the command and commit that made it
+proc ::ucpadmod::flow::DirectReport {path word kind name netlist points tables count worst where commit reused} {
     set arc [dict get {out_pad "OUT to PAD" pad_in "PAD to IN"} $kind]
     set lines {}
     lappend lines "# $arc against direct runs at $name" ""
@@ -944,7 +954,12 @@ proc ::ucpadmod::flow::DirectReport {path word kind name netlist points tables c
     lappend lines "The bench simulated the arc's deck at the kit corner at $points points, every grid"
     lappend lines "point of the written tables and the middle of every cell, and looked each"
     lappend lines "direct value up in the written Liberty file. The error ratio is the error divided"
-    lappend lines "by 5 % of the direct value or 2 ps, whichever is larger, and must not exceed 1." ""
+    lappend lines "by 5 % of the direct value or 2 ps, whichever is larger, and must not exceed 1."
+    if {$reused ne ""} {
+        lappend lines "The direct runs were reused from `$reused`, made earlier on the same"
+        lappend lines "netlist, models, corner, points and deck."
+    }
+    lappend lines ""
     lappend lines "| table | entries | worst error ratio | where |" "|---|---|---|---|"
     foreach table [lsort [dict keys $tables]] {
         lassign [dict get $tables $table] n ratio at

@@ -15,7 +15,9 @@ proc ::ucpadmod::measure::ReadLog {path} {
     return $text
 }
 
-# Fail on any ngspice error in a log, and check each expected tag
+# Fail on any ngspice error in a log, and check each expected tag. The
+# log is read line by line. An operating point that ngspice's transient op
+# found after gmin and source stepping failed is accepted.
 proc ::ucpadmod::measure::check_log {path tags} {
     set text [ReadLog $path]
     set patterns {
@@ -27,7 +29,7 @@ proc ::ucpadmod::measure::check_log {path tags} {
         {(?i)simulation\(s\) aborted}
         {(?i)could not find a valid modelname}
         {(?i)no such vector}
-        {(?i)gmin stepping failed.*\n.*source stepping failed}
+        {(?i)transient op failed}
         {(?i)^\s*fatal}
     }
     foreach line [split $text \n] {

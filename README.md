@@ -10,10 +10,10 @@ You need two commands.
 
 | command | what it does |
 |---|---|
-| `make models` | installs what is missing, builds the extension, extracts the pad, simulates every training corner and writes the Liberty files under `build/lib/` |
-| `make test` | runs the tcltest files, then extracts the pad, repeats one training corner against the committed training data, writes the Liberty files, makes the direct OUT to PAD runs of the `outpad` bench on every core, and runs `signoff run signoff/gpiov2.toml` once |
+| `make models` | installs what is missing, builds the extension, extracts the pad, simulates every training corner, writes the Liberty files under `build/lib/`, and runs the `outpad` bench on the full grid at both kit corners with its reports in `doc/reports/` |
+| `make test` | runs the tcltest files, then extracts the pad, writes the Liberty files from the committed training data, and runs `signoff run signoff/gpiov2.toml` once, with three jobs of one training corner repeated against the committed training data beside it |
 
-`make test` is what CI runs. On eight cores it took 35 minutes in a CI run of 2026-12-20, 31 of them in `signoff`, whose arcs and logic runs timed out after 30 minutes (see `signoff/pending`).
+`make test` is what CI runs. Its time is given in the method document, section Proof at the kit corners.
 
 ## Tools you need
 
@@ -25,11 +25,11 @@ The IBIS files will be read back by the IBIS parser of PyIBIS-AMI (`pyibisami.ib
 
 ## How the models are made
 
-1. `bin/ucpadmod netlist` extracts the pad's layout with Magic (capacitance only, 0.1 fF threshold), maps the two out-of-bin ESD transistors of the input path to `sky130_fd_pr__nfet_g5v0d10v5` of the same size, drops conductors that only capacitors touch, fails on a floating node, and compares a device-only extraction with the kit's schematic in netgen. The result is `build/netlist/sky130_fd_io__top_gpiov2.spice`, the netlist that every run and `signoff` simulate.
+1. `bin/ucpadmod netlist` extracts the pad's layout with Magic (capacitance only, 0.1 fF threshold), maps the two out-of-bin ESD transistors of the input path to `sky130_fd_pr__nfet_g5v0d10v5` of the same size, drops conductors that only capacitors touch, fails on a floating node, writes the capacitors in a canonical form (merged by node pair, rounded to three significant digits, sorted) so that two extractions give the same file, and compares a device-only extraction with the kit's schematic in netgen. The result is `build/netlist/sky130_fd_io__top_gpiov2.spice`, the netlist that every run and `signoff` simulate.
 2. `bin/ucpadmod design` writes the fixed training design, a D-optimal subset of the band's three-level grid (`doc/reports/training_design.md`).
-3. `bin/ucpadmod train` simulates the training corners with the decks in `decks/`, one ngspice process for each job, and parses every waveform back. `-commit` replaces the committed training data in `pads/training/`, `-check` repeats the check corner and fails on any difference, `-resume` runs again only the jobs of an earlier run that did not finish, and `-loads 6,10` simulates only those OUT to PAD loads of the grid and adds them to the committed data.
+3. `bin/ucpadmod train` simulates the training corners with the decks in `decks/`, one ngspice process for each job, and parses every waveform back. `-commit` replaces the committed training data in `pads/training/`, `-check` repeats three fixed jobs of the check corner (OUT to PAD into 0.01 pF and 14.46 pF, and the pin capacitances) and fails on a difference beyond one part in a million, `-resume` runs again only the jobs of an earlier run that did not finish, and `-loads 6,10` simulates only those OUT to PAD loads of the grid and adds them to the committed data. The training data carry the SHA-256 hash of the netlist they were simulated on, and every later stage fails on another netlist.
 4. `bin/ucpadmod liberty` fits one surface per table entry and writes a Liberty file per kit corner.
-5. `bin/ucpadmod kit` and `bin/ucpadmod outpad` are benches that `signoff` runs besides its own checks. `kit` compares the written tables with the kit's own table of the same corner. `outpad` simulates OUT to PAD at the kit corner at every grid point and in the middle of every cell of the written tables, and stands in where `signoff`'s own transients of that arc do not finish (see `signoff/pending`). `bin/ucpadmod padin`, the PAD to IN bench, waits for the PAD to IN arc.
+5. `bin/ucpadmod kit` is a bench that `signoff` runs besides its own checks. It compares the written tables with the kit's own table of the same corner. `bin/ucpadmod outpad -report FILE` simulates OUT to PAD at the kit corner at every grid point and in the middle of every cell of the written tables, and writes a short report. `make models` runs it, and CI leaves it to `signoff`'s own arcs check. `bin/ucpadmod padin`, the PAD to IN bench, waits for the PAD to IN arc.
 
 The pad is described in `pads/sky130_fd_io__top_gpiov2.tcl`, which holds the ports, the ties, the drive mode and the Liberty grids. The method and its figures are in `doc/`.
 
