@@ -174,11 +174,14 @@ in short.
 Review of the OUT to PAD stand-in
 ---------------------------------
 
-``signoff``'s arcs transients stalled at both kit corners on four of five
-extractions (the method document, section Proof at the kit corners). The
-plan to list the time-out as a ``tool:`` row and let a project bench stand
-in was reviewed on its own, from the requirements and the plan only. The
-review found eight cases.
+``signoff``'s arcs transients stalled at both kit corners in the CI runs
+of commits ca70fa7 and 4bdc4ce (the method document, section Proof at the
+kit corners). The plan to list the time-out as a ``tool:`` row and let a
+project bench stand in was reviewed on its own, from the requirements and
+the plan only. The review found eight cases. Since commit c6f0091 the
+arcs runs finish and pass at both corners, the row is gone and the bench
+runs in ``make models`` only, so cases S1, S3, S6 and S7 no longer arise
+in CI.
 
 .. list-table::
    :header-rows: 1
@@ -199,11 +202,11 @@ review found eight cases.
    * - S2
      - The bench reuses the training deck, so a fault in that deck's
        ramp, thresholds or load convention is confirmed by it.
-     - open in part
-     - The deck's conventions were compared with ``signoff``'s own decks
-       on the extraction whose arcs check passed (18 of 18, worst 1.3 %
-       at tt and 3.6 % at ss). The planted fault ``outpad_scaled``
-       writes OUT to PAD 8 % high and must fail ``out_to_pad``.
+     - fixed
+     - ``signoff``'s own arcs runs judge the written tables in CI, with
+       the same raised-cosine edge (18 of 18 items passed, worst 1.6 %).
+       The fault ``outpad_scaled``, which guarded the bench while it
+       stood in CI, left with it.
    * - S3
      - The row on the arcs run covers every arcs item of a stalled
        corner, while the bench judges only OUT to PAD.
@@ -218,8 +221,9 @@ review found eight cases.
      - Only the charge tolerance was compared, so the gap between the
        bench's deck and ``signoff``'s is unknown.
      - measured
-     - One bench value is compared with ``signoff``'s own deck at the
-       same point (the method document).
+     - Eight points a corner are compared with ``signoff``'s own deck
+       (the method document). They agree to 1.1 % but for one transition,
+       2.8 % apart.
    * - S5
      - A single denominator would not be the per-point rule.
      - fixed
@@ -276,9 +280,13 @@ requirements and the plan. Five cases were found.
    * - DR14
      - The raised-cosine edge was shown to end the stall only in reruns
        of ``signoff``'s decks outside ``signoff``, at tt only.
-     - see the method document, section Proof at the kit corners
-     - ``signoff run`` in CI with ``[models] waveform`` set, at both kit
-       corners, with the time of each arcs item in the closing note.
+     - fixed on the canonical netlist
+     - ``signoff run`` in CI with ``[models] waveform`` set finishes its
+       arcs runs at both kit corners and passes all 18 items (the method
+       document, section Proof at the kit corners). The ``tool:`` row is
+       gone, and ``outpad`` runs in ``make models``. On an earlier
+       extraction the tt run still stalled, so the outcome rests on the
+       netlist repeating exactly.
    * - DR15
      - The pre-driver fault would be counted as caught by a time-out.
      - not built yet

@@ -77,11 +77,11 @@ Time step
 ---------
 
 The fastest edge of the pad is the IN edge of PAD to IN with the fastest
-PAD ramp (0.01 ns) and the lightest load on IN (0.01 pF). It was run at tt,
-25 C, VDDIO 3.30 V and VCCD 1.80 V with the ``arcs.sp`` deck as it stood
-before OUT was held low and Gear integration was set (trapezoidal
-integration, PAD driven without the 1 ohm), changing only the largest time
-step and ``reltol``.
+PAD edge (index 0.01 ns) and the lightest load on IN (0.01 pF). It was run
+at tt, 25 C, VDDIO 3.30 V and VCCD 1.80 V with the ``arcs.sp`` deck
+(raised-cosine PAD edges through 1 ohm, OUT held low, Gear integration),
+changing only the largest time step and ``reltol``. The table was made by
+``tclsh doc/runs/timestep.tcl`` at commit c8419cf.
 
 .. list-table::
    :header-rows: 1
@@ -94,43 +94,48 @@ step and ``reltol``.
      - IN fall transition (ps)
    * - 2 ps
      - 1e-3
-     - 9,549
-     - 1.28666
-     - 90.23
-     - 95.93
+     - 5,718
+     - 1.28743
+     - 90.31
+     - 95.84
    * - 10 ps
      - 1e-3
-     - 1,939
-     - 1.28685
-     - 90.58
-     - 96.23
+     - 1,294
+     - 1.28811
+     - 90.71
+     - 96.46
    * - 100 ps
      - 1e-3
-     - 252
-     - 1.30811
-     - 110.20
-     - 112.85
+     - 335
+     - 1.30025
+     - 100.83
+     - 104.76
    * - 100 ps
      - 1e-4
-     - 368
-     - 1.28845
-     - 91.19
-     - 97.96
+     - 491
+     - 1.29035
+     - 91.56
+     - 98.17
 
-At ngspice's default tolerance a 100 ps step moves the IN transition by
-20 ps against a 10 ps step, four times the 2 ps-floored bound of that
-entry. The decks therefore run with ``reltol = 1e-4``, which keeps the
-error near 2 ps against the 2 ps step for 46 % more time points.
+At ngspice's default tolerance a 100 ps step moves the IN rise transition
+by 10 ps against a 10 ps step, about twice the 5 % of that entry. The
+decks therefore run with ``reltol = 1e-4``, which brings the rise
+transition within 1.3 ps and the fall transition within 2.3 ps of the
+2 ps run, for 47 % more time points than at the default. The two
+transitions are then still 1.4 % and 2.4 % off, more than the 0.5 % that
+the time step may take of a PAD to IN entry. PAD to IN is not trained, and
+this share stands in ``signoff/pending`` with the arc.
 
-This sample does not train PAD to IN. In its training runs, trapezoidal
-integration at ``reltol = 1e-4`` made
-the time step collapse on the flat stretch after a slow PAD ramp at some
-corners (a few femtoseconds a step, 0.01 ns of progress a minute), and an
-OUT pin left floating in the first version of the deck gave singular
-matrices at the operating point. ``arcs.sp`` therefore holds OUT low and
-integrates with Gear. With Gear, one PAD to IN run of a slow corner took
-about 11 minutes of one core for each load on IN, and the runs of the
-design's 20 corners did not finish in the time of the first training run.
+This sample does not train PAD to IN. In the training runs that commits
+23a4d5b and a09b673 started (``bin/ucpadmod train``, with straight PAD
+ramps), trapezoidal integration at ``reltol = 1e-4`` made the time step
+collapse on the flat stretch after a slow PAD ramp at some corners (a few
+femtoseconds a step, 0.01 ns of progress a minute), and an OUT pin left
+floating in the first version of the deck gave singular matrices at the
+operating point. ``arcs.sp`` therefore holds OUT low and integrates with
+Gear. With Gear, one PAD to IN run of a slow corner took about 11 minutes
+of one core for each load on IN, and the runs of the design's 20 corners
+did not finish in the time of that training run.
 The PAD to IN arc, the ``padin`` bench and its fault therefore stand in
 ``signoff/pending``.
 
@@ -172,7 +177,8 @@ written C_PAD.
 
 The load axis of OUT to PAD holds the kit's points 0.01, 0.38, 2.345 and
 14.46 pF and two more, 6 and 10 pF. The first ``outpad`` runs at the kit
-corners were made on the kit's points alone, and in the middle of the cell
+corners (commit d208711, with straight ramps) were made on the kit's
+points alone, and in the middle of the cell
 between 2.345 and 14.46 pF the rise transition of the table was 9 % above
 the direct run at tt (1.733 ns against 1.588 ns at 0.385 ns and 8.40 pF,
 an error ratio of 1.82) and 4 % above it at ss (ratio 0.86). The rise
@@ -180,10 +186,9 @@ transition grows slowly up to about 8 pF and steeply beyond, so a straight
 line across that cell misses the bend. The two added loads were trained at
 every training corner with ``bin/ucpadmod train -loads 6,10``, which
 simulates those loads only, renumbers the committed load columns and
-merges the new ones in. Its output is the committed training data. With
-them, ``bin/ucpadmod outpad`` found a worst error ratio of 0.48 at tt
-(cell rise at 0.385 ns and 1.3625 pF, 2.4 % low) and 0.47 at ss (fall
-transition at the same point, 2.4 % low), over 112 entries at each corner.
+merges the new ones in. With these loads, the ``outpad`` reports of
+commit b2298f4 give a worst error ratio of 0.490 at tt and 0.487 at ss,
+over 112 entries at each corner (section Proof at the kit corners).
 
 The PAD to IN arc, once trained, has no ``when`` condition, because its
 kit condition (``!IB_MODE_SEL & !VTRIP_SEL``) is fixed by the ties. Each
@@ -193,101 +198,170 @@ Proof at the kit corners
 ------------------------
 
 ``signoff``'s arcs check simulates the written OUT to PAD tables again at
-both kit corners. Its decks set ``chgtol = 1e-16`` and ``trtol = 0.15``
-(signoff 1.6c). In four of five fresh extractions a transient of OUT
-rising in 0.01 ns (into load indices from 2.45 to 16.49 pF) stopped gaining
-time at 1.225 ns, the end of the OUT ramp, at both corners, and the check
-timed out after 30 minutes. The fifth extraction passed all 18 of its
-items.
-The runs below were made on 2026-12-20 with the arcs deck that signoff
-had written for one of the stalled extractions, each on one core,
-changing one option line only:
+both kit corners, at one grid point and one point between grid points of
+each table: six transients a corner, each giving a delay and a slew. It
+drives OUT with the project's raised-cosine edge from ``[models]
+waveform``. Its decks set ``chgtol = 1e-16`` and ``trtol = 0.15``
+(signoff 1.6c), and the configuration cannot change them. In the decks it
+wrote, every OUT source had the 16 segments of the project's edge, and the
+fastest edge (index 0.01 ns) had its 20 % and 80 % points 10.000 ps apart.
 
 .. list-table::
    :header-rows: 1
 
-   * - Added option
+   * - Corner
+     - Items
+     - Worst item
+   * - ``tt_tt_025C_1v80_3v30``
+     - 9 of 9 passed
+     - rise transition between grid points (1.13 ns, 6.197 pF): table
+       1,477 ps, ngspice 1,498 ps (-1.4 %)
+   * - ``ss_ss_100C_1v60_3v00``
+     - 9 of 9 passed
+     - fall transition at a grid point (0.76 ns, 8.074 pF): table
+       2,089 ps, ngspice 2,123 ps (-1.6 %)
+
+These figures come from ``signoff run signoff/gpiov2.toml --only arcs``
+on the Liberty files of commit c8419cf. The check took 610 s for both
+corners at once, about 100 s for each transient. The CI run of commit
+c6f0091 gave the same 18 passing items in 965 s.
+
+``make test`` runs the unit tests, the netlist stage, the Liberty stage and
+``signoff run`` once, with the repeat of the check corner's three fixed
+jobs beside ``signoff`` on three workers. In the CI run of commit c6f0091
+(``.ci/run`` in a fresh clone with an empty HOME, on 8 cores that other
+runs shared for its first 25 minutes) the stages took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Time (s)
+   * - install, build, unit tests
+     - 19
+   * - netlist
+     - 383
+   * - liberty
+     - 6
+   * - ``signoff`` (logic 1,895, arcs 965, at once)
+     - 1,897
+   * - repeat of the check jobs, beside ``signoff``
+     - 621
+   * - whole run
+     - 2,306
+
+The logic check's second run at tt holds ``signoff`` until its 30-minute
+time-out (``signoff/pending``). The repeat's three jobs took 242 to 295 s
+each in two fresh clones of commit c8419cf, about 13.5 core-minutes, and
+repeated every written digit of the committed data.
+
+With straight input ramps, the transient of OUT rising in 0.01 ns stopped
+gaining time at the end of the ramp, and the check timed out after 30
+minutes, at both corners in the CI runs of commits ca70fa7 and 4bdc4ce,
+whose extractions were not canonical. The raised-cosine edge did not end
+this on every extraction. On a further extraction of commit 4bdc4ce, with
+the raised-cosine waveform given to ``signoff``, the ss corner passed its
+nine items, and at tt the transient of OUT rising in 0.01 ns into
+16.49 pF stalled until the time-out. ``doc/runs/stall.tcl`` runs one
+transient of a deck that ``signoff`` wrote, alone and as ``signoff`` runs
+it, optionally with the OUT edge resampled or with ports tied, and
+reports where it stops gaining time. It gave the following for that
+transient (commit b2298f4), whose edge runs from 1.21221 ns to
+1.23662 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
      - Result
-   * - none (chgtol 1e-16)
-     - stalled at 1.22505 ns at tt and at ss
-   * - ``chgtol=1e-15``
-     - stalled at 1.22505 ns at tt
-   * - ``chgtol=1e-14`` (ngspice's default)
-     - all six transients finished, 315 s at tt and 297 s at ss
-   * - ``trtol=7`` (ngspice's default)
-     - the stalled transient, cut at 6 ns, finished
-   * - ``method=trap``, ``sparse``, ``itl4=100``, ``maxord=1`` or
-       ``abstol=1e-12``
-     - stalled
-   * - ``reltol=1e-4``
-     - gmin and source stepping failed at the operating point; stopped
+   * - none (16 segments, as ``signoff`` wrote it)
+     - stalled at 1.23379 ns, at the PWL point before the last
+   * - OUT edge resampled with 32 segments
+     - stalled at 1.23427 ns
+   * - OUT edge resampled with 48 segments
+     - finished in 174 s
+   * - OUT edge resampled with 64 segments
+     - finished in 178 s
+   * - ``AMUXBUS_A`` and ``AMUXBUS_B`` tied to ground instead of open
+     - stalled at 1.23522 ns
 
-A run counts as stalled here when it did not pass 1.22505 ns in five
-minutes or more, against one to two minutes for each whole transient that
-finishes.
+With every node saved, the steps in the last 40 time points before the
+stall were 1e-18 s to 2e-17 s, and the node that moved most was the
+drain-side body node (``dbody``) of X1201, a 5 V n-channel transistor of
+the input-disable level shifter whose drain has no junction area in the
+extraction (``ad=0``). Its other body nodes and those of neighbouring 5 V
+transistors came next. All of these are internal nodes of the body-resistor
+network that the kit's models switch on (``rbodymod = 1``).
 
-The waveform written up to the stall shows steps of 1e-16 s to 2e-15 s,
-and the nodes that moved most in those steps are the body-resistor nodes
-(``body``, ``dbody``, ``sbody``) of four 1.8 V transistors. Where a
-transient finished both with ``chgtol = 1e-16`` and with ``1e-14``, the
-50 % delay from OUT to PAD moved by 0.37 % at most and the 20 % to 80 %
-transition by 0.06 % at most (four transients at tt, two at ss).
-``signoff`` writes the ``[spice]`` options of the configuration before its
-own option line, so the configuration cannot change this.
+Whether a run stalls changes with the last digits of the netlist and with
+the segment count, so no segment count is known to end it in general, and
+the decks keep 16 segments. On the canonical netlist, the decks that
+``signoff`` writes repeat exactly from run to run, and so does the outcome,
+so CI sees what the runs above saw. A change of the netlist, of the tables
+or of ``signoff`` can bring a stall back, and the probe then shows where
+it stands.
 
-The time-out therefore stands in ``signoff/pending`` as a ``tool:`` row on
-the arcs run alone, and the ``outpad`` bench stands in for it.
-``bin/ucpadmod outpad`` runs the project's ``vt.sp`` deck with the
-project's models at the kit corner, at every grid point of the written
-tables and in the middle of every cell (both axes halfway), and prints
-``error_ratio``, the worst delay or
-transition error divided by 5 % of the direct value or 2 ps, whichever is
-larger. The spec row ``out_to_pad`` holds it to 1. ``bin/ucpadmod padin``
-does the same for PAD to IN with ``arcs.sp``, once that arc is trained.
+``bin/ucpadmod outpad`` runs the project's ``vt.sp`` deck at a kit corner,
+at every grid point of the written tables and in the middle of every cell
+(both axes halfway), looks each direct value up in the written Liberty
+file, and prints ``error_ratio``, the worst delay or transition error
+divided by 5 % of the direct value or 2 ps, whichever is larger. With
+``-report`` it writes a short report. It stood in for ``signoff``'s arcs
+check while those runs stalled. Now that they finish, it has left CI, and
+``make models`` runs it at both kit corners. The reports of commit
+b2298f4 are ``doc/reports/outpad_tt_tt_025C_1v80_3v30.md`` and
+``doc/reports/outpad_ss_ss_100C_1v60_3v00.md``, with a worst error ratio
+of 0.490 (cell rise at 0.385 ns and 1.3625 pF, 2.4 % low) at tt and 0.487 (fall transition at the same point, 2.4 % low) at ss over 112 entries each.
 
-``signoff`` gives a bench one core, and the 11 direct runs of a corner
-took 36 minutes at ss and more than 45 at tt that way in a CI run.
-``make test`` therefore makes them beside ``signoff``, on half of the cores
-for each corner, and keeps their results under a key of the netlist's
-fingerprint, the models, the corner, the points and the deck. The bench
-under ``signoff`` takes ``signoff``'s netlist, and fails unless
-``signoff``'s process, supplies and temperature are those of the kit
-corner. It then waits while the process named in ``build/outpad.running``
-lives, and finds the results under the same key. A bench whose key has no
-results simulates again.
-
-The bench's deck differs from ``signoff``'s in its integration (the
-trapezoidal rule at ``reltol = 1e-4`` against Gear at ``1e-3``), and in
-driving OUT through a behavioural source. Four points that both simulate
-were compared at tt, on two extractions with the same fingerprint, with
-``signoff``'s deck run at ``chgtol = 1e-14``:
+The two decks simulate the same edge, and differ in their integration
+(the trapezoidal rule at ``reltol = 1e-4`` in ``vt.sp`` against Gear at
+``1e-3`` in ``signoff``'s) and in driving OUT through a behavioural source.
+At the grid points that both simulate, they agree as follows:
 
 .. list-table::
    :header-rows: 1
 
-   * - OUT edge, transition, external load
-     - ``signoff``'s deck (ns)
-     - ``outpad`` (ns)
+   * - Corner, OUT edge, transition, external load
+     - ``signoff``'s deck (ps)
+     - ``vt.sp`` (ps)
      - Difference
-   * - fall, 0.01 ns, 0.38 pF
-     - delay 3.6712, transition 1.0301
-     - delay 3.6425, transition 1.0002
-     - -0.8 %, -2.9 %
-   * - rise, 0.01 ns, 14.46 pF
-     - delay 5.0802, transition 1.9903
-     - delay 5.0706, transition 1.9883
+   * - tt, fall, 0.01 ns, 0.38 pF
+     - delay 3,672, transition 1,030
+     - delay 3,642, transition 1,000
+     - -0.8 %, -2.8 %
+   * - tt, fall, 1.13 ns, 8 pF
+     - delay 5,335, transition 1,762
+     - delay 5,284, transition 1,756
+     - -1.0 %, -0.4 %
+   * - tt, rise, 0.01 ns, 14.46 pF
+     - delay 5,079, transition 1,989
+     - delay 5,070, transition 1,988
      - -0.2 %, -0.1 %
-   * - fall, 1.13 ns, 8.4025 pF
-     - delay 5.3886, transition 1.8135
-     - delay 5.3361, transition 1.8043
-     - -1.0 %, -0.5 %
-   * - rise, 1.13 ns, 0.195 pF
-     - delay 3.4810, transition 1.2804
-     - delay 3.4729, transition 1.2708
-     - -0.2 %, -0.7 %
+   * - tt, rise, 1.13 ns, 4.1725 pF
+     - delay 4,397, transition 1,498
+     - delay 4,387, transition 1,491
+     - -0.2 %, -0.5 %
+   * - ss, fall, 0.76 ns, 6 pF
+     - delay 6,816, transition 2,123
+     - delay 6,741, transition 2,100
+     - -1.1 %, -1.1 %
+   * - ss, fall, 0.385 ns, 4.1725 pF
+     - delay 6,293, transition 1,886
+     - delay 6,257, transition 1,876
+     - -0.6 %, -0.5 %
+   * - ss, rise, 0.01 ns, 0.38 pF
+     - delay 4,530, transition 1,802
+     - delay 4,531, transition 1,801
+     - +0.0 %, -0.1 %
+   * - ss, rise, 1.13 ns, 12.23 pF
+     - delay 7,179, transition 2,558
+     - delay 7,148, transition 2,549
+     - -0.4 %, -0.4 %
 
-The two decks agree to 1 % but for the fast fall into the lightest load,
-whose transition differs by 2.9 %. That share of the 5 % bound is not
-resolved here. The training runs use the bench's deck, so a table that
-passes the bench can still be up to about 3 % off ``signoff``'s own
-simulation at such a point.
+The ``signoff`` values are those of the run above, and the ``vt.sp`` values
+those of the ``outpad`` runs of the reports. The two decks agree to 1.1 %
+but for the transition of the fast fall into the lightest load at tt,
+which differs by 2.8 %, as it did with straight ramps. The training runs
+use ``vt.sp``, so a table can lie up to about 3 % off ``signoff``'s own
+simulation at such a point. There, ``signoff``'s item read 1,017 ps in the
+table against 1,030 ps in its own run (-1.3 %).
