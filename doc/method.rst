@@ -81,7 +81,8 @@ PAD edge (index 0.01 ns) and the lightest load on IN (0.01 pF). It was run
 at tt, 25 C, VDDIO 3.30 V and VCCD 1.80 V with the ``arcs.sp`` deck
 (raised-cosine PAD edges through 1 ohm, OUT held low, Gear integration),
 changing only the largest time step and ``reltol``. The table was made by
-``tclsh doc/runs/timestep.tcl`` at commit c8419cf.
+``tclsh doc/runs/timestep.tcl`` (the script of commit b2298f4) on the tree of
+commit c8419cf.
 
 .. list-table::
    :header-rows: 1

@@ -119,7 +119,8 @@ VDDIO 3.30 V, VCCD 1.80 V, push-pull mode, 0.01 pF on PAD, with a largest
 time step of 100 ps and one ngspice thread. The project's ``vt.sp`` deck
 drives OUT up and down once with the raised-cosine edge of the 0.01 ns
 index, and the delays are taken from 50 % of OUT to 50 % of PAD. The table
-was made by ``tclsh doc/runs/threshold.tcl`` at commit c8419cf, which
+was made by ``tclsh doc/runs/threshold.tcl`` (the script of commit b2298f4)
+on the tree of commit c8419cf. The script
 extracts the pad once and prepares a netlist at each threshold as the
 netlist stage does. The four runs shared the machine with other runs, so
 their run times only compare with one another.
