@@ -197,14 +197,15 @@ in CI.
      - measured
      - The corners run at the same time, and ``make test`` makes the
        bench's direct runs on every core beside ``signoff``. A CI run on
-       eight cores whose extraction stalled at both corners took 35
-       minutes (2,104 s), 31 of them in ``signoff``.
+       eight cores whose extraction stalled at both corners (commit
+       fc11c79) took 35 minutes (2,104 s), 31 of them in ``signoff``.
    * - S2
      - The bench reuses the training deck, so a fault in that deck's
        ramp, thresholds or load convention is confirmed by it.
      - fixed
      - ``signoff``'s own arcs runs judge the written tables in CI, with
-       the same raised-cosine edge (18 of 18 items passed, worst 1.6 %).
+       the same raised-cosine edge (18 of 18 items passed, worst 1.6 %, in
+       the runs that the method document names).
        The fault ``outpad_scaled``, which guarded the bench while it
        stood in CI, left with it.
    * - S3

@@ -897,13 +897,15 @@ proc ::ucpadmod::flow::DirectBench {kind word options} {
     set temp [dict get $corner temp]
     set process "alterparam corner_factor=$factor\nreset"
 
-    # Reuse direct runs made before on the same netlist, models and points
+    # Reuse direct runs made before on the same netlist, models, points,
+    # deck and input edge
     lassign [PadinPoints [dict get $what grid]] transitions loads mid_transitions mid_loads
     set template [file join decks [dict get $what template]]
     set key [::sha2::sha256 -hex [join [list $kind \
         [::ucpadmod::netlist::hash [IncludedNetlist $netlist]] $header_text \
         $name $vccd $vddio $temp $transitions $loads $mid_transitions $mid_loads \
-        [Read $template] [::ucpadmod::characterise::tmax $kind 0]] \n]]
+        [Read $template] [::ucpadmod::characterise::tmax $kind 0] \
+        [::ucpadmod::decks::cosine_shape]] \n]]
     set cache [file join build $word $name [string range $key 0 15]]
     set results_file [file join $cache results.tcl]
     # Under signoff, wait while make test still makes the direct runs
@@ -957,7 +959,7 @@ proc ::ucpadmod::flow::DirectReport {path word kind name netlist points tables c
     lappend lines "by 5 % of the direct value or 2 ps, whichever is larger, and must not exceed 1."
     if {$reused ne ""} {
         lappend lines "The direct runs were reused from `$reused`, made earlier on the same"
-        lappend lines "netlist, models, corner, points and deck."
+        lappend lines "netlist, models, corner, points, deck and input edge."
     }
     lappend lines ""
     lappend lines "| table | entries | worst error ratio | where |" "|---|---|---|---|"
