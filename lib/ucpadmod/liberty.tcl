@@ -115,12 +115,21 @@ proc ::ucpadmod::liberty::Index {values what} {
 
 # Check a library dict and return it with all numbers formatted
 proc ::ucpadmod::liberty::Check {lib} {
+    set lib [CheckLibrary $lib]
+    lassign [CheckPins [dict get $lib pins] [dict get $lib voltages]] pins pin_names bit_names
+    dict set lib pins $pins
+    dict set lib arcs [CheckArcs [dict get $lib arcs] $pins $pin_names $bit_names]
+    if {[dict exists $lib driver_waveform]} {
+        dict set lib driver_waveform [CheckWaveform [dict get $lib driver_waveform]]
+    }
+    return $lib
+}
+
+# Check the library keys, the corner and the supplies, formatting their numbers
+proc ::ucpadmod::liberty::CheckLibrary {lib} {
     variable library_keys
     variable required_library_keys
     variable required_corner_keys
-    variable pin_formats
-    variable table_names
-    variable arc_keys
 
     # Check the library keys
     Require $lib $required_library_keys library
@@ -163,12 +172,18 @@ proc ::ucpadmod::liberty::Check {lib} {
         dict set voltages $supply [Number $voltage "voltage of $supply"]
     }
     dict set lib voltages $voltages
+    return $lib
+}
 
-    # Check the pins and list the names an arc may use
+# Check the pins against the supplies: the formatted pins, the pin names
+# and the bus bit names that an arc may use
+proc ::ucpadmod::liberty::CheckPins {pin_list voltages} {
+    variable pin_formats
+
     set pins {}
     set pin_names {}
     set bit_names {}
-    foreach pin [dict get $lib pins] {
+    foreach pin $pin_list {
         Require $pin {name direction} pin
         set name [dict get $pin name]
         Known $pin [concat name bus [dict keys $pin_formats]] "pin $name"
@@ -225,12 +240,18 @@ proc ::ucpadmod::liberty::Check {lib} {
         }
         lappend pins $pin
     }
-    dict set lib pins $pins
+    return [list $pins $pin_names $bit_names]
+}
 
-    # Check the arcs and their tables
+# Check the arcs and their tables against the checked pins, formatting
+# every index and entry
+proc ::ucpadmod::liberty::CheckArcs {arc_list pins pin_names bit_names} {
+    variable table_names
+    variable arc_keys
+
     set arcs {}
     set n 0
-    foreach arc [dict get $lib arcs] {
+    foreach arc $arc_list {
         set what "arc $n"
         Require $arc {pin related_pin timing_type} $what
         Known $arc $arc_keys $what
@@ -286,38 +307,36 @@ proc ::ucpadmod::liberty::Check {lib} {
         lappend arcs $arc
         incr n
     }
-    dict set lib arcs $arcs
+    return $arcs
+}
 
-    # Check the driver waveform: times of each share of the swing, rising
-    # with the share, for each input transition
-    if {[dict exists $lib driver_waveform]} {
-        set waveform [dict get $lib driver_waveform]
-        set what "driver_waveform"
-        Require $waveform {name index_1 index_2 values} $what
-        Known $waveform {name index_1 index_2 values} $what
-        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $waveform name]]} {
-            error "$what: name '[dict get $waveform name]' is not a plain identifier"
-        }
-        set index_1 [Index [dict get $waveform index_1] "$what index_1"]
-        set index_2 [Index [dict get $waveform index_2] "$what index_2"]
-        if {[lindex $index_2 0] != 0 || [lindex $index_2 end] != 1} {
-            error "$what: index_2 must run from 0 to 1"
-        }
-        set rows [dict get $waveform values]
-        if {[llength $rows] != [llength $index_1]} {
-            error "$what: [llength $rows] rows for [llength $index_1] index_1 entries"
-        }
-        set formatted {}
-        foreach row $rows {
-            if {[llength $row] != [llength $index_2]} {
-                error "$what: a row has [llength $row] entries for [llength $index_2] index_2 entries"
-            }
-            lappend formatted [Index $row "$what row"]
-        }
-        dict set lib driver_waveform [dict create name [dict get $waveform name] \
-            index_1 $index_1 index_2 $index_2 values $formatted]
+# Check the driver waveform: times of each share of the swing, rising
+# with the share, for each input transition
+proc ::ucpadmod::liberty::CheckWaveform {waveform} {
+    set what "driver_waveform"
+    Require $waveform {name index_1 index_2 values} $what
+    Known $waveform {name index_1 index_2 values} $what
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $waveform name]]} {
+        error "$what: name '[dict get $waveform name]' is not a plain identifier"
     }
-    return $lib
+    set index_1 [Index [dict get $waveform index_1] "$what index_1"]
+    set index_2 [Index [dict get $waveform index_2] "$what index_2"]
+    if {[lindex $index_2 0] != 0 || [lindex $index_2 end] != 1} {
+        error "$what: index_2 must run from 0 to 1"
+    }
+    set rows [dict get $waveform values]
+    if {[llength $rows] != [llength $index_1]} {
+        error "$what: [llength $rows] rows for [llength $index_1] index_1 entries"
+    }
+    set formatted {}
+    foreach row $rows {
+        if {[llength $row] != [llength $index_2]} {
+            error "$what: a row has [llength $row] entries for [llength $index_2] index_2 entries"
+        }
+        lappend formatted [Index $row "$what row"]
+    }
+    return [dict create name [dict get $waveform name] \
+        index_1 $index_1 index_2 $index_2 values $formatted]
 }
 
 # List the bus pins

@@ -1,0 +1,77 @@
+# Pending check stage of the flow
+
+# Print the pending list, and with -check refuse an accuracy gate on it
+proc ::ucpadmod::flow::pending {options} {
+    set options [Options $options {-check 0 -list signoff/pending -config signoff/gpiov2.toml}]
+    set text [Read [dict get $options -list]]
+    puts -nonewline $text
+    if {[dict get $options -check]} {
+        CheckPending $text [Read [dict get $options -config]]
+        puts "pending: no accuracy gate of a built bench stands on the list"
+    }
+}
+
+# Accuracy rows of the specification and the bench that makes each figure
+namespace eval ::ucpadmod::flow {
+    variable accuracy_rows {
+        kit_median kit pad_to_in padin out_to_pad outpad heldout_iv heldout heldout_vt_time heldout
+        heldout_vt_voltage heldout sta_path sta playback_path playback
+    }
+}
+
+proc ::ucpadmod::flow::CheckPending {text config} {
+    variable accuracy_rows
+    set benches [regexp -all -inline {(?n)^\s*name\s*=\s*"([^"]+)"} \
+        [join [regexp -all -inline {(?s)\[\[bench\]\][^\[]*} $config] \n]]
+    set built {}
+    foreach {- name} $benches {
+        lappend built $name
+    }
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            error "pending:$number: a row needs a key and a reason: $line"
+        }
+        set parts [split $key :]
+        if {[llength $parts] < 2} {
+            error "pending:$number: key '$key' is neither NAME:CHECK nor NAME:CHECK:ITEM"
+        }
+        # A row on signoff's arcs check may only hold a run that could not
+        # finish, and only while the outpad bench stands in at its bound: an
+        # arc that misses is left out of the library instead
+        if {[lindex $parts 1] eq "arcs"} {
+            if {![string match */run [lindex $parts 2]]} {
+                error "pending:$number: the arcs row $key names no run item; an arc that\
+                    misses is left out of the library, never listed"
+            }
+            if {"outpad" ni $built || [SpecMax $config out_to_pad] != 1.0} {
+                error "pending:$number: the arcs row $key needs the outpad bench and\
+                    the spec row out_to_pad with max = 1.0 to stand in"
+            }
+        }
+        if {[lindex $parts 1] eq "spec" && [dict exists $accuracy_rows [lindex $parts 2]]} {
+            set bench [dict get $accuracy_rows [lindex $parts 2]]
+            if {$bench in $built} {
+                error "pending:$number: the accuracy gate [lindex $parts 2] stands on the list,\
+                    while its bench $bench is built; a missed accuracy gate must fail"
+            }
+        }
+    }
+}
+
+# Bound of a spec row of the configuration, or -1 where it has none
+proc ::ucpadmod::flow::SpecMax {config name} {
+    foreach block [regexp -all -inline {(?s)\[\[spec\]\][^\[]*} $config] {
+        if {[regexp "(?n)^\\s*name\\s*=\\s*\"$name\"\\s*$" $block]
+                && [regexp {(?n)^\s*max\s*=\s*([0-9.eE+-]+)\s*$} $block -> value]
+                && [string is double -strict $value]} {
+            return $value
+        }
+    }
+    return -1
+}

@@ -1,0 +1,222 @@
+# Training stage of the flow
+
+# Training runs, or the repeat of the check corners against the committed file
+proc ::ucpadmod::flow::train {options} {
+    variable mode
+    variable band
+    variable check_corners
+    variable training_file
+    set options [Options $options {-check 0 -commit 0 -resume 0 -workers 0 -skip {} -loads {}}]
+    set skip [split [dict get $options -skip] ,]
+    set loads [split [dict get $options -loads] ,]
+    if {[llength $loads] && [dict get $options -check]} {
+        error "-loads adds loads to the committed data and cannot be checked"
+    }
+    set pad [Pad]
+    set netlist [NetlistPath $pad]
+    if {![file exists $netlist]} {
+        error "no netlist; run the netlist stage first"
+    }
+    set sha256 [::ucpadmod::netlist::hash $netlist]
+    set corners [Design]
+    if {[dict get $options -check]} {
+        Hash $pad [::ucpadmod::model::read_training $training_file]
+        set corners [lmap i $check_corners {lindex $corners $i}]
+    }
+    set folder [file join build runs train[expr {[dict get $options -check] ? "_check" : ""}]]
+    set resume [dict get $options -resume]
+    if {$resume && ![file exists [file join $folder manifest.tcl]]} {
+        error "nothing to resume in $folder"
+    }
+    if {!$resume} {
+        file delete -force $folder
+    }
+    file mkdir $folder
+    variable kinds
+    variable check_loads
+    set run_kinds $kinds
+    set external [dict get $pad grids out_pad external]
+    set indices {}
+    if {[dict get $options -check]} {
+        set loads $check_loads
+    }
+    if {[llength $loads]} {
+        if {![dict get $options -check]} {
+            set run_kinds out_pad
+        }
+        foreach value $loads {
+            set j -1
+            if {[string is double -strict $value]} {
+                set j [lsearch -exact -real $external $value]
+            }
+            if {$j < 0} {
+                error "-loads: '$value' is no load of the OUT to PAD grid ($external)"
+            }
+            lappend indices $j
+        }
+    }
+    set jobs [::ucpadmod::characterise::jobs $pad $mode $corners $folder $netlist $run_kinds $indices]
+    puts "train: [llength $corners] corners, [llength $jobs] ngspice jobs in $folder"
+
+    # Run again only the jobs whose runs did not all finish
+    set list [file join $folder jobs.txt]
+    if {$resume} {
+        set open {}
+        foreach job [::ucpadmod::characterise::manifest $folder] {
+            set name [dict get $job name]
+            if {$name in $skip} {
+                continue
+            }
+            if {![::ucpadmod::characterise::finished [file join $folder $name] \
+                    [llength [dict get $job corners]]]} {
+                lappend open [lsearch -inline -index 0 $jobs $name]
+            }
+        }
+        set list [file join $folder jobs_resume.txt]
+        ::ucpadmod::run::write_jobs $list $open
+        puts "train: resuming [llength $open] unfinished jobs"
+    }
+    set workers [dict get $options -workers]
+    if {$workers == 0} {
+        set workers [::ucpadmod::run::DefaultWorkers]
+    }
+    set start [clock seconds]
+    if {[llength [::ucpadmod::run::read_jobs $list]]} {
+        ::ucpadmod::run::pool_or_die $list -workers $workers
+    }
+    puts "train: simulation took [expr {[clock seconds] - $start}] s on $workers workers"
+    foreach name $skip {
+        puts "train: job $name is left out, and its entries are fitted on the other corners"
+    }
+    set results [::ucpadmod::characterise::collect $folder $skip]
+    package require ucpadmod::model
+    set header [dict create band $band mode $mode corners [llength $corners] skipped $skip \
+        out_pad_external $external]
+    dict set header netlist_sha256 $sha256
+    set out [file join $folder training.tcl]
+    if {[llength $loads] && ![dict get $options -check]} {
+        # Add the new loads to the committed data of the same netlist,
+        # whose load indices follow the grid without them
+        set committed [::ucpadmod::model::read_training $training_file]
+        Hash $pad $committed
+        set before {}
+        foreach c $external {
+            if {[lsearch -exact -real $loads $c] < 0} {
+                lappend before $c
+            }
+        }
+        if {[dict exists $committed header out_pad_external]
+                && [dict get $committed header out_pad_external] ne $before} {
+            error "the committed data were trained on the loads\
+                [dict get $committed header out_pad_external], not on $before"
+        }
+        set renumbered [Reindex [dict get $committed corners] $before $external]
+        set results [Merge $renumbered $results]
+        set header [dict merge [dict get $committed header] [dict create out_pad_external $external]]
+    }
+    ::ucpadmod::model::write_training $out $header $results
+    if {[dict get $options -check]} {
+        Compare $training_file $out $indices
+    } elseif {[dict get $options -commit]} {
+        file mkdir [file dirname $training_file]
+        file copy -force $out $training_file
+        puts "train: wrote $training_file"
+    } else {
+        puts "train: wrote $out"
+    }
+}
+
+# Renumber the OUT to PAD load index of every entry from one grid to a
+# grid that holds every load of the first
+proc ::ucpadmod::flow::Reindex {corners from to} {
+    set map {}
+    set i 0
+    foreach c $from {
+        set j [lsearch -exact -real $to $c]
+        if {$j < 0} {
+            error "load $c of the committed data is not in the grid $to"
+        }
+        dict set map $i $j
+        incr i
+    }
+    set result {}
+    dict for {id item} $corners {
+        set entries {}
+        dict for {key value} [dict get $item entries] {
+            if {[string match out_pad.* $key]} {
+                set parts [split $key .]
+                set i [lindex $parts end]
+                if {![dict exists $map $i]} {
+                    error "corner $id: entry $key has no load $i in the grid $from"
+                }
+                set key [join [lreplace $parts end end [dict get $map $i]] .]
+            }
+            dict set entries $key $value
+        }
+        dict set result $id [dict create corner [dict get $item corner] entries $entries]
+    }
+    return $result
+}
+
+# Committed corners with the entries of added runs; the corners must be
+# the same, and no added entry may be there already
+proc ::ucpadmod::flow::Merge {committed added} {
+    if {[lsort [dict keys $committed]] ne [lsort [dict keys $added]]} {
+        error "the added runs have other corners than the committed data"
+    }
+    set merged $committed
+    dict for {id item} $added {
+        if {[dict get $item corner] ne [dict get $committed $id corner]} {
+            error "corner $id: the added run has other coordinates"
+        }
+        dict for {key value} [dict get $item entries] {
+            if {[dict exists $committed $id entries $key]} {
+                error "corner $id: entry $key is committed already"
+            }
+            dict set merged $id entries $key $value
+        }
+    }
+    return $merged
+}
+
+# Compare repeated corners with the committed training data: every entry
+# of the repeated jobs, which are the capacitances and OUT to PAD into the
+# given load columns, or every entry where no column is given
+proc ::ucpadmod::flow::Compare {committed repeated {columns {}}} {
+    variable repeat_tolerance
+    set a [::ucpadmod::model::read_training $committed]
+    set b [::ucpadmod::model::read_training $repeated]
+    set worst 0.0
+    set count 0
+    dict for {id item} [dict get $b corners] {
+        if {![dict exists $a corners $id]} {
+            error "corner $id is not in the committed training data"
+        }
+        set old [dict get $a corners $id entries]
+        set new [dict get $item entries]
+        set expected {}
+        foreach key [dict keys $old] {
+            set parts [split $key .]
+            if {![llength $columns] || [lindex $parts 0] ne "out_pad" || [lindex $parts end] in $columns} {
+                lappend expected $key
+            }
+        }
+        if {[lsort $expected] ne [lsort [dict keys $new]]} {
+            error "corner $id: the repeated run has other entries than the committed one"
+        }
+        dict for {key value} $new {
+            set reference [dict get $old $key]
+            set difference [expr {abs($value - $reference) / max(abs($reference), 1e-30)}]
+            if {$difference > $worst} {
+                set worst $difference
+            }
+            if {$difference > $repeat_tolerance} {
+                error [format "corner %s entry %s: repeated %.9g against committed %.9g" \
+                    $id $key $value $reference]
+            }
+            incr count
+        }
+    }
+    puts [format "train: %d entries of %d corners repeat the committed data (worst relative difference %.2g)" \
+        $count [dict size [dict get $b corners]] $worst]
+}

@@ -1,0 +1,97 @@
+# Pending check tests
+
+lappend auto_path [file join [file dirname [info script]] .. lib]
+package require tcltest 2
+namespace import ::tcltest::*
+
+# Name each test as it passes
+configure -verbose {body pass error} {*}$argv
+
+# Work from the repository root
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+package require ucpadmod::flow
+package require ucpadmod::model
+package require ucpadmod::liberty
+package require ucpadmod::libread
+
+# Make a scratch folder
+set scratch build/test-tmp/flow
+file delete -force $scratch
+file mkdir $scratch
+
+# Check the pending list against the built benches
+puts "flow: checking the pending list rule"
+set config {[[bench]]
+name = "kit"
+command = "bin/ucpadmod kit"
+
+[[bench]]
+name = "padin"
+command = "bin/ucpadmod padin"
+}
+
+test flow-6.1 {a built accuracy gate on the pending list fails} -body {
+    ::ucpadmod::flow::CheckPending "gpiov2:spec:pad_to_in  missed by 1.2\n" $config
+} -returnCodes error -match glob -result {*accuracy gate pad_to_in stands on the list*}
+
+test flow-6.2 {an accuracy gate whose bench is not built may stand on the list} -body {
+    ::ucpadmod::flow::CheckPending "gpiov2:spec:heldout_iv  not built yet\n" $config
+} -result {}
+
+test flow-6.3 {the kit median on the list fails while the kit bench is built} -body {
+    ::ucpadmod::flow::CheckPending "gpiov2:spec:kit_median  10.4 %\n" $config
+} -returnCodes error -match glob -result {*kit_median*}
+
+test flow-6.4 {a row without a reason fails} -body {
+    ::ucpadmod::flow::CheckPending "ucpadmod:band:1v8\n" $config
+} -returnCodes error -match glob -result {*needs a key and a reason*}
+
+test flow-6.5 {a key without a check fails} -body {
+    ::ucpadmod::flow::CheckPending "ucpadmod  not built yet\n" $config
+} -returnCodes error -match glob -result {*neither NAME:CHECK*}
+
+# Configuration with the outpad bench and its spec row at a given bound
+proc outpad_config {bound} {
+    return "$::config\n\[\[bench\]\]\nname = \"outpad\"\ncommand = \"bin/ucpadmod outpad\"\n\n\[\[spec\]\]\nname = \"out_to_pad\"\nfigure = \"outpad.error_ratio\"\nmax = $bound\n"
+}
+
+test flow-6.6 {a row on signoff's arcs run may stand while outpad stands in at 1} -body {
+    ::ucpadmod::flow::CheckPending "gpiov2:arcs:cell/tt/run  tool: did not finish\n" [outpad_config 1.0]
+} -result {}
+
+test flow-6.10 {a row on signoff's arcs run fails without the outpad bench} -body {
+    ::ucpadmod::flow::CheckPending "gpiov2:arcs:cell/tt/run  tool: did not finish\n" $config
+} -returnCodes error -match glob -result {*needs the outpad bench and the spec row out_to_pad*}
+
+test flow-6.11 {a row on signoff's arcs run fails with out_to_pad just above 1} -body {
+    ::ucpadmod::flow::CheckPending "gpiov2:arcs:cell/tt/run  tool: did not finish\n" [outpad_config 1.01]
+} -returnCodes error -match glob -result {*spec row out_to_pad with max = 1.0*}
+
+test flow-6.12 {a row on signoff's arcs run fails with a garbled bound} -body {
+    ::ucpadmod::flow::CheckPending "gpiov2:arcs:cell/tt/run  tool: did not finish\n" [outpad_config 1.0x]
+} -returnCodes error -match glob -result {*spec row out_to_pad*}
+
+test flow-6.13 {SpecMax reads the bound of the named row only} -body {
+    list [::ucpadmod::flow::SpecMax [outpad_config 0.5] out_to_pad] \
+        [::ucpadmod::flow::SpecMax [outpad_config 0.5] pad_to_in]
+} -result {0.5 -1}
+
+test flow-6.7 {a row on signoff's arcs check that names a table item fails} -body {
+    ::ucpadmod::flow::CheckPending "gpiov2:arcs:*capacitance/PAD*  tool: reads low\n" $config
+} -returnCodes error -match glob -result {*arcs row * names no run item*}
+
+test flow-6.8 {a row on signoff's whole arcs check fails} -body {
+    ::ucpadmod::flow::CheckPending "gpiov2:arcs  tool: slow\n" $config
+} -returnCodes error -match glob -result {*arcs row gpiov2:arcs names no run item*}
+
+test flow-6.9 {the OUT to PAD gate on the list fails while its bench is built} -body {
+    ::ucpadmod::flow::CheckPending "gpiov2:spec:out_to_pad  1.3\n" \
+        "$config\n\[\[bench\]\]\nname = \"outpad\"\n"
+} -returnCodes error -match glob -result {*accuracy gate out_to_pad stands on the list*}
+
+# Remove the scratch folder
+file delete -force $scratch
+catch {file delete build/test-tmp}
+
+cleanupTests

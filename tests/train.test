@@ -1,0 +1,167 @@
+# Training stage tests
+
+lappend auto_path [file join [file dirname [info script]] .. lib]
+package require tcltest 2
+namespace import ::tcltest::*
+
+# Name each test as it passes
+configure -verbose {body pass error} {*}$argv
+
+# Work from the repository root
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+package require ucpadmod::flow
+package require ucpadmod::model
+package require ucpadmod::liberty
+package require ucpadmod::libread
+
+# Make a scratch folder
+set scratch build/test-tmp/flow
+file delete -force $scratch
+file mkdir $scratch
+
+# Set two corners of committed training data
+set first_id p+0.00_v3.30_c1.800_t+25.0
+set second_id p-1.00_v3.00_c1.600_t+100.0
+set committed_results [dict create \
+    $first_id [dict create corner {process 0 vddio 3.3 vccd 1.8 temp 25} \
+        entries {out_pad.cell_rise.0.01.0 2.5 out_pad.cell_fall.0.01.0 1.75 cap.PAD.first 1.25}] \
+    $second_id [dict create corner {process -1 vddio 3.0 vccd 1.6 temp 100} \
+        entries {out_pad.cell_rise.0.01.0 3.125 out_pad.cell_fall.0.01.0 2.0625 cap.PAD.first 1.5}]]
+set header {netlist_hash 0123abcd band 3v3 mode push_pull corners 2}
+
+# Write training results under a name in the scratch folder
+proc training_file {name results} {
+    set path [file join $::scratch $name.tcl]
+    ::ucpadmod::model::write_training $path $::header $results
+    return $path
+}
+
+# Scale one committed entry
+proc repeated {id key factor} {
+    set results $::committed_results
+    set value [dict get $results $id entries $key]
+    dict set results $id entries $key [expr {$value * $factor}]
+    return $results
+}
+
+set committed [training_file committed $committed_results]
+
+test flow-1.1 {Compare passes identical training data} -body {
+    ::ucpadmod::flow::Compare $committed [training_file same $committed_results]
+} -result {} -output "train: 6 entries of 2 corners repeat the committed data (worst relative difference 0)\n"
+
+test flow-1.2 {Compare passes an entry 0.9e-6 off} -body {
+    set path [training_file inside [repeated $first_id out_pad.cell_rise.0.01.0 [expr {1 + 0.9e-6}]]]
+    ::ucpadmod::flow::Compare $committed $path
+} -result {} -match glob -output "train: 6 entries of 2 corners repeat * (worst relative difference 9e-07)\n"
+
+test flow-1.3 {Compare fails on an entry 1.1e-6 off} -body {
+    set path [training_file outside [repeated $second_id cap.PAD.first [expr {1 - 1.1e-6}]]]
+    ::ucpadmod::flow::Compare $committed $path
+} -returnCodes error -result "corner $second_id entry cap.PAD.first: repeated 1.49999835 against committed 1.5"
+
+test flow-1.4 {the repeat tolerance is 1e-6} -body {
+    set ::ucpadmod::flow::repeat_tolerance
+} -result 1e-6
+
+test flow-1.5 {Compare fails on a corner missing from the committed data} -body {
+    set results $committed_results
+    dict set results p+1.00_v3.63_c1.950_t-40.0 [dict create \
+        corner {process 1 vddio 3.63 vccd 1.95 temp -40} \
+        entries [dict get $committed_results $first_id entries]]
+    ::ucpadmod::flow::Compare $committed [training_file extra $results]
+} -returnCodes error -result {corner p+1.00_v3.63_c1.950_t-40.0 is not in the committed training data}
+
+test flow-1.6 {Compare fails on a repeated corner that lacks an entry} -body {
+    set results $committed_results
+    dict unset results $second_id entries out_pad.cell_fall.0.01.0
+    ::ucpadmod::flow::Compare $committed [training_file short $results]
+} -returnCodes error -result "corner $second_id: the repeated run has other entries than the committed one"
+
+test flow-1.7 {Compare passes a repeat of one corner of two} -body {
+    ::ucpadmod::flow::Compare $committed \
+        [training_file one [dict filter $committed_results key $second_id]]
+} -result {} -output "train: 3 entries of 1 corners repeat the committed data (worst relative difference 0)\n"
+
+# Committed data with a second load column, and a repeat of column 1 alone
+set two_loads [dict create $first_id [dict create corner {process 0 vddio 3.3 vccd 1.8 temp 25} \
+    entries {out_pad.cell_rise.0.01.0 2.5 out_pad.cell_rise.0.01.1 4.5 cap.PAD.first 1.25}]]
+set column_1 [dict create $first_id [dict create corner {process 0 vddio 3.3 vccd 1.8 temp 25} \
+    entries {out_pad.cell_rise.0.01.1 4.5 cap.PAD.first 1.25}]]
+
+test flow-1.9 {Compare passes a repeat of the capacitances and one load column} -body {
+    ::ucpadmod::flow::Compare [training_file two_loads $two_loads] [training_file column_1 $column_1] {1}
+} -result {} -output "train: 2 entries of 1 corners repeat the committed data (worst relative difference 0)\n"
+
+test flow-1.10 {Compare fails on a repeat of one load column that lacks an entry} -body {
+    set short $column_1
+    dict unset short $first_id entries cap.PAD.first
+    ::ucpadmod::flow::Compare [training_file two_loads $two_loads] [training_file short_1 $short] {1}
+} -returnCodes error -result "corner $first_id: the repeated run has other entries than the committed one"
+
+test flow-1.11 {Compare fails on a repeat of one load column with an entry of another} -body {
+    ::ucpadmod::flow::Compare [training_file two_loads $two_loads] [training_file whole $two_loads] {1}
+} -returnCodes error -result "corner $first_id: the repeated run has other entries than the committed one"
+
+test flow-1.12 {the check repeats OUT to PAD into the lightest and the heaviest written load} -body {
+    list $::ucpadmod::flow::check_corners $::ucpadmod::flow::check_loads \
+        $::ucpadmod::flow::out_pad_max_external
+} -result {11 {0.01 14.46} 14.46}
+
+test flow-1.8 {Compare runs with only ucpadmod::flow loaded} -body {
+    # Load the flow as bin/ucpadmod does, in a process of its own
+    set script [list set auto_path $auto_path]
+    append script \n {package require ucpadmod::flow} \n
+    append script [list ::ucpadmod::flow::Compare $committed $committed]
+    exec [info nameofexecutable] << $script
+} -match glob -result {train: 6 entries*}
+
+# Add loads to committed training data
+set two_corners [dict create \
+    a [dict create corner {process 0} entries {out_pad.cell_rise.0.01.0 1.0 out_pad.cell_rise.0.01.1 2.0 out_pad.cell_rise.0.01.2 3.0 cap.PAD.first 1.5}] \
+    b [dict create corner {process 1} entries {out_pad.cell_rise.0.01.0 1.1 out_pad.cell_rise.0.01.1 2.1 out_pad.cell_rise.0.01.2 3.1 cap.PAD.first 1.6}]]
+
+test flow-10.1 {Reindex moves each load to its place in the larger grid} -body {
+    set moved [::ucpadmod::flow::Reindex $two_corners {0.01 2.345 14.46} {0.01 2.345 6 10 14.46}]
+    dict get $moved b entries
+} -result {out_pad.cell_rise.0.01.0 1.1 out_pad.cell_rise.0.01.1 2.1 out_pad.cell_rise.0.01.4 3.1 cap.PAD.first 1.6}
+
+test flow-10.2 {Reindex fails on a load that the larger grid lacks} -body {
+    ::ucpadmod::flow::Reindex $two_corners {0.01 2.345 14.46} {0.01 2.345 6 10}
+} -returnCodes error -result {load 14.46 of the committed data is not in the grid 0.01 2.345 6 10}
+
+test flow-10.3 {Reindex fails on an entry beyond the old grid} -body {
+    ::ucpadmod::flow::Reindex $two_corners {0.01 2.345} {0.01 2.345 6}
+} -returnCodes error -result {corner a: entry out_pad.cell_rise.0.01.2 has no load 2 in the grid 0.01 2.345}
+
+test flow-10.4 {Merge adds the entries of new loads} -body {
+    set added [dict create \
+        a [dict create corner {process 0} entries {out_pad.cell_rise.0.01.3 5.0}] \
+        b [dict create corner {process 1} entries {out_pad.cell_rise.0.01.3 5.1}]]
+    dict get [::ucpadmod::flow::Merge $two_corners $added] a entries out_pad.cell_rise.0.01.3
+} -result 5.0
+
+test flow-10.5 {Merge fails on an entry that is committed already} -body {
+    set added [dict create \
+        a [dict create corner {process 0} entries {out_pad.cell_rise.0.01.1 5.0}] \
+        b [dict create corner {process 1} entries {out_pad.cell_rise.0.01.3 5.1}]]
+    ::ucpadmod::flow::Merge $two_corners $added
+} -returnCodes error -result {corner a: entry out_pad.cell_rise.0.01.1 is committed already}
+
+test flow-10.6 {Merge fails on a missing corner} -body {
+    ::ucpadmod::flow::Merge $two_corners [dict create \
+        a [dict create corner {process 0} entries {out_pad.cell_rise.0.01.3 5.0}]]
+} -returnCodes error -result {the added runs have other corners than the committed data}
+
+test flow-10.7 {Merge fails on a corner with other coordinates} -body {
+    ::ucpadmod::flow::Merge $two_corners [dict create \
+        a [dict create corner {process 0.5} entries {out_pad.cell_rise.0.01.3 5.0}] \
+        b [dict create corner {process 1} entries {out_pad.cell_rise.0.01.3 5.1}]]
+} -returnCodes error -result {corner a: the added run has other coordinates}
+
+# Remove the scratch folder
+file delete -force $scratch
+catch {file delete build/test-tmp}
+
+cleanupTests
