@@ -43,13 +43,19 @@ foreach file $files {
     puts "==== $name"
     flush stdout
 
-    # Echo the output and pick up the totals
+    # Echo the output, pick up the totals and name each skipped test.
+    # The files take tcltest options from their arguments, so asking for
+    # skips here makes tcltest print a line for each one.
     set totals 0
     set counts [dict create passed 0 skipped 0 failed 0]
-    set channel [open |[list $shell $file < /dev/null 2>@1] r]
+    set skips {}
+    set channel [open |[list $shell $file -verbose {body pass skip error} < /dev/null 2>@1] r]
     while {[gets $channel line] >= 0} {
         puts $line
         flush stdout
+        if {[regexp {^\+\+\+\+ (\S+) SKIPPED: (.*)$} $line -> test constraints]} {
+            lappend skips "$name: test $test skipped ($constraints)"
+        }
         if {[regexp {^[^:\t]+:\s+Total\s+\d+\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)\s*$} \
                 $line -> filePassed fileSkipped fileFailed]} {
             incr totals
@@ -70,10 +76,16 @@ foreach file $files {
         }
     }
 
-    # Add up, counting a silent or crashed file as one failure
+    # Add up, counting a silent or crashed file as one failure and every
+    # skipped test as a failure
     incr passed [dict get $counts passed]
     incr skipped [dict get $counts skipped]
     incr failed [dict get $counts failed]
+    incr failed [dict get $counts skipped]
+    lappend broken {*}$skips
+    if {[dict get $counts skipped] > [llength $skips]} {
+        lappend broken "$name ([expr {[dict get $counts skipped] - [llength $skips]}] skipped without a name)"
+    }
     if {$totals == 0} {
         incr failed
         set reason "no totals line"
@@ -95,7 +107,7 @@ foreach entry $broken {
 }
 set summary "$passed passed, $failed failed"
 if {$skipped > 0} {
-    append summary ", $skipped skipped"
+    append summary " ($skipped of them skipped)"
 }
 puts $summary
 exit [expr {$failed > 0}]

@@ -17,8 +17,12 @@ set scratch build/test-tmp/band
 file delete -force $scratch
 file mkdir $scratch
 
-# Design only with the compiled fitter, built by make -C src
-testConstraint fitter [file exists build/ext/libucpadmodfit.so]
+# Check the compiled fitter, built by make -C src
+source [file join $root tests tools.tcl]
+
+test band-0.1 {the fitter library is built} -body {
+    need_fitter
+} -result {}
 
 set middle {process 0 vddio 3.30 vccd 1.775 temp 42.5}
 
@@ -117,7 +121,7 @@ test band-4.2 {the full sweep has 600 corners} -body {
     ::ucpadmod::band::sweep_count
 } -result 600
 
-test band-5.1 {a design holds 20 distinct corners of the grid} -constraints fitter -body {
+test band-5.1 {a design holds 20 distinct corners of the grid} -body {
     puts "band: choosing 20 corners with seed 7"
     set grid [lmap corner [::ucpadmod::band::grid3 3v3] {key $corner}]
     set chosen [lmap corner [::ucpadmod::band::design 3v3 20 7] {key $corner}]
@@ -125,11 +129,11 @@ test band-5.1 {a design holds 20 distinct corners of the grid} -constraints fitt
     list [llength $chosen] [llength [lsort -unique $chosen]] $outside
 } -result {20 20 {}}
 
-test band-5.2 {the same seed gives the same design} -constraints fitter -body {
+test band-5.2 {the same seed gives the same design} -body {
     expr {[::ucpadmod::band::design 3v3 20 7] eq [::ucpadmod::band::design 3v3 20 7]}
 } -result 1
 
-test band-5.3 {an excluded corner stays out of the design} -constraints fitter -body {
+test band-5.3 {an excluded corner stays out of the design} -body {
     set chosen [::ucpadmod::band::design 3v3 20 7]
     set excluded [lindex $chosen 0]
     puts "band: leaving out [key $excluded]"

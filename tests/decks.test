@@ -21,9 +21,12 @@ file mkdir $scratch
 
 set cases tests/cases
 
-# Read the kit's netlist only where the kit is installed
-testConstraint kit [expr {[info exists ::env(PDK_ROOT)] && [file readable \
-    [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_io spice sky130_fd_io.spice]]}]
+# Check the kit, whose netlist the real pad's instance reads
+source [file join $root tests tools.tcl]
+
+test decks-0.1 {the sky130A kit is readable} -body {
+    need_kit
+} -result {}
 
 # Hold a small pad with one tie of each kind and one mode
 set pad [dict create cell demo_cell \
@@ -217,7 +220,7 @@ test decks-5.3 {a port neither tied nor driven fails} -body {
     ::ucpadmod::decks::instance $pad {OUT out} {OUT VSSD SLOW}
 } -returnCodes error -result {port SLOW is neither tied nor driven}
 
-test decks-5.4 {the real pad's instance covers every kit port, folded} -constraints kit -body {
+test decks-5.4 {the real pad's instance covers every kit port, folded} -body {
     set real [::ucpadmod::pad::load pads/sky130_fd_io__top_gpiov2.tcl]
     set ports [::ucpadmod::pad::kit_ports $real]
     set text [::ucpadmod::decks::instance $real \

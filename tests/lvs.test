@@ -20,7 +20,12 @@ set scratch build/test-tmp/lvs
 file delete -force $scratch
 file mkdir $scratch
 
-testConstraint netgen [expr {[auto_execok netgen] ne ""}]
+# Check netgen, which compares the netlists
+source [file join $root tests tools.tcl]
+
+test lvs-0.1 {netgen is on PATH} -body {
+    need_program netgen
+} -result {}
 
 # Swallow stdout while a script runs
 namespace eval capture {
@@ -129,20 +134,20 @@ test lvs-1.5 {prepare fails on a missing file} -body {
     string match {cannot read *} $message
 } -result 1
 
-test lvs-2.1 {two equal netlists match} -constraints netgen -body {
+test lvs-2.1 {two equal netlists match} -body {
     set result [compare branch_layout]
     list [dict get $result match] [dict get $result devices] \
         [dict get $result nets] [dict get $result mismatched_nets]
 } -result {1 {layout 10 schematic 10} {layout 9 schematic 9} {}}
 
-test lvs-2.2 {a removed device shows in the counts} -constraints netgen -body {
+test lvs-2.2 {a removed device shows in the counts} -body {
     set result [compare branch_missing]
     list [dict get $result match] [dict get $result devices] \
         [dict get $result classes sky130_fd_pr__nfet_01v8] \
         [names [dict get $result mismatched_nets] layout]
 } -result {0 {layout 9 schematic 10} {layout {4 4} schematic {5 5}} {OUT VSSD b}}
 
-test lvs-2.3 {a moved gate keeps the counts and names the nets} -constraints netgen -body {
+test lvs-2.3 {a moved gate keeps the counts and names the nets} -body {
     set result [compare branch_gate]
     list [dict get $result match] [dict get $result devices] \
         [dict get $result nets] [names [dict get $result mismatched_nets] layout]
@@ -201,13 +206,13 @@ test lvs-3.2 {path_nets fails on an unknown port} -body {
     set message
 } -result {cell branch has no port PAD}
 
-test lvs-4.1 {judge fails on a mismatch on the path} -constraints netgen -body {
+test lvs-4.1 {judge fails on a mismatch on the path} -body {
     set path [::ucpadmod::lvs::path_nets $cases/branch_gate.spice branch IN OUT]
     catch {::ucpadmod::lvs::judge [compare branch_gate] $path {}} message
     string match {*touches the signal path*} $message
 } -result 1
 
-test lvs-4.2 {judge passes a known difference off the path} -constraints netgen -body {
+test lvs-4.2 {judge passes a known difference off the path} -body {
     set path [::ucpadmod::lvs::path_nets $cases/branch_side.spice branch IN OUT]
     ::ucpadmod::lvs::judge [compare branch_side] $path {
         {EN {gate tied to VCCD in the side branch}}
@@ -215,13 +220,13 @@ test lvs-4.2 {judge passes a known difference off the path} -constraints netgen 
     }
 } -result {}
 
-test lvs-4.3 {judge returns an unknown difference off the path} -constraints netgen -body {
+test lvs-4.3 {judge returns an unknown difference off the path} -body {
     set path [::ucpadmod::lvs::path_nets $cases/branch_side.spice branch IN OUT]
     lsort -unique [lmap entry [::ucpadmod::lvs::judge [compare branch_side] \
         $path {}] {lindex $entry 2}]
 } -result {EN VCCD}
 
-test lvs-4.4 {judge fails when counts before merging differ} -constraints netgen -body {
+test lvs-4.4 {judge fails when counts before merging differ} -body {
     set path [::ucpadmod::lvs::path_nets $cases/branch_missing.spice branch IN OUT]
     catch {::ucpadmod::lvs::judge [compare branch_missing] $path {}} message
     set message

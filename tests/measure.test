@@ -19,8 +19,12 @@ file mkdir $scratch
 
 set cases tests/cases
 
-# Simulate only where ngspice is installed
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
+# Check ngspice, which simulates the capacitance case
+source [file join $root tests tools.tcl]
+
+test measure-0.1 {ngspice is on PATH} -body {
+    need_program ngspice
+} -result {}
 
 # Compare two numbers within an absolute tolerance
 proc near {value expected tolerance} {
@@ -212,7 +216,7 @@ test measure-6.1 {the capacitance check refuses a factor of 2 and a sign error} 
         [one_and_a_half_pF 4.95e-12 -3.3] [one_and_a_half_pF -4.95e-12 -3.3]
 } -result {1 0 0 0 0 1}
 
-test measure-6.2 {charge into 1.0 pF and 0.5 pF gives 1.5 pF} -constraints ngspice -body {
+test measure-6.2 {charge into 1.0 pF and 0.5 pF gives 1.5 pF} -body {
     # By hand: C = 1.0 + 0.5 pF; a 3.3 V swing moves Q = C V = 4.95 pC,
     # into the capacitors on the rise and out of them on the fall
     set f [open $scratch/cap.cir w]

@@ -19,9 +19,12 @@ file mkdir $scratch
 
 set real pads/sky130_fd_io__top_gpiov2.tcl
 
-# Read the kit's netlist only where the kit is installed
-testConstraint kit [expr {[info exists ::env(PDK_ROOT)] && [file readable \
-    [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_io spice sky130_fd_io.spice]]}]
+# Check the kit, whose netlist gives the port order
+source [file join $root tests tools.tcl]
+
+test pad-0.1 {the sky130A kit is readable} -body {
+    need_kit
+} -result {}
 
 # Hold a small complete description; each case changes one thing
 set base {
@@ -117,7 +120,7 @@ test pad-3.2 {levels of the real description keep the domains apart} -body {
         [dict get $levels VDDIO_Q] [dict get $levels VSSIO] [dict get $levels IN_H]
 } -result {2.97 1.95 1.95 2.97 0.0 open}
 
-test pad-4.1 {kit ports follow the kit's subcircuit order} -constraints kit -body {
+test pad-4.1 {kit ports follow the kit's subcircuit order} -body {
     puts "pad: reading the port order from the kit"
     set ports [::ucpadmod::pad::kit_ports [::ucpadmod::pad::load $real]]
     list [lindex $ports 0] [lindex $ports end] [llength $ports] \
@@ -125,7 +128,7 @@ test pad-4.1 {kit ports follow the kit's subcircuit order} -constraints kit -bod
         [lrange $ports [lsearch -exact $ports {DM[2]}] [lsearch -exact $ports {DM[0]}]]
 } -result {AMUXBUS_A VTRIP_SEL 39 1 1 {{DM[2]} {DM[1]} {DM[0]}}}
 
-test pad-4.2 {every kit port is a signal port or a tie} -constraints kit -body {
+test pad-4.2 {every kit port is a signal port or a tie} -body {
     set pad [::ucpadmod::pad::load $real]
     set loose {}
     foreach port [::ucpadmod::pad::kit_ports $pad] {
@@ -137,7 +140,7 @@ test pad-4.2 {every kit port is a signal port or a tie} -constraints kit -body {
     set loose
 } -result {}
 
-test pad-4.3 {kit ports fail for a kit that does not exist} -constraints kit -body {
+test pad-4.3 {kit ports fail for a kit that does not exist} -body {
     set pad [::ucpadmod::pad::load [describe nokit [string map {{kit     sky130A} {kit     nokit}} $base]]]
     ::ucpadmod::pad::kit_ports $pad
 } -returnCodes error -match glob -result {kit netlist not found: *nokit*}

@@ -19,6 +19,8 @@ You need two commands.
 
 The machine must provide ngspice 45, Magic, netgen, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. `make models` and `.ci/run` install the Debian packages that the project builds with (Tcl, tcllib, SWIG, Eigen, g++).
 
+Where ngspice, netgen, the built fit extension or the kit is missing, the tcltest files that need it fail with a message that names it, and `tests/all.tcl` counts any skipped test as a failure.
+
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures that all stand in `signoff/pending`, and is not signed off.
 
 The IBIS files will be read back by the IBIS parser of PyIBIS-AMI (`pyibisami.ibis`). The PyPI package named `pybis` is an unrelated openBIS client and is not used.
