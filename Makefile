@@ -7,28 +7,35 @@ CELL := sky130_fd_io__top_gpiov2
 NETLIST := build/netlist/$(CELL).spice
 CORNERS := tt_tt_025C_1v80_3v30 ss_ss_100C_1v60_3v00
 
-.PHONY: models test deps ext netlist design training unit check-training liberty outpad signoff pending clean
+.PHONY: models test deps ext netlist design training unit check-training liberty outpad padin signoff pending clean
 
-# Build every model from fresh training runs, then the OUT to PAD bench on
-# the full grid at both kit corners, with its reports
+# Build every model from fresh training runs, then the OUT to PAD and PAD
+# to IN benches at both kit corners, with their reports
 models: deps ext netlist
 	$(UCPADMOD) train
 	$(UCPADMOD) liberty -training build/runs/train/training.tcl
 	$(MAKE) --no-print-directory outpad
+	$(MAKE) --no-print-directory padin REPORT=1
 
 # Unit tests, then the whole sign-off on the committed training data. The
 # repeat of the check corner's fixed jobs runs beside signoff on the cores
 # that it leaves free, because nothing else needs it, and it must pass.
+# The direct PAD to IN runs are made beside signoff too, whose padin bench
+# waits for them (build/padin.running) and reuses them, because signoff
+# gives a bench one core.
 test: deps ext unit netlist
 	@mkdir -p build
-	@($(STAGE) check-training $(UCPADMOD) train -check -workers 3 > build/check-training.log 2>&1; \
+	@($(STAGE) check-training $(UCPADMOD) train -check -workers 4 > build/check-training.log 2>&1; \
 		echo $$? > build/check-training.status) & \
 	$(MAKE) --no-print-directory liberty || exit 1; \
+	($(MAKE) --no-print-directory padin > build/padin.log 2>&1; echo $$? > build/padin.status) & \
+	echo $$! > build/padin.running; \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
-	wait; cat build/check-training.log; \
+	wait; cat build/padin.log build/check-training.log; \
+	direct=$$(cat build/padin.status); \
 	check=$$(cat build/check-training.status); \
-	echo "test: sign-off exit $$status, check-training exit $$check"; \
-	[ $$status -eq 0 ] && [ $$check -eq 0 ]
+	echo "test: sign-off exit $$status, padin exit $$direct, check-training exit $$check"; \
+	[ $$status -eq 0 ] && [ $$direct -eq 0 ] && [ $$check -eq 0 ]
 
 deps:
 	sh .ci/install
@@ -41,7 +48,7 @@ unit: ext
 
 netlist: $(NETLIST)
 
-$(NETLIST): pads/$(CELL).tcl lib/ucpadmod/netlist.tcl lib/ucpadmod/lvs.tcl
+$(NETLIST): pads/$(CELL).tcl lib/ucpadmod/extract.tcl lib/ucpadmod/netlist.tcl lib/ucpadmod/lvs.tcl
 	$(STAGE) netlist $(UCPADMOD) netlist
 
 design: ext
@@ -68,6 +75,19 @@ outpad:
 		done; \
 		for pid in $$pids; do wait $$pid || status=1; done; \
 		cat build/outpad-*.log; exit $$status'
+
+# Direct PAD to IN runs at the kit corners, both at once on three workers
+# each; with REPORT=1, each corner's report goes to doc/reports
+padin:
+	$(STAGE) padin sh -c 'status=0; pids=""; \
+		for corner in $(CORNERS); do \
+			report=""; \
+			if [ -n "$(REPORT)" ]; then report="-report doc/reports/padin_$$corner.md"; fi; \
+			$(UCPADMOD) padin -corner $$corner -workers 3 $$report > build/padin-$$corner.log 2>&1 & \
+			pids="$$pids $$!"; \
+		done; \
+		for pid in $$pids; do wait $$pid || status=1; done; \
+		cat build/padin-*.log; exit $$status'
 
 signoff:
 	$(STAGE) signoff signoff run signoff/gpiov2.toml

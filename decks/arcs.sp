@@ -35,8 +35,9 @@ option temp=@TEMP@
 alter vvddio dc=@VDDIO@
 alter vvccd dc=@VCCD@
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
-* Measure the first rise with meas as well, for the cross-check of the parser
+* Measure the first rise and fall with meas as well, for the cross-check of the parser
 meas tran ucpadmod_meas_rise trig v(pad) val=@HALF_VDDIO@ rise=1 targ v(in) val=@HALF_VCCD@ rise=1
+meas tran ucpadmod_meas_fall trig v(pad) val=@HALF_VDDIO@ fall=1 targ v(in) val=@HALF_VCCD@ fall=1
 wrdata @WAVE@ v(pad) v(in) v(vddio) v(vccd)
 echo "ucpadmod done @TAG@"
 *@end

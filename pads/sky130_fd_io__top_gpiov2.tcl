@@ -66,7 +66,11 @@ grid out_pad {
     external   {0.01 0.38 2.345 6 10 14.46 50}
 }
 
-# Liberty grids of PAD to IN: PAD transition (ns) and the load on IN (pF)
+# Liberty grids of PAD to IN: PAD transition (ns) and the load on IN (pF).
+# The last transition lies above the slowest PAD transition of the written
+# OUT to PAD tables (3.46 ns, the fall into 14.46 pF at ss), so that a
+# pad-to-pad path in OpenSTA never extrapolates the receiver, and
+# bin/ucpadmod liberty refuses a library where it would not.
 grid pad_in {
     transition {0.01 2.5 5.0 10.0}
     load       {0.01 0.1 0.4}

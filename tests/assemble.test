@@ -232,6 +232,29 @@ test flow-5.14 {Library leaves out the load columns above the written range} -bo
     llength [dict get [lindex [dict get $lib arcs] 0] index_2]
 } -result 6
 
+test flow-5.15 {Library fails on an OUT to PAD rise transition just past the last PAD to IN transition} -body {
+    ::ucpadmod::flow::Library $pad push_pull $corner [dict replace $values out_pad.rise_transition.1.5.5 10.001]
+} -returnCodes error -result {the slowest OUT to PAD edge (rise_transition 10.001 ns) lies beyond the last PAD transition of PAD to IN (10 ns)}
+
+test flow-5.16 {Library writes an OUT to PAD fall transition just inside the last PAD to IN transition} -body {
+    set lib [::ucpadmod::flow::Library $pad push_pull $corner [dict replace $values out_pad.fall_transition.0.01.0 9.999]]
+    llength [dict get $lib arcs]
+} -result 2
+
+test flow-5.17 {SlowestEdge picks the slower of two unequal transitions in both orders} -body {
+    list [::ucpadmod::flow::SlowestEdge {rise_transition {{1 3.5}} fall_transition {{2 3.25}}} 10] \
+        [::ucpadmod::flow::SlowestEdge {rise_transition {{1 3.25}} fall_transition {{2 3.5}}} 10]
+} -result {{3.5 rise_transition} {3.5 fall_transition}}
+
+test flow-5.18 {Library ignores the 50 pF column, which it does not write} -body {
+    set lib [::ucpadmod::flow::Library $pad push_pull $corner [dict replace $values out_pad.rise_transition.1.5.6 20.0]]
+    llength [dict get $lib arcs]
+} -result 2
+
+test flow-5.19 {SlowestEdge fails on a garbled entry} -body {
+    ::ucpadmod::flow::SlowestEdge {rise_transition {{1 x}} fall_transition {{2 3}}} 10
+} -returnCodes error -result {OUT to PAD rise_transition holds 'x', no number}
+
 test flow-5.12 {Library fails on a missing capacitance of PAD} -body {
     ::ucpadmod::flow::Library $pad push_pull $corner [dict remove $values cap.PAD.second]
 } -returnCodes error -match glob -result {*cap.PAD.second*}

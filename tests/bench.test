@@ -112,6 +112,36 @@ test flow-9.6b {DirectReport writes a row a table, the worst of all, the commit 
         [regexp -line {^\| all \| 2 \| 8.0000 \| cell_fall at 1.0 ns \|$} $text]
 } -result {1 1 2 1} -output "outpad: wrote build/test-tmp/flow/report.md\n"
 
+# A PAD to IN table of the pad's grid whose entries all differ
+set padin_arc [dict create tables [dict create cell_rise [dict create \
+    index_1 {0.01 2.5 5.0 10.0} index_2 {0.01 0.1 0.4} \
+    values {{1.30 1.36 1.52} {1.50 1.57 1.74} {1.70 1.78 1.97} {2.10 2.20 2.41}}]]]
+
+test flow-9.11 {a PAD to IN entry 5.2 % off the direct value is past the bound} -body {
+    # table 1.30 against ngspice 1.2355: 0.0645 / 0.061775 = 1.0441
+    lassign [::ucpadmod::flow::Compare_direct $padin_arc {{0.01 0.01} {cell_rise 1.2355}} 0.0] count ratio
+    list $count [format %.4f $ratio]
+} -result {1 1.0441}
+
+test flow-9.12 {a PAD to IN entry 4.8 % off the direct value is inside the bound} -body {
+    # table 1.30 against ngspice 1.2405: 0.0595 / 0.062025 = 0.9593
+    format %.4f [lindex [::ucpadmod::flow::Compare_direct $padin_arc {{0.01 0.01} {cell_rise 1.2405}} 0.0] 1]
+} -result 0.9593
+
+test flow-9.13 {a PAD to IN lookup between grid points in both axes, in the last interval} -body {
+    # 7.5 ns and 0.25 pF: halfway between 5.0 and 10.0 and between 0.1 and
+    # 0.4, the mean of 1.78 1.97 2.20 2.41 = 2.09
+    lassign [::ucpadmod::flow::Compare_direct $padin_arc {{7.5 0.25} {cell_rise 2.09}} 0.0] count ratio
+    list $count [expr {$ratio < 1e-9}]
+} -result {1 1}
+
+test flow-9.14 {the worst of two unequal PAD to IN errors is kept in both orders} -body {
+    # 1.30 against 1.2 (ratio 1.667) and 2.41 against 2.30 (ratio 0.957)
+    set one {{0.01 0.01} {cell_rise 1.2} {10.0 0.4} {cell_rise 2.30}}
+    set two {{10.0 0.4} {cell_rise 2.30} {0.01 0.01} {cell_rise 1.2}}
+    lmap direct [list $one $two] {lindex [::ucpadmod::flow::Compare_direct $padin_arc $direct 0.0] 2}
+} -result {{cell_rise at 0.01 ns, 0.01 pF: table 1.30000 ns, ngspice 1.20000 ns} {cell_rise at 0.01 ns, 0.01 pF: table 1.30000 ns, ngspice 1.20000 ns}}
+
 test flow-9.7 {Compare_direct fails on a garbled direct value} -body {
     ::ucpadmod::flow::Compare_direct $direct_arc {{1.0 0.4} {cell_rise 1.6x}} 2.0
 } -returnCodes error -match glob -result {*no positive number: '1.6x'}

@@ -169,7 +169,7 @@ test collect-2.1 {a meas 1.4 ps above the parsed delay fails the cross-check} -b
     set folder [out_pad_folder above [list $tt] {{2 0.5}} \
         [list [meas_line 1.2514e-9] "ucpadmod done 0"]]
     ::ucpadmod::characterise::collect $folder
-} -returnCodes error -result {parsed delay 1.25e-09 s differs from meas 1.2514e-09 s}
+} -returnCodes error -result {first rise: parsed delay 1.25e-09 s differs from meas 1.2514e-09 s}
 
 test collect-2.2 {a meas 1.3 ps above the parsed delay passes the cross-check} -body {
     set folder [out_pad_folder above_inside [list $tt] {{2 0.5}} \
@@ -181,7 +181,7 @@ test collect-2.3 {a meas 1.4 ps below the parsed delay fails the cross-check} -b
     set folder [out_pad_folder below [list $tt] {{2 0.5}} \
         [list [meas_line 1.2486e-9] "ucpadmod done 0"]]
     ::ucpadmod::characterise::collect $folder
-} -returnCodes error -result {parsed delay 1.25e-09 s differs from meas 1.2486e-09 s}
+} -returnCodes error -result {first rise: parsed delay 1.25e-09 s differs from meas 1.2486e-09 s}
 
 test collect-2.4 {a meas 1.3 ps below the parsed delay passes the cross-check} -body {
     set folder [out_pad_folder below_inside [list $tt] {{2 0.5}} \
@@ -192,7 +192,7 @@ test collect-2.4 {a meas 1.3 ps below the parsed delay passes the cross-check} -
 test collect-3.1 {collect fails when the meas line is missing} -body {
     set folder [out_pad_folder no_meas [list $tt] {{2 0.5}} [list "ucpadmod done 0"]]
     ::ucpadmod::characterise::collect $folder
-} -returnCodes error -match glob -result {*ngspice.log: 0 meas results for 1 corners}
+} -returnCodes error -match glob -result {*ngspice.log: 0 meas results of the first rise for 1 corners}
 
 test collect-3.2 {collect fails when the run did not finish} -body {
     set folder [out_pad_folder unfinished [list $tt] {{2 0.5}} [list [meas_line 1.25e-9]]]
@@ -291,6 +291,93 @@ test collect-4.1 {collect gives each pin its charge over its rail in pF} -body {
     list [dict size $entries] [expr {"PAD" in $pins}] $misses
 } -result {16 1 {}}
 
+# Build a run folder of one PAD to IN job of one corner: PAD rises from
+# 1 to 1.5 ns and falls from 11 to 12 ns; IN rises from 1.5 to 2 ns and
+# falls from 12 to 12.5 ns in VCCD, so by hand cell_rise is 1.75 - 1.25 =
+# 0.5 ns, cell_fall 12.25 - 11.5 = 0.75 ns, and each IN transition 0.3 ns
+#   cut: keep this many lines of the wave and so many numbers of the next
+proc pad_in_folder {name corner lines {cut {}}} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    write_manifest $folder [list [dict create name arcs_g1_c0_l0 kind pad_in load 0.01 \
+        load_index 0 edges $::edges corners [list $corner]]]
+    set run [file join $folder arcs_g1_c0_l0]
+    write_log [file join $run ngspice.log] $lines
+    set vccd [dict get $corner vccd]
+    set vddio [dict get $corner vddio]
+    set time [lmap t {0 1 1.5 2 11 12 12.5 21} {expr {$t * 1e-9}}]
+    set pad [list 0 0 $vddio $vddio $vddio 0 0 0]
+    set in [list 0 0 0 $vccd $vccd $vccd 0 0]
+    write_wave [file join $run wave0.dat] $time \
+        [list $pad $in [lrepeat 8 $vddio] [lrepeat 8 $vccd]] $cut
+    return $folder
+}
+
+# Format a meas line of the first edge of one direction
+proc meas_named {direction delay} {
+    format "ucpadmod_meas_%s  =  %e targ=  %e trig=  %e" $direction $delay 0 0
+}
+
+test collect-8.1 {collect measures a PAD to IN job and checks both first edges against meas} -body {
+    set folder [pad_in_folder pad_in_clean $tt \
+        [list [meas_named rise 0.5e-9] [meas_named fall 0.75e-9] "ucpadmod done 0"]]
+    entries [::ucpadmod::characterise::collect $folder] $tt
+} -result {pad_in.cell_fall.0.6.0 0.750000000 pad_in.cell_rise.0.6.0 0.500000000 pad_in.fall_transition.0.6.0 0.300000000 pad_in.rise_transition.0.6.0 0.300000000}
+
+test collect-8.2 {a PAD to IN meas of the first fall at twice the parsed delay fails} -body {
+    set folder [pad_in_folder pad_in_double $tt \
+        [list [meas_named rise 0.5e-9] [meas_named fall 1.5e-9] "ucpadmod done 0"]]
+    ::ucpadmod::characterise::collect $folder
+} -returnCodes error -result {first fall: parsed delay 7.5e-10 s differs from meas 1.5e-09 s}
+
+test collect-8.9 {PAD to IN meas values of swapped edges fail} -body {
+    set folder [pad_in_folder pad_in_swapped $tt \
+        [list [meas_named rise 0.75e-9] [meas_named fall 0.5e-9] "ucpadmod done 0"]]
+    ::ucpadmod::characterise::collect $folder
+} -returnCodes error -result {first rise: parsed delay 5e-10 s differs from meas 7.5e-10 s}
+
+test collect-8.3 {a PAD to IN job without its fall meas fails} -body {
+    set folder [pad_in_folder pad_in_no_fall $tt [list [meas_named rise 0.5e-9] "ucpadmod done 0"]]
+    ::ucpadmod::characterise::collect $folder
+} -returnCodes error -match glob -result {*ngspice.log: 0 meas results of the first fall for 1 corners}
+
+test collect-8.4 {a PAD to IN log with an error line fails, naming its corner and edge} -body {
+    set folder [pad_in_folder pad_in_error $hot [list \
+        {doAnalyses: TRAN:  Timestep too small; time = 1.15e-08, timestep = 1.25e-20: trouble with node "xdut.in"} \
+        "tran simulation(s) aborted" [meas_named rise 0.5e-9] "ucpadmod done 0"]]
+    ::ucpadmod::characterise::collect $folder
+} -returnCodes error -match glob -result "1 job(s) failed:\njob arcs_g1_c0_l0, corner p+0.50_v3.00_c1.600_t+100.0 (process 0.5, VDDIO 3 V, VCCD 1.6 V, 100 C), PAD fall edge of 0.6 ns at 1.15e-08 s: *ngspice reported: doAnalyses: TRAN:  Timestep too small*"
+
+test collect-8.5 {a PAD to IN wave file cut inside a line fails} -body {
+    set folder [pad_in_folder pad_in_cut $tt \
+        [list [meas_named rise 0.5e-9] [meas_named fall 0.75e-9] "ucpadmod done 0"] {5 3}]
+    ::ucpadmod::characterise::collect $folder
+} -returnCodes error -match glob -result {*wave0.dat:6: expected 8 numbers, found 3}
+
+test collect-8.6 {Locate names the second corner of a job whose first corner finished} -body {
+    set log [write_text [file join $scratch locate ngspice.log] \
+        "ucpadmod done 0\ndoAnalyses: TRAN:  Timestep too small; time = 2e-09, timestep = 1e-20\n"]
+    ::ucpadmod::characterise::Locate [dict create name vt_g1_l0 kind out_pad \
+        edges $edges corners [list $tt $hot]] $log
+} -result {job vt_g1_l0, corner p+0.50_v3.00_c1.600_t+100.0 (process 0.5, VDDIO 3 V, VCCD 1.6 V, 100 C), OUT rise edge of 0.6 ns at 2e-09 s}
+
+test collect-8.7 {Locate names the first corner that did not finish, edge not known} -body {
+    set log [write_text [file join $scratch locate_unfinished ngspice.log] "ucpadmod done 0\n"]
+    ::ucpadmod::characterise::Locate [dict create name vt_g1_l0 kind out_pad \
+        edges $edges corners [list $tt $hot]] $log
+} -result {job vt_g1_l0, corner p+0.50_v3.00_c1.600_t+100.0 (process 0.5, VDDIO 3 V, VCCD 1.6 V, 100 C), edge not known}
+
+test collect-8.8 {collect lists every failed job, not only the first} -body {
+    set folder [file join $scratch two_failed]
+    file delete -force $folder
+    write_manifest $folder [list \
+        [dict create name a kind pad_in load 0.01 load_index 0 edges $edges corners [list $tt]] \
+        [dict create name b kind pad_in load 0.1 load_index 1 edges $edges corners [list $hot]]]
+    write_text [file join $folder a ngspice.log] "singular matrix\n"
+    write_text [file join $folder b ngspice.log] "iteration limit reached\n"
+    ::ucpadmod::characterise::collect $folder
+} -returnCodes error -match glob -result "2 job(s) failed:\njob a, corner p+0.00_v3.30_c1.800_t+25.0 *\njob b, corner p+0.50_v3.00_c1.600_t+100.0 *"
+
 # Tell finished runs from unfinished ones
 test collect-5.1 {finished is true when every run of a job printed its tag} -body {
     set run [file join $scratch finished]
@@ -317,7 +404,7 @@ test collect-6.1 {collect fails on a job whose run is missing} -body {
     puts $f "# Written by the test\njob {name lost kind pad_in load 0.1 load_index 1 edges {} corners {{process 0 vddio 3.3 vccd 1.8 temp 25}}}"
     close $f
     ::ucpadmod::characterise::collect $folder
-} -returnCodes error -match glob -result {ngspice log not found: *lost*}
+} -returnCodes error -match glob -result {*job lost, corner p+0.00_v3.30_c1.800_t+25.0 *, edge not known: ngspice log not found: *lost*}
 
 test collect-6.2 {collect leaves out a skipped job} -body {
     ::ucpadmod::characterise::collect [file join $scratch skipped] {lost}
@@ -332,7 +419,15 @@ test collect-7.1 {jobs writes every load, the PAD to IN loads and the capacitanc
     set jobs [::ucpadmod::characterise::jobs $pad push_pull $job_corners \
         [file join $scratch jobs_all] tests/cases/netlist_good.spice]
     lmap job $jobs {lindex $job 0}
-} -result {vt_g1_l0 vt_g1_l1 vt_g1_l2 vt_g1_l3 vt_g1_l4 vt_g1_l5 vt_g1_l6 arcs_g1_l0 arcs_g1_l1 arcs_g1_l2 cap_g1}
+} -result {vt_g1_l0 vt_g1_l1 vt_g1_l2 vt_g1_l3 vt_g1_l4 vt_g1_l5 vt_g1_l6 arcs_g1_c0_l0 arcs_g1_c1_l0 arcs_g1_c0_l1 arcs_g1_c1_l1 arcs_g1_c0_l2 arcs_g1_c1_l2 cap_g1}
+
+test collect-7.4 {jobs writes only the PAD to IN loads it is given, one corner a job} -body {
+    set jobs [::ucpadmod::characterise::jobs $pad push_pull $job_corners \
+        [file join $scratch jobs_pad_in] tests/cases/netlist_good.spice pad_in {} {0}]
+    set manifest [::ucpadmod::characterise::manifest [file join $scratch jobs_pad_in]]
+    list [lmap job $jobs {lindex $job 0}] [lmap entry $manifest {dict get $entry load}] \
+        [lmap entry $manifest {llength [dict get $entry corners]}]
+} -result {{arcs_g1_c0_l0 arcs_g1_c1_l0} {0.01 0.01} {1 1}}
 
 test collect-7.2 {jobs writes only the OUT to PAD loads it is given, by their index} -body {
     set jobs [::ucpadmod::characterise::jobs $pad push_pull $job_corners \

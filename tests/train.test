@@ -91,23 +91,62 @@ set column_1 [dict create $first_id [dict create corner {process 0 vddio 3.3 vcc
     entries {out_pad.cell_rise.0.01.1 4.5 cap.PAD.first 1.25}]]
 
 test flow-1.9 {Compare passes a repeat of the capacitances and one load column} -body {
-    ::ucpadmod::flow::Compare [training_file two_loads $two_loads] [training_file column_1 $column_1] {1}
+    ::ucpadmod::flow::Compare [training_file two_loads $two_loads] [training_file column_1 $column_1] {out_pad 1}
 } -result {} -output "train: 2 entries of 1 corners repeat the committed data (worst relative difference 0)\n"
 
 test flow-1.10 {Compare fails on a repeat of one load column that lacks an entry} -body {
     set short $column_1
     dict unset short $first_id entries cap.PAD.first
-    ::ucpadmod::flow::Compare [training_file two_loads $two_loads] [training_file short_1 $short] {1}
+    ::ucpadmod::flow::Compare [training_file two_loads $two_loads] [training_file short_1 $short] {out_pad 1}
 } -returnCodes error -result "corner $first_id: the repeated run has other entries than the committed one"
 
 test flow-1.11 {Compare fails on a repeat of one load column with an entry of another} -body {
-    ::ucpadmod::flow::Compare [training_file two_loads $two_loads] [training_file whole $two_loads] {1}
+    ::ucpadmod::flow::Compare [training_file two_loads $two_loads] [training_file whole $two_loads] {out_pad 1}
 } -returnCodes error -result "corner $first_id: the repeated run has other entries than the committed one"
+
+# Committed data with PAD to IN into two loads, and a repeat of load 0 of
+# PAD to IN with one OUT to PAD column
+set both_arcs [dict create $first_id [dict create corner {process 0 vddio 3.3 vccd 1.8 temp 25} \
+    entries {out_pad.cell_rise.0.01.0 2.5 out_pad.cell_rise.0.01.1 4.5 \
+        pad_in.cell_rise.0.01.0 1.29 pad_in.cell_rise.0.01.1 1.31 cap.PAD.first 1.25}]]
+set pad_in_0 [dict create $first_id [dict create corner {process 0 vddio 3.3 vccd 1.8 temp 25} \
+    entries {out_pad.cell_rise.0.01.1 4.5 pad_in.cell_rise.0.01.0 1.29 cap.PAD.first 1.25}]]
+
+test flow-1.13 {Compare passes a repeat of one PAD to IN column and one OUT to PAD column} -body {
+    ::ucpadmod::flow::Compare [training_file both_arcs $both_arcs] [training_file pad_in_0 $pad_in_0] \
+        {out_pad 1 pad_in 0}
+} -result {} -output "train: 3 entries of 1 corners repeat the committed data (worst relative difference 0)\n"
+
+test flow-1.14 {Compare fails on a repeat that lacks the PAD to IN column it names} -body {
+    set short $pad_in_0
+    dict unset short $first_id entries pad_in.cell_rise.0.01.0
+    ::ucpadmod::flow::Compare [training_file both_arcs $both_arcs] [training_file pad_in_short $short] \
+        {out_pad 1 pad_in 0}
+} -returnCodes error -result "corner $first_id: the repeated run has other entries than the committed one"
+
+test flow-1.15 {Compare fails on a PAD to IN entry 1.1e-6 off} -body {
+    set off $pad_in_0
+    dict set off $first_id entries pad_in.cell_rise.0.01.0 [expr {1.29 * (1 + 1.1e-6)}]
+    ::ucpadmod::flow::Compare [training_file both_arcs $both_arcs] [training_file pad_in_off $off] \
+        {out_pad 1 pad_in 0}
+} -returnCodes error -match glob -result "corner $first_id entry pad_in.cell_rise.0.01.0: repeated*"
 
 test flow-1.12 {the check repeats OUT to PAD into the lightest and the heaviest written load} -body {
     list $::ucpadmod::flow::check_corners $::ucpadmod::flow::check_loads \
         $::ucpadmod::flow::out_pad_max_external
 } -result {11 {0.01 14.46} 14.46}
+
+test flow-1.16 {the check repeats PAD to IN into the lightest load, and training makes every kind} -body {
+    list $::ucpadmod::flow::check_pad_in_loads $::ucpadmod::flow::kinds
+} -result {0.01 {out_pad pad_in pincap}}
+
+test flow-1.17 {train refuses an unknown kind of run} -body {
+    ::ucpadmod::flow::train {-kinds pad_out}
+} -returnCodes error -result {-kinds: 'pad_out' is no kind of run (out_pad pad_in pincap)}
+
+test flow-1.18 {train refuses -kinds with -check} -body {
+    ::ucpadmod::flow::train {-kinds pad_in -check}
+} -returnCodes error -result {-kinds adds kinds of run to the committed data and cannot be checked}
 
 test flow-1.8 {Compare runs with only ucpadmod::flow loaded} -body {
     # Load the flow as bin/ucpadmod does, in a process of its own

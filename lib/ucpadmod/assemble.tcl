@@ -164,16 +164,18 @@ proc ::ucpadmod::flow::Library {pad mode corner values} {
     }
     lappend arcs $arc
 
-    # PAD to IN, where it was trained
-    if {[llength [dict keys $values pad_in.*]]} {
-        set arc [dict create pin IN related_pin PAD timing_type combinational \
-            timing_sense positive_unate when "" \
-            index_1 [dict get $padin transition] index_2 [dict get $padin load]]
-        foreach table {cell_rise cell_fall rise_transition fall_transition} {
-            dict set arc $table [Table $values pad_in $table [dict get $padin transition] [dict get $padin load]]
-        }
-        lappend arcs $arc
+    # Refuse a PAD transition of OUT to PAD beyond the last PAD transition
+    # of PAD to IN, so that a pad-to-pad path never extrapolates the receiver
+    SlowestEdge $arc [lindex [dict get $padin transition] end]
+
+    # PAD to IN
+    set arc [dict create pin IN related_pin PAD timing_type combinational \
+        timing_sense positive_unate when "" \
+        index_1 [dict get $padin transition] index_2 [dict get $padin load]]
+    foreach table {cell_rise cell_fall rise_transition fall_transition} {
+        dict set arc $table [Table $values pad_in $table [dict get $padin transition] [dict get $padin load]]
     }
+    lappend arcs $arc
 
     # The raised-cosine input edge of the decks at every transition index
     set transitions [lsort -real -unique [concat [dict get $grid transition] [dict get $padin transition]]]
@@ -193,4 +195,29 @@ proc ::ucpadmod::flow::Library {pad mode corner values} {
         corner [dict create name $name process [dict get $corner process] vddio $vddio \
             vccd $vccd temp [dict get $corner temp]] \
         voltages $voltages cell [dict get $pad cell] pins $pins arcs $arcs driver_waveform $waveform]
+}
+
+# Slowest written PAD transition of an OUT to PAD arc, which must not lie
+# beyond the last PAD transition index of PAD to IN
+proc ::ucpadmod::flow::SlowestEdge {arc last} {
+    set slowest 0.0
+    set where ""
+    foreach table {rise_transition fall_transition} {
+        foreach row [dict get $arc $table] {
+            foreach value $row {
+                if {![string is double -strict $value]} {
+                    error "OUT to PAD $table holds '$value', no number"
+                }
+                if {$value > $slowest} {
+                    set slowest $value
+                    set where $table
+                }
+            }
+        }
+    }
+    if {$slowest > $last} {
+        error [format "the slowest OUT to PAD edge (%s %.6g ns) lies beyond the last PAD transition of PAD to IN (%g ns)" \
+            $where $slowest $last]
+    }
+    return [list $slowest $where]
 }

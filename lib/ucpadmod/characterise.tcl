@@ -67,7 +67,7 @@ proc ::ucpadmod::characterise::groups {corners} {
 
 # Write every deck of a set of corners and return the jobs
 proc ::ucpadmod::characterise::jobs {pad mode corners folder netlist {kinds {out_pad pad_in pincap}}
-        {out_pad_loads {}}} {
+        {out_pad_loads {}} {pad_in_loads {}}} {
     variable root
     set netlist [file normalize $netlist]
     set models [::ucpadmod::decks::models $pad]
@@ -97,18 +97,27 @@ proc ::ucpadmod::characterise::jobs {pad mode corners folder netlist {kinds {out
             incr index
         }
 
-        # PAD to IN into each load on IN
+        # PAD to IN into each load on IN, one corner a job, because one
+        # such run takes several times as long as one of OUT to PAD
         set padin [dict get $pad grids pad_in]
         set index 0
         foreach load [expr {"pad_in" in $kinds ? [dict get $padin load] : {}}] {
-            set name arcs_g${group}_l$index
+            if {[llength $pad_in_loads] && $index ni $pad_in_loads} {
+                incr index
+                continue
+            }
             set window [list ::ucpadmod::characterise::pad_in_window $load]
             set edges [::ucpadmod::decks::edges [dict get $padin transition] $window]
-            lappend jobs [Deck $pad $ports arcs.sp $folder $name $chunk $models $netlist \
-                [::ucpadmod::decks::mode_signals $pad $mode 0] \
-                [dict create CLOAD ${load}p] $edges [tmax pad_in $load]]
-            lappend manifest [dict create name $name kind pad_in load $load \
-                load_index $index edges $edges corners $chunk]
+            set k 0
+            foreach corner $chunk {
+                set name arcs_g${group}_c${k}_l$index
+                lappend jobs [Deck $pad $ports arcs.sp $folder $name [list $corner] $models $netlist \
+                    [::ucpadmod::decks::mode_signals $pad $mode 0] \
+                    [dict create CLOAD ${load}p] $edges [tmax pad_in $load]]
+                lappend manifest [dict create name $name kind pad_in load $load \
+                    load_index $index edges $edges corners [list $corner]]
+                incr k
+            }
             incr index
         }
 
@@ -242,6 +251,7 @@ proc ::ucpadmod::characterise::manifest {folder} {
 # Measure every job of a run folder into table entries per corner
 proc ::ucpadmod::characterise::collect {folder {skip {}}} {
     set results [dict create]
+    set failures {}
     foreach job [manifest $folder] {
         set name [dict get $job name]
         if {$name in $skip} {
@@ -254,13 +264,20 @@ proc ::ucpadmod::characterise::collect {folder {skip {}}} {
             lappend tags $i
         }
         set log [file join $run ngspice.log]
-        ::ucpadmod::measure::check_log $log $tags
+        if {[catch {::ucpadmod::measure::check_log $log $tags} message]} {
+            lappend failures "[Locate $job $log]: $message"
+            continue
+        }
         set stop [dict get [lindex [dict get $job edges] end] end]
-        if {[dict get $job kind] ne "pincap"} {
-            set meas [::ucpadmod::measure::meas_values $log ucpadmod_meas_rise]
-            if {[llength $meas] != [llength $corners]} {
-                error "$log: [llength $meas] meas results for [llength $corners] corners"
+        # Take meas of the first rise, and of the first fall of PAD to IN
+        set names [dict get {out_pad {rise} pad_in {rise fall} pincap {}} [dict get $job kind]]
+        set meas [dict create]
+        foreach direction $names {
+            set values [::ucpadmod::measure::meas_values $log ucpadmod_meas_$direction]
+            if {[llength $values] != [llength $corners]} {
+                error "$log: [llength $values] meas results of the first $direction for [llength $corners] corners"
             }
+            dict set meas $direction $values
         }
         set i 0
         foreach corner $corners {
@@ -279,7 +296,8 @@ proc ::ucpadmod::characterise::collect {folder {skip {}}} {
                     set rails [expr {$arc eq "out_pad" ? [list $vccd $vddio] : [list $vddio $vccd]}]
                     set measured [::ucpadmod::measure::edges $time $first $second {*}$rails \
                         [dict get $job edges]]
-                    ::ucpadmod::measure::cross_check [dict get [lindex $measured 0] delay] [lindex $meas $i]
+                    ::ucpadmod::measure::cross_check_first $measured \
+                        [dict map {direction values} $meas {lindex $values $i}]
                     foreach m $measured {
                         Store results $id $arc $m [dict get $job load_index]
                     }
@@ -307,7 +325,61 @@ proc ::ucpadmod::characterise::collect {folder {skip {}}} {
             incr i
         }
     }
+
+    # Name every run that failed, and give no result for any
+    if {[llength $failures]} {
+        error "[llength $failures] job(s) failed:\n[join $failures \n]"
+    }
     return $results
+}
+
+# Corner and edge of a job's first failed run, from the order of its log.
+# ngspice runs the corners in turn and prints each one's tag when done, so
+# the first failed corner is the first whose tag is missing or which an
+# error line precedes; the simulated time of the error names the edge.
+proc ::ucpadmod::characterise::Locate {job log} {
+    set corners [dict get $job corners]
+    set text ""
+    if {[file readable $log]} {
+        set f [open $log]
+        set text [read $f]
+        close $f
+    }
+
+    # Find the first error line and the tags before it
+    set done 0
+    set time ""
+    foreach line [split $text \n] {
+        if {[regexp {^ucpadmod done \d+\s*$} $line]} {
+            incr done
+            continue
+        }
+        if {[regexp {(?i)(timestep too small|singular matrix|iteration limit|aborted|^\s*error|\merror:|op failed|^\s*fatal)} $line]} {
+            regexp {(?i)\mtime\s*=\s*([0-9.eE+-]+)} $line -> time
+            break
+        }
+    }
+    set index [expr {min($done, [llength $corners] - 1)}]
+    set corner [lindex $corners $index]
+    set where [format "job %s, corner %s (process %g, VDDIO %g V, VCCD %g V, %g C)" \
+        [dict get $job name] [corner_id $corner] [dict get $corner process] \
+        [dict get $corner vddio] [dict get $corner vccd] [dict get $corner temp]]
+
+    # Name the edge whose window holds the time
+    if {![string is double -strict $time]} {
+        return "$where, edge not known"
+    }
+    foreach edge [dict get $job edges] {
+        if {$time >= [dict get $edge start] && $time < [dict get $edge end]} {
+            if {[dict exists $edge pin]} {
+                return [format "%s, %s window from %g s" $where [dict get $edge pin] [dict get $edge start]]
+            }
+            set input [expr {[dict get $job kind] eq "out_pad" ? "OUT" : "PAD"}]
+            return [format "%s, %s %s edge of %g ns at %g s" $where $input \
+                [dict get $edge direction] [dict get $edge transition] $time]
+        }
+    }
+    return [format "%s, at %g s outside every edge" $where $time]
 }
 
 # Name the table entry of one measured edge

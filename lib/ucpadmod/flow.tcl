@@ -18,16 +18,15 @@ namespace eval ::ucpadmod::flow {
     variable design_seed 130
     # Training corners that CI simulates again, by their place in the design,
     # and the jobs that it repeats of each: OUT to PAD into the lightest and
-    # the heaviest external load of the Liberty files, both edges at every
-    # transition, and the pin capacitances
+    # the heaviest external load of the Liberty files, PAD to IN into the
+    # lightest load on IN, both edges at every transition, and the pin
+    # capacitances
     variable check_corners {11}
     variable check_loads {0.01 14.46}
+    variable check_pad_in_loads {0.01}
     variable liberty_corners {tt_tt_025C_1v80_3v30 ss_ss_100C_1v60_3v00}
-    # Kinds of run that this sample trains. PAD to IN is left out: with the
-    # step control it needs, its runs at the slow corners did not finish in
-    # the time of the first training run (see the method document), so the
-    # arc and its bench stand in signoff/pending.
-    variable kinds {out_pad pincap}
+    # Kinds of run that training makes
+    variable kinds {out_pad pad_in pincap}
     # Largest external load of OUT to PAD that the Liberty files hold. The
     # 50 pF column is trained but not written: the leave-one-out error of
     # its rise transition is 21.55 %, against the surface's 2 % share.

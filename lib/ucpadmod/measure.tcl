@@ -214,3 +214,23 @@ proc ::ucpadmod::measure::cross_check {parsed meas {absolute 1e-13} {relative 1e
     }
     return [expr {abs($parsed - $meas)}]
 }
+
+# Compare the first parsed edge of each direction with its meas value;
+# meas is a dict from direction to the value meas printed for it
+proc ::ucpadmod::measure::cross_check_first {measured meas} {
+    dict for {direction value} $meas {
+        set found 0
+        foreach m $measured {
+            if {[dict get $m direction] eq $direction} {
+                if {[catch {cross_check [dict get $m delay] $value} message]} {
+                    error "first $direction: $message"
+                }
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            error "no $direction edge measured for its meas value"
+        }
+    }
+}

@@ -6,11 +6,24 @@ proc ::ucpadmod::flow::train {options} {
     variable band
     variable check_corners
     variable training_file
-    set options [Options $options {-check 0 -commit 0 -resume 0 -workers 0 -skip {} -loads {}}]
+    variable kinds
+    set options [Options $options {-check 0 -commit 0 -resume 0 -workers 0 -skip {} -loads {} -kinds {}}]
     set skip [split [dict get $options -skip] ,]
     set loads [split [dict get $options -loads] ,]
+    set added [split [dict get $options -kinds] ,]
     if {[llength $loads] && [dict get $options -check]} {
         error "-loads adds loads to the committed data and cannot be checked"
+    }
+    if {[llength $added] && [dict get $options -check]} {
+        error "-kinds adds kinds of run to the committed data and cannot be checked"
+    }
+    if {[llength $added] && [llength $loads]} {
+        error "give -loads or -kinds, not both"
+    }
+    foreach kind $added {
+        if {$kind ni $kinds} {
+            error "-kinds: '$kind' is no kind of run ($kinds)"
+        }
     }
     set pad [Pad]
     set netlist [NetlistPath $pad]
@@ -32,13 +45,25 @@ proc ::ucpadmod::flow::train {options} {
         file delete -force $folder
     }
     file mkdir $folder
-    variable kinds
     variable check_loads
+    variable check_pad_in_loads
     set run_kinds $kinds
+    if {[llength $added]} {
+        set run_kinds $added
+    }
     set external [dict get $pad grids out_pad external]
     set indices {}
+    set pad_in_indices {}
     if {[dict get $options -check]} {
         set loads $check_loads
+        set pad_in_grid [dict get $pad grids pad_in load]
+        foreach value $check_pad_in_loads {
+            set j [lsearch -exact -real $pad_in_grid $value]
+            if {$j < 0} {
+                error "check load $value is no load of the PAD to IN grid ($pad_in_grid)"
+            }
+            lappend pad_in_indices $j
+        }
     }
     if {[llength $loads]} {
         if {![dict get $options -check]} {
@@ -55,7 +80,8 @@ proc ::ucpadmod::flow::train {options} {
             lappend indices $j
         }
     }
-    set jobs [::ucpadmod::characterise::jobs $pad $mode $corners $folder $netlist $run_kinds $indices]
+    set jobs [::ucpadmod::characterise::jobs $pad $mode $corners $folder $netlist $run_kinds \
+        $indices $pad_in_indices]
     puts "train: [llength $corners] corners, [llength $jobs] ngspice jobs in $folder"
 
     # Run again only the jobs whose runs did not all finish
@@ -114,9 +140,18 @@ proc ::ucpadmod::flow::train {options} {
         set results [Merge $renumbered $results]
         set header [dict merge [dict get $committed header] [dict create out_pad_external $external]]
     }
+    if {[llength $added]} {
+        # Add the new kinds of run to the committed data of the same netlist
+        set committed [::ucpadmod::model::read_training $training_file]
+        Hash $pad $committed
+        set results [Merge [dict get $committed corners] $results]
+        set header [dict get $committed header]
+        set left [concat [dict get $header skipped] $skip]
+        dict set header skipped $left
+    }
     ::ucpadmod::model::write_training $out $header $results
     if {[dict get $options -check]} {
-        Compare $training_file $out $indices
+        Compare $training_file $out [dict create out_pad $indices pad_in $pad_in_indices]
     } elseif {[dict get $options -commit]} {
         file mkdir [file dirname $training_file]
         file copy -force $out $training_file
@@ -180,8 +215,8 @@ proc ::ucpadmod::flow::Merge {committed added} {
 }
 
 # Compare repeated corners with the committed training data: every entry
-# of the repeated jobs, which are the capacitances and OUT to PAD into the
-# given load columns, or every entry where no column is given
+# of the repeated jobs. columns gives the load columns repeated of each arc
+# it names (out_pad, pad_in); an arc it does not name is repeated in full.
 proc ::ucpadmod::flow::Compare {committed repeated {columns {}}} {
     variable repeat_tolerance
     set a [::ucpadmod::model::read_training $committed]
@@ -197,7 +232,8 @@ proc ::ucpadmod::flow::Compare {committed repeated {columns {}}} {
         set expected {}
         foreach key [dict keys $old] {
             set parts [split $key .]
-            if {![llength $columns] || [lindex $parts 0] ne "out_pad" || [lindex $parts end] in $columns} {
+            set arc [lindex $parts 0]
+            if {![dict exists $columns $arc] || [lindex $parts end] in [dict get $columns $arc]} {
                 lappend expected $key
             }
         }
