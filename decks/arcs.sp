@@ -30,7 +30,11 @@ set num_threads=1
 * tighter reltol holds the edge times at the largest step that follows.
 * Gear integration stops the steps from collapsing on the flat stretch
 * after a slow PAD ramp, where trapezoidal integration rang at some corners.
-option reltol=1e-4 method=gear
+* abstol is 100 pA, a hundred times the default: with the default, Newton's
+* iteration on the current of the source that holds OUT low failed on the
+* flat top after the slowest PAD rise at one slow, hot corner, and 100 pA
+* gave the same delays and transitions to 0.1 ps up to that point.
+option reltol=1e-4 abstol=1e-10 method=gear
 option temp=@TEMP@
 alter vvddio dc=@VDDIO@
 alter vvccd dc=@VCCD@

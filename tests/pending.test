@@ -94,4 +94,21 @@ test flow-6.9 {the OUT to PAD gate on the list fails while its bench is built} -
 file delete -force $scratch
 catch {file delete build/test-tmp}
 
+# Left-out training jobs and their rows
+test flow-6.14 {a left-out training job with its row passes} -body {
+    ::ucpadmod::flow::CheckSkipped "ucpadmod:training:arcs_g1_c2_l1  did not converge\n" {skipped arcs_g1_c2_l1}
+} -result {}
+
+test flow-6.15 {a left-out training job without its row fails} -body {
+    ::ucpadmod::flow::CheckSkipped "ucpadmod:training:arcs_g1_c0_l1  did not converge\n" {skipped arcs_g1_c2_l1}
+} -returnCodes error -result {the training job arcs_g1_c2_l1 is left out of the committed data but has no row ucpadmod:training:arcs_g1_c2_l1}
+
+test flow-6.16 {training data without a skipped header fail} -body {
+    ::ucpadmod::flow::CheckSkipped "" {band 3v3}
+} -returnCodes error -result {the training data name no skipped jobs, not even none}
+
+test flow-6.17 {training data that leave out nothing pass an empty list} -body {
+    ::ucpadmod::flow::CheckSkipped "" {skipped {}}
+} -result {}
+
 cleanupTests

@@ -8,6 +8,28 @@ proc ::ucpadmod::flow::pending {options} {
     if {[dict get $options -check]} {
         CheckPending $text [Read [dict get $options -config]]
         puts "pending: no accuracy gate of a built bench stands on the list"
+        variable training_file
+        CheckSkipped $text [dict get [::ucpadmod::model::read_training $training_file] header]
+        puts "pending: every training job left out stands on the list"
+    }
+}
+
+# Fail unless every training job that the committed data leave out stands
+# on the list as ucpadmod:training:JOB, so that no corner is dropped unsaid
+proc ::ucpadmod::flow::CheckSkipped {text header} {
+    if {![dict exists $header skipped]} {
+        error "the training data name no skipped jobs, not even none"
+    }
+    set keys {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\S+)\s+\S} [string trim $line] -> key]} {
+            lappend keys $key
+        }
+    }
+    foreach job [dict get $header skipped] {
+        if {"ucpadmod:training:$job" ni $keys} {
+            error "the training job $job is left out of the committed data but has no row ucpadmod:training:$job"
+        }
     }
 }
 

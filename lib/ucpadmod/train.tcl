@@ -107,14 +107,26 @@ proc ::ucpadmod::flow::train {options} {
         set workers [::ucpadmod::run::DefaultWorkers]
     }
     set start [clock seconds]
+    set failed {}
     if {[llength [::ucpadmod::run::read_jobs $list]]} {
-        ::ucpadmod::run::pool_or_die $list -workers $workers
+        set failed [dict get [::ucpadmod::run::pool $list -workers $workers] failed]
     }
     puts "train: simulation took [expr {[clock seconds] - $start}] s on $workers workers"
-    foreach name $skip {
-        puts "train: job $name is left out, and its entries are fitted on the other corners"
+
+    # Name the corner and edge of every left-out job, and of every failed
+    # one, which collect refuses with its corner and edge
+    foreach job [::ucpadmod::characterise::manifest $folder] {
+        set name [dict get $job name]
+        if {$name in $skip} {
+            puts "train: job $name is left out, and its entries are fitted on the other corners:\
+                [::ucpadmod::characterise::Locate $job [file join $folder $name ngspice.log]]"
+        }
     }
     set results [::ucpadmod::characterise::collect $folder $skip]
+    set failed [lmap name $failed {expr {$name in $skip ? [continue] : $name}}]
+    if {[llength $failed]} {
+        error "ngspice exited with an error in [join $failed {, }], whose logs show no error line"
+    }
     package require ucpadmod::model
     set header [dict create band $band mode $mode corners [llength $corners] skipped $skip \
         out_pad_external $external]

@@ -2,7 +2,7 @@
 
 ucpadmod writes Liberty models (and, as it grows, IBIS models) of the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from its own ngspice runs. It extracts the pad's layout from the kit, simulates it at training corners that it chooses itself, fits a response surface to every table entry, and predicts the tables at the corners that you ask for. The predicted corners are never training corners, so every written table is a prediction that the checks compare with fresh simulations.
 
-This release covers the push-pull drive mode (DM[2:0] = 110, SLOW low) in the 3v3 band, the arc from OUT to PAD, and Liberty files at the kit corners `tt_tt_025C_1v80_3v30` and `ss_ss_100C_1v60_3v00`. The PAD to IN arc has its deck and its bench but is not trained yet. What is not built yet is listed in `signoff/pending`.
+This release covers the push-pull drive mode (DM[2:0] = 110, SLOW low) in the 3v3 band, the arcs from OUT to PAD and from PAD to IN, and Liberty files at the kit corners `tt_tt_025C_1v80_3v30` and `ss_ss_100C_1v60_3v00`. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -10,8 +10,8 @@ You need two commands.
 
 | command | what it does |
 |---|---|
-| `make models` | installs what is missing, builds the extension, extracts the pad, simulates every training corner, writes the Liberty files under `build/lib/`, and runs the `outpad` bench on the full grid at both kit corners with its reports in `doc/reports/` |
-| `make test` | runs the tcltest files, then extracts the pad, writes the Liberty files from the committed training data, and runs `signoff run signoff/gpiov2.toml` once, with three jobs of one training corner repeated against the committed training data beside it |
+| `make models` | installs what is missing, builds the extension, extracts the pad, simulates every training corner, writes the Liberty files under `build/lib/`, and runs the `outpad` and `padin` benches at both kit corners with their reports in `doc/reports/` |
+| `make test` | runs the tcltest files, then extracts the pad, writes the Liberty files from the committed training data, and runs `signoff run signoff/gpiov2.toml` once. Beside it run the direct PAD to IN runs of the `padin` bench at both kit corners and the repeat of four jobs of one training corner against the committed training data |
 
 `make test` is what CI runs. Its time is given in the method document, section Proof at the kit corners.
 
@@ -29,11 +29,25 @@ The IBIS files will be read back by the IBIS parser of PyIBIS-AMI (`pyibisami.ib
 
 1. `bin/ucpadmod netlist` extracts the pad's layout with Magic (capacitance only, 0.1 fF threshold), maps the two out-of-bin ESD transistors of the input path to `sky130_fd_pr__nfet_g5v0d10v5` of the same size, drops conductors that only capacitors touch, fails on a floating node, writes the capacitors in a canonical form (merged by node pair, rounded to three significant digits, sorted) so that two extractions give the same file, and compares a device-only extraction with the kit's schematic in netgen. The result is `build/netlist/sky130_fd_io__top_gpiov2.spice`, the netlist that every run and `signoff` simulate.
 2. `bin/ucpadmod design` writes the fixed training design, a D-optimal subset of the band's three-level grid (`doc/reports/training_design.md`).
-3. `bin/ucpadmod train` simulates the training corners with the decks in `decks/`, one ngspice process for each job, and parses every waveform back. `-commit` replaces the committed training data in `pads/training/`, `-check` repeats three fixed jobs of the check corner (OUT to PAD into 0.01 pF and 14.46 pF, and the pin capacitances) and fails on a difference beyond one part in a million, `-resume` runs again only the jobs of an earlier run that did not finish, and `-loads 6,10` simulates only those OUT to PAD loads of the grid and adds them to the committed data. The training data carry the SHA-256 hash of the netlist they were simulated on, and every later stage fails on another netlist.
+3. `bin/ucpadmod train` simulates the training corners with the decks in `decks/`, one ngspice process for each job, and parses every waveform back. `-commit` replaces the committed training data in `pads/training/`, `-check` repeats four fixed jobs of the check corner (OUT to PAD into 0.01 pF and 14.46 pF, PAD to IN into 0.01 pF, and the pin capacitances) and fails on a difference beyond one part in a million, `-resume` runs again only the jobs of an earlier run that did not finish, `-loads 6,10` simulates only those OUT to PAD loads of the grid and adds them to the committed data, and `-kinds pad_in` simulates only that kind of run and adds it to the committed data. A job that ngspice does not finish fails the run with its corner and edge named. `-skip JOB` leaves such a job out, the training data list it, and `bin/ucpadmod pending -check` fails unless `signoff/pending` holds the row `ucpadmod:training:JOB`. The training data carry the SHA-256 hash of the netlist they were simulated on, and every later stage fails on another netlist.
 4. `bin/ucpadmod liberty` fits one surface per table entry and writes a Liberty file per kit corner.
-5. `bin/ucpadmod kit` is a bench that `signoff` runs besides its own checks. It compares the written tables with the kit's own table of the same corner. `bin/ucpadmod outpad -report FILE` simulates OUT to PAD at the kit corner at every grid point and in the middle of every cell of the written tables, and writes a short report. `make models` runs it, and CI leaves it to `signoff`'s own arcs check. `bin/ucpadmod padin`, the PAD to IN bench, waits for the PAD to IN arc.
+5. `bin/ucpadmod kit` is a bench that `signoff` runs besides its own checks. It compares the written tables with the kit's own table of the same corner. `bin/ucpadmod outpad -report FILE` simulates OUT to PAD at the kit corner at every grid point and in the middle of every cell of the written tables, and writes a short report. `make models` runs it, and CI leaves it to `signoff`'s own arcs check. `bin/ucpadmod padin` does the same for PAD to IN, which `signoff` does not simulate, and `signoff` runs it as its `padin` bench (spec row `pad_to_in`).
 
 The pad is described in `pads/sky130_fd_io__top_gpiov2.tcl`, which holds the ports, the ties, the drive mode and the Liberty grids. The method and its figures are in `doc/`.
+
+Each stage of `bin/ucpadmod` has its own file in `lib/ucpadmod/`, and its tests stand in the test file of the same name in `tests/`.
+
+| file | stage |
+|---|---|
+| `flow.tcl` | the command table, options and settings shared by the stages |
+| `extract.tcl` | `netlist`: extraction, canonical form and the LVS comparison |
+| `design.tcl` | `design`: the training design |
+| `train.tcl` | `train`: training runs, adding loads or kinds of run, and the repeat check |
+| `assemble.tcl` | `liberty`: surfaces, predictions and the Liberty library of each kit corner |
+| `bench.tcl` | `kit`, `outpad` and `padin`: the benches, their direct runs and their comparison |
+| `pending.tcl` | `pending`: the pending list and its checks |
+
+The stages call `characterise.tcl` (jobs and measurement of the runs), `decks.tcl`, `measure.tcl`, `run.tcl` (the worker pool), `model.tcl` and `surface.tcl` (the fit), `liberty.tcl` (the Liberty writer and its checks) and `libread.tcl` (the Liberty reader).
 
 ## Liberty conventions
 
