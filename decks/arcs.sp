@@ -34,7 +34,10 @@ set num_threads=1
 * iteration on the current of the source that holds OUT low failed on the
 * flat top after the slowest PAD rise at one slow, hot corner, and 100 pA
 * gave the same delays and transitions to 0.1 ps up to that point.
-option reltol=1e-4 abstol=1e-10 method=gear
+* trtol 0.3 holds the fastest IN edge's transitions within 0.3 % of a run
+* at a 2 ps step, inside the time step's share of an entry; the default
+* of 7 left them 2.4 % off.
+option reltol=1e-4 abstol=1e-10 trtol=0.3 method=gear
 option temp=@TEMP@
 alter vvddio dc=@VDDIO@
 alter vvccd dc=@VCCD@
