@@ -80,9 +80,9 @@ The fastest edge of the pad is the IN edge of PAD to IN with the fastest
 PAD edge (index 0.01 ns) and the lightest load on IN (0.01 pF). It was run
 at tt, 25 C, VDDIO 3.30 V and VCCD 1.80 V with the ``arcs.sp`` deck
 (raised-cosine PAD edges through 1 ohm, OUT held low, Gear integration),
-changing only the largest time step and ``reltol``. The table was made by
-``tclsh doc/runs/timestep.tcl`` (the script of commit b2298f4) on the tree of
-commit c8419cf.
+changing only the largest time step, ``reltol`` and ``trtol``. The first
+table was made by ``tclsh doc/runs/timestep.tcl`` (the script of commit
+b2298f4) on the tree of commit c8419cf.
 
 .. list-table::
    :header-rows: 1
@@ -120,25 +120,86 @@ commit c8419cf.
 
 At ngspice's default tolerance a 100 ps step moves the IN rise transition
 by 10 ps against a 10 ps step, about twice the 5 % of that entry. The
-decks therefore run with ``reltol = 1e-4``, which brings the rise
-transition within 1.3 ps and the fall transition within 2.3 ps of the
-2 ps run, for 47 % more time points than at the default. The two
-transitions are then still 1.4 % and 2.4 % off, more than the 0.5 % that
-the time step may take of a PAD to IN entry. PAD to IN is not trained, and
-this share stands in ``signoff/pending`` with the arc.
+decks therefore run with ``reltol = 1e-4``. The two transitions are then
+still 1.4 % and 2.4 % off the 2 ps run, more than the 0.5 % that the time
+step may take of a PAD to IN entry, and a smaller largest step does little
+(0.7 % at 10 ps). The step at the edge is set by the local truncation
+error, which ``trtol`` scales. The second table was made by ``tclsh
+doc/runs/trtol.tcl`` (the script of commit 3639a38, on that tree, whose
+``arcs.sp`` sets ``abstol = 1e-10``).
 
-This sample does not train PAD to IN. In the training runs that commits
-23a4d5b and a09b673 started (``bin/ucpadmod train``, with straight PAD
-ramps), trapezoidal integration at ``reltol = 1e-4`` made the time step
-collapse on the flat stretch after a slow PAD ramp at some corners (a few
-femtoseconds a step, 0.01 ns of progress a minute), and an OUT pin left
-floating in the first version of the deck gave singular matrices at the
-operating point. ``arcs.sp`` therefore holds OUT low and integrates with
-Gear. With Gear, one PAD to IN run of a slow corner took about 11 minutes
-of one core for each load on IN, and the runs of the design's 20 corners
-did not finish in the time of that training run.
-The PAD to IN arc, the ``padin`` bench and its fault therefore stand in
-``signoff/pending``.
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step
+     - trtol
+     - Time points
+     - IN rise delay (ns)
+     - IN rise transition (ps)
+     - IN fall transition (ps)
+     - Transitions off the 2 ps run
+   * - 2 ps
+     - 7
+     - 5,724
+     - 1.28761
+     - 90.31
+     - 95.83
+     -
+   * - 10 ps
+     - 7
+     - 1,329
+     - 1.28863
+     - 90.94
+     - 96.47
+     - +0.70 %, +0.67 %
+   * - 20 ps
+     - 7
+     - 818
+     - 1.28969
+     - 91.88
+     - 97.57
+     - +1.74 %, +1.82 %
+   * - 100 ps
+     - 7
+     - 491
+     - 1.29035
+     - 91.56
+     - 98.17
+     - +1.38 %, +2.44 %
+   * - 100 ps
+     - 1
+     - 792
+     - 1.28820
+     - 90.71
+     - 96.30
+     - +0.44 %, +0.49 %
+   * - 100 ps
+     - 0.3
+     - 1,117
+     - 1.28791
+     - 90.48
+     - 96.11
+     - +0.19 %, +0.29 %
+
+Every row ran at ``reltol = 1e-4``. ``arcs.sp`` integrates with
+``trtol = 0.3`` and a largest step of 100 ps, which holds both transitions
+within 0.3 % of the 2 ps run, inside the share, for 2.3 times the time
+points of the default ``trtol`` at this edge. ``trtol = 1`` met the share
+by 0.01 % only. ``vt.sp`` keeps the default ``trtol``, and its time step
+has not been measured against a finer run in the same way.
+
+``arcs.sp`` sets ``abstol = 1e-10``, a hundred times ngspice's default.
+In the PAD to IN training run started at commit 1915ca0 (``bin/ucpadmod
+train -kinds pad_in -commit``, default ``abstol`` and ``trtol``), the job of
+the corner p = -1, 2.97 V, 1.95 V, 125 C with 0.1 pF on IN stopped with
+"timestep too small" at 95.70 ns, on the flat top 1.8 ns after the PAD
+rise of 10 ns had ended, with the trouble at the branch of the source that
+holds OUT low. The same deck with ``abstol = 1e-10`` added to its option
+line finished, and its six edges that both runs covered gave the same
+delays and transitions to 0.1 ps. That training run was stopped, and the
+data come from the run of the next section. On the fastest edge the two
+tolerances gave the same values to 0.01 ps (the first table and the
+runs of ``doc/runs/trtol.tcl``).
 
 Training design
 ---------------
@@ -152,6 +213,27 @@ corner, and ``bin/ucpadmod liberty`` refuses a kit corner that is one.
 
 Each surface keeps the box of the corners it was fitted on, and a
 prediction outside that box is refused, so no table is extrapolated.
+
+PAD to IN is trained at the same 20 corners, with one ngspice job for each
+corner and load on IN (60 jobs), because one such transient carries eight
+edges, the slowest of them 24.4 ns long, and takes several times as long as
+one of OUT to PAD. The data were added to the
+committed training data by ``bin/ucpadmod train -kinds pad_in -commit
+-workers 8`` at commit 0fc795d. The 60 jobs took 3,882 s on 8 workers,
+489 core-minutes, and one job took 399 s to 597 s. Every job converged,
+and none needed ngspice's transient operating point (three needed its
+true gmin stepping). The worst leave-one-out errors of the PAD to IN
+surfaces are 2.11 % (both delays), 2.40 % (fall transition) and 2.64 %
+(rise transition), above the 2 % share of the surface, so the ``padin``
+bench (section Proof at the kit corners) is what shows the written tables
+to hold.
+
+A job that ngspice does not finish fails the training run, and the
+message names its corner and the edge in whose window the simulated time
+stopped. No value stands in for it. ``-skip`` leaves such a job out, the
+training data list it under ``skipped``, and ``bin/ucpadmod pending
+-check`` fails unless ``signoff/pending`` holds its row
+``ucpadmod:training:JOB``.
 
 Response surfaces
 -----------------
@@ -191,9 +273,14 @@ merges the new ones in. With these loads, the ``outpad`` reports of
 commit b2298f4 give a worst error ratio of 0.490 at tt and 0.487 at ss,
 over 112 entries at each corner (section Proof at the kit corners).
 
-The PAD to IN arc, once trained, has no ``when`` condition, because its
-kit condition (``!IB_MODE_SEL & !VTRIP_SEL``) is fixed by the ties. Each
-input pin carries the mean of its measured rise and fall capacitance.
+The PAD to IN arc has no ``when`` condition, because its kit condition
+(``!IB_MODE_SEL & !VTRIP_SEL``) is fixed by the ties. Its PAD transition
+index reaches 10 ns, above the slowest PAD transition that the written OUT
+to PAD tables hold (3.46 ns, the fall into 14.46 pF at ss), so that a
+pad-to-pad path in OpenSTA never extrapolates the receiver.
+``bin/ucpadmod liberty`` refuses a library whose OUT to PAD tables hold a
+transition beyond that index. Each input pin carries the mean of its
+measured rise and fall capacitance.
 
 Proof at the kit corners
 ------------------------

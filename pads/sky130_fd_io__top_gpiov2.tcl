@@ -76,10 +76,12 @@ grid pad_in {
     load       {0.01 0.1 0.4}
 }
 
-# Cost of one corner on the extracted netlist, one ngspice thread, in the
-# training run whose data commit c8419cf holds (bin/ucpadmod train -commit,
-# 56 jobs of up to three corners on 8 workers, 5,441 s, 673 core-minutes;
-# other runs shared the cores in its first half hour)
+# Cost on the extracted netlist, one ngspice thread. OUT to PAD and the pin
+# capacitances: the training run whose data commit c8419cf holds
+# (bin/ucpadmod train -commit, 56 jobs of up to three corners on 8 workers,
+# 5,441 s, 673 core-minutes; other runs shared the cores in its first half
+# hour). PAD to IN: the run that its line names, whose first 7 minutes
+# shared the cores with up to three other ngspice runs.
 cost out_pad "one transient per load, 6 edges each: 424 to 957 s a job of three corners, 7 loads"
-cost pad_in  "one transient per IN load, 8 edges each: about 11 core-minutes a load at a slow corner with Gear integration, from the first training run"
+cost pad_in  "one transient per corner and IN load, 8 edges each, Gear at trtol 0.3: 399 to 597 s a job; 60 jobs on 8 workers in 3,882 s, 489 core-minutes (bin/ucpadmod train -kinds pad_in -commit -workers 8 at commit 0fc795d)"
 cost pincap  "one transient, 2 edges for each of 8 pins: 513 to 1,038 s a job of three corners"

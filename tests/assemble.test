@@ -297,4 +297,22 @@ test flow-7.3 {SignoffCpad fails on an unknown corner} -body {
 file delete -force $scratch
 catch {file delete build/test-tmp}
 
+# The padin fault as signoff plants it, in a copy of the Liberty assembly
+test flow-5.20 {the padin fault writes PAD to IN 8 % high and leaves OUT to PAD alone} -body {
+    set copy [file join $scratch fault]
+    file delete -force $copy
+    file mkdir [file join $copy lib ucpadmod]
+    file copy lib/ucpadmod/assemble.tcl [file join $copy lib ucpadmod assemble.tcl]
+    exec patch -s -p1 -d $copy < tests/faults/padin_scaled.patch
+    set before [::ucpadmod::flow::Library $pad push_pull $corner $values]
+    namespace eval ::ucpadmod::flow [list source [file join $copy lib ucpadmod assemble.tcl]]
+    set after [::ucpadmod::flow::Library $pad push_pull $corner $values]
+    namespace eval ::ucpadmod::flow [list source lib/ucpadmod/assemble.tcl]
+    lmap k {0 1} {
+        set a [lindex [dict get [lindex [dict get $before arcs] $k] cell_rise] 1 2]
+        set b [lindex [dict get [lindex [dict get $after arcs] $k] cell_rise] 1 2]
+        format %.6f [expr {$b / $a}]
+    }
+} -result {1.000000 1.080000}
+
 cleanupTests
