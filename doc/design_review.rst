@@ -56,9 +56,10 @@ First review
      - The ``padin`` bench simulates PAD to IN at every grid point and at
        the middle of every cell of the grid, and the locked row
        ``pad_to_in`` holds its worst error ratio to 1.
-     - Not built yet. The ``padin`` bench and its deck exist, but the PAD
-       to IN arc is not trained in this sample, so the bench, its fault
-       (tables scaled by 1.08) and the arc stand in ``signoff/pending``.
+     - The ``padin`` bench runs in CI at both kit corners, its direct runs
+       made beside ``signoff``, and the fault ``padin_scaled`` (PAD to IN
+       tables written 8 % high) must fail ``pad_to_in``. Figures in the
+       method document, section Proof at the kit corners.
    * - DR5
      - IBIS I-V tables share one voltage column, so entries stored
        relative to VDDIO land at different voltages in each column.
@@ -100,9 +101,12 @@ First review
      - serious
      - The 5 % is divided into 2 % interpolation, 2 % surface and 0.5 %
        time step.
-     - Time step measured on the fastest IN edge (see Method).
-       ``signoff``'s arcs check reads the OUT to PAD tables between grid
-       points. The PAD to IN part is not built yet.
+     - Time step measured on the fastest IN edge (see Method). ``arcs.sp``
+       runs at ``trtol = 0.3``, which holds the IN transitions within
+       0.3 % of a 2 ps run. ``signoff``'s arcs check reads the OUT to PAD
+       tables between grid points, and the ``padin`` bench the PAD to IN
+       tables. The time step of ``vt.sp`` has not been measured against a
+       finer run.
    * - DR11
      - The period search of the playback estimator ran on the behavioural
        path only.
@@ -160,9 +164,12 @@ in short.
        -check``; tests ``flow-1.*`` and ``netlist-4.*``).
    * - 5
      - Weak-mode PAD edges lie far outside the PAD to IN table.
-     - not built yet
-     - The PAD transition index of PAD to IN is extended to the slowest
-       weak-class transition (``ucpadmod:liberty:weak_pad_edges``).
+     - built for push-pull, not for the weak modes
+     - The PAD transition index of PAD to IN reaches 10 ns, above the
+       slowest written push-pull PAD transition (3.46 ns at ss), and
+       ``bin/ucpadmod liberty`` refuses a library where it would not
+       (tests ``flow-5.15`` to ``flow-5.19``). The weak modes are not
+       built (``ucpadmod:liberty:weak_pad_edges``).
    * - 6
      - The Liberty cell lacks ports that every pad instance connects.
      - not built yet
@@ -296,9 +303,11 @@ requirements and the plan. Five cases were found.
    * - DR16
      - A weak-mode PAD edge lies far beyond the PAD to IN transition
        index, so OpenSTA would extrapolate the receiver.
-     - not built yet
+     - built for push-pull, not for the weak modes
      - The PAD to IN index reaches the slowest PAD transition that the
-       file writes (``ucpadmod:liberty:weak_pad_edges``).
+       file writes, and ``bin/ucpadmod liberty`` fails otherwise (tests
+       ``flow-5.15`` to ``flow-5.19``). The weak modes stand in
+       ``ucpadmod:liberty:weak_pad_edges``.
    * - DR17
      - Sixteen equal segments of a raised cosine make the 20 % to 80 %
        time 0.48 % longer than the index.

@@ -401,6 +401,45 @@ b2298f4 are ``doc/reports/outpad_tt_tt_025C_1v80_3v30.md`` and
 ``doc/reports/outpad_ss_ss_100C_1v60_3v00.md``, with a worst error ratio
 of 0.490 (cell rise at 0.385 ns and 1.3625 pF, 2.4 % low) at tt and 0.487 (fall transition at the same point, 2.4 % low) at ss over 112 entries each.
 
+``signoff`` never simulates PAD to IN. ``bin/ucpadmod padin`` runs the
+project's ``arcs.sp`` deck at a kit corner in the same way, at the 12 grid
+points of the written PAD to IN tables and the 6 middles of their cells,
+and ``signoff`` runs it as its ``padin`` bench, whose figure the locked
+row ``pad_to_in`` holds to 1. Each run's first rise and first fall are
+also measured by ngspice's ``meas``, and the run fails where the parsed
+delay differs from it by more than 0.1 ps plus 0.1 %. ``make test`` makes
+the direct runs beside ``signoff`` on three workers a corner, and the
+bench waits for them and reuses them. The fault ``padin_scaled`` writes
+every PAD to IN entry 8 % high, and the bench must fail on it, reusing the
+same runs. The reports of commit 8fd384e (``make padin REPORT=1``, both
+corners at once) are ``doc/reports/padin_tt_tt_025C_1v80_3v30.md`` and
+``doc/reports/padin_ss_ss_100C_1v60_3v00.md``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Entries
+     - Worst error ratio
+     - Where
+     - Direct runs
+   * - ``tt_tt_025C_1v80_3v30``
+     - 72
+     - 0.377
+     - cell rise at 1.255 ns and 0.055 pF: table 1,619 ps, ngspice
+       1,651 ps (-1.9 %)
+     - 5 runs, 358 to 481 s each, 35.7 core-minutes
+   * - ``ss_ss_100C_1v60_3v00``
+     - 72
+     - 0.361
+     - rise transition at 7.5 ns and 0.055 pF: table 190.1 ps, ngspice
+       186.7 ps (+1.8 %)
+     - 5 runs, 283 to 401 s each, 29.6 core-minutes
+
+Both corners together took 860 s on six workers, 65 core-minutes. The
+worst points lie in the middle of a cell, where interpolation adds to the
+surface's error.
+
 The two decks simulate the same edge, and differ in their integration
 (the trapezoidal rule at ``reltol = 1e-4`` in ``vt.sp`` against Gear at
 ``1e-3`` in ``signoff``'s) and in driving OUT through a behavioural source.
