@@ -39,8 +39,9 @@ transition of the grid, one after the other.
      - OUT to PAD delay (50 % to 50 %) and PAD transition (20 % to 80 %)
    * - ``arcs.sp``
      - PAD, raised-cosine edges between the rails of VDDIO through 1 ohm,
-       with OUT held low and Gear integration
-     - one capacitor on IN a job
+       with OUT held low, Gear integration, ``trtol = 0.3`` and
+       ``abstol = 1e-10`` (section Time step)
+     - one capacitor on IN a job, one corner a job
      - PAD to IN delay and IN transition
    * - ``pincap.sp``
      - each input pin and PAD in turn, through its own sense source
@@ -315,10 +316,11 @@ corners at once, about 100 s for each transient. The CI run of commit
 c6f0091 gave the same 18 passing items in 965 s.
 
 ``make test`` runs the unit tests, the netlist stage, the Liberty stage and
-``signoff run`` once, with the repeat of the check corner's three fixed
-jobs beside ``signoff`` on three workers. In the CI run of commit c6f0091
-(``.ci/run`` in a fresh clone with an empty HOME, on 8 cores that other
-runs shared for its first 25 minutes) the stages took:
+``signoff run`` once. Beside ``signoff`` run the direct runs of the
+``padin`` bench (three workers a corner, both corners at once) and the
+repeat of the check corner's four fixed jobs (four workers). In the CI run
+of commit 0cac02a (``.ci/run`` in a fresh clone with an empty HOME, on 8
+cores) the stages took:
 
 .. list-table::
    :header-rows: 1
@@ -326,22 +328,30 @@ runs shared for its first 25 minutes) the stages took:
    * - Stage
      - Time (s)
    * - install, build, unit tests
-     - 19
+     - 16
    * - netlist
-     - 383
+     - 241
    * - liberty
      - 6
-   * - ``signoff`` (logic 1,895, arcs 965, at once)
-     - 1,897
+   * - ``signoff`` (logic 1,888, spec with the ``padin`` bench 1,216,
+       arcs 905, at once; the ``padin_scaled`` fault 15)
+     - 1,904
+   * - ``padin`` direct runs, beside ``signoff``
+     - 1,214
    * - repeat of the check jobs, beside ``signoff``
-     - 621
+     - 774
    * - whole run
-     - 2,306
+     - 2,167
 
 The logic check's second run at tt holds ``signoff`` until its 30-minute
-time-out (``signoff/pending``). The repeat's three jobs took 242 to 295 s
-each in two fresh clones of commit c8419cf, about 13.5 core-minutes, and
-repeated every written digit of the committed data.
+time-out (``signoff/pending``). The repeat's three OUT to PAD and
+capacitance jobs took 242 to 295 s each in two fresh clones of commit
+c8419cf, about 13.5 core-minutes, and repeated every written digit of the
+committed data. With its PAD to IN job, the repeat in the CI run above
+repeated all 56 entries of the four jobs to every written digit. In that
+run the ``padin`` direct runs took 334 to 823 s each, 100 core-minutes in
+all, because the grid runs shared the cores with ``signoff``'s arcs runs
+(680 to 823 s each, against 358 to 481 s in the runs of the reports).
 
 With straight input ramps, the transient of OUT rising in 0.01 ns stopped
 gaining time at the end of the ramp, and the check timed out after 30

@@ -346,7 +346,7 @@ proc ::ucpadmod::characterise::Locate {job log} {
         close $f
     }
 
-    # Find the first error line and the tags before it
+    # Count the tags before the first error line, and take its time
     set done 0
     set time ""
     foreach line [split $text \n] {
@@ -354,7 +354,7 @@ proc ::ucpadmod::characterise::Locate {job log} {
             incr done
             continue
         }
-        if {[regexp {(?i)(timestep too small|singular matrix|iteration limit|aborted|^\s*error|\merror:|op failed|^\s*fatal)} $line]} {
+        if {[::ucpadmod::measure::error_line $line] ne ""} {
             regexp {(?i)\mtime\s*=\s*([0-9.eE+-]+)} $line -> time
             break
         }

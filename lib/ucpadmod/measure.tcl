@@ -15,11 +15,8 @@ proc ::ucpadmod::measure::ReadLog {path} {
     return $text
 }
 
-# Fail on any ngspice error in a log, and check each expected tag. The
-# log is read line by line. An operating point that ngspice's transient op
-# found after gmin and source stepping failed is accepted.
-proc ::ucpadmod::measure::check_log {path tags} {
-    set text [ReadLog $path]
+# First line of an ngspice log that reports an error, or an empty string
+proc ::ucpadmod::measure::error_line {text} {
     set patterns {
         {(?i)^\s*error}
         {(?i)\merror:}
@@ -35,9 +32,21 @@ proc ::ucpadmod::measure::check_log {path tags} {
     foreach line [split $text \n] {
         foreach pattern $patterns {
             if {[regexp $pattern $line]} {
-                error "$path: ngspice reported: [string trim $line]"
+                return $line
             }
         }
+    }
+    return ""
+}
+
+# Fail on any ngspice error in a log, and check each expected tag. The
+# log is read line by line. An operating point that ngspice's transient op
+# found after gmin and source stepping failed is accepted.
+proc ::ucpadmod::measure::check_log {path tags} {
+    set text [ReadLog $path]
+    set line [error_line $text]
+    if {$line ne ""} {
+        error "$path: ngspice reported: [string trim $line]"
     }
     foreach tag $tags {
         if {![regexp "(?n)^ucpadmod done [string map {. \\.} $tag]\\s*$" $text]} {
