@@ -166,7 +166,8 @@ in short.
      - Weak-mode PAD edges lie far outside the PAD to IN table.
      - built for push-pull, not for the weak modes
      - The PAD transition index of PAD to IN reaches 10 ns, above the
-       slowest written push-pull PAD transition (3.46 ns at ss), and
+       slowest written push-pull PAD transition (3.46 ns at ss, in the
+       files of ``bin/ucpadmod liberty`` at commit 8fd384e), and
        ``bin/ucpadmod liberty`` refuses a library where it would not
        (tests ``flow-5.15`` to ``flow-5.19``). The weak modes are not
        built (``ucpadmod:liberty:weak_pad_edges``).

@@ -224,7 +224,7 @@ committed training data by ``bin/ucpadmod train -kinds pad_in -commit
 489 core-minutes, and one job took 399 s to 597 s. Every job converged,
 and none needed ngspice's transient operating point (three needed its
 true gmin stepping). The worst leave-one-out errors of the PAD to IN
-surfaces are 2.11 % (both delays), 2.40 % (fall transition) and 2.64 %
+surfaces that ``bin/ucpadmod liberty`` printed at commit 8fd384e are 2.11 % (both delays), 2.40 % (fall transition) and 2.64 %
 (rise transition), above the 2 % share of the surface, so the ``padin``
 bench (section Proof at the kit corners) is what shows the written tables
 to hold.
@@ -277,7 +277,8 @@ over 112 entries at each corner (section Proof at the kit corners).
 The PAD to IN arc has no ``when`` condition, because its kit condition
 (``!IB_MODE_SEL & !VTRIP_SEL``) is fixed by the ties. Its PAD transition
 index reaches 10 ns, above the slowest PAD transition that the written OUT
-to PAD tables hold (3.46 ns, the fall into 14.46 pF at ss), so that a
+to PAD tables hold (3.46 ns, the fall into 14.46 pF at ss, in the files
+that ``bin/ucpadmod liberty`` writes at commit 8fd384e), so that a
 pad-to-pad path in OpenSTA never extrapolates the receiver.
 ``bin/ucpadmod liberty`` refuses a library whose OUT to PAD tables hold a
 transition beyond that index. Each input pin carries the mean of its

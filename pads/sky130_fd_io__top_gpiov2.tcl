@@ -68,7 +68,8 @@ grid out_pad {
 
 # Liberty grids of PAD to IN: PAD transition (ns) and the load on IN (pF).
 # The last transition lies above the slowest PAD transition of the written
-# OUT to PAD tables (3.46 ns, the fall into 14.46 pF at ss), so that a
+# OUT to PAD tables (3.46 ns, the fall into 14.46 pF at ss, in the files
+# of bin/ucpadmod liberty at commit 8fd384e), so that a
 # pad-to-pad path in OpenSTA never extrapolates the receiver, and
 # bin/ucpadmod liberty refuses a library where it would not.
 grid pad_in {
