@@ -430,15 +430,10 @@ proc ::ucpadmod::flow::DirectRuns {pad mode kind what folder netlist models proc
         set levels [dict create vddio [lindex $vddio_wave end] vccd [lindex $vccd_wave end]]
         set measured [::ucpadmod::measure::edges $time $first $second \
             [dict get $levels [lindex $rails 0]] [dict get $levels [lindex $rails 1]] $edges]
-        set meas [dict create]
-        foreach direction [expr {$kind eq "pad_in" ? {rise fall} : {rise}}] {
-            set values [::ucpadmod::measure::meas_values $log ucpadmod_meas_$direction]
-            if {[llength $values] != 1} {
-                error "$log: [llength $values] meas results of the first $direction, expected one"
-            }
-            dict set meas $direction [lindex $values 0]
-        }
-        ::ucpadmod::measure::cross_check_first $measured $meas
+        set meas [::ucpadmod::measure::first_meas $log \
+            [::ucpadmod::characterise::meas_directions $kind] 1]
+        ::ucpadmod::measure::cross_check_first $measured \
+            [dict map {direction values} $meas {lindex $values 0}]
         foreach m $measured {
             set point [list [dict get $m transition_in] $load]
             set direction [dict get $m direction]

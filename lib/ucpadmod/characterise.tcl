@@ -269,16 +269,8 @@ proc ::ucpadmod::characterise::collect {folder {skip {}}} {
             continue
         }
         set stop [dict get [lindex [dict get $job edges] end] end]
-        # Take meas of the first rise, and of the first fall of PAD to IN
-        set names [dict get {out_pad {rise} pad_in {rise fall} pincap {}} [dict get $job kind]]
-        set meas [dict create]
-        foreach direction $names {
-            set values [::ucpadmod::measure::meas_values $log ucpadmod_meas_$direction]
-            if {[llength $values] != [llength $corners]} {
-                error "$log: [llength $values] meas results of the first $direction for [llength $corners] corners"
-            }
-            dict set meas $direction $values
-        }
+        set meas [::ucpadmod::measure::first_meas $log \
+            [meas_directions [dict get $job kind]] [llength $corners]]
         set i 0
         foreach corner $corners {
             set id [corner_id $corner]
@@ -380,6 +372,11 @@ proc ::ucpadmod::characterise::Locate {job log} {
         }
     }
     return [format "%s, at %g s outside every edge" $where $time]
+}
+
+# Directions whose first edge a deck of each kind measures with meas
+proc ::ucpadmod::characterise::meas_directions {kind} {
+    return [dict get {out_pad {rise} pad_in {rise fall} pincap {}} $kind]
 }
 
 # Name the table entry of one measured edge

@@ -224,6 +224,20 @@ proc ::ucpadmod::measure::cross_check {parsed meas {absolute 1e-13} {relative 1e
     return [expr {abs($parsed - $meas)}]
 }
 
+# Values that meas printed for the first edge of each direction, one a
+# corner of the log; a dict from direction to the list of values
+proc ::ucpadmod::measure::first_meas {log directions count} {
+    set meas [dict create]
+    foreach direction $directions {
+        set values [meas_values $log ucpadmod_meas_$direction]
+        if {[llength $values] != $count} {
+            error "$log: [llength $values] meas results of the first $direction for $count corners"
+        }
+        dict set meas $direction $values
+    }
+    return $meas
+}
+
 # Compare the first parsed edge of each direction with its meas value;
 # meas is a dict from direction to the value meas printed for it
 proc ::ucpadmod::measure::cross_check_first {measured meas} {
