@@ -36,7 +36,7 @@ set num_threads=1
 * gave the same delays and transitions to 0.1 ps up to that point.
 * trtol 0.3 holds the fastest IN edge's transitions within 0.3 % of a run
 * at a 2 ps step, inside the time step's share of an entry; the default
-* of 7 left them 2.4 % off.
+* of 7 left them 2.4 % off (doc/runs/trtol.tcl at commit 3639a38).
 option reltol=1e-4 abstol=1e-10 trtol=0.3 method=gear
 option temp=@TEMP@
 alter vvddio dc=@VDDIO@

@@ -103,7 +103,8 @@ First review
        time step.
      - Time step measured on the fastest IN edge (see Method). ``arcs.sp``
        runs at ``trtol = 0.3``, which holds the IN transitions within
-       0.3 % of a 2 ps run. ``signoff``'s arcs check reads the OUT to PAD
+       0.3 % of a 2 ps run (``tclsh doc/runs/trtol.tcl`` at commit
+       3639a38). ``signoff``'s arcs check reads the OUT to PAD
        tables between grid points, and the ``padin`` bench the PAD to IN
        tables. The time step of ``vt.sp`` has not been measured against a
        finer run.
