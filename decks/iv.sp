@@ -3,7 +3,9 @@ Current-voltage sweeps of PAD, outward from the table's 0 V
 * from "*@corner" to "*@end" once for each corner of the job. PAD follows the band's
 * grid through a sweep index, relative to VSSIO or to VDDIO, so that every corner is
 * simulated at the same table voltages. Each state of the output is swept twice from
-* the grid's 0 V, up and down.
+* the grid's 0 V, up and down, in sub-steps of the index, each point starting from
+* the last, so that the input receiver stays on the branch that a slowly moving PAD
+* follows.
 @MODELS@
 .include "@NETLIST@"
 
@@ -14,8 +16,10 @@ vvccd vccd 0 dc @VCCD@
 vvss vss 0 dc 0
 
 * PAD at the grid voltage of the sweep index, through a sense source whose
-* current flows into PAD, and which gives PAD 1 V for the AC runs
+* current flows into PAD, and which gives PAD 1 V for the AC runs. The
+* index's PWL is the slow ramp of PAD through the input thresholds.
 vindex index 0 dc 0
+@RAMP_SOURCE@
 bpad pad_source 0 v = @REFERENCE@pwl(v(index), @GRID@)
 vpad pad_source pad dc 0 ac 1
 
@@ -37,9 +41,9 @@ alter vvccd dc=@VCCD@
 * Output enabled and driving
 alter vout dc=@OUT_LEVEL@
 alter voen dc=0
-dc vindex @ZERO@ @LAST@ 1
+dc vindex @ZERO@ @LAST@ @STEP@
 wrdata @WAVE@_drive_up.dat v(pad) i(vpad) i(vvss) i(vvddio) i(vvccd) v(in)
-dc vindex @ZERO@ 0 -1
+dc vindex @ZERO@ 0 -@STEP@
 wrdata @WAVE@_drive_down.dat v(pad) i(vpad) i(vvss) i(vvddio) i(vvccd) v(in)
 
 * Check one point of the driving sweep with an operating point
@@ -58,21 +62,17 @@ print ucpadmod_cap_drive
 * Output disabled
 alter vindex dc=0
 alter voen dc=@VCCD@
-dc vindex @ZERO@ @LAST@ 1
+dc vindex @ZERO@ @LAST@ @STEP@
 wrdata @WAVE@_off_up.dat v(pad) i(vpad) i(vvss) i(vvddio) i(vvccd) v(in)
-dc vindex @ZERO@ 0 -1
+dc vindex @ZERO@ 0 -@STEP@
 wrdata @WAVE@_off_down.dat v(pad) i(vpad) i(vvss) i(vvddio) i(vvccd) v(in)
-
-* Sweep PAD through the input thresholds in finer steps, from below both
-* of them against VSSIO and from above both against VDDIO
-dc vindex @FINE_START@ @FINE_STOP@ @FINE_STEP@
-wrdata @WAVE@_fine.dat v(pad) v(in)
 
 * Take PAD's capacitance at the same rail with the driver off
 alter vindex dc=@ZERO@
 ac lin 1 100meg 100meg
 let ucpadmod_cap_off = -imag(i(vpad)) / (2 * pi * 100e6)
 print ucpadmod_cap_off
+@RAMP@
 echo "ucpadmod done @TAG@"
 *@end
 .endc

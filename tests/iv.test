@@ -34,7 +34,7 @@ proc sweep_file {name indices base sign {change {}}} {
     set path [file join $::scratch $name.dat]
     set f [open $path w]
     foreach k $indices {
-        set g [lindex $::grid $k]
+        set g [grid_voltage $k]
         set v [expr {$base + $sign * $g}]
         set i [current $g]
         set row [dict create pad $v vpad $i vss [expr {0.7 * $i}] \
@@ -54,6 +54,18 @@ proc sweep_file {name indices base sign {change {}}} {
     }
     close $f
     return $path
+}
+
+# Grid voltage at a sweep index, between grid points as the index's PWL
+# maps it
+proc grid_voltage {index} {
+    set k [expr {int(floor($index))}]
+    if {$k >= [llength $::grid] - 1} {
+        return [lindex $::grid end]
+    }
+    set a [lindex $::grid $k]
+    set b [lindex $::grid [expr {$k + 1}]]
+    return [expr {$a + ($b - $a) * ($index - $k)}]
 }
 
 # Write a matching pair of up and down sweeps
@@ -83,24 +95,32 @@ test iv-1.3 {a sweep checked against the other rail fails} -body {
     ::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1
 } -returnCodes error -match glob -result {*PAD at 3.3 V where the grid puts it at 0 V}
 
-test iv-1.4 {rails that return a tenth of the bound less than PAD takes pass} -body {
-    # At 1.0 V: 10 mA into PAD, bound 0.5 mA, so the limit is 50 uA
-    lassign [sweep_pair within 0.0 1 {4 {vss 0.006951}}] up down
-    ::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1
+test iv-1.4 {rails within the sum of the four currents' tolerances pass} -body {
+    # At 1.0 V: 10 mA into PAD, 7 mA less d out of the grounds, 3 mA out
+    # of VDDIO; the limit is 3e-3 (20 mA - d) + 4 pA, so d may reach 59.82 uA
+    lassign [sweep_pair within 0.0 1 {4 {vss 0.0069402}}] up down
+    ::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1 3e-3 1e-12
     expr 1
 } -result 1
 
-test iv-1.5 {rails that return just past a tenth of the bound fail, at a large and a small current} -body {
-    # 10 mA at 1 V: limit 50 uA; no current at 0 V: limit 20 uA
-    lassign [sweep_pair past 0.0 1 {4 {vss 0.006949}}] up down
-    set large [catch {::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1} message]
-    lassign [sweep_pair small 0.0 1 {2 {vss 0.000021}}] up down
-    set small [catch {::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1} other]
-    lassign [sweep_pair small_within 0.0 1 {2 {vss 0.000019}}] up down
-    set within [catch {::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1}]
+test iv-1.5 {rails just past the tolerances fail, at a large current and at none} -body {
+    lassign [sweep_pair past 0.0 1 {4 {vss 0.0069401}}] up down
+    set large [catch {::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1 3e-3 1e-12} message]
+    # No current at 0 V: the limit is 4 pA and a little
+    lassign [sweep_pair small 0.0 1 {2 {vss 5e-12}}] up down
+    set small [catch {::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1 3e-3 1e-12} other]
+    lassign [sweep_pair small_within 0.0 1 {2 {vss 3e-12}}] up down
+    set within [catch {::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1 3e-3 1e-12}]
     list $large [string match {*at PAD 1 V the rails return*} $message] $small \
         [string match {*at PAD 0 V the rails return*} $other] $within
 } -result {1 1 1 1 0}
+
+test iv-1.11 {the currents of a transient operating point miss the rails' limit} -body {
+    # A point that ngspice took from its transient operating point, the
+    # disabled pad at p = +1, 2.97 V, 1.60 V, -40 C and 1.17 V: 1.41 uA of
+    # the signal inputs' charging current is missing, the limit is 0.94 uA
+    ::ucpadmod::measure::iv_rails point 1.17 4.087086e-07 9.718151e-05 -1.57604e-04 5.942257e-05 3e-3 1e-12
+} -returnCodes error -match glob -result {point: at PAD 1.17 V the rails return *1.41e-06 A apart where the solver's tolerances allow 9.44e-07 A}
 
 test iv-1.6 {a sweep that stops early fails} -setup {
     set saved $::grid
@@ -111,13 +131,40 @@ test iv-1.6 {a sweep that stops early fails} -setup {
     ::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1
 } -cleanup {
     set ::grid $saved
-} -returnCodes error -match glob -result {*3 sweep points, expected 4}
+} -returnCodes error -match glob -result {*short_up.dat: the sweep ends before grid point 6}
 
 test iv-1.7 {a sweep with a point out of order fails} -body {
     set up [sweep_file order_up {2 4 3} 0.0 1]
     set down [sweep_file order_down {2 1 0} 0.0 1]
     ::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1
-} -returnCodes error -match glob -result {*sweep index 4.0* where 3 was expected}
+} -returnCodes error -match glob -result {*order_up.dat: grid point 4 where 3 was expected}
+
+test iv-1.12 {a sweep in sub-steps keeps exactly the grid points} -body {
+    set up [sweep_file sub_up {2 2.25 2.5 2.75 3 3.25 3.5 3.75 4} 0.0 1]
+    set down [sweep_file sub_down {2 1.75 1.5 1.25 1 0.75 0.5 0.25 0} 0.0 1]
+    set sweep [::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1]
+    list [lmap v [dict get $sweep pad] {format %.4g $v}] [llength [dict get $sweep up_pad]]
+} -result {{-1 -0.5 0 0.5 1} 9}
+
+test iv-1.13 {sub-steps that miss a grid point fail} -body {
+    set up [sweep_file miss_up {2 2.3 2.6 2.9 3.2 3.5 3.8 4} 0.0 1]
+    set down [sweep_file miss_down {2 1.5 1 0.5 0} 0.0 1]
+    ::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1
+} -returnCodes error -match glob -result {*miss_up.dat: grid point 4 where 3 was expected}
+
+test iv-1.14 {a sweep whose index steps back fails} -body {
+    set up [sweep_file back_up {2 2.5 2.25 3 4} 0.0 1]
+    set down [sweep_file back_down {2 1 0} 0.0 1]
+    ::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1
+} -returnCodes error -match glob -result {*back_up.dat: sweep index 2.25* does not move on from 2.5*}
+
+test iv-1.15 {a truncated line fails} -body {
+    lassign [sweep_pair truncated] up down
+    set f [open $down a]
+    puts $f " 0.00000000e+00 -1.0"
+    close $f
+    ::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1
+} -returnCodes error -match glob -result {*truncated_down.dat:4: expected 12 numbers, found 2}
 
 test iv-1.8 {a garbled number fails} -body {
     lassign [sweep_pair garbled 0.0 1 {3 {vss 1.5e-3x}}] up down
@@ -155,34 +202,159 @@ test iv-2.4 {a garbled current fails} -body {
     ::ucpadmod::measure::iv_cross_check 0.05 {}
 } -returnCodes error -match glob -result {I-V cross-check needs two numbers*}
 
-test iv-3.1 {a rising threshold is interpolated between two points} -body {
-    # IN goes from 0.2 to 1.4 V between PAD 1.0 and 1.25 V; 0.9 V lies at
-    # (0.9 - 0.2) / 1.2 of the step, so PAD is 1.0 + 0.25 * 0.58333 = 1.14583 V
-    format %.5f [::ucpadmod::measure::iv_threshold {0.5 1.0 1.25 1.5} {0.0 0.2 1.4 1.8} 0.9 rise]
-} -result 1.14583
+# Ramp of PAD from 0 to 2.7 V in 15 steps of 0.18 V and back, one step a
+# microsecond, whose IN switches high between 1.80 and 1.98 V and low
+# between 1.44 and 1.26 V
+proc ramp {{in_up {}} {in_down {}}} {
+    set time {}
+    set pad {}
+    set in {}
+    for {set k 0} {$k <= 30} {incr k} {
+        set v [expr {0.18 * ($k <= 15 ? $k : 30 - $k)}]
+        lappend time [expr {1e-6 * $k}]
+        lappend pad $v
+        if {$k <= 15} {
+            lappend in [expr {$v > 1.9 ? 1.8 : 0.0}]
+        } else {
+            lappend in [expr {$v > 1.35 ? 1.8 : 0.0}]
+        }
+    }
+    return [list $time $pad $in]
+}
 
-test iv-3.2 {a falling threshold in the order simulated} -body {
-    format %.5f [::ucpadmod::measure::iv_threshold {1.5 1.25 1.0 0.5} {1.8 1.4 0.2 0.0} 0.9 fall]
-} -result 1.14583
+test iv-3.1 {thresholds of a ramp are interpolated where IN passes its level, up and down} -body {
+    # Up: IN from 0 to 1.8 V between PAD 1.80 and 1.98 V, half of VCCD at
+    # the middle, 1.89 V; down: between 1.44 and 1.26 V, 1.35 V
+    lassign [ramp] time pad in
+    lmap v [::ucpadmod::measure::ramp_thresholds $time $pad $in 0.9] {format %.4f $v}
+} -result {1.8900 1.3500}
 
-test iv-3.3 {a sweep that ends on the wrong side of the level fails} -body {
-    ::ucpadmod::measure::iv_threshold {0.5 1.0 1.25 1.5} {0.0 0.2 1.4 1.8} 0.9 fall
-} -returnCodes error -result {IN ends above 0.9 V, not below it}
+test iv-3.2 {a ramp on which IN never switches back fails} -body {
+    lassign [ramp] time pad in
+    set in [lreplace $in 16 end {*}[lrepeat 15 1.8]]
+    ::ucpadmod::measure::ramp_thresholds $time $pad $in 0.9
+} -returnCodes error -match glob -result {IN on the ramp down: waveform never crosses 0.9 (fall)*}
 
-test iv-3.4 {IN past the level over the whole sweep fails} -body {
-    ::ucpadmod::measure::iv_threshold {0.5 1.0 1.5} {1.7 1.8 1.8} 0.9 rise
-} -returnCodes error -result {IN is above 0.9 V over the whole sweep}
+test iv-3.3 {a ramp on which IN switches twice on the way up fails} -body {
+    lassign [ramp] time pad in
+    set in [lreplace $in 3 4 1.8 0.0]
+    ::ucpadmod::measure::ramp_thresholds $time $pad $in 0.9
+} -returnCodes error -match glob -result {IN on the ramp up: waveform crosses 0.9 back against the rise edge*}
 
-test iv-3.5 {IN that crosses back takes the last crossing, rising and falling} -body {
-    # Rising: up at 0.75 V, down at 1.25 V, up for good between 1.5 and
-    # 2.0 V at (0.9 - 0.0) / 1.8 of the step, 1.75 V; falling the other way
-    list [::ucpadmod::measure::iv_threshold {0.5 1.0 1.5 2.0} {0.0 1.8 0.0 1.8} 0.9 rise] \
-        [::ucpadmod::measure::iv_threshold {2.0 1.5 1.0 0.5} {1.8 0.0 1.8 0.0} 0.9 fall]
-} -result {1.75 0.75}
+test iv-3.4 {a ramp that does not come back down fails} -body {
+    lassign [ramp] time pad in
+    ::ucpadmod::measure::ramp_thresholds [lrange $time 0 15] [lrange $pad 0 15] [lrange $in 0 15] 0.9
+} -returnCodes error -result {PAD does not rise and fall back in the ramp}
 
-test iv-3.6 {lists of unequal length fail} -body {
-    ::ucpadmod::measure::iv_threshold {0.5 1.0 1.5} {0.0 1.8} 0.9 rise
-} -returnCodes error -result {a threshold needs two equal lists of two points or more}
+test iv-3.5 {lists of unequal length fail} -body {
+    lassign [ramp] time pad in
+    ::ucpadmod::measure::ramp_thresholds $time $pad [lrange $in 1 end] 0.9
+} -returnCodes error -result {a ramp needs three equal lists of three points or more}
+
+test iv-3.6 {a sweep on the receiver's branch passes, and counts the points judged} -body {
+    # Up against Vinh 1.89 V with a margin of 10 mV: 1.885 V is not judged
+    ::ucpadmod::measure::iv_branch {0.0 1.0 1.8 1.885 2.0 3.0} {0.0 0.0 0.0 1.8 1.8 1.8} 1.89 0.9 0.01
+} -result 5
+
+test iv-3.7 {a sweep that left the branch fails, on either side of the threshold} -body {
+    # Below Vinh but high, as a sweep that jumped early reads; above Vinl
+    # but low, as one that fell early reads
+    list [catch {::ucpadmod::measure::iv_branch {1.0 1.8 2.0} {0.0 1.8 1.8} 1.89 0.9 0.01} a] $a \
+        [catch {::ucpadmod::measure::iv_branch {3.0 1.4 1.0} {1.8 0.0 0.0} 1.35 0.9 0.01} b] $b
+} -result {1 {IN at 1.8 V with PAD at 1.8 V, on the other side of 0.9 V from PAD's threshold 1.89 V} 1 {IN at 0 V with PAD at 1.4 V, on the other side of 0.9 V from PAD's threshold 1.35 V}}
+
+test iv-3.8 {a point just outside the margin is judged, one just inside is not} -body {
+    list [catch {::ucpadmod::measure::iv_branch {1.8799} {1.8} 1.89 0.9 0.01}] \
+        [::ucpadmod::measure::iv_branch {1.8801} {1.8} 1.89 0.9 0.01]
+} -result {1 0}
+
+test iv-3.9 {a garbled branch input fails} -body {
+    list [catch {::ucpadmod::measure::iv_branch {1.0 x} {0.0 0.0} 1.89 0.9 0.01} a] $a \
+        [catch {::ucpadmod::measure::iv_branch {1.0} {} 1.89 0.9 0.01} b] $b
+} -result {1 {a branch check needs numbers, got 'x' and '0.0'} 1 {a branch check needs two equal lists}}
+
+# One I-V job against VSSIO on a grid of six voltages, written as its
+# deck's files: 100 ohm pull-down, a receiver that draws 1 mA from VDDIO
+# to the grounds while IN is low above 0.5 V, IN switching at 1.8 V going
+# up and at 1.2 V going down, and a log. change may hold: log (extra log
+# text), early (IN high from this PAD voltage up in the disabled sweep),
+# ramp_end (the ramp file's last time).
+proc iv_job {name {change {}}} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    set run [file join $folder iv_g1_c0_vssio]
+    file mkdir $run
+    set grid {-1.0 0.0 1.0 2.0 2.7 3.3}
+    set corner {process 0 vddio 3.3 vccd 1.8 temp 25}
+    set early [expr {[dict exists $change early] ? [dict get $change early] : 1.8}]
+    set f [open [file join $folder manifest.tcl] w]
+    puts $f [list job [dict create name iv_g1_c0_vssio kind iv rail vssio grid $grid corners [list $corner]]]
+    close $f
+
+    # Sweeps up and down from 0 V in quarter steps of the index
+    foreach state {drive off} {
+        foreach part {up down} indices {{1 1.25 1.5 1.75 2 2.25 2.5 2.75 3 3.25 3.5 3.75 4 4.25 4.5 4.75 5}
+                {1 0.75 0.5 0.25 0}} {
+            set f [open [file join $run iv0_${state}_$part.dat] w]
+            foreach i $indices {
+                set k [expr {int(floor($i))}]
+                set v [expr {$k >= 5 ? 3.3 : [lindex $grid $k] + ([lindex $grid [expr {$k + 1}]] - [lindex $grid $k]) * ($i - $k)}]
+                set high [expr {$v >= $early}]
+                set receiver [expr {$v > 0.5 && !$high ? 1e-3 : 0.0}]
+                set pin [expr {$state eq "drive" ? $v / 100.0 : 0.0}]
+                set row [list $v $pin [expr {$pin + $receiver}] [expr {-$receiver}] 0.0 [expr {$high ? 1.8 : 0.0}]]
+                puts $f [join [lmap value $row {format "%.8e %.8e" $i $value}] "  "]
+            }
+            close $f
+        }
+    }
+
+    # Ramp from 0 to 2.7 V in 15 us and back
+    set end [expr {[dict exists $change ramp_end] ? [dict get $change ramp_end] : 3e-5}]
+    set f [open [file join $run iv0_ramp.dat] w]
+    for {set k 0} {$k <= 60} {incr k} {
+        set t [expr {0.5e-6 * $k}]
+        if {$t > $end * (1 + 1e-9)} {
+            break
+        }
+        set v [expr {1.8e5 * ($k <= 30 ? $t : 3e-5 - $t)}]
+        set in [expr {($k <= 30 && $v > 1.8) || ($k > 30 && $v > 1.2) ? 1.8 : 0.0}]
+        puts $f [format "%.8e %.8e %.8e %.8e" $t $v $t $in]
+    }
+    close $f
+    set f [open [file join $run ngspice.log] w]
+    puts $f "ucpadmod_op_current = 1.000000e-02"
+    puts $f "ucpadmod_cap_drive = 1.850000e-12"
+    puts $f "ucpadmod_cap_off = 1.970000e-12"
+    if {[dict exists $change log]} {
+        puts $f [dict get $change log]
+    }
+    puts $f "ucpadmod done 0"
+    close $f
+    return $folder
+}
+
+test iv-6.1 {an I-V job gives its tables, the ramp's thresholds and PAD's capacitances} -body {
+    set entries [dict get [::ucpadmod::characterise::collect [iv_job clean]] p+0.00_v3.30_c1.800_t+25.0 entries]
+    # The ramp's points lie 90 mV apart: IN passes 0.9 V halfway between
+    # PAD 1.80 and 1.89 V going up, and between 1.26 and 1.17 V going down
+    lmap key {iv.pulldown.2 iv.gnd_clamp.2 iv.gnd_clamp.3 input.vinh input.vinl cap_ac.drive_low cap_ac.off_low} {
+        format %.4g [dict get $entries $key]
+    }
+} -result {0.01 0.001 0 1.845 1.215 1.85 1.97}
+
+test iv-6.2 {a job whose log shows ngspice's transient operating point fails} -body {
+    ::ucpadmod::characterise::collect [iv_job optran {log {Note: Transient op started}}]
+} -returnCodes error -match glob -result {*iv_g1_c0_vssio*transient operating point, which is no DC solution}
+
+test iv-6.3 {a disabled sweep that left the receiver's branch fails} -body {
+    # IN high from 1.0 V up in the sweeps, where the ramp switches at 1.8 V
+    ::ucpadmod::characterise::collect [iv_job early {early 1.0}]
+} -returnCodes error -match glob -result {*corner p+0.00_v3.30_c1.800_t+25.0: the disabled sweep up against vssio left the receiver's branch: IN at 1.8 V with PAD at 1 V*}
+
+test iv-6.4 {a ramp that ends early fails} -body {
+    ::ucpadmod::characterise::collect [iv_job short {ramp_end 2.5e-5}]
+} -returnCodes error -match glob -result {*iv0_ramp.dat: ends at 2.50000000e-05 s before the stop time 3e-05 s}
 
 test iv-4.1 {the sweep index of a voltage between grid points, in the first and last intervals} -body {
     set grid {-1.0 0.0 0.5 2.0}

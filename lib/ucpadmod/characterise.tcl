@@ -230,17 +230,38 @@ proc ::ucpadmod::characterise::Deck {pad ports template folder name chunk models
     return [list $name $run "ngspice -b deck.sp > ngspice.log 2>&1"]
 }
 
-# Solver options of the I-V sweeps. reltol 3e-3 halved the time of the
+# Solver tolerances of the I-V sweeps. reltol 3e-3 halved the time of the
 # sweeps against VDDIO and moved no entry by a thousandth of a tenth of
-# its bound (doc/runs/ivsweep.tcl, method document, section I-V tables).
-proc ::ucpadmod::characterise::iv_options {} {
-    return "reltol=3e-3"
+# its bound (doc/runs/ivsweep.tcl, method document, section I-V tables);
+# abstol is ngspice's own default, written out because the rails' check
+# takes its limit from it
+proc ::ucpadmod::characterise::iv_tolerances {} {
+    return {reltol 3e-3 abstol 1e-12}
 }
 
-# PAD window of the finer sweep through the input thresholds, in V, and
-# its step in grid intervals
-proc ::ucpadmod::characterise::iv_fine {} {
-    return {0.4 2.6 0.2}
+proc ::ucpadmod::characterise::iv_options {} {
+    set tolerances [iv_tolerances]
+    return "reltol=[dict get $tolerances reltol] abstol=[dict get $tolerances abstol]"
+}
+
+# Compatibility mode of the I-V decks: the Spectre mode, which bins the
+# kit's transistors as the HSPICE mode does, because the HSPICE mode solves
+# every DC sweep point from scratch and falls back on a transient at the
+# cold corners
+proc ::ucpadmod::characterise::iv_behaviour {} {
+    return spe
+}
+
+# Sub-step of the sweep index: a power of two, so that the index lands on
+# every grid point exactly
+proc ::ucpadmod::characterise::iv_step {} {
+    return 0.25
+}
+
+# Slow ramp of the disabled pad against VSSIO for the input thresholds:
+# its top grid voltage, its slew in V/s and its largest time step
+proc ::ucpadmod::characterise::iv_ramp {} {
+    return {top 2.7 rate 1.8e5 tmax 2e-8}
 }
 
 # Fractional index of a voltage in an ascending grid, as the sweep
@@ -265,8 +286,35 @@ proc ::ucpadmod::characterise::iv_op_voltage {} {
     return 1.0
 }
 
+# Time and index points of the slow ramp, PAD at a fixed slew from the
+# grid's 0 V up to the ramp's top grid voltage and back, and its end time
+proc ::ucpadmod::characterise::ramp_points {grid} {
+    set ramp [iv_ramp]
+    set zero [lsearch -exact -real $grid 0.0]
+    set top [lsearch -exact -real $grid [dict get $ramp top]]
+    if {$zero < 0 || $top <= $zero} {
+        error "the I-V grid lacks 0 V or the ramp's top [dict get $ramp top] V above it"
+    }
+    set path {}
+    for {set k $zero} {$k <= $top} {incr k} {
+        lappend path $k
+    }
+    for {set k [expr {$top - 1}]} {$k >= $zero} {incr k -1} {
+        lappend path $k
+    }
+    set t 0.0
+    set points [list 0 $zero]
+    foreach a [lrange $path 0 end-1] b [lrange $path 1 end] {
+        set t [expr {$t + abs([lindex $grid $b] - [lindex $grid $a]) / [dict get $ramp rate]}]
+        lappend points [format %.9g $t] $b
+    }
+    return [list $points [format %.9g $t]]
+}
+
 # Deck of the I-V sweeps of one corner against one rail: the output
-# driving low against VSSIO or high against VDDIO, then disabled
+# driving low against VSSIO or high against VDDIO, then disabled; the job
+# against VSSIO also ramps the disabled pad slowly through the input
+# thresholds
 proc ::ucpadmod::characterise::IvDeck {pad ports mode folder name corner models netlist grid rail} {
     variable root
     if {[llength $grid] < 3} {
@@ -285,29 +333,30 @@ proc ::ucpadmod::characterise::IvDeck {pad ports mode folder name corner models 
     }
     set run [file join $folder $name]
     file mkdir $run
-    ::ucpadmod::decks::spiceinit $run
+    ::ucpadmod::decks::spiceinit $run [iv_behaviour]
     lassign [::ucpadmod::decks::corner_fields [list $corner] "" "iv"] direction fields
-    # Sweep PAD up through the window against VSSIO, down against VDDIO
-    lassign [iv_fine] low high step
-    set vddio [dict get $corner vddio]
-    if {$rail eq "vddio"} {
-        lassign [list [expr {$vddio - $high}] [expr {$vddio - $low}]] low high
-    }
-    set fine [list [grid_index $grid $low] [grid_index $grid $high] $step]
     set fields [lmap item $fields {
         dict set item WAVE iv0
         dict set item OUT_LEVEL [expr {$rail eq "vddio" ? [dict get $corner vccd] : 0}]
-        dict set item FINE_START [lindex $fine 0]
-        dict set item FINE_STOP [lindex $fine 1]
-        dict set item FINE_STEP [lindex $fine 2]
     }]
+
+    # Ramp against VSSIO only, up and down in one transient
+    set source ""
+    set ramp ""
+    if {$rail eq "vssio"} {
+        lassign [ramp_points $grid] path stop
+        set source [::ucpadmod::decks::Fold "+ pwl([join $path])"]
+        set ramp [join [list "* Ramp the disabled pad slowly from 0 V through the input thresholds and back" \
+            "tran 10n $stop 0 [dict get [iv_ramp] tmax]" "wrdata iv0_ramp.dat v(pad) v(in)"] \n]
+    }
     set signals [::ucpadmod::decks::mode_signals $pad $mode 1]
     dict set signals OE_N oen
     set common [dict create MODELS ".lib \"$models\" $direction" NETLIST $netlist \
         VDDIO [dict get $corner vddio] VCCD [dict get $corner vccd] \
         REFERENCE [expr {$rail eq "vddio" ? "v(vddio) - " : ""}] \
-        GRID [join $points ", "] OPTIONS [iv_options] \
+        GRID [join $points ", "] OPTIONS [iv_options] STEP [iv_step] \
         ZERO $zero LAST [expr {[llength $grid] - 1}] OP_INDEX $op \
+        RAMP_SOURCE $source RAMP $ramp \
         INSTANCE [::ucpadmod::decks::instance $pad $signals $ports vss]]
     set text [::ucpadmod::decks::fill [file join $root decks iv.sp] $common $fields]
     set f [open [file join $run deck.sp] w]
@@ -353,6 +402,7 @@ proc ::ucpadmod::characterise::manifest {folder} {
 # Measure every job of a run folder into table entries per corner
 proc ::ucpadmod::characterise::collect {folder {skip {}}} {
     set results [dict create]
+    set branches [dict create]
     set failures {}
     foreach job [manifest $folder] {
         set name [dict get $job name]
@@ -371,7 +421,7 @@ proc ::ucpadmod::characterise::collect {folder {skip {}}} {
             continue
         }
         if {[dict get $job kind] eq "iv"} {
-            if {[catch {CollectIv results $job $run} message]} {
+            if {[catch {CollectIv results branches $job $run} message]} {
                 lappend failures "[Locate $job $log]: $message"
             }
             continue
@@ -426,6 +476,14 @@ proc ::ucpadmod::characterise::collect {folder {skip {}}} {
         }
     }
 
+    # Check every disabled sweep against the receiver's thresholds of its
+    # corner, from the ramp of the corner's job against VSSIO
+    dict for {id sweeps} $branches {
+        if {[catch {Branches $id [dict get $results $id] $sweeps} message]} {
+            lappend failures "corner $id: $message"
+        }
+    }
+
     # Name every run that failed, and give no result for any
     if {[llength $failures]} {
         error "[llength $failures] job(s) failed:\n[join $failures \n]"
@@ -434,15 +492,22 @@ proc ::ucpadmod::characterise::collect {folder {skip {}}} {
 }
 
 # Table entries of one I-V job, with the checks of its operating point
-# and its capacitances with the driver on and off
-proc ::ucpadmod::characterise::CollectIv {var job run} {
-    upvar 1 $var results
+# and its capacitances with the driver on and off; the PAD and IN of its
+# disabled sweeps go into branches for the check of the receiver's branch
+proc ::ucpadmod::characterise::CollectIv {var branch_var job run} {
+    upvar 1 $var results $branch_var branches
     set corner [lindex [dict get $job corners] 0]
     set id [corner_id $corner]
     set grid [dict get $job grid]
     set rail [dict get $job rail]
-    lassign [IvTables $run $grid $rail $corner] entries sweeps
     set log [file join $run ngspice.log]
+
+    # Refuse a sweep point from the transient operating point, which ngspice
+    # takes when gmin and source stepping fail, and which is no DC solution
+    if {[regexp {Transient op started} [::ucpadmod::measure::ReadLog $log]]} {
+        error "an operating point came from ngspice's transient operating point, which is no DC solution"
+    }
+    lassign [IvTables $run $grid $rail $corner] entries sweeps
 
     # Check the driving sweep against its operating point
     set op [::ucpadmod::measure::meas_values $log ucpadmod_op_current]
@@ -469,20 +534,56 @@ proc ::ucpadmod::characterise::CollectIv {var job run} {
     dict for {key value} $entries {
         dict set results $id entries $key $value
     }
+
+    # Keep the disabled sweeps with the direction that PAD moves in each:
+    # the index rises with PAD against VSSIO and falls with it against VDDIO
+    set off [dict get $sweeps off]
+    foreach part {up down} {
+        set rising [expr {($part eq "up") == ($rail eq "vssio")}]
+        dict lappend branches $id [list $rail $part [expr {$rising ? "rise" : "fall"}] \
+            [dict get $off ${part}_pad] [dict get $off ${part}_in]]
+    }
+}
+
+# Margin of the branch check around a threshold, in V
+proc ::ucpadmod::characterise::branch_margin {} {
+    return 0.01
+}
+
+# Check a corner's disabled sweeps against its thresholds: a sweep on which
+# PAD rises against Vinh, one on which it falls against Vinl
+proc ::ucpadmod::characterise::Branches {id item sweeps} {
+    set entries [dict get $item entries]
+    foreach key {input.vinh input.vinl} {
+        if {![dict exists $entries $key]} {
+            error "no $key from the ramp of the job against VSSIO, so the disabled sweeps' branch is not checked"
+        }
+    }
+    set level [expr {0.5 * [dict get $item corner vccd]}]
+    foreach sweep $sweeps {
+        lassign $sweep rail part direction pad in
+        set threshold [dict get $entries [expr {$direction eq "rise" ? "input.vinh" : "input.vinl"}]]
+        if {[catch {::ucpadmod::measure::iv_branch $pad $in $threshold $level [branch_margin]} message]} {
+            error "the disabled sweep $part against $rail left the receiver's branch: $message"
+        }
+    }
 }
 
 # Table entries of one I-V run folder: the driver's table with the clamp
 # current of the disabled sweep taken off, the clamp table of the rail
-# from the current that the disabled pad returns through that rail, and
-# the input threshold. Returns the entries and the two parsed sweeps.
+# from the current that the disabled pad returns through that rail, and,
+# against VSSIO, the input thresholds of the slow ramp. Returns the entries
+# and the two parsed sweeps.
 proc ::ucpadmod::characterise::IvTables {run grid rail corner} {
     set vddio [dict get $corner vddio]
     set vccd [dict get $corner vccd]
+    set tolerances [iv_tolerances]
     set sweeps [dict create]
     foreach state {drive off} {
         dict set sweeps $state [::ucpadmod::measure::iv_sweep \
             [file join $run iv0_${state}_up.dat] [file join $run iv0_${state}_down.dat] \
-            $grid [expr {$rail eq "vddio" ? $vddio : 0.0}] [expr {$rail eq "vddio" ? -1 : 1}]]
+            $grid [expr {$rail eq "vddio" ? $vddio : 0.0}] [expr {$rail eq "vddio" ? -1 : 1}] \
+            [dict get $tolerances reltol] [dict get $tolerances abstol]]
     }
 
     # Driver and clamp tables of the rail
@@ -496,14 +597,13 @@ proc ::ucpadmod::characterise::IvTables {run grid rail corner} {
         incr k
     }
 
-    # Take the input thresholds from the finer sweep: Vinh where IN rises
-    # to a valid high (90 % of VCCD) as PAD rises against VSSIO, and Vinl
-    # where IN falls to a valid low (10 %) as PAD falls against VDDIO
-    lassign [::ucpadmod::measure::read_wrdata [file join $run iv0_fine.dat] 2] index pad in
+    # Take Vinh and Vinl where IN passes half of VCCD on the ramp up and down
     if {$rail eq "vssio"} {
-        dict set entries input.vinh [::ucpadmod::measure::iv_threshold $pad $in [expr {0.9 * $vccd}] rise]
-    } else {
-        dict set entries input.vinl [::ucpadmod::measure::iv_threshold $pad $in [expr {0.1 * $vccd}] fall]
+        lassign [ramp_points $grid] path stop
+        lassign [::ucpadmod::measure::read_wrdata [file join $run iv0_ramp.dat] 2 $stop] time pad in
+        lassign [::ucpadmod::measure::ramp_thresholds $time $pad $in [expr {0.5 * $vccd}]] vinh vinl
+        dict set entries input.vinh $vinh
+        dict set entries input.vinl $vinl
     }
     return [list $entries $sweeps]
 }

@@ -222,11 +222,19 @@ proc ::ucpadmod::decks::models {pad} {
     return $path
 }
 
-# Settings that ngspice needs before it reads the kit's models
-proc ::ucpadmod::decks::spiceinit {folder} {
+# Settings that ngspice needs before it reads the kit's models. Both
+# compatibility modes bin the kit's transistors by the half-open rule,
+# min <= W < max, where ngspice without one takes the first bin whose
+# closed range holds W, and so another bin for a transistor on a bin edge.
+# The HSPICE mode (hsa) also solves every DC sweep point from scratch; the
+# Spectre mode (spe) starts each from the last.
+proc ::ucpadmod::decks::spiceinit {folder {behaviour hsa}} {
+    if {$behaviour ni {hsa spe}} {
+        error "compatibility mode '$behaviour' is neither hsa nor spe"
+    }
     file mkdir $folder
     set f [open [file join $folder .spiceinit] w]
-    puts $f "set ngbehavior=hsa"
+    puts $f "set ngbehavior=$behaviour"
     puts $f "set ng_nomodcheck"
     close $f
 }

@@ -259,62 +259,75 @@ proc ::ucpadmod::measure::cross_check_first {measured meas} {
 }
 
 # One I-V sweep on a grid from its two wrdata files, the up sweep from the
-# grid's 0 V to its last point and the down sweep back to its first. PAD
-# must sit at base + sign times each grid voltage, and the second column
-# is the current of the sense source into PAD. Returns per grid point
-# the PAD voltage, the current into PAD, the current returned through the
-# grounds and through the supplies, and IN, and the up sweep's PAD and IN
-# in the order simulated.
-proc ::ucpadmod::measure::iv_sweep {up down grid base sign} {
+# grid's 0 V to its last point and the down sweep back to its first, each
+# in sub-steps of the index that land on every grid point. PAD must sit at
+# base + sign times each grid voltage, and the second column is the
+# current of the sense source into PAD. Returns per grid point the PAD
+# voltage, the current into PAD, the current returned through the grounds
+# and through the supplies, and IN, and each sweep's PAD and IN at every
+# point in the order simulated.
+proc ::ucpadmod::measure::iv_sweep {up down grid base sign {reltol 3e-3} {abstol 1e-12}} {
     set zero [lsearch -exact -real $grid 0.0]
     if {$zero < 0} {
         error "the I-V grid lacks 0 V"
     }
     set last [expr {[llength $grid] - 1}]
     set rows [dict create]
-    foreach path [list $up $down] from [list $zero $zero] to [list $last 0] {
+    set result [dict create]
+    foreach path [list $up $down] part {up down} from [list $zero $zero] to [list $last 0] {
         set data [read_wrdata $path 6]
         lassign $data index pad current ground vddio vccd in
         set step [expr {$to >= $from ? 1 : -1}]
-        set expected [expr {abs($to - $from) + 1}]
-        if {[llength $index] != $expected} {
-            error "$path: [llength $index] sweep points, expected $expected"
-        }
         set k $from
+        set previous ""
         foreach i $index v $pad j $current g $ground a $vddio b $vccd n $in {
-            if {abs($i - $k) > 1e-6} {
-                error "$path: sweep index $i where $k was expected"
+            if {$previous ne "" && ($i - $previous) * $step <= 0} {
+                error "$path: sweep index $i does not move on from $previous"
+            }
+            set previous $i
+            iv_rails $path $v $j $g $a $b $reltol $abstol
+
+            # Keep the points on the grid, each once and in order
+            if {abs($i - round($i)) > 1e-6} {
+                continue
+            }
+            if {round($i) != $k} {
+                error "$path: grid point [expr {round($i)}] where $k was expected"
             }
             set target [expr {$base + $sign * [lindex $grid $k]}]
             if {abs($v - $target) > 1e-6} {
                 error [format "%s: PAD at %.6g V where the grid puts it at %.6g V" $path $v $target]
             }
-
-            # Check that the rails return the current that enters PAD, to a
-            # tenth of the entry's bound (5 % or 0.2 mA), so that splitting
-            # the current by rail moves no entry further; the sense source's
-            # current flows from its positive node into PAD
-            set pin [expr {double($j)}]
-            set returned [expr {$g + $a + $b}]
-            if {abs($pin - $returned) > 0.1 * max(0.05 * abs($pin), 2e-4)} {
-                error [format "%s: at PAD %.4g V the rails return %.6g A of the %.6g A into PAD" \
-                    $path $v $returned $pin]
-            }
-            dict set rows $k [list $v $pin $g [expr {$a + $b}] $n]
+            dict set rows $k [list $v [expr {double($j)}] $g [expr {$a + $b}] $n]
             incr k $step
         }
-        if {$path eq $up} {
-            set up_pad $pad
-            set up_in $in
+        if {$k != $to + $step} {
+            error "$path: the sweep ends before grid point $k"
         }
+        dict set result ${part}_pad $pad
+        dict set result ${part}_in $in
     }
-    set result [dict create up_pad $up_pad up_in $up_in]
     foreach name {pad pin vss supplies in} column {0 1 2 3 4} {
         dict set result $name [lmap k [lsort -integer [dict keys $rows]] {
             lindex [dict get $rows $k] $column
         }]
     }
     return $result
+}
+
+# Check that the rails return the current that enters PAD. The sense
+# source's current flows from its positive node into PAD. Each of the four
+# currents is converged to reltol of itself plus abstol, so their sum may
+# miss by no more than the sum of those tolerances. A point that the
+# transient operating point gave misses by the charge still flowing into
+# the signal inputs, which return it to ground outside the rails' sources.
+proc ::ucpadmod::measure::iv_rails {path v pin ground vddio vccd reltol abstol} {
+    set returned [expr {$ground + $vddio + $vccd}]
+    set limit [expr {$reltol * (abs($pin) + abs($ground) + abs($vddio) + abs($vccd)) + 4 * $abstol}]
+    if {abs($pin - $returned) > $limit} {
+        error [format "%s: at PAD %.4g V the rails return %.6g A of the %.6g A into PAD, %.3g A apart where the solver's tolerances allow %.3g A" \
+            $path $v $returned $pin [expr {abs($pin - $returned)}] $limit]
+    }
 }
 
 # Compare the current of a sweep point with an operating point at the
@@ -329,33 +342,54 @@ proc ::ucpadmod::measure::iv_cross_check {swept op {absolute 1e-6} {relative 1e-
     return [expr {abs($swept - $op)}]
 }
 
-# PAD voltage beyond which IN stays past a level to the end of a sweep,
-# in the order simulated: for rise, the last crossing up to the level,
-# and for fall, the last crossing down to it, interpolated between the
-# two sweep points. Near its threshold the input buffer has more than one
-# DC solution at some corners, and the sweep can cross the level several
-# times; the last crossing is the voltage beyond which IN is a valid level.
-proc ::ucpadmod::measure::iv_threshold {pad in level direction} {
-    if {$direction ni {rise fall}} {
-        error "direction '$direction' is neither rise nor fall"
+# Input thresholds of a slow ramp of PAD up and back down: the PAD voltage
+# at which IN passes a level on the way up (Vinh) and on the way down
+# (Vinl). IN must pass the level exactly once each way.
+proc ::ucpadmod::measure::ramp_thresholds {time pad in level} {
+    if {[llength $time] != [llength $pad] || [llength $time] != [llength $in] || [llength $time] < 3} {
+        error "a ramp needs three equal lists of three points or more"
     }
-    if {[llength $pad] != [llength $in] || [llength $pad] < 2} {
-        error "a threshold needs two equal lists of two points or more"
+    set top 0
+    for {set j 1} {$j < [llength $pad]} {incr j} {
+        if {[lindex $pad $j] > [lindex $pad $top]} {
+            set top $j
+        }
     }
-    set past [expr {$direction eq "rise" ? "above" : "below"}]
-    set last [lindex $in end]
-    if {($direction eq "rise") != ($last > $level)} {
-        error "IN ends [expr {$direction eq "rise" ? "below" : "above"}] [format %.4g $level] V, not $past it"
+    if {$top == 0 || $top == [llength $pad] - 1} {
+        error "PAD does not rise and fall back in the ramp"
     }
-    for {set i [expr {[llength $pad] - 1}]} {$i >= 1} {incr i -1} {
-        set a [lindex $in [expr {$i - 1}]]
-        set b [lindex $in $i]
-        if {($a > $level) == ($b > $level)} {
+    set t_top [lindex $time $top]
+    if {[catch {crossing $time $in $level rise [lindex $time 0] $t_top} t_up]} {
+        error "IN on the ramp up: $t_up"
+    }
+    if {[catch {crossing $time $in $level fall $t_top [lindex $time end]} t_down]} {
+        error "IN on the ramp down: $t_down"
+    }
+    return [list [value_at $time $pad $t_up] [value_at $time $pad $t_down]]
+}
+
+# Check that a disabled sweep follows the input receiver's branch: IN is
+# above the level wherever PAD is above the branch's threshold (Vinh for a
+# sweep up, Vinl for a sweep down) and below it elsewhere. Points within
+# margin of the threshold are not judged, because the ramp's threshold
+# lags the static switching point. Returns the count of points judged.
+proc ::ucpadmod::measure::iv_branch {pad in threshold level margin} {
+    if {[llength $pad] != [llength $in] || ![llength $pad]} {
+        error "a branch check needs two equal lists"
+    }
+    set judged 0
+    foreach v $pad n $in {
+        if {![string is double -strict $v] || ![string is double -strict $n]} {
+            error "a branch check needs numbers, got '$v' and '$n'"
+        }
+        if {abs($v - $threshold) <= $margin} {
             continue
         }
-        set p [lindex $pad [expr {$i - 1}]]
-        set q [lindex $pad $i]
-        return [expr {$p + ($q - $p) * ($level - $a) / ($b - $a)}]
+        if {($v > $threshold) != ($n > $level)} {
+            error [format "IN at %.4g V with PAD at %.4g V, on the other side of %.4g V from PAD's threshold %.4g V" \
+                $n $v $level $threshold]
+        }
+        incr judged
     }
-    error "IN is $past [format %.4g $level] V over the whole sweep"
+    return $judged
 }

@@ -185,9 +185,9 @@ proc ::ucpadmod::flow::IbisData {pad request model path command commit} {
     lappend notes [list "C_comp is PAD's capacitance with the driver off (charge over a 0 V to" \
         "VDDIO swing), smallest in min and largest in max. PAD's capacitance at 100 MHz" \
         "at its rails, in pF for the typ, min and max corners:"] {*}[lmap line [CcompModes $columns] {list $line}]
-    lappend notes [list "Vinh and Vinl are the PAD voltages beyond which IN stays a valid high" \
-        "(90 % of VCCD) as PAD rises and a valid low (10 %) as it falls, in DC sweeps" \
-        "of the disabled pad at the typical corner."]
+    lappend notes [list "Vinh and Vinl are the PAD voltages at which IN passes half of VCCD on a" \
+        "slow ramp of the disabled pad up and down ([format %.2f [expr {1e-6 * [dict get [::ucpadmod::characterise::iv_ramp] rate]}]] V/us)," \
+        "predicted at the typical corner. The receiver's hysteresis is Vinh - Vinl."]
     lappend notes [list "The V-t waveforms and \[Ramp\] of this model are not written yet."]
     set source {}
     lappend source [list "Written by ucpadmod ($command) at commit $commit."]
@@ -361,43 +361,27 @@ proc ::ucpadmod::flow::heldout_bench {options} {
     if {[info exists ::env(SIGNOFF_NETLIST)]} {
         set netlist [file normalize $::env(SIGNOFF_NETLIST)]
     }
-    set maker [file join build heldout.running]
-    if {[info exists ::env(SIGNOFF_NETLIST)] && [AwaitRuns $maker 5000]} {
-        puts "heldout: waited for the direct runs of make test"
-    }
+    set made [MadeByTest]
     set direct [dict create]
     set reused {}
     foreach i $chosen {
-        set triple [lindex $triples [expr {$i - 1}]]
-        set corners [lmap role {weak typical strong} {dict remove [dict get $triple $role] name}]
-        set key [::sha2::sha256 -hex [join [list \
-            [::ucpadmod::netlist::hash [IncludedNetlist $netlist]] \
-            [::ucpadmod::decks::models $pad] [Read decks/iv.sp] \
-            [::ucpadmod::characterise::iv_options] [::ucpadmod::characterise::iv_fine] \
-            $grid $corners] \n]]
-        set cache [file join build heldout [string range $key 0 15]]
-        set results_file [file join $cache results.tcl]
-        if {[file exists $results_file]} {
+        set plan [HeldoutPlan $pad $i $netlist]
+        set cache [dict get $plan cache]
+        if {[file exists [dict get $plan results_file]]} {
             puts "heldout: reusing the direct runs of triple $i in $cache"
             lappend reused $cache
-            set results [Read $results_file]
+            set results [Read [dict get $plan results_file]]
+        } elseif {$made} {
+            error "make test's direct runs left no results in $cache"
         } else {
-            file delete -force $cache
-            file mkdir $cache
-            # Start with the strong point, whose cold sweeps took the longest
-            set order [lreverse $corners]
-            set jobs [::ucpadmod::characterise::jobs $pad $mode $order $cache $netlist iv {} {} $grid]
+            set jobs [HeldoutDecks $plan]
             set workers [dict get $options -workers]
             if {$workers == 0} {
                 set workers [::ucpadmod::run::DefaultWorkers]
             }
-            puts "heldout: triple $i, [llength $corners] points, [llength $jobs] ngspice jobs in $cache"
+            puts "heldout: triple $i, [llength [dict get $plan corners]] points, [llength $jobs] ngspice jobs in $cache"
             ::ucpadmod::run::pool_or_die [file join $cache jobs.txt] -workers $workers
-            set results [::ucpadmod::characterise::collect $cache]
-            set f [open $results_file.tmp w]
-            puts $f $results
-            close $f
-            file rename -force $results_file.tmp $results_file
+            set results [HeldoutMeasure $plan]
         }
         set direct [dict merge $direct $results]
     }
@@ -480,6 +464,50 @@ proc ::ucpadmod::flow::heldout_bench {options} {
     # of their own, so that a wrong value is still judged by its ratio
     puts [format "iv_error_ratio = %.4f" $all]
     puts "file_findings = $findings"
+}
+
+# Direct I-V runs of one held-out triple: its points and the cache folder,
+# named by a hash of the netlist, models, deck, settings, grid and points
+proc ::ucpadmod::flow::HeldoutPlan {pad i netlist} {
+    variable band
+    set triples [::ucpadmod::band::heldout $band]
+    if {![string is integer -strict $i] || $i < 1 || $i > [llength $triples]} {
+        error "no held-out triple '$i' (1 to [llength $triples])"
+    }
+    set triple [lindex $triples [expr {$i - 1}]]
+    set corners [lmap role {weak typical strong} {dict remove [dict get $triple $role] name}]
+    set grid [::ucpadmod::band::iv_grid $band]
+    set key [::sha2::sha256 -hex [join [list \
+        [::ucpadmod::netlist::hash [IncludedNetlist $netlist]] \
+        [::ucpadmod::decks::models $pad] [Read decks/iv.sp] \
+        [::ucpadmod::characterise::iv_options] [::ucpadmod::characterise::iv_behaviour] \
+        [::ucpadmod::characterise::iv_step] [::ucpadmod::characterise::iv_ramp] \
+        $grid $corners] \n]]
+    set cache [file join build heldout [string range $key 0 15]]
+    return [dict create triple $i corners $corners grid $grid netlist $netlist cache $cache \
+        results_file [file join $cache results.tcl]]
+}
+
+# Decks of a held-out triple's direct runs, strong point first, whose
+# cold sweeps took the longest; returns the jobs
+proc ::ucpadmod::flow::HeldoutDecks {plan} {
+    variable mode
+    set cache [dict get $plan cache]
+    file delete -force $cache
+    file mkdir $cache
+    return [::ucpadmod::characterise::jobs [Pad] $mode [lreverse [dict get $plan corners]] $cache \
+        [dict get $plan netlist] iv {} {} [dict get $plan grid]]
+}
+
+# Collect a held-out triple's direct runs into the cache's results file
+proc ::ucpadmod::flow::HeldoutMeasure {plan} {
+    set results [::ucpadmod::characterise::collect [dict get $plan cache]]
+    set results_file [dict get $plan results_file]
+    set f [open $results_file.tmp w]
+    puts $f $results
+    close $f
+    file rename -force $results_file.tmp $results_file
+    return $results
 }
 
 # Keep the worst of a table kind
