@@ -91,13 +91,13 @@ set both_rails [dict create $first_id [dict create corner {process 0 vddio 3.3 v
         input.vinh 1.2 input.vinl 1.16 cap_ac.drive_low 1.85 cap_ac.off_low 1.97
         cap_ac.drive_high 1.97 cap_ac.off_high 2.06 cap.PAD.first 1.25}]]
 set vssio_only [dict create $first_id [dict create corner {process 0 vddio 3.3 vccd 1.8 temp 25} \
-    entries {iv.pulldown.0 -0.05 iv.gnd_clamp.0 -0.2 input.vinh 1.2 cap_ac.drive_low 1.85
-        cap_ac.off_low 1.97 cap.PAD.first 1.25}]]
+    entries {iv.pulldown.0 -0.05 iv.gnd_clamp.0 -0.2 input.vinh 1.2 input.vinl 1.16
+        cap_ac.drive_low 1.85 cap_ac.off_low 1.97 cap.PAD.first 1.25}]]
 
 test flow-1.19 {Compare passes a repeat of the I-V sweeps against VSSIO alone} -body {
     ::ucpadmod::flow::Compare [training_file both_rails $both_rails] [training_file vssio_only $vssio_only] \
         {} {vssio}
-} -result {} -output "train: 6 entries of 1 corners repeat the committed data (worst relative difference 0)\n"
+} -result {} -output "train: 7 entries of 1 corners repeat the committed data (worst relative difference 0)\n"
 
 test flow-1.20 {Compare fails on a repeat against VSSIO that lacks the VDDIO sweeps' entries when both rails are asked} -body {
     ::ucpadmod::flow::Compare [training_file both_rails $both_rails] [training_file vssio_only $vssio_only]
@@ -108,7 +108,7 @@ test flow-1.21 {each I-V entry belongs to the rail of its job} -body {
             cap_ac.off_low cap_ac.drive_high out_pad.cell_rise.0.01.0 cap.PAD.first} {
         ::ucpadmod::flow::IvRail $key
     }
-} -result {vssio vssio vddio vddio vssio vddio vssio vddio {} {}}
+} -result {vssio vssio vddio vddio vssio vssio vssio vddio {} {}}
 
 test flow-1.22 {an I-V entry of no rail fails} -body {
     ::ucpadmod::flow::IvRail iv.ramp.0
@@ -210,6 +210,26 @@ test flow-10.4 {Merge adds the entries of new loads} -body {
         b [dict create corner {process 1} entries {out_pad.cell_rise.0.01.3 5.1}]]
     dict get [::ucpadmod::flow::Merge $two_corners $added] a entries out_pad.cell_rise.0.01.3
 } -result 5.0
+
+test flow-10.8 {Drop takes out the entries of the kinds of run simulated again, and keeps the rest} -body {
+    set corners [dict create a [dict create corner {process 0 vddio 3.3 vccd 1.8 temp 25} \
+        entries {iv.pulldown.0 -0.05 input.vinh 1.2 cap_ac.off_low 1.97 cap.PAD.first 1.25
+            out_pad.cell_rise.0.01.0 2.5 pad_in.cell_rise.0.01.0 1.6}]]
+    list [dict keys [dict get [::ucpadmod::flow::Drop $corners iv] a entries]] \
+        [dict keys [dict get [::ucpadmod::flow::Drop $corners {pincap pad_in}] a entries]]
+} -result {{cap.PAD.first out_pad.cell_rise.0.01.0 pad_in.cell_rise.0.01.0} {iv.pulldown.0 input.vinh cap_ac.off_low out_pad.cell_rise.0.01.0}}
+
+test flow-10.9 {a kind's runs simulated again replace its committed entries} -body {
+    set corners [dict create a [dict create corner {process 0 vddio 3.3 vccd 1.8 temp 25} \
+        entries {iv.pulldown.0 -0.05 input.vinh 1.2 cap.PAD.first 1.25}]]
+    set added [dict create a [dict create corner {process 0 vddio 3.3 vccd 1.8 temp 25} \
+        entries {iv.pulldown.0 -0.06 input.vinh 1.9}]]
+    dict get [::ucpadmod::flow::Merge [::ucpadmod::flow::Drop $corners iv] $added] a entries
+} -result {cap.PAD.first 1.25 iv.pulldown.0 -0.06 input.vinh 1.9}
+
+test flow-10.10 {an entry of no kind of run fails} -body {
+    ::ucpadmod::flow::KindOf ramp.0
+} -returnCodes error -result {entry ramp.0 belongs to no kind of run}
 
 test flow-10.5 {Merge fails on an entry that is committed already} -body {
     set added [dict create \

@@ -2,6 +2,21 @@
 
 # Training runs, or the repeat of the check corners against the committed file
 proc ::ucpadmod::flow::train {options} {
+    set setup [TrainSetup $options]
+    set list [dict get $setup list]
+    set workers [dict get $setup workers]
+    set start [clock seconds]
+    set failed {}
+    if {[llength [::ucpadmod::run::read_jobs $list]]} {
+        set failed [dict get [::ucpadmod::run::pool $list -workers $workers] failed]
+    }
+    puts "train: simulation took [expr {[clock seconds] - $start}] s on $workers workers"
+    TrainFinish $setup $failed
+}
+
+# Jobs of a training run or of the repeat: writes the decks and returns
+# what the run's collection needs
+proc ::ucpadmod::flow::TrainSetup {options} {
     variable mode
     variable band
     variable check_corners
@@ -109,12 +124,20 @@ proc ::ucpadmod::flow::train {options} {
     if {$workers == 0} {
         set workers [::ucpadmod::run::DefaultWorkers]
     }
-    set start [clock seconds]
-    set failed {}
-    if {[llength [::ucpadmod::run::read_jobs $list]]} {
-        set failed [dict get [::ucpadmod::run::pool $list -workers $workers] failed]
-    }
-    puts "train: simulation took [expr {[clock seconds] - $start}] s on $workers workers"
+    return [dict create options $options list $list workers $workers folder $folder skip $skip \
+        corners $corners sha256 $sha256 external $external loads $loads added $added \
+        run_kinds $run_kinds iv_grid $iv_grid iv_rails $iv_rails indices $indices \
+        pad_in_indices $pad_in_indices]
+}
+
+# Collect a training run or the repeat once its jobs have run, given the
+# jobs whose process failed
+proc ::ucpadmod::flow::TrainFinish {setup failed} {
+    variable mode
+    variable band
+    variable training_file
+    set pad [Pad]
+    dict with setup {}
 
     # Name the corner and edge of every left-out job, and of every failed
     # one, which collect refuses with its corner and edge
@@ -156,10 +179,11 @@ proc ::ucpadmod::flow::train {options} {
         set header [dict merge [dict get $committed header] [dict create out_pad_external $external]]
     }
     if {[llength $added]} {
-        # Add the new kinds of run to the committed data of the same netlist
+        # Put the new runs of each kind in place of the committed data's
+        # entries of that kind, on the same netlist
         set committed [::ucpadmod::model::read_training $training_file]
         Hash $pad $committed
-        set results [Merge [dict get $committed corners] $results]
+        set results [Merge [Drop [dict get $committed corners] $added] $results]
         set header [dict get $committed header]
         set left [concat [dict get $header skipped] $skip]
         dict set header skipped $left
@@ -206,6 +230,29 @@ proc ::ucpadmod::flow::Reindex {corners from to} {
             }
             dict set entries $key $value
         }
+        dict set result $id [dict create corner [dict get $item corner] entries $entries]
+    }
+    return $result
+}
+
+# Kind of run that gives a table entry
+proc ::ucpadmod::flow::KindOf {key} {
+    switch -glob -- $key {
+        out_pad.* { return out_pad }
+        pad_in.* { return pad_in }
+        cap.* { return pincap }
+        iv.* - input.* - cap_ac.* { return iv }
+    }
+    error "entry $key belongs to no kind of run"
+}
+
+# Committed corners without the entries of some kinds of run
+proc ::ucpadmod::flow::Drop {corners kinds} {
+    set result {}
+    dict for {id item} $corners {
+        set entries [dict filter [dict get $item entries] script {key value} {
+            expr {[KindOf $key] ni $kinds}
+        }]
         dict set result $id [dict create corner [dict get $item corner] entries $entries]
     }
     return $result
@@ -284,7 +331,7 @@ proc ::ucpadmod::flow::Compare {committed repeated {columns {}} {rails {vssio vd
 # an entry of another kind of run
 proc ::ucpadmod::flow::IvRail {key} {
     set rails {iv.pulldown vssio iv.gnd_clamp vssio iv.pullup vddio iv.power_clamp vddio
-        input.vinh vssio input.vinl vddio cap_ac.drive_low vssio cap_ac.off_low vssio
+        input.vinh vssio input.vinl vssio cap_ac.drive_low vssio cap_ac.off_low vssio
         cap_ac.drive_high vddio cap_ac.off_high vddio}
     set parts [split $key .]
     set head [join [lrange $parts 0 1] .]
