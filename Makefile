@@ -7,7 +7,7 @@ CELL := sky130_fd_io__top_gpiov2
 NETLIST := build/netlist/$(CELL).spice
 CORNERS := tt_tt_025C_1v80_3v30 ss_ss_100C_1v60_3v00
 
-.PHONY: models test deps ext netlist design training unit check-training liberty ibis heldout outpad padin signoff pending clean
+.PHONY: models test deps ext netlist design training unit check-training liberty ibis heldout outpad padin direct signoff pending clean
 
 # Build every model from fresh training runs, with the IBIS file of the
 # embedded default request, then the OUT to PAD and PAD to IN benches at
@@ -23,29 +23,32 @@ models: deps ext netlist
 		-report doc/reports/heldout_all.md
 
 # Unit tests, then the whole sign-off on the committed training data. The
-# repeat of the check corner's fixed jobs runs beside signoff on the cores
-# that it leaves free, because nothing else needs it, and it must pass.
-# The direct PAD to IN runs and the direct runs of the held-out triple are
-# made beside signoff too, whose padin and heldout benches wait for them
-# (build/padin.running, build/heldout.running) and reuse them, because
-# signoff gives a bench one core.
+# direct runs of the padin and heldout benches and the repeat of the check
+# corner's fixed jobs go through one pool (bin/ucpadmod direct), on the
+# cores that signoff's own runs leave free, beside signoff; where none are
+# free, the pool runs first on every core. signoff's padin and heldout
+# benches wait for the pool while build/direct.running names it, and reuse
+# its runs.
 test: deps ext unit netlist
-	@mkdir -p build
-	@($(STAGE) check-training $(UCPADMOD) train -check -workers 4 > build/check-training.log 2>&1; \
-		echo $$? > build/check-training.status) & \
-	$(MAKE) --no-print-directory liberty || exit 1; \
+	@mkdir -p build; rm -f build/direct.running build/direct.status
+	@$(MAKE) --no-print-directory liberty || exit 1; \
 	$(MAKE) --no-print-directory ibis || exit 1; \
-	($(MAKE) --no-print-directory padin > build/padin.log 2>&1; echo $$? > build/padin.status) & \
-	echo $$! > build/padin.running; \
-	($(MAKE) --no-print-directory heldout > build/heldout.log 2>&1; echo $$? > build/heldout.status) & \
-	echo $$! > build/heldout.running; \
+	set -- $$($(UCPADMOD) direct -plan) || exit 1; \
+	echo "test: direct runs $$1 signoff on $$2 cores"; \
+	if [ "$$1" = beside ]; then \
+		($(STAGE) direct $(UCPADMOD) direct -beside $$2 > build/direct.log 2>&1; \
+			echo $$? > build/direct.status) & \
+		echo $$! > build/direct.running; \
+	else \
+		echo before > build/direct.running; \
+		$(STAGE) direct $(UCPADMOD) direct -before $$2 > build/direct.log 2>&1; \
+		echo $$? > build/direct.status; \
+	fi; \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
-	wait; cat build/padin.log build/heldout.log build/check-training.log; \
-	direct=$$(cat build/padin.status); \
-	heldout=$$(cat build/heldout.status); \
-	check=$$(cat build/check-training.status); \
-	echo "test: sign-off exit $$status, padin exit $$direct, heldout exit $$heldout, check-training exit $$check"; \
-	[ $$status -eq 0 ] && [ $$direct -eq 0 ] && [ $$heldout -eq 0 ] && [ $$check -eq 0 ]
+	wait; cat build/direct.log; \
+	direct=$$(cat build/direct.status); \
+	echo "test: sign-off exit $$status, direct runs exit $$direct"; \
+	[ $$status -eq 0 ] && [ $$direct -eq 0 ]
 
 deps:
 	sh .ci/install
@@ -78,9 +81,9 @@ liberty: ext
 ibis: ext
 	$(STAGE) ibis $(UCPADMOD) ibis
 
-# Direct I-V runs at the held-out triple of CI, on three workers
+# Direct I-V runs at the held-out triple of CI
 heldout:
-	$(STAGE) heldout $(UCPADMOD) heldout -workers 3
+	$(STAGE) heldout $(UCPADMOD) heldout
 
 # Direct OUT to PAD runs on the full grid at the kit corners, both at
 # once, each with its report in doc/reports

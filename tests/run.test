@@ -221,4 +221,36 @@ test run-2.8 {a worker count below one fails} -body {
 file delete -force $scratch
 catch {file delete build/test-tmp}
 
+test run-7.1 {jobs go longest expected first, whichever order they are given in} -body {
+    set jobs {{a fa ca} {b fb cb} {c fc cc}}
+    set expected {a 100 b 300 c 200}
+    list [lmap job [::ucpadmod::run::longest_first $jobs $expected] {lindex $job 0}] \
+        [lmap job [::ucpadmod::run::longest_first [lreverse $jobs] $expected] {lindex $job 0}]
+} -result {{b c a} {b c a}}
+
+test run-7.2 {jobs of equal expected time keep their order} -body {
+    set expected {a 100 b 300 c 100}
+    list [lmap job [::ucpadmod::run::longest_first {{a fa ca} {b fb cb} {c fc cc}} $expected] {lindex $job 0}] \
+        [lmap job [::ucpadmod::run::longest_first {{c fc cc} {b fb cb} {a fa ca}} $expected] {lindex $job 0}]
+} -result {{b a c} {b c a}}
+
+test run-7.3 {a job without an expected time, or with a garbled or zero one, fails} -body {
+    list [catch {::ucpadmod::run::longest_first {{a fa ca} {b fb cb}} {a 100}} a] $a \
+        [catch {::ucpadmod::run::longest_first {{a fa ca}} {a 1o0}} b] $b \
+        [catch {::ucpadmod::run::longest_first {{a fa ca}} {a 0}} c] $c
+} -result {1 {job b has no expected time} 1 {job a has no positive expected time: '1o0'} 1 {job a has no positive expected time: '0'}}
+
+test run-7.4 {the pool refuses more workers than free cores, and takes as many} -body {
+    set path [make_jobs free {a {true} b {true}}]
+    set refused [catch {::ucpadmod::run::pool $path -workers 3 -free 2} message]
+    capture_stdout {set result [::ucpadmod::run::pool $path -workers 2 -free 2]}
+    list $refused $message [dict get $result ok]
+} -result {1 {3 workers asked, but only 2 cores are free} {a b}}
+
+test run-7.5 {a garbled or zero count of free cores fails} -body {
+    set path [make_jobs free_bad {a {true}}]
+    list [catch {::ucpadmod::run::pool $path -workers 1 -free two} a] $a \
+        [catch {::ucpadmod::run::pool $path -workers 1 -free 0} b] $b
+} -result {1 {bad -free "two": expected an integer >= 1} 1 {bad -free "0": expected an integer >= 1}}
+
 cleanupTests

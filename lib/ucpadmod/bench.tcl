@@ -172,51 +172,35 @@ proc ::ucpadmod::flow::DirectBench {kind word options} {
         set offset [PinCapacitance $tree PAD]
     }
 
-    # Simulate with the project's models at the kit corner, so that the runs
-    # that make test makes beside signoff serve the bench under signoff too.
-    # Under signoff, take its netlist, and check that its corner is this one.
+    # Under signoff, take its netlist, and check that its corner is this one
     set netlist [file normalize [NetlistPath $pad]]
     if {[info exists ::env(SIGNOFF_NETLIST)]} {
         set netlist [file normalize $::env(SIGNOFF_NETLIST)]
         SameCorner $corner [array get ::env SIGNOFF_*]
     }
-    lassign [::ucpadmod::decks::section [dict get $corner process]] direction factor
-    set models ".lib \"[::ucpadmod::decks::models $pad]\" $direction"
-    set header_text $models
-    set vccd [dict get $corner vccd]
-    set vddio [dict get $corner vddio]
-    set temp [dict get $corner temp]
-    set process "alterparam corner_factor=$factor\nreset"
+    set plan [DirectPlan $pad $kind $word $name $netlist]
+    set cache [dict get $plan cache]
+    set results_file [dict get $plan results_file]
 
-    # Reuse direct runs made before on the same netlist, models, points,
-    # deck and input edge
-    lassign [PadinPoints [dict get $what grid]] transitions loads mid_transitions mid_loads
-    set template [file join decks [dict get $what template]]
-    set key [::sha2::sha256 -hex [join [list $kind \
-        [::ucpadmod::netlist::hash [IncludedNetlist $netlist]] $header_text \
-        $name $vccd $vddio $temp $transitions $loads $mid_transitions $mid_loads \
-        [Read $template] [::ucpadmod::characterise::tmax $kind 0] \
-        [::ucpadmod::decks::cosine_shape]] \n]]
-    set cache [file join build $word $name [string range $key 0 15]]
-    set results_file [file join $cache results.tcl]
     # Under signoff, wait while make test still makes the direct runs
-    set maker [file join build $word.running]
-    if {[info exists ::env(SIGNOFF_NETLIST)] && [AwaitRuns $maker 5000]} {
-        puts "$word: waited for the direct runs of make test"
-    }
+    set made [MadeByTest]
     set reused [file exists $results_file]
     if {$reused} {
         puts "$word: reusing the direct runs in $cache"
         set direct [Read $results_file]
+    } elseif {$made} {
+        error "make test's direct runs left no results in $cache"
     } else {
-        set direct [DirectRuns $pad $mode $kind $what $cache $netlist $models $process \
-            $vccd $vddio $temp $transitions $loads $mid_transitions $mid_loads \
-            [dict get $options -workers]]
-        set f [open $results_file.tmp w]
-        puts $f $direct
-        close $f
-        file rename -force $results_file.tmp $results_file
+        lassign [DirectDecks $plan] jobs edges
+        set workers [dict get $options -workers]
+        if {$workers == 0} {
+            set workers [::ucpadmod::run::DefaultWorkers]
+        }
+        puts "$kind: [llength $jobs] ngspice jobs in $cache"
+        ::ucpadmod::run::pool_or_die [file join $cache jobs.txt] -workers $workers
+        set direct [DirectMeasure $plan $edges]
     }
+    lassign [dict get $plan points] transitions loads mid_transitions mid_loads
     lassign [Compare_direct $arc $direct $offset] count worst where
     puts "$word: $count entries compared at $name, worst $where"
     if {[dict get $options -report] ne ""} {
@@ -292,6 +276,19 @@ proc ::ucpadmod::flow::SameCorner {corner told} {
             error "signoff's $name is '$given', the kit corner [dict get $corner name] has $value"
         }
     }
+}
+
+# Whether make test makes the direct runs of the benches under signoff:
+# waits while it makes them, and is true where build/direct.running is there
+proc ::ucpadmod::flow::MadeByTest {} {
+    set maker [file join build direct.running]
+    if {![info exists ::env(SIGNOFF_NETLIST)] || ![file exists $maker]} {
+        return 0
+    }
+    if {[AwaitRuns $maker 5000]} {
+        puts "waited for the direct runs of make test"
+    }
+    return 1
 }
 
 # Wait while the process that a file names is alive; 1 if it was, 0 if
@@ -379,23 +376,54 @@ proc ::ucpadmod::flow::Compare_tables {arc direct offset} {
     return $result
 }
 
-# Direct runs of a bench, one job a load
-proc ::ucpadmod::flow::DirectRuns {pad mode kind what folder netlist models process vccd vddio temp
-        transitions loads mid_transitions mid_loads workers} {
+# Direct runs of a bench at a kit corner: the project's models at the kit
+# corner, the points, and the cache folder, named by a hash of the netlist,
+# models, corner, points, deck and input edge, so that the runs that make
+# test makes beside signoff serve the bench under signoff too
+proc ::ucpadmod::flow::DirectPlan {pad kind word name netlist} {
+    variable mode
+    set corner [::ucpadmod::band::kit_corner $name]
+    set what [DirectArc $pad $kind]
+    lassign [::ucpadmod::decks::section [dict get $corner process]] direction factor
+    set models ".lib \"[::ucpadmod::decks::models $pad]\" $direction"
+    set points [PadinPoints [dict get $what grid]]
+    lassign $points transitions loads mid_transitions mid_loads
+    set template [file join decks [dict get $what template]]
+    set key [::sha2::sha256 -hex [join [list $kind \
+        [::ucpadmod::netlist::hash [IncludedNetlist $netlist]] $models \
+        $name [dict get $corner vccd] [dict get $corner vddio] [dict get $corner temp] \
+        $transitions $loads $mid_transitions $mid_loads \
+        [Read $template] [::ucpadmod::characterise::tmax $kind 0] \
+        [::ucpadmod::decks::cosine_shape]] \n]]
+    set cache [file join build $word $name [string range $key 0 15]]
+    return [dict create kind $kind word $word name $name corner $corner what $what \
+        netlist $netlist models $models process "alterparam corner_factor=$factor\nreset" \
+        points $points cache $cache results_file [file join $cache results.tcl]]
+}
+
+# Decks of a bench's direct runs, one job a load; returns the jobs, also
+# written to the cache's job list, and each job's load and edges
+proc ::ucpadmod::flow::DirectDecks {plan} {
     variable root
-    file delete -force $folder
-    file mkdir $folder
+    variable mode
+    set pad [Pad]
+    dict with plan {}
+    file delete -force $cache
+    file mkdir $cache
+    lassign $points transitions loads mid_transitions mid_loads
+    set vccd [dict get $corner vccd]
+    set vddio [dict get $corner vddio]
     set ports [::ucpadmod::pad::kit_ports $pad]
     set signals [::ucpadmod::decks::mode_signals $pad $mode [dict get $what enabled]]
     set jobs {}
-    set plan {}
+    set edges_of {}
     set index 0
     foreach {set_loads set_transitions} [list $loads $transitions $mid_loads $mid_transitions] {
         foreach load $set_loads {
             set window [list ::ucpadmod::characterise::${kind}_window $load]
             set edges [::ucpadmod::decks::edges $set_transitions $window]
             set name run_$index
-            set run [file join $folder $name]
+            set run [file join $cache $name]
             file mkdir $run
             ::ucpadmod::decks::spiceinit $run
             set tmax [::ucpadmod::characterise::tmax $kind $load]
@@ -404,30 +432,31 @@ proc ::ucpadmod::flow::DirectRuns {pad mode kind what folder netlist models proc
                 INSTANCE [::ucpadmod::decks::instance $pad $signals $ports] \
                 CLOAD ${load}p TSTEP [format %.3g [expr {$tmax / 5}]] \
                 TSTOP [format %.12g [dict get [lindex $edges end] end]] TMAX [format %.3g $tmax]]
-            set corner [dict create PROCESS $process TEMP $temp TAG 0 WAVE wave0.dat \
+            set at [dict create PROCESS $process TEMP [dict get $corner temp] TAG 0 WAVE wave0.dat \
                 HALF_VDDIO [expr {0.5 * $vddio}] HALF_VCCD [expr {0.5 * $vccd}]]
             set text [::ucpadmod::decks::fill [file join $root decks [dict get $what template]] \
-                $fields [list $corner]]
+                $fields [list $at]]
             set f [open [file join $run deck.sp] w]
             puts -nonewline $f $text
             close $f
             lappend jobs [list $name $run "ngspice -b deck.sp > ngspice.log 2>&1"]
-            lappend plan $name $load $edges
+            lappend edges_of $name $load $edges
             incr index
         }
     }
-    ::ucpadmod::run::write_jobs [file join $folder jobs.txt] $jobs
-    if {$workers == 0} {
-        set workers [::ucpadmod::run::DefaultWorkers]
-    }
-    puts "$kind: [llength $jobs] ngspice jobs in $folder"
-    ::ucpadmod::run::pool_or_die [file join $folder jobs.txt] -workers $workers
+    ::ucpadmod::run::write_jobs [file join $cache jobs.txt] $jobs
+    return [list $jobs $edges_of]
+}
 
-    # Measure each edge, the input in its rail and the output in its own
-    set rails [dict get $what rails]
+# Measure a bench's direct runs, each edge's input in its rail and its
+# output in its own, and keep them in the cache's results file
+proc ::ucpadmod::flow::DirectMeasure {plan edges_of} {
+    set kind [dict get $plan kind]
+    set cache [dict get $plan cache]
+    set rails [dict get $plan what rails]
     set direct [dict create]
-    foreach {name load edges} $plan {
-        set run [file join $folder $name]
+    foreach {name load edges} $edges_of {
+        set run [file join $cache $name]
         set log [file join $run ngspice.log]
         ::ucpadmod::measure::check_log $log 0
         set stop [dict get [lindex $edges end] end]
@@ -447,5 +476,10 @@ proc ::ucpadmod::flow::DirectRuns {pad mode kind what folder netlist models proc
             dict set direct $point ${direction}_transition [expr {[dict get $m transition] * 1e9}]
         }
     }
+    set results_file [dict get $plan results_file]
+    set f [open $results_file.tmp w]
+    puts $f $direct
+    close $f
+    file rename -force $results_file.tmp $results_file
     return $direct
 }

@@ -56,6 +56,7 @@ source [file join [file dirname [info script]] train.tcl]
 source [file join [file dirname [info script]] assemble.tcl]
 source [file join [file dirname [info script]] bench.tcl]
 source [file join [file dirname [info script]] models.tcl]
+source [file join [file dirname [info script]] direct.tcl]
 source [file join [file dirname [info script]] pending.tcl]
 
 # Run the stage of a command
@@ -72,6 +73,7 @@ proc ::ucpadmod::flow::main {root_folder command options} {
         padin { padin_bench $options }
         ibis { ibis $options }
         heldout { heldout_bench $options }
+        direct { direct $options }
         outpad { outpad_bench $options }
         pending { pending $options }
         waveform { waveform $options }
@@ -87,7 +89,7 @@ proc ::ucpadmod::flow::Options {options defaults} {
         if {![dict exists $defaults $name]} {
             error "unknown option $name, expected one of [join [dict keys $defaults] {, }]"
         }
-        if {$name in {-check -commit -resume}} {
+        if {$name in {-check -commit -resume -plan}} {
             dict set result $name 1
             continue
         }

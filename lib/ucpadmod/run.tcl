@@ -224,11 +224,31 @@ proc ::ucpadmod::run::Fill {} {
     }
 }
 
+# Jobs in the order of their expected times, longest first; jobs of equal
+# time keep their order. expected maps each job's name to its seconds.
+proc ::ucpadmod::run::longest_first {jobs expected} {
+    set keyed {}
+    foreach job $jobs {
+        set name [lindex $job 0]
+        if {![dict exists $expected $name]} {
+            Fail "job $name has no expected time"
+        }
+        set seconds [dict get $expected $name]
+        if {![string is double -strict $seconds] || $seconds <= 0} {
+            Fail "job $name has no positive expected time: '$seconds'"
+        }
+        lappend keyed [list $seconds $job]
+    }
+    # lsort is a merge sort, so equal keys keep their order
+    return [lmap item [lsort -real -decreasing -index 0 $keyed] {lindex $item 1}]
+}
+
 proc ::ucpadmod::run::pool {path args} {
     variable state
 
     # Parse the options
     set workers [DefaultWorkers]
+    set free ""
     set log job.log
     if {[llength $args] % 2} {
         error "missing value for option [lindex $args end]"
@@ -247,10 +267,19 @@ proc ::ucpadmod::run::pool {path args} {
                 }
                 set log $value
             }
+            -free {
+                if {![string is integer -strict $value] || $value < 1} {
+                    error "bad -free \"$value\": expected an integer >= 1"
+                }
+                set free $value
+            }
             default {
-                error "unknown option \"$option\": expected -workers or -log"
+                error "unknown option \"$option\": expected -workers, -free or -log"
             }
         }
+    }
+    if {$free ne "" && $workers > $free} {
+        error "$workers workers asked, but only $free cores are free"
     }
 
     # Check the whole job list before running any of it
