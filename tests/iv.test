@@ -95,22 +95,22 @@ test iv-1.3 {a sweep checked against the other rail fails} -body {
     ::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1
 } -returnCodes error -match glob -result {*PAD at 3.3 V where the grid puts it at 0 V}
 
-test iv-1.4 {rails within the sum of the four currents' tolerances pass} -body {
+test iv-1.4 {rails within the solver's tolerances pass} -body {
     # At 1.0 V: 10 mA into PAD, 7 mA less d out of the grounds, 3 mA out
-    # of VDDIO; the limit is 3e-3 (20 mA - d) + 4 pA, so d may reach 59.82 uA
-    lassign [sweep_pair within 0.0 1 {4 {vss 0.0069402}}] up down
-    ::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1 3e-3 1e-12
+    # of VDDIO; the limit is 3e-3 of 10 mA plus 969 devices' 1 pA, 30.001 uA
+    lassign [sweep_pair within 0.0 1 {4 {vss 0.00697}}] up down
+    ::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1 3e-3 1e-12 969
     expr 1
 } -result 1
 
 test iv-1.5 {rails just past the tolerances fail, at a large current and at none} -body {
-    lassign [sweep_pair past 0.0 1 {4 {vss 0.0069401}}] up down
-    set large [catch {::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1 3e-3 1e-12} message]
-    # No current at 0 V: the limit is 4 pA and a little
-    lassign [sweep_pair small 0.0 1 {2 {vss 5e-12}}] up down
-    set small [catch {::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1 3e-3 1e-12} other]
-    lassign [sweep_pair small_within 0.0 1 {2 {vss 3e-12}}] up down
-    set within [catch {::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1 3e-3 1e-12}]
+    lassign [sweep_pair past 0.0 1 {4 {vss 0.0069699}}] up down
+    set large [catch {::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1 3e-3 1e-12 969} message]
+    # No current at 0 V but x out of the grounds: the limit is 969 pA and 3e-3 of x
+    lassign [sweep_pair small 0.0 1 {2 {vss 9.8e-10}}] up down
+    set small [catch {::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1 3e-3 1e-12 969} other]
+    lassign [sweep_pair small_within 0.0 1 {2 {vss 9.7e-10}}] up down
+    set within [catch {::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1 3e-3 1e-12 969}]
     list $large [string match {*at PAD 1 V the rails return*} $message] $small \
         [string match {*at PAD 0 V the rails return*} $other] $within
 } -result {1 1 1 1 0}
@@ -118,9 +118,16 @@ test iv-1.5 {rails just past the tolerances fail, at a large current and at none
 test iv-1.11 {the currents of a transient operating point miss the rails' limit} -body {
     # A point that ngspice took from its transient operating point, the
     # disabled pad at p = +1, 2.97 V, 1.60 V, -40 C and 1.17 V: 1.41 uA of
-    # the signal inputs' charging current is missing, the limit is 0.94 uA
-    ::ucpadmod::measure::iv_rails point 1.17 4.087086e-07 9.718151e-05 -1.57604e-04 5.942257e-05 3e-3 1e-12
-} -returnCodes error -match glob -result {point: at PAD 1.17 V the rails return *1.41e-06 A apart where the solver's tolerances allow 9.44e-07 A}
+    # the signal inputs' charging current is missing; the limit is 3e-3 of
+    # 157.6 uA plus 2,048 devices' 1 pA, 0.475 uA
+    ::ucpadmod::measure::iv_rails point 1.17 4.087086e-07 9.718151e-05 -1.57604e-04 5.942257e-05 3e-3 1e-12 2048
+} -returnCodes error -match glob -result {point: at PAD 1.17 V the rails return *1.41e-06 A apart where the solver's tolerances allow 4.75e-07 A}
+
+test iv-1.16 {a leakage point of a converged sweep passes} -body {
+    # From the training run: 48 pA apart at PAD 3.63 V, where the currents
+    # are below 1 nA and the limit is 2.05 nA
+    ::ucpadmod::measure::iv_rails point 3.63 4.36557e-10 3.88966e-10 0 0 3e-3 1e-12 2048
+} -result {}
 
 test iv-1.6 {a sweep that stops early fails} -setup {
     set saved $::grid
@@ -288,7 +295,8 @@ proc iv_job {name {change {}}} {
     set corner {process 0 vddio 3.3 vccd 1.8 temp 25}
     set early [expr {[dict exists $change early] ? [dict get $change early] : 1.8}]
     set f [open [file join $folder manifest.tcl] w]
-    puts $f [list job [dict create name iv_g1_c0_vssio kind iv rail vssio grid $grid corners [list $corner]]]
+    puts $f [list job [dict create name iv_g1_c0_vssio kind iv rail vssio grid $grid devices 2048 \
+        corners [list $corner]]]
     close $f
 
     # Sweeps up and down from 0 V in quarter steps of the index
@@ -355,6 +363,30 @@ test iv-6.3 {a disabled sweep that left the receiver's branch fails} -body {
 test iv-6.4 {a ramp that ends early fails} -body {
     ::ucpadmod::characterise::collect [iv_job short {ramp_end 2.5e-5}]
 } -returnCodes error -match glob -result {*iv0_ramp.dat: ends at 2.50000000e-05 s before the stop time 3e-05 s}
+
+test iv-6.5 {a job whose manifest gives no device count fails} -body {
+    set folder [iv_job nodevices]
+    set f [open [file join $folder manifest.tcl]]
+    set text [read $f]
+    close $f
+    set f [open [file join $folder manifest.tcl] w]
+    puts -nonewline $f [string map {"devices 2048 " ""} $text]
+    close $f
+    ::ucpadmod::characterise::collect $folder
+} -returnCodes error -match glob -result {*the manifest gives no device count, which the rails' check needs}
+
+test iv-6.6 {the device count of a netlist leaves out its capacitors, and an empty netlist fails} -body {
+    set path [file join $::scratch count.spice]
+    set f [open $path w]
+    puts $f ".subckt pad A B\nX0 A B C D nfet w=1 l=1\nD1 A B diode\nR2 A B 10\nC3 A B 1f\nc4 A B 1f\nm5 A B C D nmos\n.ends pad"
+    close $f
+    set empty [file join $::scratch empty.spice]
+    set f [open $empty w]
+    puts $f ".subckt pad A B\nC3 A B 1f\n.ends pad"
+    close $f
+    list [::ucpadmod::characterise::device_count $path] \
+        [catch {::ucpadmod::characterise::device_count $empty} message] $message
+} -result [list 4 1 "[file join $::scratch empty.spice] holds no device"]
 
 test iv-4.1 {the sweep index of a voltage between grid points, in the first and last intervals} -body {
     set grid {-1.0 0.0 0.5 2.0}

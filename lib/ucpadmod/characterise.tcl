@@ -82,6 +82,9 @@ proc ::ucpadmod::characterise::jobs {pad mode corners folder netlist {kinds {out
         # Current-voltage sweeps, one corner and one table rail a job, first,
         # because the cold corners' sweeps take the longest
         if {"iv" in $kinds} {
+            if {![info exists devices]} {
+                set devices [device_count $netlist]
+            }
             set k 0
             foreach corner $chunk {
                 foreach rail $iv_rails {
@@ -89,7 +92,7 @@ proc ::ucpadmod::characterise::jobs {pad mode corners folder netlist {kinds {out
                     lappend jobs [IvDeck $pad $ports $mode $folder $name $corner $models $netlist \
                         $iv_grid $rail]
                     lappend manifest [dict create name $name kind iv rail $rail grid $iv_grid \
-                        corners [list $corner]]
+                        devices $devices corners [list $corner]]
                 }
                 incr k
             }
@@ -156,6 +159,18 @@ proc ::ucpadmod::characterise::jobs {pad mode corners folder netlist {kinds {out
     close $f
     ::ucpadmod::run::write_jobs [file join $folder jobs.txt] $jobs
     return $jobs
+}
+
+# Count of the devices of a netlist that carry DC current: every element
+# line but capacitors
+proc ::ucpadmod::characterise::device_count {netlist} {
+    set f [open $netlist]
+    set count [regexp -all -line -nocase {^[xmdqr]} [read $f]]
+    close $f
+    if {!$count} {
+        error "$netlist holds no device"
+    }
+    return $count
 }
 
 # Pins whose capacitance is measured
@@ -507,7 +522,10 @@ proc ::ucpadmod::characterise::CollectIv {var branch_var job run} {
     if {[regexp {Transient op started} [::ucpadmod::measure::ReadLog $log]]} {
         error "an operating point came from ngspice's transient operating point, which is no DC solution"
     }
-    lassign [IvTables $run $grid $rail $corner] entries sweeps
+    if {![dict exists $job devices]} {
+        error "the manifest gives no device count, which the rails' check needs"
+    }
+    lassign [IvTables $run $grid $rail $corner [dict get $job devices]] entries sweeps
 
     # Check the driving sweep against its operating point
     set op [::ucpadmod::measure::meas_values $log ucpadmod_op_current]
@@ -574,7 +592,7 @@ proc ::ucpadmod::characterise::Branches {id item sweeps} {
 # from the current that the disabled pad returns through that rail, and,
 # against VSSIO, the input thresholds of the slow ramp. Returns the entries
 # and the two parsed sweeps.
-proc ::ucpadmod::characterise::IvTables {run grid rail corner} {
+proc ::ucpadmod::characterise::IvTables {run grid rail corner devices} {
     set vddio [dict get $corner vddio]
     set vccd [dict get $corner vccd]
     set tolerances [iv_tolerances]
@@ -583,7 +601,7 @@ proc ::ucpadmod::characterise::IvTables {run grid rail corner} {
         dict set sweeps $state [::ucpadmod::measure::iv_sweep \
             [file join $run iv0_${state}_up.dat] [file join $run iv0_${state}_down.dat] \
             $grid [expr {$rail eq "vddio" ? $vddio : 0.0}] [expr {$rail eq "vddio" ? -1 : 1}] \
-            [dict get $tolerances reltol] [dict get $tolerances abstol]]
+            [dict get $tolerances reltol] [dict get $tolerances abstol] $devices]
     }
 
     # Driver and clamp tables of the rail

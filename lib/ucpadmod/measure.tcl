@@ -266,7 +266,7 @@ proc ::ucpadmod::measure::cross_check_first {measured meas} {
 # voltage, the current into PAD, the current returned through the grounds
 # and through the supplies, and IN, and each sweep's PAD and IN at every
 # point in the order simulated.
-proc ::ucpadmod::measure::iv_sweep {up down grid base sign {reltol 3e-3} {abstol 1e-12}} {
+proc ::ucpadmod::measure::iv_sweep {up down grid base sign {reltol 3e-3} {abstol 1e-12} {devices 1}} {
     set zero [lsearch -exact -real $grid 0.0]
     if {$zero < 0} {
         error "the I-V grid lacks 0 V"
@@ -285,7 +285,7 @@ proc ::ucpadmod::measure::iv_sweep {up down grid base sign {reltol 3e-3} {abstol
                 error "$path: sweep index $i does not move on from $previous"
             }
             set previous $i
-            iv_rails $path $v $j $g $a $b $reltol $abstol
+            iv_rails $path $v $j $g $a $b $reltol $abstol $devices
 
             # Keep the points on the grid, each once and in order
             if {abs($i - round($i)) > 1e-6} {
@@ -316,14 +316,15 @@ proc ::ucpadmod::measure::iv_sweep {up down grid base sign {reltol 3e-3} {abstol
 }
 
 # Check that the rails return the current that enters PAD. The sense
-# source's current flows from its positive node into PAD. Each of the four
-# currents is converged to reltol of itself plus abstol, so their sum may
-# miss by no more than the sum of those tolerances. A point that the
+# source's current flows from its positive node into PAD. Each current is
+# a sum of the devices' currents, each converged to reltol of itself plus
+# abstol, so the rails may miss PAD's current by reltol of the largest of
+# the four plus abstol for each device of the netlist. A point that the
 # transient operating point gave misses by the charge still flowing into
 # the signal inputs, which return it to ground outside the rails' sources.
-proc ::ucpadmod::measure::iv_rails {path v pin ground vddio vccd reltol abstol} {
+proc ::ucpadmod::measure::iv_rails {path v pin ground vddio vccd reltol abstol devices} {
     set returned [expr {$ground + $vddio + $vccd}]
-    set limit [expr {$reltol * (abs($pin) + abs($ground) + abs($vddio) + abs($vccd)) + 4 * $abstol}]
+    set limit [expr {$reltol * max(abs($pin), abs($ground), abs($vddio), abs($vccd)) + $devices * $abstol}]
     if {abs($pin - $returned) > $limit} {
         error [format "%s: at PAD %.4g V the rails return %.6g A of the %.6g A into PAD, %.3g A apart where the solver's tolerances allow %.3g A" \
             $path $v $returned $pin [expr {abs($pin - $returned)}] $limit]
