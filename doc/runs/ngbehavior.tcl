@@ -153,7 +153,7 @@ if {$reuse} {
 } else {
     set list [::ucpadmod::run::write_jobs [file join $folder jobs.txt] $jobs]
     puts "ngbehavior: [llength $jobs] ngspice jobs in $folder"
-    set result [::ucpadmod::run::pool $list -workers [expr {min([llength $jobs], 6)}]]
+    set result [::ucpadmod::run::pool $list -workers [expr {min([llength $jobs], 4)}]]
     set seconds [dict get $result seconds]
     put [file join $folder seconds.tcl] $seconds
 }

@@ -11,7 +11,7 @@ You need two commands.
 | command | what it does |
 |---|---|
 | `make models` | installs what is missing, builds the extension, extracts the pad, simulates every training corner, writes the Liberty files under `build/lib/` and the IBIS file of the embedded default request under `build/ibis/`, and runs the `outpad` and `padin` benches at both kit corners and the `heldout` bench at every held-out triple, with their reports in `doc/reports/` |
-| `make test` | runs the tcltest files, then extracts the pad, writes the Liberty files and the default request's IBIS file from the committed training data, and runs `signoff run signoff/gpiov2.toml` once. Beside it run the direct PAD to IN runs of the `padin` bench at both kit corners, the direct I-V runs of the `heldout` bench at the first held-out triple, and the repeat of five jobs of one training corner against the committed training data |
+| `make test` | runs the tcltest files, then extracts the pad, writes the Liberty files and the default request's IBIS file from the committed training data, and runs `signoff run signoff/gpiov2.toml` once. The direct PAD to IN runs of the `padin` bench at both kit corners, the direct I-V runs of the `heldout` bench at the first held-out triple, and the repeat of five jobs of one training corner against the committed training data go through one pool (`bin/ucpadmod direct`), longest job first, on the cores that `signoff`'s own runs leave free. Where they leave none free, the pool runs before `signoff` on every core |
 
 `make test` is what CI runs. Its time is given in the method document, section Proof at the kit corners.
 
@@ -47,6 +47,7 @@ Each stage of `bin/ucpadmod` has its own file in `lib/ucpadmod/`, and its tests 
 | `assemble.tcl` | `liberty`: surfaces, predictions and the Liberty library of each kit corner |
 | `bench.tcl` | `kit`, `outpad` and `padin`: the benches, their direct runs and their comparison |
 | `models.tcl` | `ibis` and `heldout`: the IBIS file of a request and the held-out bench |
+| `direct.tcl` | `direct`: the one pool of the direct runs that `make test` makes for `signoff`'s benches, with the repeat of the check corner |
 | `pending.tcl` | `pending`: the pending list and its checks |
 
 The stages call `characterise.tcl` (jobs and measurement of the runs), `decks.tcl`, `measure.tcl`, `run.tcl` (the worker pool), `model.tcl` and `surface.tcl` (the fit), `band.tcl` (bands, the I-V grid and the held-out points), `request.tcl` (requests), `liberty.tcl` (the Liberty writer and its checks), `libread.tcl` (the Liberty reader) and `ibis.tcl` (the IBIS writer, its own reader, its quality checks and the PyIBIS-AMI peer).
