@@ -365,6 +365,7 @@ foreach {label corner} $corners {
         set pin_worst 0.0
         set ground_worst 0.0
         set branch_worst 0.0
+        set branch_at ""
         set in_18 ""
         for {set k 0} {$k < [llength $grid]} {incr k} {
             set v [lindex $grid $k]
@@ -375,8 +376,14 @@ foreach {label corner} $corners {
             set ground [lindex [dict get $off $k] 2]
             if {$v < $low || $v > $high} {
                 set ground_worst [expr {max($ground_worst, [tenth $ground [lindex [dict get $ref_off $k] 2]])}]
-            } else {
-                set branch_worst [expr {max($branch_worst, [tenth $ground [ramp_ground_up $ramp $v]])}]
+            } elseif {abs($v - [dict get $ramp vinh]) > 0.01} {
+                # Points within 10 mV of the ramp's Vinh lie where the ramp
+                # is still switching
+                set ratio [tenth $ground [ramp_ground_up $ramp $v]]
+                if {$ratio > $branch_worst} {
+                    set branch_worst $ratio
+                    set branch_at $v
+                }
             }
             if {abs($v - 1.8) < 1e-9} {
                 set in_18 [format "%.3f V, ground %.3f mA (ramp up %.3f mA)" [lindex [dict get $off $k] 4] \
@@ -387,7 +394,7 @@ foreach {label corner} $corners {
         set s [expr {[dict exists $seconds $job] ? round([dict get $seconds $job]) : "-"}]
         puts [format "  %-5s %-7s %7s %6d %6d %8s %10.3f %10.3f %s" $label $name $s $gmin $optran \
             $iterations $pin_worst $ground_worst $in_18]
-        puts [format "  %-5s %-7s receiver's branch: ground current inside %.3f to %.3f V within %.3f tenths of the bound of the ramp's" \
-            "" "" $low $high $branch_worst]
+        puts [format "  %-5s %-7s receiver's branch: ground current inside %.3f to %.3f V within %.3f tenths of the bound of the ramp's (worst at %s V)" \
+            "" "" $low $high $branch_worst $branch_at]
     }
 }
