@@ -41,6 +41,14 @@ alter vvccd dc=@VCCD@
 * Output enabled and driving
 alter vout dc=@OUT_LEVEL@
 alter voen dc=0
+
+* Find the starting state once, at the first sweep's first point, from
+* which every later analysis starts. At some corners ngspice reaches this
+* operating point only through its transient operating point; no later
+* point may need it.
+alter vindex dc=@ZERO@
+op
+echo "ucpadmod started @TAG@"
 dc vindex @ZERO@ @LAST@ @STEP@
 wrdata @WAVE@_drive_up.dat v(pad) i(vpad) i(vvss) i(vvddio) i(vvccd) v(in)
 dc vindex @ZERO@ 0 -@STEP@

@@ -331,6 +331,10 @@ proc iv_job {name {change {}}} {
     }
     close $f
     set f [open [file join $run ngspice.log] w]
+    if {[dict exists $change start]} {
+        puts $f [dict get $change start]
+    }
+    puts $f "ucpadmod started 0"
     puts $f "ucpadmod_op_current = 1.000000e-02"
     puts $f "ucpadmod_cap_drive = 1.850000e-12"
     puts $f "ucpadmod_cap_off = 1.970000e-12"
@@ -354,6 +358,22 @@ test iv-6.1 {an I-V job gives its tables, the ramp's thresholds and PAD's capaci
 test iv-6.2 {a job whose log shows ngspice's transient operating point fails} -body {
     ::ucpadmod::characterise::collect [iv_job optran {log {Note: Transient op started}}]
 } -returnCodes error -match glob -result {*iv_g1_c0_vssio*transient operating point, which is no DC solution}
+
+test iv-6.7 {a starting state from the transient operating point passes, and a log without it fails} -body {
+    set entries [dict get [::ucpadmod::characterise::collect [iv_job seeded \
+        {start {Note: Transient op started}}]] p+0.00_v3.30_c1.800_t+25.0 entries]
+    set folder [iv_job unstarted]
+    set path [file join $folder iv_g1_c0_vssio ngspice.log]
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set f [open $path w]
+    puts -nonewline $f [string map {"ucpadmod started 0\n" ""} $text]
+    close $f
+    list [format %.4g [dict get $entries iv.pulldown.2]] \
+        [catch {::ucpadmod::characterise::collect $folder} message] \
+        [string match {*the log does not show the starting state found} $message]
+} -result {0.01 1 1}
 
 test iv-6.3 {a disabled sweep that left the receiver's branch fails} -body {
     # IN high from 1.0 V up in the sweeps, where the ramp switches at 1.8 V

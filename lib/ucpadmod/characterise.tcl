@@ -517,9 +517,15 @@ proc ::ucpadmod::characterise::CollectIv {var branch_var job run} {
     set rail [dict get $job rail]
     set log [file join $run ngspice.log]
 
-    # Refuse a sweep point from the transient operating point, which ngspice
-    # takes when gmin and source stepping fail, and which is no DC solution
-    if {[regexp {Transient op started} [::ucpadmod::measure::ReadLog $log]]} {
+    # Refuse a point from the transient operating point, which ngspice takes
+    # when gmin and source stepping fail, and which is no DC solution; only
+    # the starting state before the first sweep may come from it
+    set text [::ucpadmod::measure::ReadLog $log]
+    set start [string first "ucpadmod started" $text]
+    if {$start < 0} {
+        error "the log does not show the starting state found"
+    }
+    if {[string first "Transient op started" $text $start] >= 0} {
         error "an operating point came from ngspice's transient operating point, which is no DC solution"
     }
     if {![dict exists $job devices]} {
