@@ -254,7 +254,7 @@ foreach name {plain spe} {
     puts [format "  %-6s %.4f %% at %s" $name [expr {100 * $worst}] $where]
 }
 
-puts "\nI-V entries without the mode against the committed training data (present deck, hsa), in tenths of the bound"
+puts "\nI-V entries without a mode against the committed training data, in tenths of the bound"
 set iv [::ucpadmod::characterise::collect [file join $folder iv_plain]]
 dict for {id item} $iv {
     set worst [dict create]
@@ -272,6 +272,6 @@ dict for {id item} $iv {
     foreach table {pulldown pullup gnd_clamp power_clamp} {
         lassign [dict get $worst $table] ratio key reference value
         set v [lindex $grid [lindex [split $key .] end]]
-        puts [format "  %-28s %-12s %8.3f at %s V (hsa %.4g A, plain %.4g A)" $id $table $ratio $v $reference $value]
+        puts [format "  %-28s %-12s %8.3f at %s V (committed %.4g A, no mode %.4g A)" $id $table $ratio $v $reference $value]
     }
 }

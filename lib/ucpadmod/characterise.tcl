@@ -261,8 +261,8 @@ proc ::ucpadmod::characterise::iv_options {} {
 
 # Compatibility mode of the I-V decks: the Spectre mode, which bins the
 # kit's transistors as the HSPICE mode does, because the HSPICE mode solves
-# every DC sweep point from scratch and falls back on a transient at the
-# cold corners
+# every DC sweep point from scratch, stepping gmin at most points of the
+# cold corners and losing the receiver's state
 proc ::ucpadmod::characterise::iv_behaviour {} {
     return spe
 }

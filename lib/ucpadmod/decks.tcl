@@ -224,9 +224,9 @@ proc ::ucpadmod::decks::models {pad} {
 
 # Settings that ngspice needs before it reads the kit's models. Both
 # compatibility modes bin the kit's transistors by the half-open rule,
-# min <= W < max, where ngspice without one takes the first bin whose
-# closed range holds W, and so another bin for a transistor on a bin edge.
-# The HSPICE mode (hsa) also solves every DC sweep point from scratch; the
+# min <= W < max, where ngspice without one takes a bin whose closed range
+# holds W, for a transistor on a bin edge often a neighbouring one. The
+# HSPICE mode (hsa) also solves every DC sweep point from scratch; the
 # Spectre mode (spe) starts each from the last.
 proc ::ucpadmod::decks::spiceinit {folder {behaviour hsa}} {
     if {$behaviour ni {hsa spe}} {
