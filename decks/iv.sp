@@ -9,11 +9,12 @@ Current-voltage sweeps of PAD, outward from the table's 0 V
 @MODELS@
 .include "@NETLIST@"
 
-* Supplies and ties, the grounds through their own source, so that the
-* current of each rail is measured
+* Supplies and ties, the grounds and the signal inputs held low each
+* through their own source, so that the current of each rail is measured
 vvddio vddio 0 dc @VDDIO@
 vvccd vccd 0 dc @VCCD@
 vvss vss 0 dc 0
+vsig sig 0 dc 0
 
 * PAD at the grid voltage of the sweep index, through a sense source whose
 * current flows into PAD, and which gives PAD 1 V for the AC runs. The
@@ -24,8 +25,8 @@ bpad pad_source 0 v = @REFERENCE@pwl(v(index), @GRID@)
 vpad pad_source pad dc 0 ac 1
 
 * Output data and enable, set for each state
-vout out 0 dc 0
-voen oen 0 dc 0
+vout out sig dc 0
+voen oen sig dc 0
 @INSTANCE@
 
 .control
@@ -50,9 +51,9 @@ alter vindex dc=@ZERO@
 op
 echo "ucpadmod started @TAG@"
 dc vindex @ZERO@ @LAST@ @STEP@
-wrdata @WAVE@_drive_up.dat v(pad) i(vpad) i(vvss) i(vvddio) i(vvccd) v(in)
+wrdata @WAVE@_drive_up.dat v(pad) i(vpad) i(vvss) i(vvddio) i(vvccd) i(vsig) v(in)
 dc vindex @ZERO@ 0 -@STEP@
-wrdata @WAVE@_drive_down.dat v(pad) i(vpad) i(vvss) i(vvddio) i(vvccd) v(in)
+wrdata @WAVE@_drive_down.dat v(pad) i(vpad) i(vvss) i(vvddio) i(vvccd) i(vsig) v(in)
 
 * Check one point of the driving sweep with an operating point
 alter vindex dc=@OP_INDEX@
@@ -71,9 +72,9 @@ print ucpadmod_cap_drive
 alter vindex dc=0
 alter voen dc=@VCCD@
 dc vindex @ZERO@ @LAST@ @STEP@
-wrdata @WAVE@_off_up.dat v(pad) i(vpad) i(vvss) i(vvddio) i(vvccd) v(in)
+wrdata @WAVE@_off_up.dat v(pad) i(vpad) i(vvss) i(vvddio) i(vvccd) i(vsig) v(in)
 dc vindex @ZERO@ 0 -@STEP@
-wrdata @WAVE@_off_down.dat v(pad) i(vpad) i(vvss) i(vvddio) i(vvccd) v(in)
+wrdata @WAVE@_off_down.dat v(pad) i(vpad) i(vvss) i(vvddio) i(vvccd) i(vsig) v(in)
 
 * Take PAD's capacitance at the same rail with the driver off
 alter vindex dc=@ZERO@

@@ -27,9 +27,9 @@ proc current {v} {
 }
 
 # Write one wrdata file of a sweep: index, PAD, i(vpad), grounds,
-# VDDIO and VCCD currents, and IN, each after the index column. The
-# grounds return 70 % of the current, VDDIO 30 % and VCCD none, unless
-# a change is given for one index.
+# VDDIO, VCCD and signal inputs' currents, and IN, each after the index
+# column. The grounds return 70 % of the current, VDDIO 30 % and VCCD and
+# the signal inputs none, unless a change is given for one index.
 proc sweep_file {name indices base sign {change {}}} {
     set path [file join $::scratch $name.dat]
     set f [open $path w]
@@ -38,12 +38,12 @@ proc sweep_file {name indices base sign {change {}}} {
         set v [expr {$base + $sign * $g}]
         set i [current $g]
         set row [dict create pad $v vpad $i vss [expr {0.7 * $i}] \
-            vddio [expr {0.3 * $i}] vccd 0.0 in [expr {$v > 0.2 ? 1.8 : 0.0}]]
+            vddio [expr {0.3 * $i}] vccd 0.0 sig 0.0 in [expr {$v > 0.2 ? 1.8 : 0.0}]]
         if {[dict exists $change $k]} {
             set row [dict merge $row [dict get $change $k]]
         }
         set line {}
-        foreach column {pad vpad vss vddio vccd in} {
+        foreach column {pad vpad vss vddio vccd sig in} {
             set value [dict get $row $column]
             if {[string is double -strict $value]} {
                 set value [format %.8e $value]
@@ -115,18 +115,31 @@ test iv-1.5 {rails just past the tolerances fail, at a large current and at none
         [string match {*at PAD 0 V the rails return*} $other] $within
 } -result {1 1 1 1 0}
 
-test iv-1.11 {the currents of a transient operating point miss the rails' limit} -body {
+test iv-1.11 {a transient operating point balances only with its signal inputs' current} -body {
     # A point that ngspice took from its transient operating point, the
-    # disabled pad at p = +1, 2.97 V, 1.60 V, -40 C and 1.17 V: 1.41 uA of
-    # the signal inputs' charging current is missing; the limit is 3e-3 of
-    # 157.6 uA plus 2,048 devices' 1 pA, 0.475 uA
-    ::ucpadmod::measure::iv_rails point 1.17 4.087086e-07 9.718151e-05 -1.57604e-04 5.942257e-05 3e-3 1e-12 2048
-} -returnCodes error -match glob -result {point: at PAD 1.17 V the rails return *1.41e-06 A apart where the solver's tolerances allow 4.75e-07 A}
+    # disabled pad at p = +1, 2.97 V, 1.60 V, -40 C and 1.17 V: without the
+    # signal inputs' 1.396 uA of charging current, 1.41 uA is missing where
+    # the limit is 3e-3 of 157.6 uA plus 2,048 devices' 1 pA, 0.475 uA
+    set without [catch {::ucpadmod::measure::iv_rails point 1.17 4.087086e-07 9.718151e-05 -1.57604e-04 \
+        5.942257e-05 0.0 3e-3 1e-12 2048} message]
+    set with [catch {::ucpadmod::measure::iv_rails point 1.17 4.087086e-07 9.718151e-05 -1.57604e-04 \
+        5.942257e-05 1.396325e-06 3e-3 1e-12 2048}]
+    list $without [string match {*1.41e-06 A apart where the solver's tolerances allow 4.75e-07 A} $message] $with
+} -result {1 1 0}
+
+test iv-1.17 {the signal inputs' current counts in the sum and in the limit} -body {
+    # 11.6 nA returned through the signal inputs, as at the second held-out
+    # triple's typical point; left out, the rails miss by more than 2.05 nA
+    list [::ucpadmod::measure::iv_rails point 0.0 -2.50694e-10 1.96850e-09 -1.22315e-08 -1.56606e-09 \
+            1.16e-08 3e-3 1e-12 2048] \
+        [catch {::ucpadmod::measure::iv_rails point 0.0 -2.50694e-10 1.96850e-09 -1.22315e-08 -1.56606e-09 \
+            0.0 3e-3 1e-12 2048}]
+} -result {{} 1}
 
 test iv-1.16 {a leakage point of a converged sweep passes} -body {
     # From the training run: 48 pA apart at PAD 3.63 V, where the currents
     # are below 1 nA and the limit is 2.05 nA
-    ::ucpadmod::measure::iv_rails point 3.63 4.36557e-10 3.88966e-10 0 0 3e-3 1e-12 2048
+    ::ucpadmod::measure::iv_rails point 3.63 4.36557e-10 3.88966e-10 0 0 0 3e-3 1e-12 2048
 } -result {}
 
 test iv-1.6 {a sweep that stops early fails} -setup {
@@ -171,7 +184,7 @@ test iv-1.15 {a truncated line fails} -body {
     puts $f " 0.00000000e+00 -1.0"
     close $f
     ::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1
-} -returnCodes error -match glob -result {*truncated_down.dat:4: expected 12 numbers, found 2}
+} -returnCodes error -match glob -result {*truncated_down.dat:4: expected 14 numbers, found 2}
 
 test iv-1.8 {a garbled number fails} -body {
     lassign [sweep_pair garbled 0.0 1 {3 {vss 1.5e-3x}}] up down
@@ -310,7 +323,7 @@ proc iv_job {name {change {}}} {
                 set high [expr {$v >= $early}]
                 set receiver [expr {$v > 0.5 && !$high ? 1e-3 : 0.0}]
                 set pin [expr {$state eq "drive" ? $v / 100.0 : 0.0}]
-                set row [list $v $pin [expr {$pin + $receiver}] [expr {-$receiver}] 0.0 [expr {$high ? 1.8 : 0.0}]]
+                set row [list $v $pin [expr {$pin + $receiver}] [expr {-$receiver}] 0.0 0.0 [expr {$high ? 1.8 : 0.0}]]
                 puts $f [join [lmap value $row {format "%.8e %.8e" $i $value}] "  "]
             }
             close $f

@@ -366,6 +366,11 @@ proc ::ucpadmod::characterise::IvDeck {pad ports mode folder name corner models 
     }
     set signals [::ucpadmod::decks::mode_signals $pad $mode 1]
     dict set signals OE_N oen
+    dict for {port node} $signals {
+        if {$node eq "0"} {
+            dict set signals $port sig
+        }
+    }
     set common [dict create MODELS ".lib \"$models\" $direction" NETLIST $netlist \
         VDDIO [dict get $corner vddio] VCCD [dict get $corner vccd] \
         REFERENCE [expr {$rail eq "vddio" ? "v(vddio) - " : ""}] \

@@ -261,11 +261,13 @@ proc ::ucpadmod::measure::cross_check_first {measured meas} {
 # One I-V sweep on a grid from its two wrdata files, the up sweep from the
 # grid's 0 V to its last point and the down sweep back to its first, each
 # in sub-steps of the index that land on every grid point. PAD must sit at
-# base + sign times each grid voltage, and the second column is the
-# current of the sense source into PAD. Returns per grid point the PAD
-# voltage, the current into PAD, the current returned through the grounds
-# and through the supplies, and IN, and each sweep's PAD and IN at every
-# point in the order simulated.
+# base + sign times each grid voltage, and the columns are PAD, the
+# current of the sense source into PAD, the currents returned through the
+# grounds, VDDIO, VCCD and the signal inputs, and IN. Returns per grid
+# point the PAD voltage, the current into PAD, the current returned
+# through the grounds, through the supplies and through the signal
+# inputs, and IN, and each sweep's PAD and IN at every point in the order
+# simulated.
 proc ::ucpadmod::measure::iv_sweep {up down grid base sign {reltol 3e-3} {abstol 1e-12} {devices 1}} {
     set zero [lsearch -exact -real $grid 0.0]
     if {$zero < 0} {
@@ -275,17 +277,17 @@ proc ::ucpadmod::measure::iv_sweep {up down grid base sign {reltol 3e-3} {abstol
     set rows [dict create]
     set result [dict create]
     foreach path [list $up $down] part {up down} from [list $zero $zero] to [list $last 0] {
-        set data [read_wrdata $path 6]
-        lassign $data index pad current ground vddio vccd in
+        set data [read_wrdata $path 7]
+        lassign $data index pad current ground vddio vccd signal in
         set step [expr {$to >= $from ? 1 : -1}]
         set k $from
         set previous ""
-        foreach i $index v $pad j $current g $ground a $vddio b $vccd n $in {
+        foreach i $index v $pad j $current g $ground a $vddio b $vccd s $signal n $in {
             if {$previous ne "" && ($i - $previous) * $step <= 0} {
                 error "$path: sweep index $i does not move on from $previous"
             }
             set previous $i
-            iv_rails $path $v $j $g $a $b $reltol $abstol $devices
+            iv_rails $path $v $j $g $a $b $s $reltol $abstol $devices
 
             # Keep the points on the grid, each once and in order
             if {abs($i - round($i)) > 1e-6} {
@@ -298,7 +300,7 @@ proc ::ucpadmod::measure::iv_sweep {up down grid base sign {reltol 3e-3} {abstol
             if {abs($v - $target) > 1e-6} {
                 error [format "%s: PAD at %.6g V where the grid puts it at %.6g V" $path $v $target]
             }
-            dict set rows $k [list $v [expr {double($j)}] $g [expr {$a + $b}] $n]
+            dict set rows $k [list $v [expr {double($j)}] $g [expr {$a + $b}] $s $n]
             incr k $step
         }
         if {$k != $to + $step} {
@@ -307,7 +309,7 @@ proc ::ucpadmod::measure::iv_sweep {up down grid base sign {reltol 3e-3} {abstol
         dict set result ${part}_pad $pad
         dict set result ${part}_in $in
     }
-    foreach name {pad pin vss supplies in} column {0 1 2 3 4} {
+    foreach name {pad pin vss supplies signals in} column {0 1 2 3 4 5} {
         dict set result $name [lmap k [lsort -integer [dict keys $rows]] {
             lindex [dict get $rows $k] $column
         }]
@@ -315,16 +317,16 @@ proc ::ucpadmod::measure::iv_sweep {up down grid base sign {reltol 3e-3} {abstol
     return $result
 }
 
-# Check that the rails return the current that enters PAD. The sense
-# source's current flows from its positive node into PAD. Each current is
-# a sum of the devices' currents, each converged to reltol of itself plus
-# abstol, so the rails may miss PAD's current by reltol of the largest of
-# the four plus abstol for each device of the netlist. A point that the
-# transient operating point gave misses by the charge still flowing into
-# the signal inputs, which return it to ground outside the rails' sources.
-proc ::ucpadmod::measure::iv_rails {path v pin ground vddio vccd reltol abstol devices} {
-    set returned [expr {$ground + $vddio + $vccd}]
-    set limit [expr {$reltol * max(abs($pin), abs($ground), abs($vddio), abs($vccd)) + $devices * $abstol}]
+# Check that the rails and the signal inputs return the current that
+# enters PAD. The sense source's current flows from its positive node into
+# PAD. Each current is a sum of the devices' currents, each converged to
+# reltol of itself plus abstol, so the returned current may miss PAD's by
+# reltol of the largest of the five plus abstol for each device of the
+# netlist.
+proc ::ucpadmod::measure::iv_rails {path v pin ground vddio vccd signals reltol abstol devices} {
+    set returned [expr {$ground + $vddio + $vccd + $signals}]
+    set limit [expr {$reltol * max(abs($pin), abs($ground), abs($vddio), abs($vccd), abs($signals)) \
+        + $devices * $abstol}]
     if {abs($pin - $returned) > $limit} {
         error [format "%s: at PAD %.4g V the rails return %.6g A of the %.6g A into PAD, %.3g A apart where the solver's tolerances allow %.3g A" \
             $path $v $returned $pin [expr {abs($pin - $returned)}] $limit]
