@@ -49,6 +49,7 @@ alter voen dc=0
 * point may need it.
 alter vindex dc=@ZERO@
 op
+rusage equations
 echo "ucpadmod started @TAG@"
 dc vindex @ZERO@ @LAST@ @STEP@
 wrdata @WAVE@_drive_up.dat v(pad) i(vpad) i(vvss) i(vvddio) i(vvccd) i(vsig) v(in)

@@ -136,6 +136,25 @@ test iv-1.17 {the signal inputs' current counts in the sum and in the limit} -bo
             0.0 3e-3 1e-12 2048}]
 } -result {{} 1}
 
+test iv-1.18 {a shunt left by a failed gmin stepping widens the limit by its current, and no more} -body {
+    # The second held-out triple's typical point: 11.6 nA missing at PAD
+    # 0 V; gmin on 9,717 equations at VDDIO 3.073 V allows 29.9 nA more.
+    # 31 nA missing passes and 33 nA fails, where the limit is 32.0 nA
+    set shunt [expr {1e-12 * 9717}]
+    list [::ucpadmod::measure::iv_rails point 0.0 -2.50694e-10 1.96850e-09 -1.22309e-08 -1.56606e-09 \
+            0.0 3e-3 1e-12 2048 $shunt 3.073] \
+        [::ucpadmod::measure::iv_rails point 0.0 0.0 3.1e-08 0.0 0.0 0.0 3e-3 1e-12 2048 $shunt 3.073] \
+        [catch {::ucpadmod::measure::iv_rails point 0.0 0.0 3.3e-08 0.0 0.0 0.0 3e-3 1e-12 2048 $shunt 3.073} message] \
+        [string match {*allow 3.2e-08 A} $message]
+} -result {{} {} 1 1}
+
+test iv-1.19 {the shunt's allowance follows PAD above VDDIO} -body {
+    # At PAD 7.26 V the shunt of 9.717 nS allows 70.5 nA, at 3.073 V 29.9 nA
+    set shunt [expr {1e-12 * 9717}]
+    list [::ucpadmod::measure::iv_rails point 7.26 0.0 6.0e-08 0.0 0.0 0.0 3e-3 1e-12 2048 $shunt 3.073] \
+        [catch {::ucpadmod::measure::iv_rails point 3.0 0.0 6.0e-08 0.0 0.0 0.0 3e-3 1e-12 2048 $shunt 3.073}]
+} -result {{} 1}
+
 test iv-1.16 {a leakage point of a converged sweep passes} -body {
     # From the training run: 48 pA apart at PAD 3.63 V, where the currents
     # are below 1 nA and the limit is 2.05 nA
@@ -387,6 +406,21 @@ test iv-6.7 {a starting state from the transient operating point passes, and a l
         [catch {::ucpadmod::characterise::collect $folder} message] \
         [string match {*the log does not show the starting state found} $message]
 } -result {0.01 1 1}
+
+test iv-6.8 {a failed gmin stepping before the start gives the shunt of the log's equations, and none otherwise} -body {
+    set failed "Warning: Dynamic gmin stepping failed\nCircuit Equations = 9717\nucpadmod started 0\n"
+    set none "Note: Dynamic gmin stepping completed\nCircuit Equations = 9717\nucpadmod started 0\n"
+    set later "Circuit Equations = 9717\nucpadmod started 0\nWarning: Dynamic gmin stepping failed\n"
+    set bare "Warning: True gmin stepping failed\nucpadmod started 0\n"
+    lmap text [list $failed $none $later] {
+        format %.4g [::ucpadmod::characterise::iv_shunt $text [string first "ucpadmod started" $text]]
+    }
+} -result {9.717e-09 0 0}
+
+test iv-6.9 {a failed gmin stepping without a count of equations fails} -body {
+    set bare "Warning: True gmin stepping failed\nucpadmod started 0\n"
+    ::ucpadmod::characterise::iv_shunt $bare [string first "ucpadmod started" $bare]
+} -returnCodes error -result {gmin stepping failed, but the log gives no count of circuit equations}
 
 test iv-6.3 {a disabled sweep that left the receiver's branch fails} -body {
     # IN high from 1.0 V up in the sweeps, where the ramp switches at 1.8 V

@@ -251,12 +251,26 @@ proc ::ucpadmod::characterise::Deck {pad ports template folder name chunk models
 # abstol is ngspice's own default, written out because the rails' check
 # takes its limit from it
 proc ::ucpadmod::characterise::iv_tolerances {} {
-    return {reltol 3e-3 abstol 1e-12}
+    return {reltol 3e-3 abstol 1e-12 gmin 1e-12}
 }
 
 proc ::ucpadmod::characterise::iv_options {} {
     set tolerances [iv_tolerances]
     return "reltol=[dict get $tolerances reltol] abstol=[dict get $tolerances abstol]"
+}
+
+# Conductance that a failed gmin stepping leaves from every equation of
+# the circuit to ground for the rest of the run: gmin on each, which the
+# log's count of circuit equations gives, or none where no gmin stepping
+# failed while the starting state was found
+proc ::ucpadmod::characterise::iv_shunt {text start} {
+    if {![regexp {gmin stepping failed} [string range $text 0 $start]]} {
+        return 0.0
+    }
+    if {![regexp {Circuit Equations = (\d+)} $text -> equations]} {
+        error "gmin stepping failed, but the log gives no count of circuit equations"
+    }
+    return [expr {[dict get [iv_tolerances] gmin] * $equations}]
 }
 
 # Compatibility mode of the I-V decks: the Spectre mode, which bins the
@@ -536,7 +550,8 @@ proc ::ucpadmod::characterise::CollectIv {var branch_var job run} {
     if {![dict exists $job devices]} {
         error "the manifest gives no device count, which the rails' check needs"
     }
-    lassign [IvTables $run $grid $rail $corner [dict get $job devices]] entries sweeps
+    lassign [IvTables $run $grid $rail $corner [dict get $job devices] [iv_shunt $text $start]] \
+        entries sweeps
 
     # Check the driving sweep against its operating point
     set op [::ucpadmod::measure::meas_values $log ucpadmod_op_current]
@@ -603,7 +618,7 @@ proc ::ucpadmod::characterise::Branches {id item sweeps} {
 # from the current that the disabled pad returns through that rail, and,
 # against VSSIO, the input thresholds of the slow ramp. Returns the entries
 # and the two parsed sweeps.
-proc ::ucpadmod::characterise::IvTables {run grid rail corner devices} {
+proc ::ucpadmod::characterise::IvTables {run grid rail corner devices {shunt 0.0}} {
     set vddio [dict get $corner vddio]
     set vccd [dict get $corner vccd]
     set tolerances [iv_tolerances]
@@ -612,7 +627,7 @@ proc ::ucpadmod::characterise::IvTables {run grid rail corner devices} {
         dict set sweeps $state [::ucpadmod::measure::iv_sweep \
             [file join $run iv0_${state}_up.dat] [file join $run iv0_${state}_down.dat] \
             $grid [expr {$rail eq "vddio" ? $vddio : 0.0}] [expr {$rail eq "vddio" ? -1 : 1}] \
-            [dict get $tolerances reltol] [dict get $tolerances abstol] $devices]
+            [dict get $tolerances reltol] [dict get $tolerances abstol] $devices $shunt $vddio]
     }
 
     # Driver and clamp tables of the rail

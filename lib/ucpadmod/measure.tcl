@@ -268,7 +268,8 @@ proc ::ucpadmod::measure::cross_check_first {measured meas} {
 # through the grounds, through the supplies and through the signal
 # inputs, and IN, and each sweep's PAD and IN at every point in the order
 # simulated.
-proc ::ucpadmod::measure::iv_sweep {up down grid base sign {reltol 3e-3} {abstol 1e-12} {devices 1}} {
+proc ::ucpadmod::measure::iv_sweep {up down grid base sign {reltol 3e-3} {abstol 1e-12} {devices 1}
+        {shunt 0.0} {vmax 0.0}} {
     set zero [lsearch -exact -real $grid 0.0]
     if {$zero < 0} {
         error "the I-V grid lacks 0 V"
@@ -287,7 +288,7 @@ proc ::ucpadmod::measure::iv_sweep {up down grid base sign {reltol 3e-3} {abstol
                 error "$path: sweep index $i does not move on from $previous"
             }
             set previous $i
-            iv_rails $path $v $j $g $a $b $s $reltol $abstol $devices
+            iv_rails $path $v $j $g $a $b $s $reltol $abstol $devices $shunt $vmax
 
             # Keep the points on the grid, each once and in order
             if {abs($i - round($i)) > 1e-6} {
@@ -322,11 +323,14 @@ proc ::ucpadmod::measure::iv_sweep {up down grid base sign {reltol 3e-3} {abstol
 # PAD. Each current is a sum of the devices' currents, each converged to
 # reltol of itself plus abstol, so the returned current may miss PAD's by
 # reltol of the largest of the five plus abstol for each device of the
-# netlist.
-proc ::ucpadmod::measure::iv_rails {path v pin ground vddio vccd signals reltol abstol devices} {
+# netlist. A shunt conductance that a failed gmin stepping left on the
+# circuit's equations returns current to ground outside every source, at
+# most the shunt times the larger of PAD's voltage and vmax (VDDIO).
+proc ::ucpadmod::measure::iv_rails {path v pin ground vddio vccd signals reltol abstol devices
+        {shunt 0.0} {vmax 0.0}} {
     set returned [expr {$ground + $vddio + $vccd + $signals}]
     set limit [expr {$reltol * max(abs($pin), abs($ground), abs($vddio), abs($vccd), abs($signals)) \
-        + $devices * $abstol}]
+        + $devices * $abstol + $shunt * max(abs($v), $vmax)}]
     if {abs($pin - $returned) > $limit} {
         error [format "%s: at PAD %.4g V the rails return %.6g A of the %.6g A into PAD, %.3g A apart where the solver's tolerances allow %.3g A" \
             $path $v $returned $pin [expr {abs($pin - $returned)}] $limit]
