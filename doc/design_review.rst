@@ -84,7 +84,8 @@ First review
        ``heldout`` bench's first triple, whose typical point lies at
        84.6 C and mid supply, shows that the log form is not enough for
        the pad's clamps: [GND Clamp] misses by 4.66 times and
-       [POWER Clamp] by 3.07 times in their knees there. Both tables are
+       [POWER Clamp] by 3.08 times in their knees there
+       (``bin/ucpadmod heldout -triples all`` at commit 7efda7e). Both tables are
        left out of the IBIS files and stand in ``signoff/pending``
        (``ucpadmod:ibis:gnd_clamp``, ``ucpadmod:ibis:power_clamp``).
    * - DR7

@@ -525,11 +525,14 @@ Each corner is two ngspice jobs, one for each table rail. Against VSSIO
 the output drives low, and against VDDIO it drives high. In each job the
 driving pad is swept up and then down from the grid's 0 V, and the
 disabled pad the same way, because a sweep that starts deep in a clamp
-converges slowly. The grounds of the pad return their current through a
-source of their own, so each sweep point gives the current into PAD and
-the current that the grounds and the supplies return. The collection
-fails where the two differ by more than 1 uA and 0.01 %, or where PAD is
-not at its grid voltage.
+converges slowly. Each sweep steps the index by a quarter of a grid
+interval, a power of two, so that it lands exactly on every grid point,
+and each point starts from the last. The collection keeps the points on
+the grid and fails where one is missing or the index steps back. The
+grounds of the pad return their current through a source of their own,
+and so do the signal inputs held low together with the sources of OUT and
+OE_N, so each sweep point gives the current into PAD and the currents
+that the grounds, the supplies and the signal inputs return.
 
 * [Pulldown] and [Pullup] are the driving pad's current less the disabled
   pad's at the same voltage, so that the clamps are not counted twice.
@@ -539,27 +542,262 @@ not at its grid voltage.
   voltage where both tables have a row.
 * Currents are positive into the pin.
 
+The collection also fails where PAD is not at its grid voltage, where the
+returned currents miss PAD's by more than the solver's tolerances allow, and
+where ngspice took an operating point of the job from its transient
+operating point. Each job first finds its starting state, an operating
+point at the first sweep's first point from which every later analysis
+starts, and only that one may come from the transient operating point. At
+the second held-out triple's typical point (3.2 C) it did in both jobs,
+and every sweep point converged after it. A transient operating point is
+the state at the end of a short transient, which ngspice takes when gmin
+and source stepping have failed. It is no DC solution, and its capacitors
+still charge.
+
+Each current is a sum of device currents, each converged to ``reltol`` of
+itself plus ``abstol``, so the limit is ``reltol`` of the largest of the
+five currents plus ``abstol`` for each of the netlist's 2,048 devices that
+carry DC current (2.05 nA). Where gmin stepping failed while the starting
+state was found, the limit adds gmin times the count of circuit equations
+that the log gives, times the larger of PAD's voltage and VDDIO. At the
+second held-out triple's typical point the returned currents missed PAD's
+by 11 nA to 23 nA at every point of both jobs, with the signal inputs'
+source carrying nothing, against 0.3 nA on average at the same triple's
+strong point, where nothing failed (``bin/ucpadmod heldout -triples all``
+at commit f549021). No source carries that current. It is what a
+conductance of gmin (1e-12 S) from each of the 9,717 circuit equations to
+ground returns at about 1.2 V, which is what ngspice's gmin stepping adds
+to the matrix's diagonal; it leaves it there when the stepping fails, and
+it is no current of the pad.
+
+The limit was a tenth of the entry's bound before. It had been loosened to
+that after the first training run of the earlier deck, in which the rails
+returned 2.8 uA less than PAD took with the pad disabled at 1.17 V, at
+p = +1, 2.97 V, 1.60 V, -40 C. That job, run again with every signal input
+on a sense source (``tclsh doc/runs/rails.tcl`` at commit 4f6ec52),
+stepped gmin at 259 points and took no transient operating point. No point
+of its disabled sweep from VDDIO down missed by more than 10 nA, and at
+1.17 V it found the receiver in the other state (0.429 mA from the
+supplies, against 0.163 mA in the committed data), so the 2.8 uA point
+did not repeat. At the operating points of the table in the next section,
+the signal inputs took no current wherever gmin stepping converged, and
+the rails missed by 92 pA at most. Where an operating point ended at the
+transient operating point, the rails missed by 0.2 uA to 1 uA, and the
+signal inputs (OE_N, OUT, DM, SLOW and INP_DIS) took that current to
+within 14 nA, returning it to ground outside the rails' sources. No tie
+source, supply or leftover gmin carries a DC current that the sum lacks,
+so nothing is added to it. The missing current is the charge of an
+unsettled state, and a point that could hold one is refused.
+
 The disabled pad's current is split once, by the rail that returns it.
-Below about 2 V it includes the input buffer's current from VDDIO to the
-grounds (0.12 mA at PAD 1.0 V at tt, 25 C), which appears in [GND Clamp]
-with one sign and in [POWER Clamp] with the other.
+Between the input thresholds it includes the input receiver's current
+from VDDIO to the grounds, which appears in [GND Clamp] with one sign and
+in [POWER Clamp] with the other, and which depends on the receiver's
+state. The receiver has about 0.6 V of hysteresis. At the check corner
+(tt, 3.63 V, 1.95 V, -40 C) a slow ramp of the disabled pad switches IN at
+1.978 V going up and 1.361 V going down, and at 1.8 V the receiver draws
+2.23 mA on the rising branch and 0.17 mA in the other state, where the
+sweep of the earlier deck had it (``tclsh doc/runs/ivdeck.tcl`` at commit
+8e5c5e7). Every entry that
+depends on this state comes from the branch that a slowly moving PAD
+follows. The sweep against VSSIO moves PAD up from 0 V and the sweep
+against VDDIO moves it down from VDDIO, and the collection checks every
+point of both disabled sweeps: IN must be above half of VCCD where PAD
+lies above the branch's threshold (Vinh going up, Vinl going down), and
+below it elsewhere. Points within 10 mV of a threshold are not judged,
+because the ramp's threshold lags the static switching point.
+
+Vinh and Vinl are the PAD voltages at which IN passes half of VCCD on a
+slow ramp of the disabled pad in the job against VSSIO, from 0 V up to
+2.7 V at 0.18 V/us and back, with a largest time step of 20 ns. The ramp
+moves the index through the grid points at that slew, so that PAD is
+linear in time. At the check corner a ramp twice as slow moved the
+thresholds by 0.2 mV and 0.4 mV (same run). On the 20 training corners
+the ramp gives Vinh from 1.701 V to 2.022 V and Vinl from 1.159 V to
+1.382 V. The DC sweeps of the earlier deck had put Vinh up to 0.643 V
+lower, and Vinl within 0.033 V of the ramp's (``tclsh
+doc/runs/thresholds.tcl`` on the training data of commit f549021 against
+those of commit 349a3c9).
 
 Each job also checks one point of its driving sweep, at 1.0 V on the
 grid, against an ``op`` analysis at the same PAD voltage (1 uA and 0.1 %),
-takes PAD's capacitance at its rail from a 100 MHz AC run with the driver
-on and with it off, and sweeps the disabled pad in steps of a fifth of a
-grid interval from 0.4 V to 2.6 V (up against VSSIO, down from VDDIO
-against VDDIO). Vinh is the PAD voltage at which IN rises to a valid
-high, 90 % of VCCD, in the rising sweep, and Vinl the one at which it
-falls to a valid low, 10 % of VCCD, in the falling sweep, each read
-linearly between two sweep points.
+and takes PAD's capacitance at its rail from a 100 MHz AC run with the
+driver on and with it off.
 
-A sweep point costs 34 to 103 Newton iterations on the extracted netlist
-at tt (table below), because each point starts from the last and some
-steps of the grid are far. ``doc/runs/ivsweep.tcl`` (at commit c324d7a)
-ran the two jobs of tt, 3.30 V, 1.80 V, 25 C on the band's grid at three
-values of ``reltol``, ten runs sharing 8 cores. Iterations are counted
-over the 404 points of the four sweeps, with their operating points.
+The compatibility mode
+~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice reads the kit's models in a compatibility mode. In the HSPICE
+mode (``set ngbehavior=hsa``), which the kit's own ``.spiceinit`` sets and
+``signoff`` writes too, ngspice keeps of each transistor's binned model
+cards only the one whose half-open ranges, min <= L < max and
+min <= W < max, hold the transistor. Without a mode it keeps every card and
+takes one whose closed ranges hold it, which for a transistor on a bin
+edge can be a neighbouring bin. The pad's transistors mostly sit on bin
+edges: in an operating point at p = -1, 3.30 V, 1.80 V, 125 C, 1,536 of
+the 1,802 model cards of the pad's instances differed between the two,
+and the run without a mode took 163 s against 26 s, for the cards it
+keeps. Its pull-up transistor X1834 (W = 1 um, L = 0.6 um) took the card
+of L from 0.5 um to 0.6 um and W from 0.75 um to 1 um, whose ``saref`` is
+1.81 um, where the HSPICE mode took the card of L from 0.6 um to 0.8 um
+and W from 1 um to 3 um. The Spectre mode
+(``set ngbehavior=spe``) keeps the same cards as the HSPICE mode: every
+model card, every instance listing and every node voltage of that
+operating point was equal to the last digit (``tclsh
+doc/runs/ngbehavior.tcl`` at commit 06ed807).
+
+The HSPICE mode also changes the DC sweep. Without it, and in the
+Spectre mode, each sweep point starts Newton's iteration from the last
+point's solution and falls back on a full operating point only where that
+fails. In the HSPICE mode every sweep point is a full operating point from
+scratch: Newton's iteration from the junctions' initial voltages, then
+dynamic gmin stepping, true gmin stepping, source stepping and the
+transient operating point, each tried where the one before failed. At the
+cold corners the direct iteration fails at most points, so the earlier
+deck stepped gmin 259 times in the job against VSSIO at the check corner
+and took 2,931 s, against 307 s for the same deck in the Spectre mode
+(``tclsh doc/runs/ivdeck.tcl`` at commit 8e5c5e7). A point solved from
+scratch keeps nothing of the last one, so the receiver landed in either
+state between its thresholds: at the check corner the HSPICE mode's sweep
+had IN high at 1.8 V going up, where the slow ramp has it low.
+
+No option was found that lets the HSPICE mode's operating points converge
+by the direct iteration. The table gives the operating points at two such
+points with every signal input on a sense source, in each mode and with
+the options tried (``tclsh doc/runs/ngbehavior.tcl`` at commit 06ed807).
+The rails point is the disabled pad at 1.17 V at p = +1, 2.97 V, 1.60 V,
+-40 C with OUT high, and the check point the disabled pad at 1.8 V at the
+check corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Mode and option
+     - Ended by
+     - Rails miss
+     - Signal inputs take
+   * - rails
+     - HSPICE, Spectre
+     - true gmin stepping
+     - -92 pA
+     - 0
+   * - rails
+     - HSPICE, ``itl1 = 1000``
+     - dynamic gmin stepping
+     - -92 pA
+     - 0
+   * - rails
+     - HSPICE, ``gminsteps = 1``
+     - true gmin stepping
+     - -92 pA
+     - 0
+   * - rails
+     - HSPICE, ``gminsteps = 0`` (source stepping first)
+     - transient operating point
+     - 0.515 uA
+     - 0.503 uA
+   * - rails
+     - none
+     - transient operating point
+     - 0.960 uA
+     - 0.949 uA
+   * - check
+     - HSPICE, Spectre, none, ``itl1 = 1000``, ``gminsteps = 1``
+     - dynamic gmin stepping
+     - -0.42 nA to 0.28 nA
+     - 0
+   * - check
+     - HSPICE, ``gminsteps = 0``
+     - transient operating point
+     - -0.228 uA
+     - -0.242 uA
+
+Where an operating point ends at the transient operating point, the rails
+miss about what the signal inputs take, which is the rails' missing current
+of the earlier training run.
+
+The I-V decks therefore run in the Spectre mode, and every other deck
+keeps the HSPICE mode, which ``signoff``'s own decks use. An OUT to PAD
+transient into 0.01 pF at p = -1 and +1, each at -40 C and 125 C, gave the
+same delays and transitions in the Spectre mode as in the HSPICE mode,
+equal in every written digit, and moved them by up to 0.72 % without a
+mode (the fall transition at p = -1, 2.97 V, 1.95 V, -40 C). Without a
+mode, the I-V deck of that commit moved the entries at the same corners,
+against the committed training data of the Spectre mode, by up to 0.99 of
+the bound in [Pullup] (at 7.26 V at p = +1, 2.97 V, 1.60 V, -40 C), 0.095
+in [Pulldown], 0.084 in [GND Clamp] and 0.023 in [POWER Clamp] (same run).
+The kit's models therefore need one of the two modes, for the transients
+and the tables alike.
+
+The candidates were measured side by side on the cold job (the check
+corner against VSSIO) and on a hot one (p = +1, 3.63 V, 1.95 V, 125 C,
+against VSSIO), each the deck of commit 349a3c9 with one change, seven
+runs at a time on 8 cores (``tclsh doc/runs/ivdeck.tcl`` at commit
+8e5c5e7). The entries that do not depend on the receiver are the pin
+currents at every grid point and the ground current outside the ramp's
+thresholds with 50 mV to spare, each compared with the present deck's in
+tenths of its bound. Inside the thresholds the ground current is compared
+with the slow ramp's on its rising branch, away from the ramp's Vinh by
+more than 10 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Cold job
+     - Hot job
+     - Largest change of an entry that does not depend on the receiver
+     - Ground current inside the thresholds against the ramp's rising branch
+   * - HSPICE mode (present deck)
+     - 2,931 s, 259 gmin steppings
+     - 537 s, 3
+     - reference
+     - 10.3 and 7.3 times the bound (IN high at 1.8 V)
+   * - no mode
+     - 441 s, 10
+     - 281 s, 0
+     - 0.043 of its bound
+     - 0.20 and 0.02 of the bound
+   * - Spectre mode
+     - 307 s, 11
+     - 137 s, 0
+     - 0.043 of its bound
+     - 0.20 and 0.001 of the bound
+   * - Spectre mode, quarter steps (taken)
+     - 314 s, 8
+     - 171 s, 0
+     - 0.031 of its bound
+     - 0.20 and 0.008 of the bound
+   * - quasi-static transient of PAD at 1 V/us, HSPICE mode
+     - 1,094 s, 59
+     - 483 s, 3
+     - 1.25 of its bound (ground current at the hot corner)
+     - 0.19 and 0.003 of the bound
+
+The quarter steps cost 2 % at the cold corner and made fewer points fall
+back on an operating point from scratch (8 against 11). In the
+transient the pin current carried PAD's displacement current, up to 0.099
+of the bound at the cold corner, and the ground current at the hot corner
+moved by 1.25 times the bound outside the thresholds. The worst point
+inside the thresholds at the cold corner is 2.0 V, 22 mV above the ramp's
+Vinh, where every DC candidate reads 0.2 of the bound below the ramp.
+
+The I-V sweeps of the 20 training corners were simulated again on the new
+deck by ``bin/ucpadmod train -kinds iv -commit -workers 8`` at commit
+f744c9d, on an otherwise idle machine. The 40 jobs took 1,141 s on 8
+workers, 140 core-minutes, against 542 core-minutes of the earlier deck
+on loaded cores. One job took 99 s to 346 s, the jobs against VSSIO 268 s
+on average with their ramp and those against VDDIO 171 s. No operating
+point came from the transient operating point, not even a starting state,
+every point passed the rails' limit, and every disabled sweep stayed on
+the receiver's branch.
+
+The ``reltol`` of the decks was chosen on the HSPICE mode's sweeps.
+``doc/runs/ivsweep.tcl`` (at commit c324d7a) ran the two jobs of tt,
+3.30 V, 1.80 V, 25 C on the band's grid at three values of ``reltol``, ten
+runs sharing 8 cores. Iterations are counted over the 404 points of the
+four sweeps, with their operating points.
 
 .. list-table::
    :header-rows: 1
@@ -581,22 +819,7 @@ over the 404 points of the four sweeps, with their operating points.
      - 448 s, 33.8 iterations a point
      - below 0.001 of a tenth of its bound
 
-The decks run at ``reltol = 3e-3``, which more than halves the job against
-VDDIO. ``1e-2`` saves another tenth but was not taken, because the cold
-corners already converge poorly.
-
-The I-V sweeps of the 20 training corners were added to the committed
-training data by ``bin/ucpadmod train -kinds iv -commit -workers 8``,
-simulated at commit 662b45f and measured by ``-resume`` at commit c324d7a
-(no job simulated again). The 40 jobs took 5,621 s on 8 workers, 542
-core-minutes, while up to six runs of the held-out bench shared the cores.
-One job took 365 s to 3,151 s. The cold corners (-40 C) took the longest,
-because at most of their sweep points Newton's iteration does not converge
-from the last point and ngspice falls back on gmin stepping: 254 times in
-the job against VDDIO of the first held-out triple's strong point
-(p = +0.5, -40 C), in the run of ``bin/ucpadmod heldout -triples all``
-started at commit 5b654c1, whose two jobs at that point took 2,402 s and
-2,684 s.
+The decks run at ``reltol = 3e-3``.
 
 Entries inside the rails at every corner of the band (0 V to the band's
 lowest VDDIO on the grid) are fitted on the current itself. Entries
@@ -604,12 +827,12 @@ outside, where junctions carry the current, are fitted as
 ln(max(s I, 0) + 1 uA) with the region's fixed sign s against 1/T in
 kelvin, and a training current against that sign by more than 0.1 mA is
 an error. The leave-one-out errors of the I-V surfaces, as ratios to the
-bound of 5 % of the current or 0.2 mA, are 0.22 for [Pulldown], 0.32 for
-[Pullup], 6.14 for [GND Clamp] and 6.24 for [POWER Clamp] (the fit of the
-committed training data at commit 0e7c167, through
-``::ucpadmod::model::iv_loo_report``). Both clamp tables are worst at
-1.8 V at ss, 3.63 V, 1.95 V, 125 C, where the input buffer draws its
-current from VDDIO to the grounds.
+bound of 5 % of the current or 0.2 mA, are 0.22 for [Pulldown], 0.39 for
+[Pullup], 5.32 for [GND Clamp] and 1.32 for [POWER Clamp] (``tclsh
+doc/runs/ivloo.tcl`` on the training data of commit f549021). [GND Clamp]
+is worst at 2.0 V at ss, 3.63 V, 1.95 V, 42.5 C, 11 mV below that corner's
+Vinh, where the receiver draws its largest current, and [POWER Clamp] at
+-0.80 V in its knee at ff, 3.63 V, 1.60 V, 125 C.
 
 IBIS files and the held-out bench
 ---------------------------------
@@ -650,7 +873,9 @@ by 5 % of the direct current or 0.2 mA, whichever is larger. CI runs the
 first triple and ``make models`` both.
 
 The held-out errors of ``bin/ucpadmod heldout -triples all`` at commit
-0e7c167 (``doc/reports/heldout_all.md``), in ratios to the bound:
+7efda7e, on the direct runs of the I-V deck with the Spectre mode's
+sweeps and the training data of commit f549021
+(``doc/reports/heldout_all.md``), in ratios to the bound:
 
 .. list-table::
    :header-rows: 1
@@ -669,20 +894,30 @@ The held-out errors of ``bin/ucpadmod heldout -triples all`` at commit
      - triple 2, typical point (3.2 C), -0.94 V
    * - [GND Clamp]
      - 4.66
-     - 9.73
+     - 9.75
      - triple 2, typical point (3.2 C), -0.73 V
    * - [POWER Clamp]
-     - 3.07
-     - 7.42
-     - triple 2, typical point (3.2 C), 1.4 V
+     - 3.08
+     - 4.94
+     - triple 2, typical point (3.2 C), -0.90 V
 
-The clamp tables miss the bound in their knees between the training
-temperatures, and [POWER Clamp] also where the input buffer draws current
-from VDDIO. They are left out of the IBIS files, so the driver tables of a
-written file hold no clamp current, and each stands in
-``signoff/pending`` with these errors. The bench measures them on the
-predictions. The second triple's file also gives 17 findings of the
-quality checks, because that triple's typical point is its coldest and
-its lowest VDDIO: its temperatures and voltages are not in the order that
-IQ asks, and at several voltages of the driver tables its three columns'
-currents are not either. CI runs the first triple, whose file gives none.
+The driver tables' worst ratios moved by 0.0012 at most against those of
+the earlier deck's runs at commit 0e7c167. [POWER Clamp] no
+longer misses most where the input buffer draws current from VDDIO
+(7.42 times the bound at 1.4 V at triple 2's typical point before), since
+the disabled sweeps follow the receiver's branch. The clamp tables still
+miss the bound in their knees between the training temperatures. They
+are left out of the IBIS files, so the driver tables of a written file
+hold no clamp current, and each stands in ``signoff/pending`` with these
+errors. The bench measures them on the predictions. The second triple's
+file also gives 17 findings of the quality checks, because that triple's
+typical point is its coldest and its lowest VDDIO: its temperatures and
+voltages are not in the order that IQ asks, and at several voltages of
+the driver tables its three columns' currents are not either. CI runs the
+first triple, whose file gives none.
+
+The direct runs of the first triple took 293 s on 8 workers, 18.1
+core-minutes, and those of the second 226 s, 16.4 core-minutes, against
+124 and 75 core-minutes on the earlier deck. The longest job was the
+strong point's against VSSIO at -40 C, 293 s, where the earlier deck's two
+jobs at that point had taken 2,402 s and 2,684 s.
