@@ -1,13 +1,13 @@
 # I-V tables at held-out points against direct runs
 
-Written by `bin/ucpadmod heldout -triples 1,2 -report doc/reports/heldout_all.md` at commit 0e7c167426e5.
+Written by `bin/ucpadmod heldout -triples 1,2 -report doc/reports/heldout_all.md` at commit 2c057a222250 with uncommitted changes.
 
 The bench simulated decks/iv.sp directly at each point of the triples below, wrote
 each triple as one IBIS file (weak point in min, strong point in max), read it
 back and compared every row of every column with the direct run at that column's
 own corner. The error ratio is the current error divided by 5 % of the direct
 current or 0.2 mA, whichever is larger, and must not exceed 1.
-The direct runs were reused from `build/heldout/461e77bff2681af6`, `build/heldout/8a14e9e595794382`,
+The direct runs were reused from `build/heldout/3d659ec8cf5583b7`, `build/heldout/17af75725c639acf`,
 made earlier on the same netlist, models, deck, grid and points.
 
 | triple | point | process | VDDIO (V) | VCCD (V) | T (C) |
@@ -21,9 +21,9 @@ made earlier on the same netlist, models, deck, grid and points.
 
 | table | rows | worst error ratio | where |
 |---|---|---|---|
-| pulldown | 600 | 0.7442 | triple 2 typ (typical, p-0.02_v3.07_c1.627_t+3.2): -0.65 V: written -0.0646295 A, ngspice -0.0623109 A |
-| pullup | 600 | 0.9525 | triple 2 typ (typical, p-0.02_v3.07_c1.627_t+3.2): -0.94 V: written 0.0345309 A, ngspice 0.0329612 A |
-| all | 1200 | 0.9525 | triple 2 typ (typical, p-0.02_v3.07_c1.627_t+3.2): -0.94 V: written 0.0345309 A, ngspice 0.0329612 A |
+| pulldown | 600 | 0.7447 | triple 2 typ (typical, p-0.02_v3.07_c1.627_t+3.2): -0.65 V: written -0.0646317 A, ngspice -0.0623116 A |
+| pullup | 600 | 0.9524 | triple 2 typ (typical, p-0.02_v3.07_c1.627_t+3.2): -0.94 V: written 0.0345314 A, ngspice 0.0329617 A |
+| all | 1200 | 0.9524 | triple 2 typ (typical, p-0.02_v3.07_c1.627_t+3.2): -0.94 V: written 0.0345314 A, ngspice 0.0329617 A |
 
 The IBIS Quality checks and the PyIBIS-AMI peer gave 17 findings on the written
 files; the bench prints each one.
@@ -34,5 +34,5 @@ on the predictions.
 
 | table | rows | worst error ratio | where |
 |---|---|---|---|
-| gnd_clamp | 600 | 9.7309 | triple 2 typ (typical, p-0.02_v3.07_c1.627_t+3.2): -0.73 V: predicted -0.00838 A, ngspice -0.00563724 A |
-| power_clamp | 600 | 7.4198 | triple 2 typ (typical, p-0.02_v3.07_c1.627_t+3.2): 1.4 V: predicted -4.81643e-05 A, ngspice -0.00153212 A |
+| gnd_clamp | 600 | 9.7531 | triple 2 typ (typical, p-0.02_v3.07_c1.627_t+3.2): -0.73 V: predicted -0.00837161 A, ngspice -0.00562739 A |
+| power_clamp | 600 | 4.9434 | triple 2 typ (typical, p-0.02_v3.07_c1.627_t+3.2): -0.90 V: predicted 0.00131692 A, ngspice 0.0023056 A |
