@@ -1,6 +1,6 @@
 # I-V tables at held-out points against direct runs
 
-Written by `bin/ucpadmod heldout -triples 1,2 -report doc/reports/heldout_all.md` at commit 2c057a222250 with uncommitted changes.
+Written by `bin/ucpadmod heldout -triples 1,2 -report doc/reports/heldout_all.md` at commit 6b34c09dccb6.
 
 The bench simulated decks/iv.sp directly at each point of the triples below, wrote
 each triple as one IBIS file (weak point in min, strong point in max), read it
