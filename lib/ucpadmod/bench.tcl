@@ -476,10 +476,6 @@ proc ::ucpadmod::flow::DirectMeasure {plan edges_of} {
             dict set direct $point ${direction}_transition [expr {[dict get $m transition] * 1e9}]
         }
     }
-    set results_file [dict get $plan results_file]
-    set f [open $results_file.tmp w]
-    puts $f $direct
-    close $f
-    file rename -force $results_file.tmp $results_file
+    WriteLines [dict get $plan results_file] [list $direct]
     return $direct
 }

@@ -502,11 +502,7 @@ proc ::ucpadmod::flow::HeldoutDecks {plan} {
 # Collect a held-out triple's direct runs into the cache's results file
 proc ::ucpadmod::flow::HeldoutMeasure {plan} {
     set results [::ucpadmod::characterise::collect [dict get $plan cache]]
-    set results_file [dict get $plan results_file]
-    set f [open $results_file.tmp w]
-    puts $f $results
-    close $f
-    file rename -force $results_file.tmp $results_file
+    WriteLines [dict get $plan results_file] [list $results]
     return $results
 }
 
