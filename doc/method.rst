@@ -778,8 +778,9 @@ more than 10 mV.
 The quarter steps cost 2 % at the cold corner and made fewer points fall
 back on an operating point from scratch (8 against 11). In the
 transient the pin current carried PAD's displacement current, up to 0.099
-of the bound at the cold corner, and the ground current at the hot corner
-moved by 1.25 times the bound outside the thresholds. The worst point
+and 0.116 of the bound at the cold and the hot corner, and the ground
+current at the hot corner moved by 1.25 times the bound outside the
+thresholds. The worst point
 inside the thresholds at the cold corner is 2.0 V, 22 mV above the ramp's
 Vinh, where every DC candidate reads 0.2 of the bound below the ramp.
 

@@ -78,6 +78,6 @@ test direct-1.5 {a garbled worker count, or neither or both placings, fail} -bod
 
 test direct-1.6 {a kind of job with no expected time fails} -body {
     list [::ucpadmod::flow::Expected pad_in_direct] [catch {::ucpadmod::flow::Expected ramp} message] $message
-} -result {420 1 {no expected time for a job of kind ramp}}
+} -result {380 1 {no expected time for a job of kind ramp}}
 
 cleanupTests

@@ -5,15 +5,16 @@ namespace eval ::ucpadmod::flow {
     # configuration: the arcs check simulates one transient at a time at
     # each of the two corners, and the logic check one run at each
     variable signoff_runs 4
-    # Expected time of each kind of job on an idle core, in seconds, which
-    # sets the pool's order
+    # Expected time of each kind of job, in seconds, which sets the pool's
+    # order: about the mean of each kind in the CI run of commit c0f177f,
+    # beside signoff on 8 cores
     variable expected_seconds {
-        pad_in_direct 420
-        iv_vssio 360
-        iv_vddio 240
-        out_pad 270
-        pad_in 480
-        pincap 270
+        pad_in_direct 380
+        iv_vssio 250
+        iv_vddio 130
+        out_pad 220
+        pad_in 430
+        pincap 265
     }
 }
 
