@@ -316,12 +316,21 @@ on the Liberty files of commit c8419cf. The check took 610 s for both
 corners at once, about 100 s for each transient. The CI run of commit
 c6f0091 gave the same 18 passing items in 965 s.
 
-``make test`` runs the unit tests, the netlist stage, the Liberty stage and
-``signoff run`` once. Beside ``signoff`` run the direct runs of the
-``padin`` bench (three workers a corner, both corners at once) and the
-repeat of the check corner's four fixed jobs (four workers). In the CI run
-of commit 0cac02a (``.ci/run`` in a fresh clone with an empty HOME, on 8
-cores) the stages took:
+``make test`` runs the unit tests, the netlist stage, the Liberty and IBIS
+stages and ``signoff run`` once. The direct runs that ``signoff``'s
+``padin`` and ``heldout`` benches reuse (ten PAD to IN runs at the two kit
+corners and six I-V jobs at the first held-out triple) and the repeat of
+the check corner's five fixed jobs go through one pool,
+``bin/ucpadmod direct``, longest expected job first. ``signoff``'s own
+checks run four ngspice processes at once: the arcs check one transient at
+a time at each of the two corners, and the logic check one run at each.
+The pool takes the cores that these leave free, four on 8 cores, and runs
+beside ``signoff``; the benches wait for it and reuse its runs. Where
+``signoff``'s four runs leave no core free, as on 2 cores, the pool runs
+first on every core, and ``signoff`` after it.
+
+In the CI run of commit c0f177f (``.ci/run`` in a fresh clone with an
+empty HOME, on 8 cores) the stages took:
 
 .. list-table::
    :header-rows: 1
@@ -329,30 +338,32 @@ cores) the stages took:
    * - Stage
      - Time (s)
    * - install, build, unit tests
-     - 16
+     - 78
    * - netlist
-     - 241
-   * - liberty
-     - 6
-   * - ``signoff`` (logic 1,888, spec with the ``padin`` bench 1,216,
-       arcs 905, at once; the ``padin_scaled`` fault 15)
-     - 1,904
-   * - ``padin`` direct runs, beside ``signoff``
-     - 1,214
-   * - repeat of the check jobs, beside ``signoff``
-     - 774
+     - 222
+   * - Liberty and IBIS files
+     - 15
+   * - ``signoff`` (logic 1,846, spec with the benches 1,647, arcs 617,
+       at once; the three faults 19)
+     - 1,866
+   * - direct runs, 21 jobs on 4 workers beside ``signoff``: 10 PAD to IN
+       runs 62.8 core-minutes, 6 I-V jobs 17.3, the 5 jobs of the repeat
+       23.5
+     - 1,629
    * - whole run
-     - 2,167
+     - 2,184
+
+``signoff``'s own ngspice runs took about 56 core-minutes, counted every
+20 s by ``sh doc/runs/cores.sh`` beside that run: four runs at once for its
+first 5 minutes, three until the 10th, and the logic run at tt alone from
+the 11th minute until its time-out. The direct runs took 107 core-minutes. The
+repeat gave all 260 entries of its five jobs to every written digit.
 
 The logic check's second run at tt holds ``signoff`` until its 30-minute
-time-out (``signoff/pending``). The repeat's three OUT to PAD and
-capacitance jobs took 242 to 295 s each in two fresh clones of commit
-c8419cf, about 13.5 core-minutes, and repeated every written digit of the
-committed data. With its PAD to IN job, the repeat in the CI run above
-repeated all 56 entries of the four jobs to every written digit. In that
-run the ``padin`` direct runs took 334 to 823 s each, 100 core-minutes in
-all, because the grid runs shared the cores with ``signoff``'s arcs runs
-(680 to 823 s each, against 358 to 481 s in the runs of the reports).
+time-out (``signoff/pending``), and this sets the length of CI on 8 cores:
+the direct runs ended 3 minutes before ``signoff``. In the run above the
+PAD to IN runs took 287 to 477 s each, the I-V jobs 93 to 280 s, and the
+repeat's jobs 207 to 433 s.
 
 With straight input ramps, the transient of OUT rising in 0.01 ns stopped
 gaining time at the end of the ramp, and the check timed out after 30
