@@ -576,8 +576,9 @@ by 11 nA to 23 nA at every point of both jobs, with the signal inputs'
 source carrying nothing, against 0.3 nA on average at the same triple's
 strong point, where nothing failed (``bin/ucpadmod heldout -triples all``
 at commit f549021). No source carries that current. It is what a
-conductance of gmin (1e-12 S) from each of the 9,717 circuit equations to
-ground returns at about 1.2 V, which is what ngspice's gmin stepping adds
+conductance of gmin (1e-12 S) from each of the 9,717 circuit equations
+(the count that every I-V job's log gives, in the run of the same command
+at commit 7efda7e) to ground returns at about 1.2 V, which is what ngspice's gmin stepping adds
 to the matrix's diagonal; it leaves it there when the stepping fails, and
 it is no current of the pad.
 
@@ -651,8 +652,8 @@ and the run without a mode took 163 s against 26 s, for the cards it
 keeps. Its pull-up transistor X1834 (W = 1 um, L = 0.6 um) took the card
 of L from 0.5 um to 0.6 um and W from 0.75 um to 1 um, whose ``saref`` is
 1.81 um, where the HSPICE mode took the card of L from 0.6 um to 0.8 um
-and W from 1 um to 3 um. The Spectre mode
-(``set ngbehavior=spe``) keeps the same cards as the HSPICE mode: every
+and W from 1 um to 3 um. The Spectre mode (``set ngbehavior=spe``) keeps
+the same cards as the HSPICE mode: every
 model card, every instance listing and every node voltage of that
 operating point was equal to the last digit (``tclsh
 doc/runs/ngbehavior.tcl`` at commit 06ed807).
@@ -725,8 +726,7 @@ check corner.
      - -0.242 uA
 
 Where an operating point ends at the transient operating point, the rails
-miss about what the signal inputs take, which is the rails' missing current
-of the earlier training run.
+miss about what the signal inputs take.
 
 The I-V decks therefore run in the Spectre mode, and every other deck
 keeps the HSPICE mode, which ``signoff``'s own decks use. An OUT to PAD
@@ -745,7 +745,8 @@ The candidates were measured side by side on the cold job (the check
 corner against VSSIO) and on a hot one (p = +1, 3.63 V, 1.95 V, 125 C,
 against VSSIO), each the deck of commit 349a3c9 with one change, seven
 runs at a time on 8 cores (``tclsh doc/runs/ivdeck.tcl`` at commit
-8e5c5e7). The entries that do not depend on the receiver are the pin
+8e5c5e7, measured again by ``-reuse`` at commit d2c7155). The entries that
+do not depend on the receiver are the pin
 currents at every grid point and the ground current outside the ramp's
 thresholds with 50 mV to spare, each compared with the present deck's in
 tenths of its bound. Inside the thresholds the ground current is compared
@@ -791,9 +792,9 @@ back on an operating point from scratch (8 against 11). In the
 transient the pin current carried PAD's displacement current, up to 0.099
 and 0.116 of the bound at the cold and the hot corner, and the ground
 current at the hot corner moved by 1.25 times the bound outside the
-thresholds. The worst point
-inside the thresholds at the cold corner is 2.0 V, 22 mV above the ramp's
-Vinh, where every DC candidate reads 0.2 of the bound below the ramp.
+thresholds. The worst point inside the thresholds at the cold corner is
+2.0 V, 22 mV above the ramp's Vinh, where every DC candidate differs from
+the ramp by 0.2 of the bound.
 
 The I-V sweeps of the 20 training corners were simulated again on the new
 deck by ``bin/ucpadmod train -kinds iv -commit -workers 8`` at commit
