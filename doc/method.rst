@@ -568,9 +568,9 @@ still charge.
 Each current is a sum of device currents, each converged to ``reltol`` of
 itself plus ``abstol``, so the limit is ``reltol`` of the largest of the
 five currents plus ``abstol`` for each of the netlist's 2,048 devices that
-carry DC current (2.05 nA). Where gmin stepping failed while the starting
-state was found, the limit adds gmin times the count of circuit equations
-that the log gives, times the larger of PAD's voltage and VDDIO. At the
+carry DC current (2.05 nA). Where the run took source stepping, the limit
+adds gmin times the count of circuit equations that the log gives, times
+the larger of PAD's voltage and VDDIO. At the
 second held-out triple's typical point the returned currents missed PAD's
 by 11 nA to 23 nA at every point of both jobs, with the signal inputs'
 source carrying nothing, against 0.3 nA on average at the same triple's
@@ -578,9 +578,19 @@ strong point, where nothing failed (``bin/ucpadmod heldout -triples all``
 at commit f549021). No source carries that current. It is what a
 conductance of gmin (1e-12 S) from each of the 9,717 circuit equations
 (the count that every I-V job's log gives, in the run of the same command
-at commit 7efda7e) to ground returns at about 1.2 V, which is what ngspice's gmin stepping adds
-to the matrix's diagonal; it leaves it there when the stepping fails, and
-it is no current of the pad.
+at commit 7efda7e) to ground returns at about 1.2 V. There, the starting
+state's gmin stepping and source stepping both failed. ngspice ends its
+source stepping by setting the diagonal gmin of the matrix to gmin, where
+it is 0 otherwise, and leaves it there for every later analysis of the run
+until a gmin stepping resets it (function ``gillespie_src`` of ngspice's
+operating-point code, read in the ngspice repository at commit 6c48657). A
+divider of two 1e12 ohm resistors shows the same in ngspice 45: an
+operating point after one that took
+source stepping finds a conductance of 1e-12 S from the middle node to
+ground, and one after a gmin stepping finds none (test ``iv-6.10``). The
+shunt is no current of the pad. The log does not say at which point a
+source stepping ran, so the term applies to every point of a job whose log
+holds one.
 
 The limit was a tenth of the entry's bound before. It had been loosened to
 that after the first training run of the earlier deck, in which the rails
@@ -596,9 +606,11 @@ the signal inputs took no current wherever gmin stepping converged, and
 the rails missed by 92 pA at most. Where an operating point ended at the
 transient operating point, the rails missed by 0.2 uA to 1 uA, and the
 signal inputs (OE_N, OUT, DM, SLOW and INP_DIS) took that current to
-within 14 nA, returning it to ground outside the rails' sources. No tie
-source, supply or leftover gmin carries a DC current that the sum lacks,
-so nothing is added to it. The missing current is the charge of an
+within 14 nA, returning it to ground outside the rails' sources. At a
+converged point no tie source or supply carries a DC current that the
+rails' sum lacks. The sum takes in the signal inputs' source all the
+same, which carries nothing at such points, and leftover gmin enters the
+limit, as above, not the sum. The missing current is the charge of an
 unsettled state, and a point that could hold one is refused.
 
 The disabled pad's current is split once, by the rail that returns it.

@@ -17,6 +17,7 @@ package require ucpadmod::characterise
 set scratch build/test-tmp/iv
 file delete -force $scratch
 file mkdir $scratch
+source [file join $root tests tools.tcl]
 
 # Grid of five voltages whose 0 V is the third
 set grid {-1.0 -0.5 0.0 0.5 1.0}
@@ -407,20 +408,49 @@ test iv-6.7 {a starting state from the transient operating point passes, and a l
         [string match {*the log does not show the starting state found} $message]
 } -result {0.01 1 1}
 
-test iv-6.8 {a failed gmin stepping before the start gives the shunt of the log's equations, and none otherwise} -body {
+test iv-6.8 {a source stepping before or after the start gives the shunt of the log's equations, and a gmin stepping alone none} -body {
+    set before "Warning: True gmin stepping failed\nNote: Starting source stepping\nCircuit Equations = 9717\nucpadmod started 0\n"
+    set after "Circuit Equations = 9717\nucpadmod started 0\nNote: Starting source stepping\n"
     set failed "Warning: Dynamic gmin stepping failed\nCircuit Equations = 9717\nucpadmod started 0\n"
     set none "Note: Dynamic gmin stepping completed\nCircuit Equations = 9717\nucpadmod started 0\n"
-    set later "Circuit Equations = 9717\nucpadmod started 0\nWarning: Dynamic gmin stepping failed\n"
-    set bare "Warning: True gmin stepping failed\nucpadmod started 0\n"
-    lmap text [list $failed $none $later] {
-        format %.4g [::ucpadmod::characterise::iv_shunt $text [string first "ucpadmod started" $text]]
+    lmap text [list $before $after $failed $none] {
+        format %.4g [::ucpadmod::characterise::iv_shunt $text]
     }
-} -result {9.717e-09 0 0}
+} -result {9.717e-09 9.717e-09 0 0}
 
-test iv-6.9 {a failed gmin stepping without a count of equations fails} -body {
-    set bare "Warning: True gmin stepping failed\nucpadmod started 0\n"
-    ::ucpadmod::characterise::iv_shunt $bare [string first "ucpadmod started" $bare]
-} -returnCodes error -result {gmin stepping failed, but the log gives no count of circuit equations}
+test iv-6.9 {a source stepping without a count of equations fails} -body {
+    ::ucpadmod::characterise::iv_shunt "Note: Starting source stepping\nucpadmod started 0\n"
+} -returnCodes error -result {source stepping ran, but the log gives no count of circuit equations}
+
+# The shunt's cause, on ngspice itself: a divider of two 1e12 ohm resistors
+# sits at 0.5 V, and a conductance g to ground on its middle node moves it
+# to 1 / (2 + g R). Returns the conductance that each of two operating
+# points in a row gives.
+proc shunt_conductances {gminsteps} {
+    set folder [file join $::scratch shunt_$gminsteps]
+    file mkdir $folder
+    set f [open tests/cases/shunt_divider.sp]
+    set text [string map [list @GMINSTEPS@ $gminsteps] [read $f]]
+    close $f
+    set deck [file join $folder divider.sp]
+    set f [open $deck w]
+    puts -nonewline $f $text
+    close $f
+    set log [exec ngspice -b $deck 2>@1]
+    set values [regexp -all -inline {v\(2\) = (\S+)} $log]
+    if {[llength $values] != 4} {
+        error "ngspice printed no two values of v(2): $log"
+    }
+    lmap {- v} $values {
+        format %.4g [expr {(1.0 / $v - 2.0) / 1e12}]
+    }
+}
+
+test iv-6.10 {ngspice leaves gmin on the diagonal after a source stepping and not after a gmin stepping} -body {
+    need_program ngspice
+    list [shunt_conductances gminsteps=0] [shunt_conductances gminsteps=1] \
+        [dict get [::ucpadmod::characterise::iv_tolerances] gmin]
+} -result {{0 1e-12} {0 0} 1e-12}
 
 test iv-6.3 {a disabled sweep that left the receiver's branch fails} -body {
     # IN high from 1.0 V up in the sweeps, where the ramp switches at 1.8 V

@@ -259,16 +259,19 @@ proc ::ucpadmod::characterise::iv_options {} {
     return "reltol=[dict get $tolerances reltol] abstol=[dict get $tolerances abstol]"
 }
 
-# Conductance that a failed gmin stepping leaves from every equation of
-# the circuit to ground for the rest of the run: gmin on each, which the
-# log's count of circuit equations gives, or none where no gmin stepping
-# failed while the starting state was found
-proc ::ucpadmod::characterise::iv_shunt {text start} {
-    if {![regexp {gmin stepping failed} [string range $text 0 $start]]} {
+# Conductance that source stepping leaves from every equation of the
+# circuit to ground: ngspice ends its source stepping by setting the
+# matrix's diagonal gmin to gmin, where it is otherwise 0, and it stays
+# there for every later analysis of the run until a gmin stepping resets
+# it. The log does not say at which point that happened, so a source
+# stepping anywhere in the run gives gmin on each equation that the log
+# counts, and a run without one gives none.
+proc ::ucpadmod::characterise::iv_shunt {text} {
+    if {[string first "Starting source stepping" $text] < 0} {
         return 0.0
     }
     if {![regexp {Circuit Equations = (\d+)} $text -> equations]} {
-        error "gmin stepping failed, but the log gives no count of circuit equations"
+        error "source stepping ran, but the log gives no count of circuit equations"
     }
     return [expr {[dict get [iv_tolerances] gmin] * $equations}]
 }
@@ -550,7 +553,7 @@ proc ::ucpadmod::characterise::CollectIv {var branch_var job run} {
     if {![dict exists $job devices]} {
         error "the manifest gives no device count, which the rails' check needs"
     }
-    lassign [IvTables $run $grid $rail $corner [dict get $job devices] [iv_shunt $text $start]] \
+    lassign [IvTables $run $grid $rail $corner [dict get $job devices] [iv_shunt $text]] \
         entries sweeps
 
     # Check the driving sweep against its operating point
