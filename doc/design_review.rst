@@ -101,9 +101,16 @@ First review
      - The CI sample did not fit the CI time on two cores.
      - serious
      - CI uses a fixed design of fixed count, and repeats only one of its
-       corners against the committed training data.
-     - ``.ci/run`` logs the time of each stage. A run under
-       ``taskset -c 0,1`` has not been made.
+       corners against the committed training data. Every direct run of
+       ``make test`` goes through one pool, sized to the cores that
+       ``signoff``'s own runs leave free, and before ``signoff`` where
+       they leave none.
+     - ``.ci/run`` logs the time of each stage. In a fresh clone with an
+       empty HOME it took 2,184 s on 8 cores (commit c0f177f) and
+       6,523 s under ``taskset -c 0,1`` (commit 66a6547), inside the
+       120-minute limit but above the 60-minute goal on 2 cores
+       (``ucpadmod:ci:time``; method document, section Proof at the kit
+       corners).
    * - DR9
      - ``make test`` and ``.ci/run`` both ran ``signoff``.
      - serious

@@ -329,41 +329,63 @@ beside ``signoff``; the benches wait for it and reuse its runs. Where
 ``signoff``'s four runs leave no core free, as on 2 cores, the pool runs
 first on every core, and ``signoff`` after it.
 
-In the CI run of commit c0f177f (``.ci/run`` in a fresh clone with an
-empty HOME, on 8 cores) the stages took:
+The stages took the times below in two CI runs, each ``.ci/run`` in a
+fresh clone with an empty HOME: on 8 cores at commit c0f177f, and on 2
+cores at commit 66a6547, under ``taskset -c 0,1`` (nproc 2), where the
+pool ran first on 2 workers. Between the two commits the pool's expected
+times changed, the direct runs' results files got the reports' writer,
+and documents changed; no deck, measurement or bound did.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - Time (s)
+     - 8 cores (s)
+     - 2 cores (s)
    * - install, build, unit tests
      - 78
+     - 85
    * - netlist
      - 222
+     - 263
    * - Liberty and IBIS files
      - 15
-   * - ``signoff`` (logic 1,846, spec with the benches 1,647, arcs 617,
-       at once; the three faults 19)
-     - 1,866
-   * - direct runs, 21 jobs on 4 workers beside ``signoff``: 10 PAD to IN
-       runs 62.8 core-minutes, 6 I-V jobs 17.3, the 5 jobs of the repeat
-       23.5
-     - 1,629
+     - 17
+   * - direct runs, 21 jobs: 10 PAD to IN runs, 6 I-V jobs of the first
+       held-out triple and the 5 jobs of the repeat (62.8, 17.3 and 23.5
+       core-minutes on 8 cores; 73.9, 17.8 and 25.9 on 2)
+     - 1,629, on 4 workers beside ``signoff``
+     - 3,572, on 2 workers before ``signoff``
+   * - ``signoff`` (logic, spec with the benches and arcs at once, then
+       the three faults)
+     - 1,866 (logic 1,846, spec 1,647, arcs 617; faults 19)
+     - 2,585 (logic 2,527, spec 885, arcs 727; faults 57)
    * - whole run
      - 2,184
+     - 6,523
 
-``signoff``'s own ngspice runs took about 56 core-minutes, counted every
-20 s by ``sh doc/runs/cores.sh`` beside that run: four runs at once for its
-first 5 minutes, three until the 10th, and the logic run at tt alone from
-the 11th minute until its time-out. The direct runs took 107 core-minutes. The
-repeat gave all 260 entries of its five jobs to every written digit.
+``signoff``'s own ngspice runs took about 56 core-minutes in both runs,
+counted every 20 s by ``sh doc/runs/cores.sh`` beside them. On 8 cores
+there were four runs at once for its first 5 minutes, three until the
+10th, and the logic run at tt alone from the 11th minute until its
+time-out. On 2 cores there were two for its first 14 minutes and one
+after. The direct runs took 104 core-minutes on 8 cores and 118 on 2, the
+sums of the pool's job times (the sampler counted 103 and 117). Both runs
+gave the same figures: ``heldout_iv`` 0.622, ``pad_to_in`` 0.3766,
+``kit_median`` 6.9356 % and ``heldout_files`` 0 at their worst corners,
+and 18 of 18 arcs. In both, the repeat gave all 260 entries of its five
+jobs to every written digit.
 
 The logic check's second run at tt holds ``signoff`` until its 30-minute
 time-out (``signoff/pending``), and this sets the length of CI on 8 cores:
-the direct runs ended 3 minutes before ``signoff``. In the run above the
-PAD to IN runs took 287 to 477 s each, the I-V jobs 93 to 280 s, and the
-repeat's jobs 207 to 433 s.
+the direct runs ended 3 minutes before ``signoff``. On 8 cores the PAD to
+IN runs took 287 to 477 s each, the I-V jobs 93 to 280 s, and the
+repeat's jobs 207 to 433 s; on 2 cores 324 to 518 s, 83 to 297 s and 232
+to 463 s. On 2 cores the direct runs and ``signoff`` follow each other,
+and one core stood idle through the last 30 minutes of ``signoff``, while
+its logic run at tt waited for its time-out. Neither run met the CI
+goals of 35 minutes on 8 cores and 60 on 2 (``signoff/pending``); the
+2-core run ended 11 minutes inside the 120-minute limit.
 
 With straight input ramps, the transient of OUT rising in 0.01 ns stopped
 gaining time at the end of the ramp, and the check timed out after 30
