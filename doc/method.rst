@@ -601,18 +601,19 @@ at commit f549021). No source carries that current. It is what a
 conductance of gmin (1e-12 S) from each of the 9,717 circuit equations
 (the count that every I-V job's log gives, in the run of the same command
 at commit 7efda7e) to ground returns at about 1.2 V. There, the starting
-state's gmin stepping and source stepping both failed. ngspice ends its
-source stepping by setting the diagonal gmin of the matrix to gmin, where
-it is 0 otherwise, and leaves it there for every later analysis of the run
+state's gmin stepping and source stepping both failed. ngspice ends a
+source stepping that got past its first step by setting the diagonal gmin
+of the matrix to gmin, where it is 0 otherwise, whether the stepping then
+succeeds or fails, and leaves it there for every later analysis of the run
 until a gmin stepping resets it (function ``gillespie_src`` of ngspice's
 operating-point code, read in the ngspice repository at commit 6c48657). A
 divider of two 1e12 ohm resistors shows the same in ngspice 45: an
 operating point after one that took
 source stepping finds a conductance of 1e-12 S from the middle node to
 ground, and one after a gmin stepping finds none (test ``iv-6.10``). The
-shunt is no current of the pad. The log does not say at which point a
-source stepping ran, so the term applies to every point of a job whose log
-holds one.
+shunt is no current of the pad. The log says neither whether the first
+step passed nor at which point a source stepping ran, so the term applies
+to every point of a job whose log holds one.
 
 The limit was a tenth of the entry's bound before. It had been loosened to
 that after the first training run of the earlier deck, in which the rails

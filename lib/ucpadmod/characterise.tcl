@@ -260,12 +260,13 @@ proc ::ucpadmod::characterise::iv_options {} {
 }
 
 # Conductance that source stepping leaves from every equation of the
-# circuit to ground: ngspice ends its source stepping by setting the
-# matrix's diagonal gmin to gmin, where it is otherwise 0, and it stays
-# there for every later analysis of the run until a gmin stepping resets
-# it. The log does not say at which point that happened, so a source
-# stepping anywhere in the run gives gmin on each equation that the log
-# counts, and a run without one gives none.
+# circuit to ground: ngspice ends a source stepping that got past its
+# first step by setting the matrix's diagonal gmin to gmin, where it is
+# otherwise 0, and it stays there for every later analysis of the run
+# until a gmin stepping resets it. The log says neither whether the first
+# step passed nor at which point the stepping ran, so a source stepping
+# anywhere in the run gives gmin on each equation that the log counts,
+# and a run without one gives none.
 proc ::ucpadmod::characterise::iv_shunt {text} {
     if {[string first "Starting source stepping" $text] < 0} {
         return 0.0
