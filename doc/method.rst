@@ -590,8 +590,9 @@ still charge.
 Each current is a sum of device currents, each converged to ``reltol`` of
 itself plus ``abstol``, so the limit is ``reltol`` of the largest of the
 five currents plus ``abstol`` for each of the netlist's 2,048 devices that
-carry DC current (2.05 nA). Where the run took source stepping, the limit
-adds gmin times the count of circuit equations that the log gives, times
+carry DC current (2.05 nA). Where the run took source stepping while its
+starting state was found, the limit adds gmin times the count of circuit
+equations that the log gives, times
 the larger of PAD's voltage and VDDIO. At the
 second held-out triple's typical point the returned currents missed PAD's
 by 11 nA to 23 nA at every point of both jobs, with the signal inputs'
@@ -611,9 +612,12 @@ divider of two 1e12 ohm resistors shows the same in ngspice 45: an
 operating point after one that took
 source stepping finds a conductance of 1e-12 S from the middle node to
 ground, and one after a gmin stepping finds none (test ``iv-6.10``). The
-shunt is no current of the pad. The log says neither whether the first
-step passed nor at which point a source stepping ran, so the term applies
-to every point of a job whose log holds one.
+shunt is no current of the pad. The log does not say whether the first
+step passed, so the term applies to every point of a job whose starting
+state took source stepping. A source stepping later in a job is not taken
+in, and the points after it would be judged without the shunt; none of the
+40 training jobs and none of the held-out jobs in ``build/`` at commit
+5566e04 had one.
 
 The limit was a tenth of the entry's bound before. It had been loosened to
 that after the first training run of the earlier deck, in which the rails

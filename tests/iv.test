@@ -408,18 +408,19 @@ test iv-6.7 {a starting state from the transient operating point passes, and a l
         [string match {*the log does not show the starting state found} $message]
 } -result {0.01 1 1}
 
-test iv-6.8 {a source stepping before or after the start gives the shunt of the log's equations, and a gmin stepping alone none} -body {
+test iv-6.8 {a source stepping before the start gives the shunt of the log's equations, and one after it or a gmin stepping alone none} -body {
     set before "Warning: True gmin stepping failed\nNote: Starting source stepping\nCircuit Equations = 9717\nucpadmod started 0\n"
     set after "Circuit Equations = 9717\nucpadmod started 0\nNote: Starting source stepping\n"
     set failed "Warning: Dynamic gmin stepping failed\nCircuit Equations = 9717\nucpadmod started 0\n"
     set none "Note: Dynamic gmin stepping completed\nCircuit Equations = 9717\nucpadmod started 0\n"
     lmap text [list $before $after $failed $none] {
-        format %.4g [::ucpadmod::characterise::iv_shunt $text]
+        format %.4g [::ucpadmod::characterise::iv_shunt $text [string first "ucpadmod started" $text]]
     }
-} -result {9.717e-09 9.717e-09 0 0}
+} -result {9.717e-09 0 0 0}
 
 test iv-6.9 {a source stepping without a count of equations fails} -body {
-    ::ucpadmod::characterise::iv_shunt "Note: Starting source stepping\nucpadmod started 0\n"
+    set bare "Note: Starting source stepping\nucpadmod started 0\n"
+    ::ucpadmod::characterise::iv_shunt $bare [string first "ucpadmod started" $bare]
 } -returnCodes error -result {source stepping ran, but the log gives no count of circuit equations}
 
 # The shunt's cause, on ngspice itself: a divider of two 1e12 ohm resistors

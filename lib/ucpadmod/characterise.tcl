@@ -263,12 +263,14 @@ proc ::ucpadmod::characterise::iv_options {} {
 # circuit to ground: ngspice ends a source stepping that got past its
 # first step by setting the matrix's diagonal gmin to gmin, where it is
 # otherwise 0, and it stays there for every later analysis of the run
-# until a gmin stepping resets it. The log says neither whether the first
-# step passed nor at which point the stepping ran, so a source stepping
-# anywhere in the run gives gmin on each equation that the log counts,
-# and a run without one gives none.
-proc ::ucpadmod::characterise::iv_shunt {text} {
-    if {[string first "Starting source stepping" $text] < 0} {
+# until a gmin stepping resets it. The log does not say whether the first
+# step passed, so a source stepping while the starting state was found
+# (before start, the log's offset of the start marker) gives gmin on each
+# equation that the log counts, and a run without one gives none. A
+# source stepping after the start is not taken in: no run has shown one,
+# and a point after it is judged without the shunt.
+proc ::ucpadmod::characterise::iv_shunt {text start} {
+    if {[string first "Starting source stepping" [string range $text 0 $start]] < 0} {
         return 0.0
     }
     if {![regexp {Circuit Equations = (\d+)} $text -> equations]} {
@@ -554,7 +556,7 @@ proc ::ucpadmod::characterise::CollectIv {var branch_var job run} {
     if {![dict exists $job devices]} {
         error "the manifest gives no device count, which the rails' check needs"
     }
-    lassign [IvTables $run $grid $rail $corner [dict get $job devices] [iv_shunt $text]] \
+    lassign [IvTables $run $grid $rail $corner [dict get $job devices] [iv_shunt $text $start]] \
         entries sweeps
 
     # Check the driving sweep against its operating point
