@@ -241,7 +241,9 @@ proc patched_sample {patch} {
     set copy [file join $::scratch fault_$patch]
     file delete -force $copy
     file mkdir [file join $copy lib ucpadmod]
-    file copy lib/ucpadmod/ibis.tcl [file join $copy lib ucpadmod ibis.tcl]
+    foreach part [glob -directory lib/ucpadmod ibis*.tcl] {
+        file copy $part [file join $copy lib ucpadmod [file tail $part]]
+    }
     exec patch -s -p1 -d $copy < tests/faults/$patch.patch
     set data [sample_data]
     set path [file join $copy heldout_1.ibs]

@@ -50,7 +50,7 @@ Each stage of `bin/ucpadmod` has its own file in `lib/ucpadmod/`, and its tests 
 | `direct.tcl` | `direct`: the one pool of the direct runs that `make test` makes for `signoff`'s benches, with the repeat of the check corner |
 | `pending.tcl` | `pending`: the pending list and its checks |
 
-The stages call `characterise.tcl` (jobs and measurement of the runs), `decks.tcl`, `measure.tcl`, `run.tcl` (the worker pool), `model.tcl` and `surface.tcl` (the fit), `band.tcl` (bands, the I-V grid and the held-out points), `request.tcl` (requests), `liberty.tcl` (the Liberty writer and its checks), `libread.tcl` (the Liberty reader) and `ibis.tcl` (the IBIS writer, its own reader, its quality checks and the PyIBIS-AMI peer).
+The stages call `characterise.tcl` (jobs and measurement of the runs), `decks.tcl`, `measure.tcl`, `run.tcl` (the worker pool), `model.tcl` and `surface.tcl` (the fit), `band.tcl` (bands, the I-V grid and the held-out points), `request.tcl` (requests), `liberty.tcl` (the Liberty writer and its checks), `libread.tcl` (the Liberty reader) and `ibis.tcl` with its parts `ibis_write.tcl` (the IBIS writer), `ibis_read.tcl` (its own reader), `ibis_quality.tcl` (its quality checks) and `ibis_peer.tcl` (the PyIBIS-AMI peer).
 
 ## Liberty conventions
 
