@@ -291,4 +291,55 @@ test models-7.2 {a request for a band not built or a mode not built is refused} 
     list $band $first $mode $second [::ucpadmod::flow::CheckRequest $::pad $request]
 } -result {1 {the request names the 1v8 band; only the 3v3 band is built} 1 {the request names the mode weak, which is not built (push_pull)} {}}
 
+# A held-out triple and the notes that the writer gives its columns
+set triple [dict create weak {process -0.304 vddio 3.401 vccd 1.682 temp 17.2} \
+    typical {process 0.056 vddio 3.433 vccd 1.924 temp 33.6} \
+    strong {process 0.561 vddio 3.243 vccd 1.942 temp 60.9}]
+proc notes {typ min max} {
+    set lines {}
+    foreach label {typ min max} corner [list $typ $min $max] {
+        lappend lines [format "%s: process %g, VDDIO %g V, VCCD %g V, %g C, delay 3.3 ns." $label \
+            [dict get $corner process] [dict get $corner vddio] [dict get $corner vccd] [dict get $corner temp]]
+    }
+    join $lines \n
+}
+
+test models-8.1 {a file that the writer reordered gives each column the point that its notes name} -body {
+    set t $::triple
+    list [::ucpadmod::flow::WrittenColumns [notes [dict get $t typical] [dict get $t strong] [dict get $t weak]] $t] \
+        [::ucpadmod::flow::WrittenColumns [notes [dict get $t typical] [dict get $t weak] [dict get $t strong]] $t]
+} -result {{typical strong weak} {typical weak strong}}
+
+test models-8.2 {each column of a reordered file is compared with the run at its own point, and with the request's roles it fails on a value} -body {
+    # Direct pulldown currents of 1, 2 and 3 mA at 1 V at the three points
+    set direct {}
+    foreach role {weak typical strong} current {0.001 0.002 0.003} {
+        dict set direct [::ucpadmod::characterise::corner_id [dict get $::triple $role]] \
+            entries [direct pulldown [list 0 0 $current]]
+    }
+    # The writer put the strong point in min and the weak one in max
+    set rows {{-1.0 0 0 0} {0.0 0 0 0} {1.0 0.002 0.003 0.001}}
+    set t $::triple
+    set written [::ucpadmod::flow::WrittenColumns [notes [dict get $t typical] [dict get $t strong] [dict get $t weak]] $t]
+    lmap roles [list $written {typical weak strong}] {
+        set ratios {}
+        foreach column {1 2 3} entries [::ucpadmod::flow::ColumnEntries $roles $t $direct 1] {
+            lappend ratios [format %.2f [lindex [::ucpadmod::flow::IvErrors {-1.0 0.0 1.0} $rows $column $entries pulldown] 1]]
+        }
+        set ratios
+    }
+} -result {{0.00 0.00 0.00} {0.00 10.00 10.00}}
+
+test models-8.3 {notes without a column's corner, or with a point outside the triple, fail} -body {
+    set t $::triple
+    set moved [dict replace [dict get $t weak] temp 17.3]
+    list [catch {::ucpadmod::flow::WrittenColumns "typ: process 0.056" $t} a] $a \
+        [catch {::ucpadmod::flow::WrittenColumns [notes [dict get $t typical] $moved [dict get $t strong]] $t} b] $b \
+        [catch {::ucpadmod::flow::WrittenColumns [notes [dict get $t typical] [dict get $t weak] [dict get $t weak]] $t} c] $c
+} -result {1 {the written file's notes give no corner of its typ column} 1 {the min column of the written file is at process -0.304, VDDIO 3.401 V, VCCD 1.682 V, 17.3 C, which is not one point of the triple} 1 {the written file puts one point of the triple in two columns (typical, weak, weak)}}
+
+test models-8.4 {a column whose point has no direct run fails} -body {
+    ::ucpadmod::flow::ColumnEntries {typical weak strong} $::triple {} 2
+} -returnCodes error -result {no direct run at the typical point of triple 2 (p+0.06_v3.43_c1.924_t+33.6)}
+
 cleanupTests

@@ -406,8 +406,18 @@ proc ::ucpadmod::flow::heldout_bench {options} {
         set file [::ucpadmod::ibis::read $path]
         set written [lindex [dict get $file models] 0]
 
+        # Take each column's point from the corner that the file's notes
+        # give it, because the writer may reorder min and max
+        set roles [WrittenColumns [dict get $file notes] $triple]
+
         # Measure the tables left out of the file on the predictions
         lassign [Columns $pad $request [dict get $model fits]] columns
+        foreach column $columns role $roles {
+            if {[::ucpadmod::characterise::corner_id [dict get $column corner]] ne
+                    [::ucpadmod::characterise::corner_id [dict get $triple $role]]} {
+                error "the predictions of triple $i are not in the written file's column order"
+            }
+        }
         foreach {table rail} $iv_tables {
             if {$table in $ibis_left_out} {
                 set rows [IvRows $grid $columns $table]
@@ -420,13 +430,8 @@ proc ::ucpadmod::flow::heldout_bench {options} {
             } else {
                 error "the held-out file of triple $i has no $table table"
             }
-            foreach {column role} {1 typical 2 weak 3 strong} {
-                set corner [dict get $triple $role]
-                set id [::ucpadmod::characterise::corner_id $corner]
-                if {![dict exists $direct $id]} {
-                    error "no direct run at the $role point of triple $i ($id)"
-                }
-                set entries [dict get $direct $id entries]
+            foreach column {1 2 3} role $roles entries [ColumnEntries $roles $triple $direct $i] {
+                set id [::ucpadmod::characterise::corner_id [dict get $triple $role]]
                 lassign [IvErrors $grid $rows $column $entries $table $source] count ratio where
                 set item [dict get {1 typ 2 min 3 max} $column]
                 Worst $into $table $count $ratio "triple $i $item ($role, $id): $where"
@@ -504,6 +509,55 @@ proc ::ucpadmod::flow::HeldoutMeasure {plan} {
     set results [::ucpadmod::characterise::collect [dict get $plan cache]]
     WriteLines [dict get $plan results_file] [list $results]
     return $results
+}
+
+# Points of a triple in the typ, min and max columns of a written file,
+# from the corners that its notes give each column
+proc ::ucpadmod::flow::WrittenColumns {notes triple} {
+    set roles {}
+    foreach label {typ min max} {
+        set pattern "^$label: process (\\S+), VDDIO (\\S+) V, VCCD (\\S+) V, (\\S+) C,"
+        if {![regexp -line $pattern $notes -> process vddio vccd temp]} {
+            error "the written file's notes give no corner of its $label column"
+        }
+        set found {}
+        foreach role {weak typical strong} {
+            set same 1
+            foreach axis {process vddio vccd temp} value [list $process $vddio $vccd $temp] {
+                set point [dict get $triple $role $axis]
+                if {![string is double -strict $value]
+                        || abs($value - $point) > 1e-9 + 1e-5 * abs($point)} {
+                    set same 0
+                }
+            }
+            if {$same} {
+                lappend found $role
+            }
+        }
+        if {[llength $found] != 1} {
+            error "the $label column of the written file is at process $process, VDDIO $vddio V,\
+                VCCD $vccd V, $temp C, which is not one point of the triple"
+        }
+        lappend roles [lindex $found 0]
+    }
+    if {[llength [lsort -unique $roles]] != 3} {
+        error "the written file puts one point of the triple in two columns ([join $roles {, }])"
+    }
+    return $roles
+}
+
+# Direct entries of the typ, min and max columns, from the points that
+# the written file puts in them
+proc ::ucpadmod::flow::ColumnEntries {roles triple direct i} {
+    set result {}
+    foreach role $roles {
+        set id [::ucpadmod::characterise::corner_id [dict get $triple $role]]
+        if {![dict exists $direct $id]} {
+            error "no direct run at the $role point of triple $i ($id)"
+        }
+        lappend result [dict get $direct $id entries]
+    }
+    return $result
 }
 
 # Keep the worst of a table kind
