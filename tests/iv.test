@@ -368,6 +368,10 @@ proc iv_job {name {change {}}} {
         puts $f [dict get $change start]
     }
     puts $f "ucpadmod started 0"
+    foreach rows {17 5 1 1 17 5 1 61} {
+        puts $f "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"
+        puts $f "No. of Data Rows : $rows"
+    }
     puts $f "ucpadmod_op_current = 1.000000e-02"
     puts $f "ucpadmod_cap_drive = 1.850000e-12"
     puts $f "ucpadmod_cap_off = 1.970000e-12"
@@ -379,14 +383,14 @@ proc iv_job {name {change {}}} {
     return $folder
 }
 
-test iv-6.1 {an I-V job gives its tables, the ramp's thresholds and PAD's capacitances} -body {
+test iv-6.1 {an I-V job gives its tables, the ramp's thresholds and PAD's capacitances, and the receiver's current stands in no clamp table} -body {
     set entries [dict get [::ucpadmod::characterise::collect [iv_job clean]] p+0.00_v3.30_c1.800_t+25.0 entries]
     # The ramp's points lie 90 mV apart: IN passes 0.9 V halfway between
     # PAD 1.80 and 1.89 V going up, and between 1.26 and 1.17 V going down
     lmap key {iv.pulldown.2 iv.gnd_clamp.2 iv.gnd_clamp.3 input.vinh input.vinl cap_ac.drive_low cap_ac.off_low} {
         format %.4g [dict get $entries $key]
     }
-} -result {0.01 0.001 0 1.845 1.215 1.85 1.97}
+} -result {0.01 0 0 1.845 1.215 1.85 1.97}
 
 test iv-6.2 {a job whose log shows ngspice's transient operating point fails} -body {
     ::ucpadmod::characterise::collect [iv_job optran {log {Note: Transient op started}}]
@@ -417,6 +421,33 @@ test iv-6.8 {a source stepping before the start gives the shunt of the log's equ
         format %.4g [::ucpadmod::characterise::iv_shunt $text [string first "ucpadmod started" $text]]
     }
 } -result {9.717e-09 0 0 0}
+
+test iv-6.11 {a source stepping inside a sweep leaves the shunt from the point after the last index printed, and a gmin stepping that completes removes it} -body {
+    set text "Circuit Equations = 9717\nucpadmod started 0\n"
+    append text "Doing analysis at TEMP = 83.75\n Reference value :  7.9e+01 Reference value :  9.0e+01Note: Starting source stepping\nNote: Source stepping completed\nNo. of Data Rows : 81\n"
+    append text "Doing analysis at TEMP = 83.75\nNo. of Data Rows : 317\n"
+    append text "Doing analysis at TEMP = 83.75\nNo. of Data Rows : 1\n"
+    append text "Doing analysis at TEMP = 83.75\n Reference value :  8.0e+01Note: Dynamic gmin stepping completed\nNo. of Data Rows : 81\n"
+    append text "Doing analysis at TEMP = 83.75\nNo. of Data Rows : 317\n"
+    set points [::ucpadmod::characterise::iv_shunt_points $text [string first "ucpadmod started" $text]]
+    list [format %.4g [dict get $points conductance]] {*}[lmap sweep {drive_up drive_down off_up off_down} {
+        dict get $points $sweep
+    }]
+} -result {9.717e-09 {0 {{90.0 1}}} {1 {}} {1 {{80.0 0}}} {0 {}}}
+
+test iv-6.12 {a log with a sweep too few after the start fails} -body {
+    set text "ucpadmod started 0\n[string repeat "Doing analysis at TEMP = 25\nNo. of Data Rows : 81\n" 3]"
+    ::ucpadmod::characterise::iv_shunt_points $text 0
+} -returnCodes error -result {the log shows 3 sweeps after the start, the deck runs 4}
+
+test iv-6.13 {a shunt-sized miss passes from the point after a source stepping and fails at the point of the last index printed before it} -body {
+    # At 0.5 V (index 3) no current into PAD and 0.98 nA out of the
+    # grounds: 969 devices allow 0.969 nA, and the shunt 1 nS at 3.3 V more
+    lassign [sweep_pair shunted 0.0 1 {3 {vpad 0.0 vss 9.8e-10 vddio 0.0}}] up down
+    lmap points [list {up {0 {{2.0 1}}}} {up {0 {{3.0 1}}}} {up {1 {}}} {up {0 {}}}] {
+        catch {::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1 3e-3 1e-12 969 1e-9 3.3 $points}
+    }
+} -result {0 1 0 1}
 
 test iv-6.9 {a source stepping without a count of equations fails} -body {
     set bare "Note: Starting source stepping\nucpadmod started 0\n"
@@ -485,6 +516,74 @@ test iv-6.6 {the device count of a netlist leaves out its capacitors, and an emp
     list [::ucpadmod::characterise::device_count $path] \
         [catch {::ucpadmod::characterise::device_count $empty} message] $message
 } -result [list 4 1 "[file join $::scratch empty.spice] holds no device"]
+
+# Disabled PAD current of a pad with a ground clamp that starts at -0.5 V
+# and a power clamp that starts 0.5 V above VDDIO, 20 mA per volt past
+# each, and a leakage of 1 nA per volt between
+proc pad_current {v vddio} {
+    if {$v < -0.5} {
+        return [expr {0.02 * ($v + 0.5)}]
+    }
+    if {$v > $vddio + 0.5} {
+        return [expr {0.02 * ($v - $vddio - 0.5)}]
+    }
+    return [expr {1e-9 * $v}]
+}
+
+# Both clamp tables of that pad, and its current on both sweeps
+proc clamp_tables {grid vddio} {
+    foreach name {ground power low high} {
+        set $name {}
+    }
+    foreach v $grid {
+        lappend low [pad_current $v $vddio]
+        lappend high [pad_current [expr {$vddio - $v}] $vddio]
+        lappend ground [::ucpadmod::characterise::clamp_share vssio $v $vddio [lindex $low end]]
+        lappend power [::ucpadmod::characterise::clamp_share vddio $v $vddio [lindex $high end]]
+    }
+    list $ground $power $low $high
+}
+
+set clamp_grid {-3.0 -2.0 -1.5 -1.0 -0.8 -0.6 -0.4 0.0 1.0 2.0 3.0 4.0 5.0 6.0}
+
+test iv-7.1 {PAD at VDDIO goes to [GND Clamp], and 1 mV above it to [POWER Clamp]} -body {
+    list [::ucpadmod::characterise::clamp_share vssio 3.3 3.3 0.01] \
+        [::ucpadmod::characterise::clamp_share vssio 3.301 3.3 0.01] \
+        [::ucpadmod::characterise::clamp_share vddio 0.0 3.3 0.01] \
+        [::ucpadmod::characterise::clamp_share vddio -0.001 3.3 0.01]
+} -result {0.01 0.0 0.0 0.01}
+
+test iv-7.2 {a garbled current or an unknown rail fails the split} -body {
+    list [catch {::ucpadmod::characterise::clamp_share vssio 1.0 3.3 x} a] $a \
+        [catch {::ucpadmod::characterise::clamp_share vccd 1.0 3.3 0.01} b] $b
+} -result {1 {clamp share: 'x' is no number} 1 {clamp share: no rail 'vccd' (vssio or vddio)}}
+
+test iv-7.3 {the split of both sweeps adds up to PAD's current at every row judged, with VDDIO off the grid} -body {
+    lassign [::ucpadmod::measure::clamp_sum $::clamp_grid 3.07 {*}[clamp_tables $::clamp_grid 3.07]] \
+        worst judged
+    list [expr {$worst < 1e-4}] $judged
+} -result {1 16}
+
+test iv-7.4 {either clamp table shifted by one grid row fails the sum} -body {
+    lassign [clamp_tables $::clamp_grid 3.07] ground power low high
+    set shifted_ground [concat [lrange $ground 1 end] [lindex $ground end]]
+    set shifted_power [concat [lindex $power 0] [lrange $power 0 end-1]]
+    list [catch {::ucpadmod::measure::clamp_sum $::clamp_grid 3.07 $shifted_ground $power $low $high} a] \
+        [regexp -inline {[0-9.]+ times} $a] \
+        [catch {::ucpadmod::measure::clamp_sum $::clamp_grid 3.07 $ground $shifted_power $low $high} b] \
+        [regexp -inline {[0-9.]+ times} $b]
+} -result {1 {{13.3 times}} 1 {{20 times}}}
+
+test iv-7.5 {a clamp table that holds the current of both sides counts it twice and fails} -body {
+    lassign [clamp_tables $::clamp_grid 3.07] ground power low high
+    ::ucpadmod::measure::clamp_sum $::clamp_grid 3.07 $low $power $low $high
+} -returnCodes error -match glob -result {the clamp tables do not add up to PAD's disabled current, * V of the sweep against VDDIO*}
+
+test iv-7.6 {a missing or garbled disabled sweep fails the sum} -body {
+    lassign [clamp_tables $::clamp_grid 3.07] ground power low high
+    list [catch {::ucpadmod::measure::clamp_sum $::clamp_grid 3.07 $ground $power $low {}} a] $a \
+        [catch {::ucpadmod::measure::clamp_sum $::clamp_grid 3.07 $ground $power [lreplace $low 2 2 nan] $high} b] $b
+} -result {1 {clamp sum: the high list has 0 values, the grid 14} 1 {clamp sum: the low list holds 'nan', no number}}
 
 test iv-4.1 {the sweep index of a voltage between grid points, in the first and last intervals} -body {
     set grid {-1.0 0.0 0.5 2.0}

@@ -470,4 +470,167 @@ test ivfit-9.1 {a current at the log form's floor comes back as zero, one just a
         [format %.3g [::ucpadmod::surface::iv_inverse [expr {log(1e-6 + 1e-15)}] -1]]
 } -result {0.0 -1e-15}
 
+
+# Clamp table below VSSIO on a grid through its knee, at the 20 training
+# corners and the 10 corners of the clamp design (five temperatures). PAD's
+# depth below VSSIO at 1 mA falls 1.6 mV/K and flattens toward the cold end
+# over a given scale, as the pad's knee does (its second difference between
+# the five temperatures at tt, 3.30 V, 1.775 V was -19, -10 and -5 mV at
+# 3 mA, in the clamp probe's runs), with 2 ohm in series and n = 1.1.
+set knee_grid {-1.2 -1.0 -0.9 -0.8 -0.75 -0.7 -0.65 -0.6 -0.55 -0.5 -0.45 -0.4 -0.3 -0.2 -0.1 0.0 1.0}
+set knee_corners [concat $corners [::ucpadmod::band::clamp_design 3v3]]
+proc knee_current {scale voltage corner {amplitude 0.075}} {
+    dict with corner {
+        set knee [expr {0.62 - 0.0016 * ($temp - 42.5) - $amplitude * exp(-($temp + 40.0) / $scale)
+            + 0.01 * $process}]
+        set thermal [expr {1.1 * 8.617333262e-5 * ($temp + 273.15)}]
+    }
+
+    # Bisect on ln(I) for the depth that the knee, the junction and the
+    # series resistance give
+    set low -40.0
+    set high 2.0
+    for {set i 0} {$i < 100} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set current [expr {exp($middle)}]
+        if {$knee + $thermal * log($current / 1e-3) + 2.0 * $current > -$voltage} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {-exp(0.5 * ($low + $high))}]
+}
+proc knee_training {scale {order {}} {amplitude 0.075}} {
+    set data [dict create header {} corners {}]
+    set ids {}
+    set i 0
+    foreach corner $::knee_corners {
+        lappend ids [format c%02d $i]
+        incr i
+    }
+    if {$order eq "reverse"} {
+        set ids [lreverse $ids]
+        set list [lreverse $::knee_corners]
+    } else {
+        set list $::knee_corners
+    }
+    foreach id $ids corner $list {
+        set entries {}
+        set k 0
+        foreach v $::knee_grid {
+            dict set entries iv.gnd_clamp.$k [expr {$v < 0 ? [knee_current $scale $v $corner $amplitude] : 0.0}]
+            incr k
+        }
+        dict set data corners $id [dict create corner $corner entries $entries]
+    }
+    return $data
+}
+
+# Worst ratio to the bound of a table's rows below VSSIO at a corner
+proc knee_worst {fits scale corner {amplitude 0.075}} {
+    set predicted [::ucpadmod::model::predict $fits $corner]
+    set worst 0.0
+    set k 0
+    foreach v $::knee_grid {
+        if {$v < 0} {
+            set truth [knee_current $scale $v $corner $amplitude]
+            set worst [expr {max($worst, abs([dict get $predicted iv.gnd_clamp.$k] - $truth)
+                / [::ucpadmod::model::iv_bound $truth])}]
+        }
+        incr k
+    }
+    return $worst
+}
+
+# Points between the training temperatures, two of them the held-out
+# triples' typical points
+set knee_points {
+    {process 0.2 vddio 3.4 vccd 1.7 temp 65}
+    {process -0.3 vddio 3.1 vccd 1.8 temp -20}
+    {process 0.5 vddio 3.0 vccd 1.65 temp 20}
+    {process -0.074 vddio 3.3 vccd 1.775 temp 84.6}
+    {process -0.016 vddio 3.073 vccd 1.627 temp 3.2}
+    {process -0.8 vddio 3.6 vccd 1.9 temp 110}
+}
+
+test ivfit-7.1 {a knee that moves with temperature as the pad's does misses with the log form and is met at fixed currents} -body {
+    set fits [::ucpadmod::model::fit 3v3 [knee_training 60.0] 8 $knee_grid]
+    set plain $fits
+    dict unset plain clamps
+    set result {}
+    foreach corner $::knee_points {
+        set depth [knee_worst $fits 60.0 $corner]
+        set log [knee_worst $plain 60.0 $corner]
+        puts [format "ivfit: %s C: log form %.3f, fixed currents %.3f of the bound" \
+            [dict get $corner temp] $log $depth]
+        lappend result [expr {$log > 1.0 ? "log-misses" : "log-meets"}] [expr {$depth < 1.0}]
+    }
+    set result
+} -result {log-misses 1 log-misses 1 log-meets 1 log-misses 1 log-misses 1 log-meets 1}
+
+test ivfit-7.2 {listed miss: a knee that flattens by 30 mV over 30 K toward the cold end misses at -20 C at fixed currents too} -body {
+    set fits [::ucpadmod::model::fit 3v3 [knee_training 30.0 {} 0.03] 8 $knee_grid]
+    set ratio [knee_worst $fits 30.0 {process -0.3 vddio 3.1 vccd 1.8 temp -20} 0.03]
+    puts [format "ivfit: listed miss, %.3f of the bound at -20 C" $ratio]
+    format %.2f $ratio
+} -result {1.25}
+
+test ivfit-7.3 {the clamp fit gives the same tables with the corners in either order} -body {
+    set forward [::ucpadmod::model::fit 3v3 [knee_training 60.0] 8 $knee_grid]
+    set backward [::ucpadmod::model::fit 3v3 [knee_training 60.0 reverse] 8 $knee_grid]
+    set corner [lindex $::knee_points 0]
+    set a [::ucpadmod::model::predict $forward $corner]
+    set b [::ucpadmod::model::predict $backward $corner]
+    set same 1
+    dict for {key value} $a {
+        if {abs($value - [dict get $b $key]) > 1e-12 * max(abs($value), 1e-9)} {
+            set same 0
+        }
+    }
+    list $same [llength [dict get $forward clamps gnd_clamp levels]]
+} -result {1 198}
+
+test ivfit-7.4 {a clamp table at four temperatures fails} -body {
+    set data [knee_training 60.0]
+    dict for {id item} [dict get $data corners] {
+        if {abs([dict get $item corner temp] - 83.75) < 1e-9} {
+            dict unset data corners $id
+        }
+    }
+    ::ucpadmod::model::fit 3v3 $data 8 $knee_grid
+} -returnCodes error -result {the gnd_clamp table outside the rails needs corners at 5 temperatures or more, the training data hold 4 (-40, 1.25, 42.5, 125 C)}
+
+test ivfit-7.5 {a corner with a row of the table missing, or a current that falls with depth, fails} -body {
+    set data [knee_training 60.0]
+    set missing $data
+    dict unset missing corners c03 entries iv.gnd_clamp.4
+    set garbled $data
+    dict set garbled corners c05 entries iv.gnd_clamp.5 -1e-4
+    list [catch {::ucpadmod::model::fit 3v3 $missing 8 $knee_grid} a] $a \
+        [catch {::ucpadmod::model::fit 3v3 $garbled 8 $knee_grid} b] \
+        [string match {the gnd_clamp table of corner c05 does not rise with depth at -0.7 V*} $b]
+} -result {1 {corner c03 holds only part of the gnd_clamp table outside the rails} 1 1}
+
+test ivfit-7.6 {a level that a corner's table never reaches fails} -body {
+    set data [knee_training 60.0]
+    # A table that stays above the lowest level up to -0.1 V
+    dict set data corners c07 entries iv.gnd_clamp.14 -2e-5
+    dict set data corners c07 entries iv.gnd_clamp.13 -3e-5
+    dict set data corners c07 entries iv.gnd_clamp.12 -4e-5
+    ::ucpadmod::model::fit 3v3 $data 8 $knee_grid
+} -returnCodes error -match glob -result {the gnd_clamp table of corner c07 does not fall through 1e-05 A between -1.2 V and -0.1 V}
+
+test ivfit-7.7 {predicted depths that cross between two levels fail, and rising ones invert between the levels} -body {
+    # Two levels, 1 mA and 10 mA, whose surfaces are constants
+    set rising [dict create rows {0 1} sign -1 levels [list [expr {log(1e-3)}] [expr {log(1e-2)}]] \
+        surfaces [list {terms {{0 0 0 0}} coef 0.6 d 4} {terms {{0 0 0 0}} coef 0.7 d 4}]]
+    set crossing [dict replace $rising surfaces [list {terms {{0 0 0 0}} coef 0.7 d 4} {terms {{0 0 0 0}} coef 0.6 d 4}]]
+    set corner {process 0 vddio 3.3 vccd 1.8 temp 25}
+    set values [::ucpadmod::model::PredictClamp 3v3 $rising gnd_clamp {-0.65 -0.9} $corner \
+        {iv.gnd_clamp.0 -1.0 iv.gnd_clamp.1 -2.0}]
+    list [format %.4g [dict get $values iv.gnd_clamp.0]] [dict get $values iv.gnd_clamp.1] \
+        [catch {::ucpadmod::model::PredictClamp 3v3 $crossing gnd_clamp {-0.65 -0.9} $corner {}} message] $message
+} -result {-0.003162 -2.0 1 {the gnd_clamp table's predicted depth does not rise from 0.001 A to 0.01 A at process 0, VDDIO 3.3 V, VCCD 1.8 V, 25 C (0.7 V, then 0.6 V)}}
+
 cleanupTests

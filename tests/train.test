@@ -168,11 +168,11 @@ test flow-1.12 {the check repeats OUT to PAD into the lightest and the heaviest 
 
 test flow-1.16 {the check repeats PAD to IN into the lightest load, and training makes every kind} -body {
     list $::ucpadmod::flow::check_pad_in_loads $::ucpadmod::flow::kinds
-} -result {0.01 {out_pad pad_in pincap iv}}
+} -result {0.01 {out_pad pad_in pincap iv clamp}}
 
 test flow-1.17 {train refuses an unknown kind of run} -body {
     ::ucpadmod::flow::train {-kinds pad_out}
-} -returnCodes error -result {-kinds: 'pad_out' is no kind of run (out_pad pad_in pincap iv)}
+} -returnCodes error -result {-kinds: 'pad_out' is no kind of run (out_pad pad_in pincap iv clamp)}
 
 test flow-1.18 {train refuses -kinds with -check} -body {
     ::ucpadmod::flow::train {-kinds pad_in -check}
@@ -252,5 +252,55 @@ test flow-10.7 {Merge fails on a corner with other coordinates} -body {
 # Remove the scratch folder
 file delete -force $scratch
 catch {file delete build/test-tmp}
+
+test flow-11.1 {the clamp design holds a box centre and opposite halves of the box corners at 1.25 C and 83.75 C, and no training corner} -body {
+    set design [::ucpadmod::band::design 3v3 20 130 [lmap name $::ucpadmod::flow::liberty_corners {
+        ::ucpadmod::band::kit_corner $name}]]
+    set result {}
+    foreach temp {1.25 83.75} {
+        set products {}
+        foreach corner [::ucpadmod::band::clamp_design 3v3] {
+            if {abs([dict get $corner temp] - $temp) > 1e-9} {
+                continue
+            }
+            set x [::ucpadmod::band::normalise 3v3 $corner]
+            lappend products [expr {round([lindex $x 0] * [lindex $x 1] * [lindex $x 2])}]
+        }
+        lappend result $temp [lsort -integer $products]
+    }
+    set shared 0
+    foreach corner [::ucpadmod::band::clamp_design 3v3] {
+        foreach other $design {
+            incr shared [::ucpadmod::band::Same $corner $other]
+        }
+    }
+    lappend result $shared
+} -result {1.25 {-1 -1 -1 -1 0} 83.75 {0 1 1 1 1} 0}
+
+test flow-11.2 {SplitClamp parts the clamp design's corners from the others} -body {
+    set corners {}
+    foreach corner [list {process 0 vddio 3.3 vccd 1.775 temp 1.25} {process 0 vddio 3.3 vccd 1.775 temp 42.5}] {
+        dict set corners [::ucpadmod::characterise::corner_id $corner] [dict create corner $corner entries {}]
+    }
+    lmap part [::ucpadmod::flow::SplitClamp $corners] {dict keys $part}
+} -result {p+0.00_v3.30_c1.775_t+42.5 p+0.00_v3.30_c1.775_t+1.2}
+
+test flow-11.3 {OpenJobs gives every job with its prefix, and on resume only the unfinished ones not skipped} -body {
+    set folder [file join $::scratch openjobs]
+    file delete -force $folder
+    file mkdir [file join $folder done] [file join $folder open] [file join $folder left]
+    set f [open [file join $folder manifest.tcl] w]
+    foreach name {done open left} {
+        puts $f [list job [dict create name $name kind iv corners {{process 0 vddio 3.3 vccd 1.8 temp 25}}]]
+    }
+    close $f
+    set f [open [file join $folder done ngspice.log] w]
+    puts $f "ucpadmod done 0"
+    close $f
+    set jobs [lmap name {done open left} {list $name [file join $folder $name] "ngspice -b deck.sp"}]
+    list [lmap job [::ucpadmod::flow::OpenJobs $folder $jobs {} 0 clamp/] {lindex $job 0}] \
+        [lmap job [::ucpadmod::flow::OpenJobs $folder $jobs {clamp/left} 1 clamp/] {lindex $job 0}] \
+        [::ucpadmod::flow::OpenJobs $folder {} {} 1]
+} -result {{clamp/done clamp/open clamp/left} clamp/open {}}
 
 cleanupTests

@@ -153,6 +153,31 @@ proc ::ucpadmod::band::design {band count seed {exclude {}}} {
     return $result
 }
 
+# Corners of a band's disabled state between the training temperatures,
+# at the quarter points of the band's temperature range: at each, half of
+# the corners of the process and supply box and its centre, the two
+# temperatures taking opposite halves
+proc ::ucpadmod::band::clamp_design {band} {
+    set box [box $band]
+    lassign [dict get $box temp] cold hot
+    set result {}
+    foreach quarter {1 3} half {
+        {-1 -1 -1  1  1 -1  1 -1  1 -1  1  1}
+        { 1 -1 -1 -1  1 -1 -1 -1  1  1  1  1}
+    } {
+        foreach {p v c} [concat $half {0 0 0}] {
+            set corner [dict create temp [expr {$cold + 0.25 * $quarter * ($hot - $cold)}]]
+            foreach axis {process vddio vccd} level [list $p $v $c] {
+                lassign [dict get $box $axis] low high
+                dict set corner $axis [expr {$level == 0 ? 0.5 * ($low + $high) : ($level < 0 ? $low : $high)}]
+            }
+            lappend result [dict create process [dict get $corner process] vddio [dict get $corner vddio] \
+                vccd [dict get $corner vccd] temp [dict get $corner temp]]
+        }
+    }
+    return $result
+}
+
 proc ::ucpadmod::band::Same {a b} {
     foreach axis {process vddio vccd temp} {
         if {abs([dict get $a $axis] - [dict get $b $axis]) > 1e-9} {

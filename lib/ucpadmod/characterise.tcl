@@ -266,17 +266,85 @@ proc ::ucpadmod::characterise::iv_options {} {
 # until a gmin stepping resets it. The log does not say whether the first
 # step passed, so a source stepping while the starting state was found
 # (before start, the log's offset of the start marker) gives gmin on each
-# equation that the log counts, and a run without one gives none. A
-# source stepping after the start is not taken in: no run has shown one,
-# and a point after it is judged without the shunt.
+# equation that the log counts, and a run without one gives none.
 proc ::ucpadmod::characterise::iv_shunt {text start} {
     if {[string first "Starting source stepping" [string range $text 0 $start]] < 0} {
         return 0.0
     }
+    return [ShuntConductance $text]
+}
+
+# Shunt of one source stepping: gmin on each equation that the log counts
+proc ::ucpadmod::characterise::ShuntConductance {text} {
     if {![regexp {Circuit Equations = (\d+)} $text -> equations]} {
         error "source stepping ran, but the log gives no count of circuit equations"
     }
     return [expr {[dict get [iv_tolerances] gmin] * $equations}]
+}
+
+# Sweeps of an I-V deck in the order that its log runs them
+proc ::ucpadmod::characterise::iv_sweep_order {} {
+    return {drive_up drive_down off_up off_down}
+}
+
+# Shunt of each sweep after the start, from the steppings that the log
+# shows: a source stepping leaves the shunt from its point on, and a gmin
+# stepping that completes removes it. Each analysis starts at "Doing
+# analysis"; the sweeps are the first analyses of more than one data row,
+# in the deck's order, and a stepping belongs to the point after the last
+# sweep index that the analysis printed before it. Returns the shunt's
+# conductance and, for each sweep, its state at the first point and the
+# sweep indices after which it changes.
+proc ::ucpadmod::characterise::iv_shunt_points {text start} {
+    set state [expr {[iv_shunt $text $start] > 0.0}]
+    set conductance 0.0
+    if {[string first "Starting source stepping" $text] >= 0} {
+        set conductance [ShuntConductance $text]
+    }
+    set sweeps [iv_sweep_order]
+    set result [dict create conductance $conductance]
+    set body [string range $text $start end]
+    set starts [regexp -all -indices -inline {Doing analysis at TEMP} $body]
+    set n 0
+    foreach range $starts next [lrange $starts 1 end] {
+        set from [lindex $range 0]
+        set to [expr {$next eq "" ? [string length $body] : [lindex $next 0] - 1}]
+        set segment [string range $body $from $to]
+        set sweep ""
+        if {[regexp {No\. of Data Rows : (\d+)} $segment -> rows] && $rows > 1 && $n < [llength $sweeps]} {
+            set sweep [lindex $sweeps $n]
+            incr n
+            set changes {}
+            set first $state
+        }
+
+        # Follow the steppings of the analysis in the order of the log
+        set events [regexp -all -indices -inline {Starting source stepping|gmin stepping completed} $segment]
+        foreach event $events {
+            set word [string range $segment {*}$event]
+            set after ""
+            foreach {- value} [regexp -all -inline {Reference value :\s*([-+0-9.eE]+)} \
+                    [string range $segment 0 [lindex $event 0]]] {
+                set after $value
+            }
+            set state [expr {[string match *source* $word] ? 1 : 0}]
+            if {$sweep ne ""} {
+                if {$after eq ""} {
+                    set first $state
+                    set changes {}
+                } else {
+                    lappend changes [list [expr {double($after)}] $state]
+                }
+            }
+        }
+        if {$sweep ne ""} {
+            dict set result $sweep [list $first $changes]
+        }
+    }
+    if {$n < [llength $sweeps]} {
+        error "the log shows $n sweeps after the start, the deck runs [llength $sweeps]"
+    }
+    return $result
 }
 
 # Compatibility mode of the I-V decks: the Spectre mode, which bins the
@@ -443,6 +511,7 @@ proc ::ucpadmod::characterise::manifest {folder} {
 proc ::ucpadmod::characterise::collect {folder {skip {}}} {
     set results [dict create]
     set branches [dict create]
+    set disabled [dict create]
     set failures {}
     foreach job [manifest $folder] {
         set name [dict get $job name]
@@ -461,7 +530,7 @@ proc ::ucpadmod::characterise::collect {folder {skip {}}} {
             continue
         }
         if {[dict get $job kind] eq "iv"} {
-            if {[catch {CollectIv results branches $job $run} message]} {
+            if {[catch {CollectIv results branches disabled $job $run} message]} {
                 lappend failures "[Locate $job $log]: $message"
             }
             continue
@@ -524,6 +593,15 @@ proc ::ucpadmod::characterise::collect {folder {skip {}}} {
         }
     }
 
+    # Check that the clamp tables of each corner swept against both rails
+    # add up to the disabled pad's current
+    dict for {id sweeps} $disabled {
+        if {[dict exists $sweeps vssio] && [dict exists $sweeps vddio]
+                && [catch {ClampSum [dict get $results $id] $sweeps} message]} {
+            lappend failures "corner $id: $message"
+        }
+    }
+
     # Name every run that failed, and give no result for any
     if {[llength $failures]} {
         error "[llength $failures] job(s) failed:\n[join $failures \n]"
@@ -534,8 +612,8 @@ proc ::ucpadmod::characterise::collect {folder {skip {}}} {
 # Table entries of one I-V job, with the checks of its operating point
 # and its capacitances with the driver on and off; the PAD and IN of its
 # disabled sweeps go into branches for the check of the receiver's branch
-proc ::ucpadmod::characterise::CollectIv {var branch_var job run} {
-    upvar 1 $var results $branch_var branches
+proc ::ucpadmod::characterise::CollectIv {var branch_var disabled_var job run} {
+    upvar 1 $var results $branch_var branches $disabled_var disabled
     set corner [lindex [dict get $job corners] 0]
     set id [corner_id $corner]
     set grid [dict get $job grid]
@@ -556,7 +634,7 @@ proc ::ucpadmod::characterise::CollectIv {var branch_var job run} {
     if {![dict exists $job devices]} {
         error "the manifest gives no device count, which the rails' check needs"
     }
-    lassign [IvTables $run $grid $rail $corner [dict get $job devices] [iv_shunt $text $start]] \
+    lassign [IvTables $run $grid $rail $corner [dict get $job devices] [iv_shunt_points $text $start]] \
         entries sweeps
 
     # Check the driving sweep against its operating point
@@ -585,6 +663,10 @@ proc ::ucpadmod::characterise::CollectIv {var branch_var job run} {
         dict set results $id entries $key $value
     }
 
+    # Keep PAD's disabled current for the check of the clamp tables' sum
+    dict set disabled $id $rail [dict get $sweeps off pin]
+    dict set disabled $id grid $grid
+
     # Keep the disabled sweeps with the direction that PAD moves in each:
     # the index rises with PAD against VSSIO and falls with it against VDDIO
     set off [dict get $sweeps off]
@@ -593,6 +675,26 @@ proc ::ucpadmod::characterise::CollectIv {var branch_var job run} {
         dict lappend branches $id [list $rail $part [expr {$rising ? "rise" : "fall"}] \
             [dict get $off ${part}_pad] [dict get $off ${part}_in]]
     }
+}
+
+# Check a corner's clamp tables against PAD's disabled current of its
+# sweeps against VSSIO and VDDIO
+proc ::ucpadmod::characterise::ClampSum {item sweeps} {
+    set entries [dict get $item entries]
+    set grid [dict get $sweeps grid]
+    set tables {}
+    foreach table {gnd_clamp power_clamp} {
+        set values {}
+        for {set i 0} {$i < [llength $grid]} {incr i} {
+            if {![dict exists $entries iv.$table.$i]} {
+                error "no entry iv.$table.$i for the check of the clamp tables' sum"
+            }
+            lappend values [dict get $entries iv.$table.$i]
+        }
+        lappend tables $values
+    }
+    return [::ucpadmod::measure::clamp_sum $grid [dict get $item corner vddio] \
+        {*}$tables [dict get $sweeps vssio] [dict get $sweeps vddio]]
 }
 
 # Margin of the branch check around a threshold, in V
@@ -619,31 +721,39 @@ proc ::ucpadmod::characterise::Branches {id item sweeps} {
     }
 }
 
-# Table entries of one I-V run folder: the driver's table with the clamp
-# current of the disabled sweep taken off, the clamp table of the rail
-# from the current that the disabled pad returns through that rail, and,
-# against VSSIO, the input thresholds of the slow ramp. Returns the entries
-# and the two parsed sweeps.
-proc ::ucpadmod::characterise::IvTables {run grid rail corner devices {shunt 0.0}} {
+# Table entries of one I-V run folder: the driver's table with the
+# disabled pad's current taken off, the clamp table of the rail from the
+# disabled pad's current on that rail's side of VDDIO, and, against VSSIO,
+# the input thresholds of the slow ramp. Returns the entries and the two
+# parsed sweeps.
+proc ::ucpadmod::characterise::IvTables {run grid rail corner devices {shunts {conductance 0.0}}} {
     set vddio [dict get $corner vddio]
     set vccd [dict get $corner vccd]
     set tolerances [iv_tolerances]
     set sweeps [dict create]
     foreach state {drive off} {
+        set points {}
+        foreach part {up down} {
+            if {[dict exists $shunts ${state}_$part]} {
+                dict set points $part [dict get $shunts ${state}_$part]
+            }
+        }
         dict set sweeps $state [::ucpadmod::measure::iv_sweep \
             [file join $run iv0_${state}_up.dat] [file join $run iv0_${state}_down.dat] \
             $grid [expr {$rail eq "vddio" ? $vddio : 0.0}] [expr {$rail eq "vddio" ? -1 : 1}] \
-            [dict get $tolerances reltol] [dict get $tolerances abstol] $devices $shunt $vddio]
+            [dict get $tolerances reltol] [dict get $tolerances abstol] $devices \
+            [dict get $shunts conductance] $vddio $points]
     }
 
-    # Driver and clamp tables of the rail
+    # Driver and clamp tables of the rail, from PAD's own current. The
+    # receiver's current from the supplies to the grounds never flows
+    # through PAD, so it stands in neither table.
     lassign [dict get {vssio {pulldown gnd_clamp} vddio {pullup power_clamp}} $rail] driver clamp
     set entries [dict create]
     set k 0
-    foreach on [dict get $sweeps drive pin] off [dict get $sweeps off pin] \
-            ground [dict get $sweeps off vss] supply [dict get $sweeps off supplies] {
+    foreach v $grid on [dict get $sweeps drive pin] off [dict get $sweeps off pin] {
         dict set entries iv.$driver.$k [expr {$on - $off}]
-        dict set entries iv.$clamp.$k [expr {$rail eq "vssio" ? $ground : $supply}]
+        dict set entries iv.$clamp.$k [clamp_share $rail $v $vddio $off]
         incr k
     }
 
@@ -656,6 +766,25 @@ proc ::ucpadmod::characterise::IvTables {run grid rail corner devices {shunt 0.0
         dict set entries input.vinl $vinl
     }
     return [list $entries $sweeps]
+}
+
+# Share of the disabled pad's current that a clamp table holds at one
+# grid voltage: [GND Clamp] holds it where PAD is at or below VDDIO, and
+# [POWER Clamp], whose voltage is VDDIO less PAD's, where PAD is above
+# VDDIO, so that the two tables add up to PAD's current
+proc ::ucpadmod::characterise::clamp_share {rail voltage vddio current} {
+    foreach value [list $voltage $vddio $current] {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "clamp share: '$value' is no number"
+        }
+    }
+    switch -- $rail {
+        vssio { set above [expr {$voltage > $vddio}] }
+        vddio { set above [expr {$voltage < 0.0}] }
+        default { error "clamp share: no rail '$rail' (vssio or vddio)" }
+    }
+    set gnd [expr {$rail eq "vssio"}]
+    return [expr {$above == $gnd ? 0.0 : double($current)}]
 }
 
 # Corner and edge of a job's first failed run, from the order of its log.

@@ -37,6 +37,21 @@ proc ::ucpadmod::flow::design {options} {
             [expr {$i in $check_corners ? "yes" : ""}]]
         incr i
     }
+    puts $f ""
+    puts $f "The clamp design adds the disabled pad's I-V sweeps at the quarter points of"
+    puts $f "the temperature range, where the clamp tables' fit needs two more"
+    puts $f "temperatures than the three of the training design. At each, it takes half"
+    puts $f "of the corners of the process and supply box and the box's centre, and the"
+    puts $f "two temperatures take opposite halves. Only their clamp tables are kept."
+    puts $f ""
+    puts $f "| # | process | VDDIO (V) | VCCD (V) | T (C) |"
+    puts $f "|---|---|---|---|---|"
+    set i 0
+    foreach corner [::ucpadmod::band::clamp_design $band] {
+        puts $f [format "| c%d | %g | %.3f | %.3f | %g |" $i [dict get $corner process] \
+            [dict get $corner vddio] [dict get $corner vccd] [dict get $corner temp]]
+        incr i
+    }
     close $f
     puts "design: $design_count corners of [::ucpadmod::band::sweep_count], written to $path"
 }

@@ -32,10 +32,11 @@ namespace eval ::ucpadmod::flow {
     # I-V tables that the IBIS files leave out, because their prediction
     # missed the bound at a held-out point; each stands in signoff/pending
     # with its measured error, and the heldout bench still measures it
-    variable ibis_left_out {gnd_clamp power_clamp}
+    variable ibis_left_out {}
     variable liberty_corners {tt_tt_025C_1v80_3v30 ss_ss_100C_1v60_3v00}
-    # Kinds of run that training makes
-    variable kinds {out_pad pad_in pincap iv}
+    # Kinds of run that training makes: clamp sweeps the disabled state at
+    # the corners of the band's clamp design, and keeps its clamp tables
+    variable kinds {out_pad pad_in pincap iv clamp}
     # Largest external load of OUT to PAD that the Liberty files hold. The
     # 50 pF column is trained but not written: the leave-one-out error of
     # its rise transition is 21.55 %, against the surface's 2 % share.

@@ -269,7 +269,7 @@ proc ::ucpadmod::measure::cross_check_first {measured meas} {
 # inputs, and IN, and each sweep's PAD and IN at every point in the order
 # simulated.
 proc ::ucpadmod::measure::iv_sweep {up down grid base sign {reltol 3e-3} {abstol 1e-12} {devices 1}
-        {shunt 0.0} {vmax 0.0}} {
+        {shunt 0.0} {vmax 0.0} {points {}}} {
     set zero [lsearch -exact -real $grid 0.0]
     if {$zero < 0} {
         error "the I-V grid lacks 0 V"
@@ -283,12 +283,25 @@ proc ::ucpadmod::measure::iv_sweep {up down grid base sign {reltol 3e-3} {abstol
         set step [expr {$to >= $from ? 1 : -1}]
         set k $from
         set previous ""
+
+        # Take the shunt at every point, or where the points of the sweep
+        # give it, from its state at the first point and its changes
+        set on 1
+        set changes {}
+        if {[dict exists $points $part]} {
+            lassign [dict get $points $part] on changes
+        }
         foreach i $index v $pad j $current g $ground a $vddio b $vccd s $signal n $in {
             if {$previous ne "" && ($i - $previous) * $step <= 0} {
                 error "$path: sweep index $i does not move on from $previous"
             }
+            foreach change $changes {
+                if {$previous ne "" && abs([lindex $change 0] - $previous) < 1e-9} {
+                    set on [lindex $change 1]
+                }
+            }
             set previous $i
-            iv_rails $path $v $j $g $a $b $s $reltol $abstol $devices $shunt $vmax
+            iv_rails $path $v $j $g $a $b $s $reltol $abstol $devices [expr {$on ? $shunt : 0.0}] $vmax
 
             # Keep the points on the grid, each once and in order
             if {abs($i - round($i)) > 1e-6} {
@@ -399,4 +412,59 @@ proc ::ucpadmod::measure::iv_branch {pad in threshold level margin} {
         incr judged
     }
     return $judged
+}
+
+# Check that the clamp tables of one corner add up to the disabled pad's
+# current of both sweeps, as an IBIS simulator sums them. Each table is
+# judged at its own rows on its own side of VDDIO ([GND Clamp] where PAD
+# is at or below VDDIO, [POWER Clamp] where PAD is above it), against the
+# PAD current of the sweep that gave the row, with the other table
+# interpolated at the same PAD voltage. The other side's rows are judged
+# in the other table, because a row there takes the other table's current
+# from between its rows. The bound is that of the I-V tables (5 % of the
+# current or 0.2 mA). Returns the worst ratio, the count of rows judged
+# and where the worst lies.
+proc ::ucpadmod::measure::clamp_sum {grid vddio ground power low high} {
+    set n [llength $grid]
+    foreach name {ground power low high} {
+        if {[llength [set $name]] != $n} {
+            error "clamp sum: the $name list has [llength [set $name]] values, the grid $n"
+        }
+        foreach value [set $name] {
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                error "clamp sum: the $name list holds '$value', no number"
+            }
+        }
+    }
+    if {$n < 2 || ![string is double -strict $vddio]} {
+        error "clamp sum: needs a grid of two voltages or more and a VDDIO"
+    }
+
+    # Sum each table with the other at the same PAD voltage
+    set worst 0.0
+    set judged 0
+    set where ""
+    foreach own [list $ground $power] other [list $power $ground] pad [list $low $high] \
+            label {VSSIO VDDIO} {
+        foreach v $grid mine $own current $pad {
+            set u [expr {$vddio - $v}]
+            set side [expr {$label eq "VSSIO" ? $v <= $vddio : $v < 0.0}]
+            if {!$side || $u < [lindex $grid 0] || $u > [lindex $grid end]} {
+                continue
+            }
+            set sum [expr {$mine + [value_at $grid $other $u]}]
+            set ratio [expr {abs($sum - $current) / max(0.05 * abs($current), 2e-4)}]
+            incr judged
+            if {$ratio > $worst} {
+                set worst $ratio
+                set where [format "%s V of the sweep against %s: tables %.6g A, PAD %.6g A" \
+                    $v $label $sum $current]
+            }
+        }
+    }
+    if {$worst > 1.0} {
+        error [format "the clamp tables do not add up to PAD's disabled current, %.3g times the bound at %s" \
+            $worst $where]
+    }
+    return [list $worst $judged $where]
 }

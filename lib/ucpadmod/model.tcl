@@ -4,7 +4,19 @@ package provide ucpadmod::model 1.0
 package require ucpadmod::band
 package require ucpadmod::surface
 
-namespace eval ::ucpadmod::model {}
+namespace eval ::ucpadmod::model {
+    # Clamp tables outside the rails are fitted as PAD's depth past the
+    # rail at fixed currents: the lowest current, the step of the levels
+    # in ln(I), and the terms of each level's surface, a quadratic in the
+    # four axes with the third and fourth powers of 1/T, because the knee
+    # does not move with temperature as a quadratic in T or 1/T does
+    variable clamp_floor 1e-5
+    variable clamp_step 0.05
+    variable clamp_terms {{0 0 0 0} {1 0 0 0} {0 1 0 0} {0 0 1 0} {0 0 0 1} {2 0 0 0} {0 2 0 0}
+        {0 0 2 0} {0 0 0 2} {1 1 0 0} {1 0 1 0} {1 0 0 1} {0 1 1 0} {0 1 0 1} {0 0 1 1}
+        {0 0 0 3} {0 0 0 4}}
+    variable clamp_temperatures 5
+}
 
 # Read a training file: corners with their table entries
 proc ::ucpadmod::model::read_training {path} {
@@ -117,7 +129,184 @@ proc ::ucpadmod::model::fit {band training {minimum 8} {grid {}}} {
         dict set models $key [dict merge $model [Box $rows]]
     }
     dict set fits models $models
+
+    # Fit the clamp tables outside the rails at fixed currents, where the
+    # corners hold every row of them there
+    if {[dict exists $fits iv_grid]} {
+        foreach table {gnd_clamp power_clamp} {
+            set clamp [FitClamp $band $table $corners $grid]
+            if {[dict size $clamp]} {
+                dict set fits clamps $table $clamp
+            }
+        }
+    }
     return $fits
+}
+
+# Grid rows of a clamp table outside the rails, with the sign of their
+# current
+proc ::ucpadmod::model::ClampRows {band table grid} {
+    set rows {}
+    set sign 0
+    for {set k 0} {$k < [llength $grid]} {incr k} {
+        if {[lindex $grid $k] < 0.0} {
+            lappend rows $k
+            set sign [::ucpadmod::surface::iv_sign $table [lindex $grid $k] \
+                [::ucpadmod::band::lowest $band vddio]]
+        }
+    }
+    return [list $rows $sign]
+}
+
+# Depth of PAD past the rail (minus the grid voltage) at which a corner's
+# clamp current reaches each level, interpolated in ln(I) between the rows
+# from the deep end, so that a current that bends back near the rail does
+# not move a level
+proc ::ucpadmod::model::ClampDepths {entries table rows sign grid levels id} {
+    set depths {}
+    set last [lindex $rows end]
+    foreach y $levels {
+        set depth ""
+        set previous ""
+        foreach k $rows {
+            set x [expr {-[lindex $grid $k]}]
+            set a [expr {$sign * [dict get $entries iv.$table.$k]}]
+            if {$previous ne ""} {
+                lassign $previous x0 a0
+                if {$a0 >= exp($y) && $a < exp($y)} {
+                    set lower [expr {log(max($a, 1e-30))}]
+                    set depth [expr {$x + ($y - $lower) / (log($a0) - $lower) * ($x0 - $x)}]
+                    break
+                }
+            }
+            set previous [list $x $a]
+        }
+        if {$depth eq ""} {
+            error [format "the %s table of corner %s does not fall through %.4g A between %s V and %s V" \
+                $table $id [expr {exp($y)}] [lindex $grid [lindex $rows 0]] [lindex $grid $last]]
+        }
+        lappend depths $depth
+    }
+    return $depths
+}
+
+# Fit one clamp table at fixed current levels over the corners that hold
+# every row of it outside the rails; an empty dict where none holds them
+proc ::ucpadmod::model::FitClamp {band table corners grid} {
+    variable clamp_floor
+    variable clamp_step
+    variable clamp_terms
+    variable clamp_temperatures
+    lassign [ClampRows $band $table $grid] rows sign
+    if {![llength $rows]} {
+        return {}
+    }
+
+    # Take the corners with the whole table outside the rails. Where no
+    # corner holds it, single entries are fitted on their own; where one
+    # does, a corner with only part of it is an error.
+    set ids {}
+    set partial {}
+    foreach id [lsort [dict keys $corners]] {
+        set held {}
+        foreach k $rows {
+            if {[dict exists $corners $id entries iv.$table.$k]} {
+                lappend held $k
+            }
+        }
+        if {[llength $held] == [llength $rows]} {
+            lappend ids $id
+        } elseif {[llength $held]} {
+            lappend partial $id
+        }
+    }
+    if {![llength $ids]} {
+        return {}
+    }
+    if {[llength $partial]} {
+        error "corner [lindex $partial 0] holds only part of the $table table outside the rails"
+    }
+
+    # Refuse a table whose current falls with depth above the lowest level
+    foreach id $ids {
+        set previous ""
+        foreach k [lreverse $rows] {
+            set a [expr {$sign * [dict get $corners $id entries iv.$table.$k]}]
+            if {$previous ne "" && $a >= $clamp_floor && $a <= $previous} {
+                error [format "the %s table of corner %s does not rise with depth at %s V (%.6g A after %.6g A)" \
+                    $table $id [lindex $grid $k] [expr {$sign * $a}] [expr {$sign * $previous}]]
+            }
+            set previous $a
+        }
+    }
+    set temperatures [lsort -unique -real [lmap id $ids {dict get $corners $id corner temp}]]
+    if {[llength $temperatures] < $clamp_temperatures} {
+        error "the $table table outside the rails needs corners at $clamp_temperatures temperatures or more, the training data hold [llength $temperatures] ([join $temperatures {, }] C)"
+    }
+
+    # Levels from the floor up to the smallest deepest current
+    set top Inf
+    foreach id $ids {
+        set top [expr {min($top, $sign * [dict get $corners $id entries iv.$table.[lindex $rows 0]])}]
+    }
+    if {$top <= $clamp_floor} {
+        error [format "the %s table's deepest current %.4g A lies below the lowest level %.4g A" $table $top $clamp_floor]
+    }
+    set levels {}
+    for {set m 0} {log($clamp_floor) + $m * $clamp_step < log($top)} {incr m} {
+        lappend levels [expr {log($clamp_floor) + $m * $clamp_step}]
+    }
+
+    # Fit each level's depth against the corners
+    set X {}
+    set depths {}
+    foreach id $ids {
+        lappend X [::ucpadmod::band::normalise_reciprocal $band [dict get $corners $id corner]]
+        lappend depths [ClampDepths [dict get $corners $id entries] $table $rows $sign $grid $levels $id]
+    }
+    set surfaces {}
+    for {set m 0} {$m < [llength $levels]} {incr m} {
+        set y [lmap row $depths {lindex $row $m}]
+        set model [::ucpadmod::surface::fit $X $y -terms $clamp_terms]
+        lappend surfaces [dict create terms [dict get $model terms] coef [dict get $model coef] \
+            d [dict get $model d]]
+    }
+    return [dict create rows $rows sign $sign levels $levels surfaces $surfaces ids $ids]
+}
+
+# Currents of a clamp table's rows at a corner from its fitted depths, for
+# the rows whose depth lies between the lowest and highest level; the
+# other rows keep the prediction of their own entry
+proc ::ucpadmod::model::PredictClamp {band clamp table grid corner values} {
+    set x [::ucpadmod::band::normalise_reciprocal $band $corner]
+    set depths [lmap surface [dict get $clamp surfaces] {::ucpadmod::surface::predict $surface $x}]
+    set levels [dict get $clamp levels]
+    set sign [dict get $clamp sign]
+
+    # Refuse depths that do not rise with the current, which would give
+    # two currents at one voltage
+    for {set m 1} {$m < [llength $depths]} {incr m} {
+        if {[lindex $depths $m] <= [lindex $depths [expr {$m - 1}]]} {
+            error [format "the %s table's predicted depth does not rise from %.4g A to %.4g A at process %g, VDDIO %g V, VCCD %g V, %g C (%.6g V, then %.6g V)" \
+                $table [expr {exp([lindex $levels [expr {$m - 1}]])}] [expr {exp([lindex $levels $m])}] \
+                [dict get $corner process] [dict get $corner vddio] [dict get $corner vccd] \
+                [dict get $corner temp] [lindex $depths [expr {$m - 1}]] [lindex $depths $m]]
+        }
+    }
+    foreach k [dict get $clamp rows] {
+        set depth [expr {-[lindex $grid $k]}]
+        for {set m 0} {$m < [llength $depths] - 1} {incr m} {
+            set x0 [lindex $depths $m]
+            set x1 [lindex $depths [expr {$m + 1}]]
+            if {$depth >= $x0 && $depth <= $x1} {
+                set y0 [lindex $levels $m]
+                set y [expr {$y0 + ($depth - $x0) / ($x1 - $x0) * ([lindex $levels [expr {$m + 1}]] - $y0)}]
+                dict set values iv.$table.$k [expr {$sign * exp($y)}]
+                break
+            }
+        }
+    }
+    return $values
 }
 
 # Box of the training rows, as low and high lists
@@ -260,6 +449,11 @@ proc ::ucpadmod::model::predict {fits corner} {
         } else {
             dict set result $key [::ucpadmod::surface::predict_current $model \
                 [Coordinates $band $corner $form]]
+        }
+    }
+    if {[dict exists $fits clamps]} {
+        dict for {table clamp} [dict get $fits clamps] {
+            set result [PredictClamp $band $clamp $table [dict get $fits iv_grid] $corner $result]
         }
     }
     return $result

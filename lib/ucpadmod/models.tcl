@@ -63,9 +63,13 @@ proc ::ucpadmod::flow::IbisFits {pad training_path} {
     if {$grid ne [::ucpadmod::band::iv_grid $band]} {
         error "the training data were swept on another I-V grid than the $band band's"
     }
+    set clamp 0
+    if {[dict exists $training header clamp_corners]} {
+        set clamp [dict get $training header clamp_corners]
+    }
     return [dict create fits [::ucpadmod::model::fit $band $training] grid $grid \
-        corners [dict size [dict get $training corners]] netlist_sha256 \
-        [dict get $training header netlist_sha256]]
+        corners [expr {[dict size [dict get $training corners]] - $clamp}] clamp_corners $clamp \
+        netlist_sha256 [dict get $training header netlist_sha256]]
 }
 
 # Predicted OUT to PAD delay of a corner into the first load of the
@@ -175,8 +179,12 @@ proc ::ucpadmod::flow::IbisData {pad request model path command commit} {
         lappend notes [list "The request's min and max corners were reordered by predicted delay."]
     }
     lappend notes [list "I-V tables: every row of every column is a prediction at a simulated" \
-        "voltage. Currents flow into the pin. \[Pullup\] is relative to VDDIO. The clamp" \
-        "currents are subtracted from \[Pulldown\] and \[Pullup\]."]
+        "voltage. Currents flow into the pin. \[Pullup\] and \[POWER Clamp\] are relative to" \
+        "VDDIO. The disabled pad's current is subtracted from \[Pulldown\] and \[Pullup\]." \
+        "\[GND Clamp\] holds that current where PAD is at or below VDDIO and \[POWER Clamp\]" \
+        "where PAD is above VDDIO, so that the two add up to it. The input receiver's" \
+        "current from the supplies to the grounds does not flow through PAD and is in" \
+        "no table."]
     if {[llength $ibis_left_out]} {
         lappend notes [list "Not written: the tables [join [lmap t $ibis_left_out {dict get $iv_keywords $t}] { and }]," \
             "whose predictions missed the bound (5 % or 0.2 mA) at a held-out point in the" \
@@ -191,8 +199,12 @@ proc ::ucpadmod::flow::IbisData {pad request model path command commit} {
     lappend notes [list "The V-t waveforms and \[Ramp\] of this model are not written yet."]
     set source {}
     lappend source [list "Written by ucpadmod ($command) at commit $commit."]
+    set clamp_note ""
+    if {[dict get $model clamp_corners]} {
+        set clamp_note "and of the disabled pad at [dict get $model clamp_corners] corners between the training temperatures,"
+    }
     lappend source [list "Data: ucpadmod's own ngspice 45 runs of decks/iv.sp and decks/pincap.sp" \
-        "at [dict get $model corners] training corners of the [dict get $request band] band, on the netlist" \
+        "at [dict get $model corners] training corners of the [dict get $request band] band," $clamp_note "on the netlist" \
         "[dict get $pad cell].spice (SHA-256 [string range [dict get $model netlist_sha256] 0 15])" \
         "extracted by Magic from the layout of [dict get $pad library] in the [dict get $pad kit] kit," \
         "with the kit's combined model library, fitted by response surfaces and" \

@@ -102,24 +102,30 @@ proc ::ucpadmod::flow::TrainSetup {options} {
         $indices $pad_in_indices $iv_grid $iv_rails]
     puts "train: [llength $corners] corners, [llength $jobs] ngspice jobs in $folder"
 
-    # Run again only the jobs whose runs did not all finish
-    set list [file join $folder jobs.txt]
-    if {$resume} {
-        set open {}
-        foreach job [::ucpadmod::characterise::manifest $folder] {
-            set name [dict get $job name]
-            if {$name in $skip} {
-                continue
-            }
-            if {![::ucpadmod::characterise::finished [file join $folder $name] \
-                    [llength [dict get $job corners]]]} {
-                lappend open [lsearch -inline -index 0 $jobs $name]
-            }
+    # Sweep the disabled state at the clamp design's corners, in a folder
+    # of their own because their jobs take the same names
+    set clamp_folder [file join $folder clamp]
+    set clamp_jobs {}
+    if {"clamp" in $run_kinds && ![dict get $options -check]} {
+        if {!$resume} {
+            file delete -force $clamp_folder
         }
+        file mkdir $clamp_folder
+        set clamp_corners [::ucpadmod::band::clamp_design $band]
+        set clamp_jobs [::ucpadmod::characterise::jobs $pad $mode $clamp_corners $clamp_folder \
+            $netlist iv {} {} $iv_grid]
+        puts "train: [llength $clamp_corners] corners of the clamp design, [llength $clamp_jobs] ngspice jobs in $clamp_folder"
+    }
+
+    # Run every job, or again only those whose runs did not all finish
+    set list [file join $folder jobs.txt]
+    set open [concat [OpenJobs $folder $jobs $skip $resume] \
+        [OpenJobs $clamp_folder $clamp_jobs $skip $resume clamp/]]
+    if {$resume} {
         set list [file join $folder jobs_resume.txt]
-        ::ucpadmod::run::write_jobs $list $open
         puts "train: resuming [llength $open] unfinished jobs"
     }
+    ::ucpadmod::run::write_jobs $list $open
     set workers [dict get $options -workers]
     if {$workers == 0} {
         set workers [::ucpadmod::run::DefaultWorkers]
@@ -128,6 +134,26 @@ proc ::ucpadmod::flow::TrainSetup {options} {
         corners $corners sha256 $sha256 external $external loads $loads added $added \
         run_kinds $run_kinds iv_grid $iv_grid iv_rails $iv_rails indices $indices \
         pad_in_indices $pad_in_indices]
+}
+
+# Jobs of a folder to run: every one, or where resuming those whose runs
+# did not all finish and that are not skipped. Each name takes the prefix,
+# so that the pool tells the jobs of two folders apart.
+proc ::ucpadmod::flow::OpenJobs {folder jobs skip resume {prefix {}}} {
+    if {![llength $jobs]} {
+        return {}
+    }
+    set open {}
+    foreach job [::ucpadmod::characterise::manifest $folder] {
+        set name [dict get $job name]
+        if {$resume && ("$prefix$name" in $skip || [::ucpadmod::characterise::finished \
+                [file join $folder $name] [llength [dict get $job corners]]])} {
+            continue
+        }
+        set record [lsearch -inline -index 0 $jobs $name]
+        lappend open [lreplace $record 0 0 $prefix$name]
+    }
+    return $open
 }
 
 # Collect a training run or the repeat once its jobs have run, given the
@@ -149,6 +175,10 @@ proc ::ucpadmod::flow::TrainFinish {setup failed} {
         }
     }
     set results [::ucpadmod::characterise::collect $folder $skip]
+    set clamp {}
+    if {"clamp" in $run_kinds && ![dict get $options -check]} {
+        set clamp [ClampResults [file join $folder clamp] $skip]
+    }
     set failed [lmap name $failed {expr {$name in $skip ? [continue] : $name}}]
     if {[llength $failed]} {
         error "ngspice exited with an error in [join $failed {, }], whose logs show no error line"
@@ -174,19 +204,38 @@ proc ::ucpadmod::flow::TrainFinish {setup failed} {
             error "the committed data were trained on the loads\
                 [dict get $committed header out_pad_external], not on $before"
         }
-        set renumbered [Reindex [dict get $committed corners] $before $external]
+        lassign [SplitClamp [dict get $committed corners]] design clamp
+        set renumbered [Reindex $design $before $external]
         set results [Merge $renumbered $results]
         set header [dict merge [dict get $committed header] [dict create out_pad_external $external]]
     }
     if {[llength $added]} {
         # Put the new runs of each kind in place of the committed data's
-        # entries of that kind, on the same netlist
+        # entries of that kind, on the same netlist, and the clamp design's
+        # corners in place of the committed ones
         set committed [::ucpadmod::model::read_training $training_file]
         Hash $pad $committed
-        set results [Merge [Drop [dict get $committed corners] $added] $results]
+        lassign [SplitClamp [dict get $committed corners]] design old
+        set kinds [lsearch -all -inline -not -exact $added clamp]
+        if {[llength $kinds]} {
+            set design [Merge [Drop $design $kinds] $results]
+        }
+        if {"clamp" ni $added} {
+            set clamp $old
+        }
+        set results $design
         set header [dict get $committed header]
         set left [concat [dict get $header skipped] $skip]
         dict set header skipped $left
+    }
+    if {[dict size $clamp] || [dict exists $header clamp_corners]} {
+        dict for {id item} $clamp {
+            if {[dict exists $results $id]} {
+                error "corner $id of the clamp design is a training corner too"
+            }
+            dict set results $id $item
+        }
+        dict set header clamp_corners [dict size $clamp]
     }
     if {"iv" in $run_kinds} {
         dict set header iv_grid $iv_grid
@@ -201,6 +250,30 @@ proc ::ucpadmod::flow::TrainFinish {setup failed} {
     } else {
         puts "train: wrote $out"
     }
+}
+
+# Clamp tables of the clamp design's runs: every other entry of a run
+# is left out, because those corners are not in the training design
+proc ::ucpadmod::flow::ClampResults {folder skip} {
+    set names [lmap name $skip {expr {[string match clamp/* $name] ? [string range $name 6 end] : [continue]}}]
+    set results [::ucpadmod::characterise::collect $folder $names]
+    dict for {id item} $results {
+        dict set results $id entries [dict filter [dict get $item entries] script {key value} {
+            regexp {^iv\.(gnd|power)_clamp\.} $key
+        }]
+    }
+    return $results
+}
+
+# Training corners and the clamp design's corners of a set of corners
+proc ::ucpadmod::flow::SplitClamp {corners} {
+    variable band
+    set ids [lmap corner [::ucpadmod::band::clamp_design $band] {
+        ::ucpadmod::characterise::corner_id $corner
+    }]
+    set design [dict filter $corners script {id item} {expr {$id ni $ids}}]
+    set clamp [dict filter $corners script {id item} {expr {$id in $ids}}]
+    return [list $design $clamp]
 }
 
 # Renumber the OUT to PAD load index of every entry from one grid to a

@@ -30,3 +30,22 @@ temperature levels). The corner marked as checked is simulated again in CI.
 | 17 | 1 | 3.630 | 1.600 | 125 |  |
 | 18 | 1 | 3.630 | 1.775 | -40 |  |
 | 19 | 1 | 3.630 | 1.950 | 125 |  |
+
+The clamp design adds the disabled pad's I-V sweeps at the quarter points of
+the temperature range, where the clamp tables' fit needs two more
+temperatures than the three of the training design. At each, it takes half
+of the corners of the process and supply box and the box's centre, and the
+two temperatures take opposite halves. Only their clamp tables are kept.
+
+| # | process | VDDIO (V) | VCCD (V) | T (C) |
+|---|---|---|---|---|
+| c0 | -1 | 2.970 | 1.600 | 1.25 |
+| c1 | 1 | 3.630 | 1.600 | 1.25 |
+| c2 | 1 | 2.970 | 1.950 | 1.25 |
+| c3 | -1 | 3.630 | 1.950 | 1.25 |
+| c4 | 0 | 3.300 | 1.775 | 1.25 |
+| c5 | 1 | 2.970 | 1.600 | 83.75 |
+| c6 | -1 | 3.630 | 1.600 | 83.75 |
+| c7 | -1 | 2.970 | 1.950 | 83.75 |
+| c8 | 1 | 3.630 | 1.950 | 83.75 |
+| c9 | 0 | 3.300 | 1.775 | 83.75 |
