@@ -80,14 +80,19 @@ First review
      - Test ``ivfit-4.1`` in ``tests/ivfit.test``: a synthetic diode entry
        at -0.6 V, trained on the 20 corners of the design and predicted
        at 84 C and mid supply, misses by 2.96 times its bound with the
-       plain quadratic and meets it (0.37) with the log form. The
-       ``heldout`` bench's first triple, whose typical point lies at
-       84.6 C and mid supply, shows that the log form is not enough for
-       the pad's clamps: [GND Clamp] misses by 4.66 times and
-       [POWER Clamp] by 3.08 times in their knees there
-       (``bin/ucpadmod heldout -triples all`` at commit 7efda7e). Both tables are
-       left out of the IBIS files and stand in ``signoff/pending``
-       (``ucpadmod:ibis:gnd_clamp``, ``ucpadmod:ibis:power_clamp``).
+       plain quadratic and meets it (0.37) with the log form, against the
+       17 to 48 and 0.18 times that the review worked out. On the pad the
+       log form was not enough: [GND Clamp] missed by 4.66 times and
+       [POWER Clamp] by 3.08 times at the first held-out triple
+       (``bin/ucpadmod heldout -triples all`` at commit 7efda7e). The
+       clamp tables outside the rails are now fitted as PAD's depth past
+       the rail at fixed currents, with a quartic in 1/T over five
+       temperatures from the clamp design's ten corners, and they miss by
+       0.24 and 0.35 at the first triple and 0.55 and 0.42 over both
+       (the same command at commit 0b32668). Test ``ivfit-7.1`` runs a
+       synthetic knee whose depth moves with temperature as the pad's
+       does: the log form misses at four of six points, the fixed
+       currents meet all six. Test ``ivfit-7.2`` is a listed miss.
    * - DR7
      - One corner was estimated at ten minutes where the kit's grids cost
        one to three orders of magnitude more.
@@ -168,10 +173,12 @@ in short.
    * - 1
      - One driver-off sweep fills both clamp tables over the whole grid,
        so an IBIS simulator counts the clamp current twice.
-     - not built yet
-     - The driver-off current is split once, between the rails, with zero
-       in the other table, and a check that the two tables add up to the
-       sweep (``ucpadmod:ibis:clamp_split``).
+     - fixed
+     - PAD's own driver-off current is split once at VDDIO: [GND Clamp]
+       holds it at and below VDDIO and [POWER Clamp] above, each with
+       zero on the other side. The collection checks at every corner
+       swept against both rails that the two tables add up to PAD's
+       current of both sweeps (tests ``iv-7.1`` to ``iv-7.6``).
    * - 2
      - Drive modes that miss their bounds are still written and shipped.
      - not built yet
@@ -347,3 +354,96 @@ requirements and the plan. Five cases were found.
        crossings at three indices, by hand), ``decks-4.4`` (15 segments
        fail) and ``decks-4.7`` (``signoff``'s waveform is the decks'
        edge).
+
+Review of the clamp tables
+--------------------------
+
+The split of the disabled pad's current at VDDIO, the clamp tables' fit at
+fixed currents and the clamp design's ten corners change the plan. They
+were reviewed from the requirements and the plan only, with the figures of
+the candidates at hand. The review found ten cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 20 34
+
+   * - Id
+     - Failing case
+     - State
+     - Rule or test
+   * - DR18
+     - The quartic in 1/T passes through the five temperatures and no
+       check sees how it bends between -40 C and 1.25 C, where the power
+       clamp's knee changes most.
+     - open
+     - Direct runs at corners that are not training corners, chosen by
+       a rule before they ran (``tclsh doc/runs/clampaxes.tcl``): at
+       -19.4 C [POWER Clamp] misses by 1.26 to 1.53 times, and at
+       p = +1, 42.5 C [GND Clamp] by 1.15 times
+       (``ucpadmod:ibis:clamp_cold``).
+   * - DR19
+     - The first held-out triple's typical point lies 0.85 K from the
+       clamp design's centre at 83.75 C, and the triples chose among the
+       candidates, so the held-out figures say less than they did.
+     - stated
+     - The method document says both. The leave-one-out errors (1.95 and
+       1.36 times the bound) stand in ``signoff/pending``
+       (``ucpadmod:method:adaptive_design``).
+   * - DR20
+     - A simulator reads a clamp table between rows 0.1 V or more apart
+       where the current bends into its series resistance, and there the
+       table misses (1.1 times the bound at PAD = 4.2 V at the second
+       triple's typical point).
+     - not built yet
+     - Rows dense through that bend, and a check between the rows
+       (``ucpadmod:ibis:clamp_rows``).
+   * - DR21
+     - The sum check compares each row with the sweep that gave it and
+       never sees a written file, and the sums that a simulator forms
+       are not compared at held-out points.
+     - not built yet
+     - ``ucpadmod:heldout:table_sums``. The check catches a table
+       shifted by one row or one that holds both sides (tests ``iv-7.4``
+       and ``iv-7.5``).
+   * - DR22
+     - Predicted depths of two levels can cross at a requested corner,
+       which gives two currents at one voltage.
+     - fixed
+     - The prediction fails where the depths do not rise with the
+       current (test ``ivfit-7.7``).
+   * - DR23
+     - The shunt that source stepping leaves would enter the clamp
+       tables through PAD's sense source.
+     - no case
+     - The shunt on PAD's own node is gmin, 1e-12 S, a few pA at most.
+       The shunt term of the rails' check is the sum over every
+       equation, which no single source carries.
+   * - DR24
+     - The sum check is not run at a corner with one job only, and rows
+       beyond the other table's grid are not judged.
+     - stated
+     - Every training and clamp design corner has both jobs, and a job
+       left out stands in ``signoff/pending`` under its name. CI's
+       repeat runs the job against VSSIO only, and its rows are compared
+       with the committed data instead. The rows not judged are named in
+       the method document.
+   * - DR25
+     - The order of the corners or garbled rows could change the fit.
+     - tested
+     - Test ``ivfit-7.3`` fits the corners in both orders and predicts
+       the same tables at a corner off the training temperatures. Rows off the grid, out of order or missing fail the
+       sweep's collection (tests ``iv-1.*``), and a table whose current
+       falls with depth fails the fit (test ``ivfit-7.5``).
+   * - DR26
+     - The notes' corners could fail to match a held-out point whose
+       coordinates are near 0.
+     - no case
+     - The held-out points lie on steps of 0.001, 1 mV and 0.1 C, which
+       the notes print exactly, and a point with p = 0 prints as 0.
+   * - DR27
+     - The cost of each candidate and of the fit in CI is not given.
+     - fixed
+     - The method document gives each candidate's cost in training runs.
+       The fit of the 2 × 198 levels adds about 0.5 s to each IBIS file
+       (``bin/ucpadmod ibis``, 7.6 s against 7.1 s at commit 65dade9),
+       and CI runs no clamp design job.

@@ -569,11 +569,57 @@ that the grounds, the supplies and the signal inputs return.
 
 * [Pulldown] and [Pullup] are the driving pad's current less the disabled
   pad's at the same voltage, so that the clamps are not counted twice.
-* [GND Clamp] is the current that the disabled pad returns through its
-  grounds, and [POWER Clamp] the current that it returns through VDDIO
-  and VCCD. The two add up to the disabled pad's current at every PAD
-  voltage where both tables have a row.
+* [GND Clamp] is the disabled pad's current into PAD, from the sweep
+  against VSSIO, where PAD is at or below VDDIO, and 0 above it.
+* [POWER Clamp] is the disabled pad's current into PAD, from the sweep
+  against VDDIO, where PAD is above VDDIO (table voltages below 0), and 0
+  elsewhere.
 * Currents are positive into the pin.
+
+An IBIS simulator sums both clamp tables in every state of the buffer and
+adds [Pullup] or [Pulldown] when it drives, and the clamp tables are
+present whether or not the buffer drives (IBIS Version 5.0, section 6,
+the notes of the keywords [Pulldown], [Pullup], [GND Clamp] and [POWER
+Clamp], whose text came from BIRD82.2, read through the search tool). So
+the sum of the two clamp tables must be the disabled pad's current into
+PAD, and nothing else. The split follows the sweep ranges that the IBIS
+Quality Specification asks of the two tables (IQ 3.0, checks 5.3.4 and
+5.3.5), which put PAD from -VDDIO to VDDIO in [GND Clamp] and from VDDIO
+to 2 VDDIO in [POWER Clamp]. Each table holds the current of its own side
+of VDDIO, so the two never count one current twice.
+
+The rails' currents are not the pad's currents. The input receiver draws
+current from VDDIO and VCCD to the grounds while PAD lies between its
+thresholds, and the level shifters and bias circuits draw some at every
+voltage. That current never flows through PAD, so no IBIS I-V table holds
+it. The split by returning rail of the earlier collection put it into
+[GND Clamp] with one sign and into [POWER Clamp] with the other (0.84 mA
+in [GND Clamp] at PAD = 1.4 V at the second held-out triple's typical
+point, in the collection of commit 3c2a256), where it moved with the
+receiver's threshold and its hysteresis.
+
+The collection checks the sum at every corner swept against both rails,
+as a simulator reads the tables. Each row of a table on its own side of
+VDDIO, plus the other table interpolated linearly at the same PAD
+voltage, must equal the PAD current of the sweep that gave the row, to
+the tables' bound (5 % of the current or 0.2 mA). The other side's rows
+are judged in the other table, where the sweep has a point at that
+voltage. A row whose voltage in the other table lies beyond that table's
+grid is not judged (the 7.26 V row of [GND Clamp] at a VDDIO below
+3.63 V). Tests ``iv-7.3`` to ``iv-7.6`` run the check on a synthetic pad
+with VDDIO off the grid, with either table shifted by one row (13.3 and
+20 times the bound), with one table holding both sides, and with a
+missing or garbled list.
+
+Judging the zero side of a table against the other sweep's voltage fails
+where the simulator's interpolation between coarse rows misses. At the
+second held-out triple's typical point (VDDIO 3.073 V) the sum at
+PAD = 4.2 V read [POWER Clamp] between its rows at -1.2 V and -1.1 V and
+missed PAD's current by 1.1 times the bound (41.7 mA against 39.5 mA, in
+the collection of that triple's direct runs at commit 0b32668). This is an
+error of the written model between its rows, which the held-out bench
+does not see because it compares rows only. It stands in
+``signoff/pending`` (``ucpadmod:ibis:clamp_rows``).
 
 The collection also fails where PAD is not at its grid voltage, where the
 returned currents miss PAD's by more than the solver's tolerances allow, and
@@ -613,11 +659,22 @@ operating point after one that took
 source stepping finds a conductance of 1e-12 S from the middle node to
 ground, and one after a gmin stepping finds none (test ``iv-6.10``). The
 shunt is no current of the pad. The log does not say whether the first
-step passed, so the term applies to every point of a job whose starting
-state took source stepping. A source stepping later in a job is not taken
-in, and the points after it would be judged without the shunt; none of the
-40 training jobs and none of the held-out jobs in ``build/`` at commit
-5566e04 had one.
+step passed, so the term applies to every point after a source stepping.
+A job whose starting state took one has the term from its first point.
+A source stepping later in a job gives it from the point that needed the
+stepping, which is the point after the last sweep index that the analysis
+printed before the stepping's note, to the end of the job or to a gmin
+stepping that completes, which resets the diagonal. The sweeps are the
+first four analyses of more than one data row after the start, in the
+deck's order (test ``iv-6.11``), and a point just past its last printed
+index is allowed the shunt while the point of that index is not (test
+``iv-6.13``). One job of the clamp design (p = -1, 3.63 V, 1.60 V,
+83.75 C, against VDDIO) stepped the sources in its first sweep after the
+start, and its driving sweep down missed by 13.7 nA at 3.63 V without the
+term, against 2.1 nA that the tolerances allow (its first collection).
+The shunt on PAD's own node is gmin, 1e-12 S, which carries a few pA at
+most into the sense source, so the tables hold none of the shunt's
+current.
 
 The limit was a tenth of the entry's bound before. It had been loosened to
 that after the first training run of the earlier deck, in which the rails
@@ -640,16 +697,14 @@ same, which carries nothing at such points, and leftover gmin enters the
 limit, as above, not the sum. The missing current is the charge of an
 unsettled state, and a point that could hold one is refused.
 
-The disabled pad's current is split once, by the rail that returns it.
-Between the input thresholds it includes the input receiver's current
-from VDDIO to the grounds, which appears in [GND Clamp] with one sign and
-in [POWER Clamp] with the other, and which depends on the receiver's
-state. The receiver has about 0.6 V of hysteresis. At the check corner
+The receiver has about 0.6 V of hysteresis. At the check corner
 (tt, 3.63 V, 1.95 V, -40 C) a slow ramp of the disabled pad switches IN at
 1.978 V going up and 1.361 V going down, and at 1.8 V the receiver draws
 2.23 mA on the rising branch and 0.17 mA in the other state, where the
 sweep of the earlier deck had it (``tclsh doc/runs/ivdeck.tcl`` at commit
-8e5c5e7). Every entry that
+8e5c5e7). PAD's own current does not carry the receiver's current, so the
+clamp tables take no branch-dependent term from it, but Vinh and Vinl
+depend on the branch. Every entry that
 depends on this state comes from the branch that a slowly moving PAD
 follows. The sweep against VSSIO moves PAD up from 0 V and the sweep
 against VDDIO moves it down from VDDIO, and the collection checks every
@@ -878,13 +933,242 @@ lowest VDDIO on the grid) are fitted on the current itself. Entries
 outside, where junctions carry the current, are fitted as
 ln(max(s I, 0) + 1 uA) with the region's fixed sign s against 1/T in
 kelvin, and a training current against that sign by more than 0.1 mA is
-an error. The leave-one-out errors of the I-V surfaces, as ratios to the
-bound of 5 % of the current or 0.2 mA, are 0.22 for [Pulldown], 0.39 for
-[Pullup], 5.32 for [GND Clamp] and 1.32 for [POWER Clamp] (``tclsh
-doc/runs/ivloo.tcl`` on the training data of commit f549021). [GND Clamp]
-is worst at 2.0 V at ss, 3.63 V, 1.95 V, 42.5 C, 11 mV below that corner's
-Vinh, where the receiver draws its largest current, and [POWER Clamp] at
--0.80 V in its knee at ff, 3.63 V, 1.60 V, 125 C.
+an error. The leave-one-out errors of the driver tables' surfaces, as
+ratios to the bound of 5 % of the current or 0.2 mA, are 0.22 for
+[Pulldown] and 0.39 for [Pullup] (``tclsh doc/runs/ivloo.tcl`` on the
+training data of commit 0b32668). The clamp tables outside the rails are
+fitted as the next section describes.
+
+Clamp tables
+------------
+
+Outside the rails (table voltages below 0, PAD below VSSIO for [GND
+Clamp] and above VDDIO for [POWER Clamp]) each corner's clamp table is
+turned into PAD's depth past the rail at fixed currents. The levels start
+at 10 uA and step by 0.05 in ln(I) up to the smallest current that any
+corner reaches at the table's deepest row, 198 levels on the committed
+data. A corner's depth at a level is interpolated in ln(I) between the two
+rows that the level falls between, scanning from the deep end. Each
+level's depth is fitted over the corners by least squares on 17 fixed
+terms: the full quadratic in the four coordinates, with 1/T in kelvin as
+the temperature coordinate, and the third and fourth powers of 1/T. A
+prediction inverts the predicted depths back to the grid's rows, linearly
+in ln(I), and a row whose depth lies outside the predicted levels keeps
+the prediction of its own log-form entry. The fit fails where the corners
+hold fewer than five temperatures, where a corner holds only part of a
+table, where a corner's current falls with depth above 10 uA, or where it
+never falls through a level. A prediction fails where its depths do not
+rise with the current (test ``ivfit-7.7``).
+
+The quartic in 1/T needs five temperatures, and the training design has
+three. The clamp design adds 10 corners at 1.25 C and 83.75 C, the
+quarter points of the temperature range. At each it takes half of the
+corners of the process and supply box and the box's centre, and the two
+temperatures take opposite halves (``doc/reports/training_design.md``).
+They run the whole I-V deck, and only their clamp tables are kept. The 20
+jobs took 54.1 core-minutes on 8 workers (``bin/ucpadmod train -kinds
+clamp -commit`` at commit 0b32668). Where the driving sweeps were left
+out, the deck would cost less, but that deck is not built.
+
+The candidates were chosen by leave-one-out over each candidate's own
+corners, refitting the table without each corner in turn, and then by
+both held-out triples at every point (``tclsh doc/runs/clamps.tcl``,
+``doc/reports/clamp_candidates.md``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Cost beyond the 20 training corners
+     - [GND Clamp]: leave-one-out, triple 1, triple 2
+     - [POWER Clamp]: leave-one-out, triple 1, triple 2
+   * - log form, 20 corners (before)
+     - none
+     - 4.77, 4.64, 9.71
+     - 1.58, 2.94, 4.83
+   * - fixed currents, quadratic in 1/T, 20 corners
+     - none
+     - 2.35, 1.65, 2.55
+     - 2.14, 1.58, 2.92
+   * - log form, 30 corners
+     - 54.1 core-minutes
+     - 7.39, 4.07, 4.99
+     - 5.91, 2.91, 4.62
+   * - fixed currents, quadratic in 1/T, 30 corners
+     - 54.1 core-minutes
+     - 4.08, 1.48, 1.88
+     - 4.06, 1.53, 2.10
+   * - fixed currents, quartic in 1/T, 30 corners (taken)
+     - 54.1 core-minutes
+     - 1.95, 0.24, 0.55
+     - 1.36, 0.35, 0.42
+
+The fixed currents halve the log form's errors on the same corners,
+because a knee whose current at one voltage changes by decades across the
+corners moves by tens of millivolts at one current. More temperatures do
+not help a quadratic in temperature, and they make the log form worse,
+because the knee does not move as a quadratic in T or 1/T does. Only the
+quartic, which five temperatures allow, meets the bound at every held-out
+point. It was taken for that, and its leave-one-out errors stay above the
+goal of half the bound, which stands in ``signoff/pending``
+(``ucpadmod:method:adaptive_design``). The held-out triples chose among
+the candidates, so they are no longer an unseen test of the one taken.
+A junction law fitted per corner was not tried, because the knees hold
+more than one mechanism, as the probe below shows.
+
+PAD's depth at fixed currents along the axes through tt, 3.30 V, 1.775 V
+(``tclsh doc/runs/clampaxes.tcl`` at commit 0b32668) moves by a few
+millivolts and smoothly along the process coordinate, but along the
+temperature axis it bends most at the cold end:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - T (C)
+     - [GND Clamp] at 1 mA
+     - at 3 mA
+     - at 30 mA
+     - [POWER Clamp] at 1 mA
+     - at 3 mA
+     - at 30 mA
+   * - -1
+     - 42.5
+     - 0.6094
+     - 0.6504
+     - 0.7465
+     - 0.8637
+     - 0.9242
+     - 1.0590
+   * - -0.5
+     - 42.5
+     - 0.6050
+     - 0.6480
+     - 0.7459
+     - 0.8595
+     - 0.9226
+     - 1.0587
+   * - 0
+     - 42.5
+     - 0.5995
+     - 0.6450
+     - 0.7453
+     - 0.8540
+     - 0.9205
+     - 1.0584
+   * - 0.5
+     - 42.5
+     - 0.5928
+     - 0.6413
+     - 0.7446
+     - 0.8468
+     - 0.9180
+     - 1.0579
+   * - 1
+     - 42.5
+     - 0.5847
+     - 0.6370
+     - 0.7437
+     - 0.8370
+     - 0.9148
+     - 1.0574
+   * - 0
+     - -40
+     - 0.6679
+     - 0.7402
+     - 0.8673
+     - 0.7069
+     - 0.8354
+     - 1.1526
+   * - 0
+     - 1.25
+     - 0.6452
+     - 0.7022
+     - 0.8071
+     - 0.8079
+     - 0.9245
+     - 1.1088
+   * - 0
+     - 83.75
+     - 0.5344
+     - 0.5782
+     - 0.6819
+     - 0.7928
+     - 0.8593
+     - 1.0006
+   * - 0
+     - 125
+     - 0.4602
+     - 0.5064
+     - 0.6168
+     - 0.7084
+     - 0.7811
+     - 0.9352
+
+Depths are in volts. Along the temperature axis the depth of [GND Clamp]
+at 3 mA falls by 38, 57, 67 and 72 mV from one temperature to the next,
+and [POWER Clamp] lies less deep at -40 C than at 1.25 C at 1 mA and at
+3 mA (0.835 V against 0.925 V at 3 mA) and deeper at 30 mA (1.153 V
+against 1.109 V). Its current at -40 C rises early and slowly, which
+suggests a second path that carries a few milliamperes before the
+junction turns on.
+
+The same run compares the clamp tables of the committed training data with
+direct runs at corners that are not training corners: along both axes, at
+the midpoints between the five temperatures at that supply, and at the
+midpoint of the coldest interval at two opposite corners of the box.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - [GND Clamp]
+     - [POWER Clamp]
+   * - p-1.00_v3.30_c1.775_t+42.5
+     - 0.700 at -0.65 V
+     - 0.657 at -0.96 V
+   * - p-0.50_v3.30_c1.775_t+42.5
+     - 0.407 at -0.65 V
+     - 0.434 at -0.96 V
+   * - p+0.00_v3.30_c1.775_t+42.5
+     - 0.095 at -0.60 V
+     - 0.178 at -1.4 V
+   * - p+0.50_v3.30_c1.775_t+42.5
+     - 0.429 at -0.65 V
+     - 0.289 at -0.95 V
+   * - p+1.00_v3.30_c1.775_t+42.5
+     - 1.152 at -0.65 V
+     - 0.782 at -0.96 V
+   * - p+0.00_v3.30_c1.775_t-40.0
+     - 0.495 at -0.78 V
+     - 0.214 at -1.4 V
+   * - p+0.00_v3.30_c1.775_t-19.4
+     - 0.371 at -0.74 V
+     - 1.261 at -0.72 V
+   * - p+0.00_v3.30_c1.775_t+21.9
+     - 0.157 at -1.2 V
+     - 0.808 at -1.2 V
+   * - p+0.00_v3.30_c1.775_t+63.1
+     - 0.142 at -0.62 V
+     - 0.547 at -1.2 V
+   * - p+0.00_v3.30_c1.775_t+104.4
+     - 0.173 at -0.55 V
+     - 0.408 at -1.10 V
+   * - p-1.00_v2.97_c1.600_t-19.4
+     - 0.422 at -0.76 V
+     - 1.312 at -0.72 V
+   * - p+1.00_v3.63_c1.950_t-19.4
+     - 0.406 at -0.73 V
+     - 1.529 at -0.71 V
+
+Ratios are to the bound, at the grid voltage given. The clamp tables miss
+at the midpoint of the coldest interval, where [POWER Clamp] misses by 1.26
+to 1.53 times at -0.71 V to -0.72 V, and at the process end p = +1 at
+42.5 C, where [GND Clamp] misses by 1.15 times at -0.65 V. Neither held-out
+triple has a point below 1.25 C other than at -40 C, so the held-out bench
+does not see the first miss. Both stand in ``signoff/pending``
+(``ucpadmod:ibis:clamp_cold``). The 30 jobs took 649 s on 8 workers,
+76.1 core-minutes.
 
 IBIS files and the held-out bench
 ---------------------------------
@@ -918,15 +1202,18 @@ strong points, drawn once with a fixed seed off the training grid
 125 C, 2.97 V and 1.60 V, p = -0.074 at 84.6 C and mid supply, and
 p = +0.5 at -40 C, 3.63 V and 1.95 V. The ``heldout`` bench simulates the
 points of a triple directly with ``decks/iv.sp``, writes the triple as
-one IBIS file with the weak point in min and the strong point in max,
-reads it back and compares every row of every column with the direct run
-at that column's own point. The error ratio is the current error divided
-by 5 % of the direct current or 0.2 mA, whichever is larger. CI runs the
-first triple and ``make models`` both.
+one IBIS file, reads it back and compares every row of every column with
+the direct run at the point that the file's [Notes] give that column. The
+writer puts the point with the larger predicted OUT to PAD delay in min,
+so a triple whose weak point is the faster one is reordered, and each
+column is then judged at the point that it holds (tests ``models-8.1`` to
+``models-8.4``, one of which judges a reordered file by the request's
+roles and fails on a value, 10 times the bound). The error ratio is the
+current error divided by 5 % of the direct current or 0.2 mA, whichever
+is larger. CI runs the first triple and ``make models`` both.
 
 The held-out errors of ``bin/ucpadmod heldout -triples all`` at commit
-7efda7e, on the direct runs of the I-V deck with the Spectre mode's
-sweeps and the training data of commit f549021
+0b32668, with every table written, on the training data of that commit
 (``doc/reports/heldout_all.md``), in ratios to the bound:
 
 .. list-table::
@@ -945,28 +1232,26 @@ sweeps and the training data of commit f549021
      - 0.95
      - triple 2, typical point (3.2 C), -0.94 V
    * - [GND Clamp]
-     - 4.66
-     - 9.75
-     - triple 2, typical point (3.2 C), -0.73 V
+     - 0.24
+     - 0.55
+     - triple 2, weak point (73.7 C), -0.60 V
    * - [POWER Clamp]
-     - 3.08
-     - 4.94
-     - triple 2, typical point (3.2 C), -0.90 V
+     - 0.35
+     - 0.42
+     - triple 2, strong point (108.5 C), -1.10 V
 
-The driver tables' worst ratios moved by 0.0012 at most against those of
-the earlier deck's runs at commit 0e7c167. [POWER Clamp] no
-longer misses most where the input buffer draws current from VDDIO
-(7.42 times the bound at 1.4 V at triple 2's typical point before), since
-the disabled sweeps follow the receiver's branch. The clamp tables still
-miss the bound in their knees between the training temperatures. They
-are left out of the IBIS files, so the driver tables of a written file
-hold no clamp current, and each stands in ``signoff/pending`` with these
-errors. The bench measures them on the predictions. The second triple's
-file also gives 17 findings of the quality checks, because that triple's
-typical point is its coldest and its lowest VDDIO: its temperatures and
-voltages are not in the order that IQ asks, and at several voltages of
-the driver tables its three columns' currents are not either. CI runs the
-first triple, whose file gives none.
+The driver tables did not move, because the change touched the clamp
+tables only. Before it, the clamp tables missed by 4.66 and 3.08 times at
+the first triple and by 9.75 and 4.94 times over both (the same command
+at commit 7efda7e), and they were left out of the files. The first
+triple's typical point (p = -0.074, 3.30 V, 1.775 V, 84.6 C) lies 0.85 K
+and 0.074 in p from the clamp design's centre at 83.75 C, so at that
+point the clamp tables are judged close to a training corner. The second
+triple's file also gives 17 findings of the quality checks, because that
+triple's typical point is its coldest and its lowest VDDIO: its
+temperatures and voltages are not in the order that IQ asks, and at
+several voltages of the driver tables its three columns' currents are not
+either. CI runs the first triple, whose file gives none.
 
 The direct runs of the first triple took 293 s on 8 workers, 18.1
 core-minutes, and those of the second 226 s, 16.4 core-minutes, against

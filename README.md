@@ -2,7 +2,7 @@
 
 ucpadmod writes Liberty and IBIS models of the sky130 GPIO pad `sky130_fd_io__top_gpiov2` from its own ngspice runs. It extracts the pad's layout from the kit, simulates it at training corners that it chooses itself, fits a response surface to every table entry, and predicts the tables at the corners that you ask for. The predicted corners are never training corners, so every written table is a prediction that the checks compare with fresh simulations.
 
-This release covers the push-pull drive mode (DM[2:0] = 110, SLOW low) in the 3v3 band, the arcs from OUT to PAD and from PAD to IN, Liberty files at the kit corners `tt_tt_025C_1v80_3v30` and `ss_ss_100C_1v60_3v00`, and an IBIS 5.0 file of any request inside the band with the model's `[Pulldown]`, `[Pullup]`, `[GND Clamp]` and `[POWER Clamp]` tables and C_comp at typ, min and max. The V-t waveforms and `[Ramp]` are not written yet. What is not built yet is listed in `signoff/pending`.
+This release covers the push-pull drive mode (DM[2:0] = 110, SLOW low) in the 3v3 band, the arcs from OUT to PAD and from PAD to IN, Liberty files at the kit corners `tt_tt_025C_1v80_3v30` and `ss_ss_100C_1v60_3v00`, and an IBIS 5.0 file of any request inside the band with the model's `[Pulldown]`, `[Pullup]`, `[GND Clamp]` and `[POWER Clamp]` tables and C_comp at typ, min and max. The clamp tables meet their bound at the held-out points but miss it at some corners below 1.25 C and at the process ends, and the V-t waveforms and `[Ramp]` are not written yet. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 

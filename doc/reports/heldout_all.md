@@ -1,6 +1,6 @@
 # I-V tables at held-out points against direct runs
 
-Written by `bin/ucpadmod heldout -triples 1,2 -report doc/reports/heldout_all.md` at commit 6b34c09dccb6.
+Written by `bin/ucpadmod heldout -triples 1,2 -report doc/reports/heldout_all.md` at commit 0b32668ce2bc with uncommitted changes.
 
 The bench simulated decks/iv.sp directly at each point of the triples below, wrote
 each triple as one IBIS file (weak point in min, strong point in max), read it
@@ -22,17 +22,10 @@ made earlier on the same netlist, models, deck, grid and points.
 | table | rows | worst error ratio | where |
 |---|---|---|---|
 | pulldown | 600 | 0.7447 | triple 2 typ (typical, p-0.02_v3.07_c1.627_t+3.2): -0.65 V: written -0.0646317 A, ngspice -0.0623116 A |
+| gnd_clamp | 600 | 0.5544 | triple 2 min (weak, p-0.86_v3.38_c1.624_t+73.7): -0.60 V: written -0.00302864 A, ngspice -0.00313953 A |
 | pullup | 600 | 0.9524 | triple 2 typ (typical, p-0.02_v3.07_c1.627_t+3.2): -0.94 V: written 0.0345314 A, ngspice 0.0329617 A |
-| all | 1200 | 0.9524 | triple 2 typ (typical, p-0.02_v3.07_c1.627_t+3.2): -0.94 V: written 0.0345314 A, ngspice 0.0329617 A |
+| power_clamp | 600 | 0.4246 | triple 2 max (strong, p+0.81_v3.58_c1.931_t+108.5): -1.10 V: written 0.094752 A, ngspice 0.0968073 A |
+| all | 2400 | 0.9524 | triple 2 typ (typical, p-0.02_v3.07_c1.627_t+3.2): -0.94 V: written 0.0345314 A, ngspice 0.0329617 A |
 
 The IBIS Quality checks and the PyIBIS-AMI peer gave 17 findings on the written
 files; the bench prints each one.
-
-These tables are left out of the IBIS files, because their predictions
-miss the bound; each stands in signoff/pending. Their rows were compared
-on the predictions.
-
-| table | rows | worst error ratio | where |
-|---|---|---|---|
-| gnd_clamp | 600 | 9.7531 | triple 2 typ (typical, p-0.02_v3.07_c1.627_t+3.2): -0.73 V: predicted -0.00837161 A, ngspice -0.00562739 A |
-| power_clamp | 600 | 4.9434 | triple 2 typ (typical, p-0.02_v3.07_c1.627_t+3.2): -0.90 V: predicted 0.00131692 A, ngspice 0.0023056 A |
