@@ -1,12 +1,13 @@
 # I-V tables at held-out points against direct runs
 
-Written by `bin/ucpadmod heldout -triples 1,2 -report doc/reports/heldout_all.md` at commit 0b32668ce2bc with uncommitted changes.
+Written by `bin/ucpadmod heldout -triples 1,2 -report doc/reports/heldout_all.md` at commit bdc8f22f7e18.
 
 The bench simulated decks/iv.sp directly at each point of the triples below, wrote
-each triple as one IBIS file (weak point in min, strong point in max), read it
-back and compared every row of every column with the direct run at that column's
-own corner. The error ratio is the current error divided by 5 % of the direct
-current or 0.2 mA, whichever is larger, and must not exceed 1.
+each triple as one IBIS file, read it back and compared every row of every column
+with the direct run at the point that the file's notes give that column. The
+writer puts the point with the larger predicted OUT to PAD delay in min. The error
+ratio is the current error divided by 5 % of the direct current or 0.2 mA,
+whichever is larger, and must not exceed 1.
 The direct runs were reused from `build/heldout/3d659ec8cf5583b7`, `build/heldout/17af75725c639acf`,
 made earlier on the same netlist, models, deck, grid and points.
 
