@@ -590,9 +590,12 @@ of VDDIO, so the two never count one current twice.
 
 The rails' currents are not the pad's currents. The input receiver draws
 current from VDDIO and VCCD to the grounds while PAD lies between its
-thresholds, and the level shifters and bias circuits draw some at every
-voltage. That current never flows through PAD, so no IBIS I-V table holds
-it. The split by returning rail of the earlier collection put it into
+thresholds (0.80 mA at PAD = 1.4 V at p = 0, 2.97 V, 1.775 V, 42.5 C),
+and a few nanoamperes flow from the supplies to the grounds at every PAD
+voltage (3.8 nA at PAD = 0.2 V at that corner, against 0.08 nA into PAD,
+in the collections of the training runs before and after commit
+0b32668). That current never flows through PAD, so no IBIS I-V table
+holds it. The split by returning rail of the earlier collection put it into
 [GND Clamp] with one sign and into [POWER Clamp] with the other (0.84 mA
 in [GND Clamp] at PAD = 1.4 V at the second held-out triple's typical
 point, in the collection of commit 3c2a256), where it moved with the
