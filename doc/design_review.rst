@@ -178,7 +178,9 @@ in short.
        holds it at and below VDDIO and [POWER Clamp] above, each with
        zero on the other side. The collection checks at every corner
        swept against both rails that the two tables add up to PAD's
-       current of both sweeps (tests ``iv-7.1`` to ``iv-7.6``).
+       current of both sweeps (tests ``iv-7.1`` to ``iv-7.6``). The
+       receiver's current from the supplies to the grounds stands in
+       neither table (tests ``iv-6.1`` and ``iv-7.7``).
    * - 2
      - Drive modes that miss their bounds are still written and shipped.
      - not built yet

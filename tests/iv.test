@@ -585,6 +585,26 @@ test iv-7.6 {a missing or garbled disabled sweep fails the sum} -body {
         [catch {::ucpadmod::measure::clamp_sum $::clamp_grid 3.07 $ground $power [lreplace $low 2 2 nan] $high} b] $b
 } -result {1 {clamp sum: the high list has 0 values, the grid 14} 1 {clamp sum: the low list holds 'nan', no number}}
 
+test iv-7.7 {a receiver bump that moves along the voltage axis between corners stands in the grounds' current and in no clamp table} -body {
+    # The receiver draws 1 mA from the supplies to the grounds within
+    # 0.5 V below its threshold, 1.1 VCCD, and PAD takes 1 nA per volt
+    set grid {0.0 1.0 1.6 1.8 2.0 2.2 3.0}
+    set result {}
+    foreach vccd {1.60 1.95} {
+        set threshold [expr {1.1 * $vccd}]
+        set grounds {}
+        set table {}
+        foreach v $grid {
+            set pad [expr {1e-9 * $v}]
+            set bump [expr {$v > $threshold - 0.5 && $v < $threshold ? 1e-3 : 0.0}]
+            lappend grounds [format %.3g [expr {$pad + $bump}]]
+            lappend table [format %.3g [::ucpadmod::characterise::clamp_share vssio $v 3.3 $pad]]
+        }
+        lappend result $grounds $table
+    }
+    set result
+} -result {{0 1e-09 0.001 1.8e-09 2e-09 2.2e-09 3e-09} {0 1e-09 1.6e-09 1.8e-09 2e-09 2.2e-09 3e-09} {0 1e-09 1.6e-09 0.001 0.001 2.2e-09 3e-09} {0 1e-09 1.6e-09 1.8e-09 2e-09 2.2e-09 3e-09}}
+
 test iv-4.1 {the sweep index of a voltage between grid points, in the first and last intervals} -body {
     set grid {-1.0 0.0 0.5 2.0}
     lmap v {-1.0 -0.75 0.0 0.25 1.25 2.0} {::ucpadmod::characterise::grid_index $grid $v}
