@@ -395,7 +395,7 @@ the candidates at hand. The review found ten cases.
      - A simulator reads a clamp table between rows 0.1 V or more apart
        where the current bends into its series resistance, and there the
        table misses (1.1 times the bound at PAD = 4.2 V at the second
-       triple's typical point).
+       triple's typical point, ``tclsh doc/runs/clampsum.tcl``).
      - not built yet
      - Rows dense through that bend, and a check between the rows
        (``ucpadmod:ibis:clamp_rows``).

@@ -618,10 +618,12 @@ Judging the zero side of a table against the other sweep's voltage fails
 where the simulator's interpolation between coarse rows misses. At the
 second held-out triple's typical point (VDDIO 3.073 V) the sum at
 PAD = 4.2 V read [POWER Clamp] between its rows at -1.2 V and -1.1 V and
-missed PAD's current by 1.1 times the bound (41.7 mA against 39.5 mA, in
-the collection of that triple's direct runs at commit 0b32668). This is an
-error of the written model between its rows, which the held-out bench
-does not see because it compares rows only. It stands in
+missed PAD's current by 1.1 times the bound (41.7 mA against 39.5 mA).
+At the other five held-out points the sum over every row stays within
+0.21 of the bound, and on each table's own side within 0.001
+(``tclsh doc/runs/clampsum.tcl`` at commit cb40c95). This is an error of the
+written model between its rows, which the held-out bench does not see
+because it compares rows only. It stands in
 ``signoff/pending`` (``ucpadmod:ibis:clamp_rows``).
 
 The collection also fails where PAD is not at its grid voltage, where the
