@@ -666,14 +666,19 @@ ground, and one after a gmin stepping finds none (test ``iv-6.10``). The
 shunt is no current of the pad. The log does not say whether the first
 step passed, so the term applies to every point after a source stepping.
 A job whose starting state took one has the term from its first point.
-A source stepping later in a job gives it from the point that needed the
-stepping, which is the point after the last sweep index that the analysis
-printed before the stepping's note, to the end of the job or to a gmin
-stepping that completes, which resets the diagonal. The sweeps are the
-first four analyses of more than one data row after the start, in the
-deck's order (test ``iv-6.11``), and a point just past its last printed
-index is allowed the shunt while the point of that index is not (test
-``iv-6.13``). One job of the clamp design (p = -1, 3.63 V, 1.60 V,
+A source stepping later in a job gives it to the end of the job or to a
+gmin stepping that completes, which resets the diagonal. ngspice prints
+the sweep index of some points only, so a stepping's point lies after the
+last index printed before its note and at or before the first printed
+after it. The shunt is therefore taken from the first index printed after
+a source stepping and dropped from the last printed before a completed
+gmin stepping, so that no point is allowed a shunt that it may lack. The
+sweeps are the first four analyses of more than one data row after the
+start, in the deck's order (test ``iv-6.11``). A point from the index that
+takes the shunt is allowed it, a point before it is not, and a stepping
+whose index is no point of the sweep fails (test ``iv-6.13``). Every
+training, clamp design, held-out and probe job of this change collects
+the same entries under this rule. One job of the clamp design (p = -1, 3.63 V, 1.60 V,
 83.75 C, against VDDIO) stepped the sources in its first sweep after the
 start, and its driving sweep down missed by 13.7 nA at 3.63 V without the
 term, against 2.1 nA that the tolerances allow (its first collection).

@@ -422,9 +422,9 @@ test iv-6.8 {a source stepping before the start gives the shunt of the log's equ
     }
 } -result {9.717e-09 0 0 0}
 
-test iv-6.11 {a source stepping inside a sweep leaves the shunt from the point after the last index printed, and a gmin stepping that completes removes it} -body {
+test iv-6.11 {a source stepping inside a sweep leaves the shunt from the first index printed after it, and a gmin stepping that completes removes it from the last printed before it} -body {
     set text "Circuit Equations = 9717\nucpadmod started 0\n"
-    append text "Doing analysis at TEMP = 83.75\n Reference value :  7.9e+01 Reference value :  9.0e+01Note: Starting source stepping\nNote: Source stepping completed\nNo. of Data Rows : 81\n"
+    append text "Doing analysis at TEMP = 83.75\n Reference value :  7.9e+01 Reference value :  9.0e+01Note: Starting source stepping\nNote: Source stepping completed\n Reference value :  9.05e+01\nNo. of Data Rows : 81\n"
     append text "Doing analysis at TEMP = 83.75\nNo. of Data Rows : 317\n"
     append text "Doing analysis at TEMP = 83.75\nNo. of Data Rows : 1\n"
     append text "Doing analysis at TEMP = 83.75\n Reference value :  8.0e+01Note: Dynamic gmin stepping completed\nNo. of Data Rows : 81\n"
@@ -433,21 +433,24 @@ test iv-6.11 {a source stepping inside a sweep leaves the shunt from the point a
     list [format %.4g [dict get $points conductance]] {*}[lmap sweep {drive_up drive_down off_up off_down} {
         dict get $points $sweep
     }]
-} -result {9.717e-09 {0 {{90.0 1}}} {1 {}} {1 {{80.0 0}}} {0 {}}}
+} -result {9.717e-09 {0 {{90.5 1 at}}} {1 {}} {1 {{80.0 0 at}}} {0 {}}}
 
 test iv-6.12 {a log with a sweep too few after the start fails} -body {
     set text "ucpadmod started 0\n[string repeat "Doing analysis at TEMP = 25\nNo. of Data Rows : 81\n" 3]"
     ::ucpadmod::characterise::iv_shunt_points $text 0
 } -returnCodes error -result {the log shows 3 sweeps after the start, the deck runs 4}
 
-test iv-6.13 {a shunt-sized miss passes from the point after a source stepping and fails at the point of the last index printed before it} -body {
+test iv-6.13 {a shunt-sized miss passes at and after the point that takes the shunt, fails before it, and a stepping on no point of the sweep fails} -body {
     # At 0.5 V (index 3) no current into PAD and 0.98 nA out of the
     # grounds: 969 devices allow 0.969 nA, and the shunt 1 nS at 3.3 V more
     lassign [sweep_pair shunted 0.0 1 {3 {vpad 0.0 vss 9.8e-10 vddio 0.0}}] up down
-    lmap points [list {up {0 {{2.0 1}}}} {up {0 {{3.0 1}}}} {up {1 {}}} {up {0 {}}}] {
+    set result [lmap points [list {up {0 {{3.0 1 at}}}} {up {0 {{4.0 1 at}}}} {up {0 {{2.0 1 after}}}} \
+            {up {0 {{3.0 1 after}}}} {up {1 {}}} {up {1 {{2.0 0 after}}}}] {
         catch {::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1 3e-3 1e-12 969 1e-9 3.3 $points}
-    }
-} -result {0 1 0 1}
+    }]
+    lappend result [catch {::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1 3e-3 1e-12 969 1e-9 3.3 \
+        {up {1 {{3.5 0 after}}}}} message] [string match {*stepping at sweep index 3.5 falls on no point*} $message]
+} -result {0 1 0 1 0 1 1 1}
 
 test iv-6.9 {a source stepping without a count of equations fails} -body {
     set bare "Note: Starting source stepping\nucpadmod started 0\n"

@@ -291,10 +291,14 @@ proc ::ucpadmod::characterise::iv_sweep_order {} {
 # shows: a source stepping leaves the shunt from its point on, and a gmin
 # stepping that completes removes it. Each analysis starts at "Doing
 # analysis"; the sweeps are the first analyses of more than one data row,
-# in the deck's order, and a stepping belongs to the point after the last
-# sweep index that the analysis printed before it. Returns the shunt's
-# conductance and, for each sweep, its state at the first point and the
-# sweep indices after which it changes.
+# in the deck's order. ngspice prints the sweep index of some points only,
+# so a stepping's point lies after the last index printed before its note
+# and at or before the first printed after it. The shunt is taken from
+# the first index printed after a source stepping and dropped from the
+# last printed before a gmin stepping, so that no point gets the shunt
+# that it may lack. Returns the shunt's conductance and, for each sweep,
+# its state at the first point and its changes, each an index, the new
+# state and whether it holds at or after that index.
 proc ::ucpadmod::characterise::iv_shunt_points {text start} {
     set state [expr {[iv_shunt $text $start] > 0.0}]
     set conductance 0.0
@@ -322,19 +326,30 @@ proc ::ucpadmod::characterise::iv_shunt_points {text start} {
         set events [regexp -all -indices -inline {Starting source stepping|gmin stepping completed} $segment]
         foreach event $events {
             set word [string range $segment {*}$event]
-            set after ""
+            set state [expr {[string match *source* $word] ? 1 : 0}]
+            if {$sweep eq ""} {
+                continue
+            }
+            if {$state} {
+                # Take the shunt from the first index printed after the note
+                if {[regexp {Reference value :\s*([-+0-9.eE]+)} \
+                        [string range $segment [lindex $event 1] end] -> index]} {
+                    lappend changes [list [expr {double($index)}] 1 at]
+                }
+                continue
+            }
+
+            # Drop the shunt from the last index printed before the note
+            set index ""
             foreach {- value} [regexp -all -inline {Reference value :\s*([-+0-9.eE]+)} \
                     [string range $segment 0 [lindex $event 0]]] {
-                set after $value
+                set index $value
             }
-            set state [expr {[string match *source* $word] ? 1 : 0}]
-            if {$sweep ne ""} {
-                if {$after eq ""} {
-                    set first $state
-                    set changes {}
-                } else {
-                    lappend changes [list [expr {double($after)}] $state]
-                }
+            if {$index eq ""} {
+                set first 0
+                set changes {}
+            } else {
+                lappend changes [list [expr {double($index)}] 0 at]
             }
         }
         if {$sweep ne ""} {

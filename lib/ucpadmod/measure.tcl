@@ -285,20 +285,27 @@ proc ::ucpadmod::measure::iv_sweep {up down grid base sign {reltol 3e-3} {abstol
         set previous ""
 
         # Take the shunt at every point, or where the points of the sweep
-        # give it, from its state at the first point and its changes
+        # give it, from its state at the first point and its changes, each
+        # at or after a sweep index
         set on 1
         set changes {}
         if {[dict exists $points $part]} {
             lassign [dict get $points $part] on changes
         }
+        set met {}
         foreach i $index v $pad j $current g $ground a $vddio b $vccd s $signal n $in {
             if {$previous ne "" && ($i - $previous) * $step <= 0} {
                 error "$path: sweep index $i does not move on from $previous"
             }
+            set c 0
             foreach change $changes {
-                if {$previous ne "" && abs([lindex $change 0] - $previous) < 1e-9} {
-                    set on [lindex $change 1]
+                lassign $change at state when
+                set here [expr {$when eq "at" ? $i : $previous}]
+                if {$here ne "" && abs($at - $here) < 1e-9} {
+                    set on $state
+                    lappend met $c
                 }
+                incr c
             }
             set previous $i
             iv_rails $path $v $j $g $a $b $s $reltol $abstol $devices [expr {$on ? $shunt : 0.0}] $vmax
@@ -319,6 +326,11 @@ proc ::ucpadmod::measure::iv_sweep {up down grid base sign {reltol 3e-3} {abstol
         }
         if {$k != $to + $step} {
             error "$path: the sweep ends before grid point $k"
+        }
+        for {set c 0} {$c < [llength $changes]} {incr c} {
+            if {$c ni $met} {
+                error "$path: the log's stepping at sweep index [lindex $changes $c 0] falls on no point of the sweep"
+            }
         }
         dict set result ${part}_pad $pad
         dict set result ${part}_in $in
