@@ -447,5 +447,6 @@ the candidates at hand. The review found ten cases.
      - fixed
      - The method document gives each candidate's cost in training runs.
        The fit of the 2 × 198 levels adds about 0.5 s to each IBIS file
-       (``bin/ucpadmod ibis``, 7.6 s against 7.1 s at commit 65dade9),
+       (``bin/ucpadmod ibis`` timed once each, 7.6 s at commit 0b32668
+       against 7.1 s at commit 65dade9),
        and CI runs no clamp design job.

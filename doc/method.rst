@@ -681,7 +681,9 @@ training, clamp design, held-out and probe job of this change collects
 the same entries under this rule. One job of the clamp design (p = -1, 3.63 V, 1.60 V,
 83.75 C, against VDDIO) stepped the sources in its first sweep after the
 start, and its driving sweep down missed by 13.7 nA at 3.63 V without the
-term, against 2.1 nA that the tolerances allow (its first collection).
+term, against 2.1 nA that the tolerances allow (its runs of ``bin/ucpadmod
+train -kinds clamp`` at commit 0b32668, collected with the code of commit
+3c2a256, which took in a source stepping before the start only).
 The shunt on PAD's own node is gmin, 1e-12 S, which carries a few pA at
 most into the sense source, so the tables hold none of the shunt's
 current.
