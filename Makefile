@@ -29,7 +29,7 @@ models: deps ext netlist
 # free, the pool runs first on every core. signoff's padin and heldout
 # benches wait for the pool while build/direct.running names it, and reuse
 # its runs.
-test: deps ext unit netlist
+test: deps ext netlist unit
 	@mkdir -p build; rm -f build/direct.running build/direct.status
 	@$(MAKE) --no-print-directory liberty || exit 1; \
 	$(MAKE) --no-print-directory ibis || exit 1; \

@@ -4,8 +4,9 @@ Current-voltage sweeps of PAD, outward from the table's 0 V
 * grid through a sweep index, relative to VSSIO or to VDDIO, so that every corner is
 * simulated at the same table voltages. Each state of the output is swept twice from
 * the grid's 0 V, up and down, in sub-steps of the index, each point starting from
-* the last, so that the input receiver stays on the branch that a slowly moving PAD
-* follows.
+* the last. The sweeps run with the input buffer disabled (INP_DIS high), because
+* with it enabled the DC continuation cannot step across the end of the receiver's
+* hysteresis branch at some corners; the slow ramp and the AC runs keep it enabled.
 @MODELS@
 .include "@NETLIST@"
 
@@ -24,9 +25,10 @@ vindex index 0 dc 0
 bpad pad_source 0 v = @REFERENCE@pwl(v(index), @GRID@)
 vpad pad_source pad dc 0 ac 1
 
-* Output data and enable, set for each state
+* Output data and enable, set for each state, and the input buffer's disable
 vout out sig dc 0
 voen oen sig dc 0
+vinpdis inpdis sig dc 0
 @INSTANCE@
 
 .control
@@ -39,9 +41,10 @@ option temp=@TEMP@
 alter vvddio dc=@VDDIO@
 alter vvccd dc=@VCCD@
 
-* Output enabled and driving
+* Output enabled and driving, with the input buffer disabled
 alter vout dc=@OUT_LEVEL@
 alter voen dc=0
+alter vinpdis dc=@VCCD@
 
 * Find the starting state once, at the first sweep's first point, from
 * which every later analysis starts. At some corners ngspice reaches this
@@ -56,18 +59,12 @@ wrdata @WAVE@_drive_up.dat v(pad) i(vpad) i(vvss) i(vvddio) i(vvccd) i(vsig) v(i
 dc vindex @ZERO@ 0 -@STEP@
 wrdata @WAVE@_drive_down.dat v(pad) i(vpad) i(vvss) i(vvddio) i(vvccd) i(vsig) v(in)
 
-* Check one point of the driving sweep with an operating point
-alter vindex dc=@OP_INDEX@
-op
+* Check one point of the driving sweep by Newton's iteration from the far end
+* of the sweep down, rather than by an op analysis from the junctions' initial
+* voltages, which at cold corners needs the transient operating point
+dc vindex @OP_INDEX@ @OP_INDEX@ 1
 let ucpadmod_op_current = i(vpad)
 print ucpadmod_op_current
-
-* Take PAD's capacitance at its driven rail from a 100 MHz AC run; the
-* sense source puts -1 V on PAD, so C is -Im(i) / (2 pi f)
-alter vindex dc=@ZERO@
-ac lin 1 100meg 100meg
-let ucpadmod_cap_drive = -imag(i(vpad)) / (2 * pi * 100e6)
-print ucpadmod_cap_drive
 
 * Output disabled
 alter vindex dc=0
@@ -77,11 +74,21 @@ wrdata @WAVE@_off_up.dat v(pad) i(vpad) i(vvss) i(vvddio) i(vvccd) i(vsig) v(in)
 dc vindex @ZERO@ 0 -@STEP@
 wrdata @WAVE@_off_down.dat v(pad) i(vpad) i(vvss) i(vvddio) i(vvccd) i(vsig) v(in)
 
-* Take PAD's capacitance at the same rail with the driver off
+* Take PAD's capacitance at its rail from 100 MHz AC runs with the input
+* buffer enabled, as characterised, driver off and then on; the sense source
+* puts -1 V on PAD, so C is -Im(i) / (2 pi f)
+alter vinpdis dc=0
 alter vindex dc=@ZERO@
 ac lin 1 100meg 100meg
 let ucpadmod_cap_off = -imag(i(vpad)) / (2 * pi * 100e6)
 print ucpadmod_cap_off
+alter voen dc=0
+ac lin 1 100meg 100meg
+let ucpadmod_cap_drive = -imag(i(vpad)) / (2 * pi * 100e6)
+print ucpadmod_cap_drive
+
+* Disable the output again for the ramp
+alter voen dc=@VCCD@
 @RAMP@
 echo "ucpadmod done @TAG@"
 *@end

@@ -291,42 +291,41 @@ test iv-3.5 {lists of unequal length fail} -body {
     ::ucpadmod::measure::ramp_thresholds $time $pad [lrange $in 1 end] 0.9
 } -returnCodes error -result {a ramp needs three equal lists of three points or more}
 
-test iv-3.6 {a sweep on the receiver's branch passes, and counts the points judged} -body {
-    # Up against Vinh 1.89 V with a margin of 10 mV: 1.885 V is not judged
-    ::ucpadmod::measure::iv_branch {0.0 1.0 1.8 1.885 2.0 3.0} {0.0 0.0 0.0 1.8 1.8 1.8} 1.89 0.9 0.01
-} -result 5
+test iv-3.6 {a sweep with the input buffer disabled passes, and counts its points} -body {
+    ::ucpadmod::measure::iv_receiver_off {0.0 1e-9 0.0 1e-9} {0.0 1.0 2.0 7.26} 0.9
+} -result 4
 
-test iv-3.7 {a sweep that left the branch fails, on either side of the threshold} -body {
-    # Below Vinh but high, as a sweep that jumped early reads; above Vinl
-    # but low, as one that fell early reads
-    list [catch {::ucpadmod::measure::iv_branch {1.0 1.8 2.0} {0.0 1.8 1.8} 1.89 0.9 0.01} a] $a \
-        [catch {::ucpadmod::measure::iv_branch {3.0 1.4 1.0} {1.8 0.0 0.0} 1.35 0.9 0.01} b] $b
-} -result {1 {IN at 1.8 V with PAD at 1.8 V, on the other side of 0.9 V from PAD's threshold 1.89 V} 1 {IN at 0 V with PAD at 1.4 V, on the other side of 0.9 V from PAD's threshold 1.35 V}}
+test iv-3.7 {IN just below half of VCCD passes, and IN at it fails} -body {
+    list [::ucpadmod::measure::iv_receiver_off {0.8999} {2.0} 0.9] \
+        [catch {::ucpadmod::measure::iv_receiver_off {0.9} {2.0} 0.9} message] $message
+} -result {1 1 {IN at 0.9 V with PAD at 2 V, at or above 0.9 V, so the input buffer was not disabled}}
 
-test iv-3.8 {a point just outside the margin is judged, one just inside is not} -body {
-    list [catch {::ucpadmod::measure::iv_branch {1.8799} {1.8} 1.89 0.9 0.01}] \
-        [::ucpadmod::measure::iv_branch {1.8801} {1.8} 1.89 0.9 0.01]
-} -result {1 0}
+test iv-3.8 {IN high at the first or at the last point fails, naming that point} -body {
+    list [catch {::ucpadmod::measure::iv_receiver_off {1.8 0.0 0.0} {3.0 2.0 1.0} 0.9} a] $a \
+        [catch {::ucpadmod::measure::iv_receiver_off {0.0 0.0 1.8} {1.0 2.0 3.0} 0.9} b] $b
+} -result {1 {IN at 1.8 V with PAD at 3 V, at or above 0.9 V, so the input buffer was not disabled} 1 {IN at 1.8 V with PAD at 3 V, at or above 0.9 V, so the input buffer was not disabled}}
 
-test iv-3.9 {a garbled branch input fails} -body {
-    list [catch {::ucpadmod::measure::iv_branch {1.0 x} {0.0 0.0} 1.89 0.9 0.01} a] $a \
-        [catch {::ucpadmod::measure::iv_branch {1.0} {} 1.89 0.9 0.01} b] $b
-} -result {1 {a branch check needs numbers, got 'x' and '0.0'} 1 {a branch check needs two equal lists}}
+test iv-3.9 {a garbled check of the disabled input buffer fails} -body {
+    list [catch {::ucpadmod::measure::iv_receiver_off {0.0 x} {1.0 2.0} 0.9} a] $a \
+        [catch {::ucpadmod::measure::iv_receiver_off {0.0} {} 0.9} b] $b \
+        [catch {::ucpadmod::measure::iv_receiver_off {0.0} {1.0} half} c] $c
+} -result {1 {a check of the disabled input buffer needs numbers, got '2.0' and 'x'} 1 {a check of the disabled input buffer needs two equal lists} 1 {a check of the disabled input buffer needs a level, got 'half'}}
 
-# One I-V job against VSSIO on a grid of six voltages, written as its
+# One I-V job against VSSIO on a grid of seven voltages, written as its
 # deck's files: 100 ohm pull-down, a receiver that draws 1 mA from VDDIO
-# to the grounds while IN is low above 0.5 V, IN switching at 1.8 V going
-# up and at 1.2 V going down, and a log. change may hold: log (extra log
-# text), early (IN high from this PAD voltage up in the disabled sweep),
-# ramp_end (the ramp file's last time).
+# to the grounds while IN is low above 0.5 V, IN low in every sweep as the
+# disabled input buffer holds it, IN switching at 1.8 V going up and at
+# 1.2 V going down on the ramp, and a log. change may hold: log (extra log
+# text), early (IN high from this PAD voltage up in every sweep, as an
+# enabled receiver would switch), ramp_end (the ramp file's last time).
 proc iv_job {name {change {}}} {
     set folder [file join $::scratch $name]
     file delete -force $folder
     set run [file join $folder iv_g1_c0_vssio]
     file mkdir $run
-    set grid {-1.0 0.0 1.0 2.0 2.7 3.3}
+    set grid {-1.0 0.0 1.0 2.0 2.7 3.0 3.3}
     set corner {process 0 vddio 3.3 vccd 1.8 temp 25}
-    set early [expr {[dict exists $change early] ? [dict get $change early] : 1.8}]
+    set early [expr {[dict exists $change early] ? [dict get $change early] : Inf}]
     set f [open [file join $folder manifest.tcl] w]
     puts $f [list job [dict create name iv_g1_c0_vssio kind iv rail vssio grid $grid devices 2048 \
         corners [list $corner]]]
@@ -334,12 +333,12 @@ proc iv_job {name {change {}}} {
 
     # Sweeps up and down from 0 V in quarter steps of the index
     foreach state {drive off} {
-        foreach part {up down} indices {{1 1.25 1.5 1.75 2 2.25 2.5 2.75 3 3.25 3.5 3.75 4 4.25 4.5 4.75 5}
-                {1 0.75 0.5 0.25 0}} {
+        foreach part {up down} indices {{1 1.25 1.5 1.75 2 2.25 2.5 2.75 3 3.25 3.5 3.75 4 4.25 4.5 4.75 5
+                5.25 5.5 5.75 6} {1 0.75 0.5 0.25 0}} {
             set f [open [file join $run iv0_${state}_$part.dat] w]
             foreach i $indices {
                 set k [expr {int(floor($i))}]
-                set v [expr {$k >= 5 ? 3.3 : [lindex $grid $k] + ([lindex $grid [expr {$k + 1}]] - [lindex $grid $k]) * ($i - $k)}]
+                set v [expr {$k >= 6 ? 3.3 : [lindex $grid $k] + ([lindex $grid [expr {$k + 1}]] - [lindex $grid $k]) * ($i - $k)}]
                 set high [expr {$v >= $early}]
                 set receiver [expr {$v > 0.5 && !$high ? 1e-3 : 0.0}]
                 set pin [expr {$state eq "drive" ? $v / 100.0 : 0.0}]
@@ -368,11 +367,11 @@ proc iv_job {name {change {}}} {
         puts $f [dict get $change start]
     }
     puts $f "ucpadmod started 0"
-    foreach rows {17 5 1 1 17 5 1 61} {
+    foreach rows {21 5 1 21 5 1 1 61} {
         puts $f "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"
         puts $f "No. of Data Rows : $rows"
     }
-    puts $f "ucpadmod_op_current = 1.000000e-02"
+    puts $f "ucpadmod_op_current = 3.000000e-02"
     puts $f "ucpadmod_cap_drive = 1.850000e-12"
     puts $f "ucpadmod_cap_off = 1.970000e-12"
     if {[dict exists $change log]} {
@@ -487,10 +486,10 @@ test iv-6.10 {ngspice leaves gmin on the diagonal after a source stepping and no
         [dict get [::ucpadmod::characterise::iv_tolerances] gmin]
 } -result {{0 1e-12} {0 0} 1e-12}
 
-test iv-6.3 {a disabled sweep that left the receiver's branch fails} -body {
-    # IN high from 1.0 V up in the sweeps, where the ramp switches at 1.8 V
+test iv-6.3 {a sweep in which IN rises fails, because the input buffer was not disabled} -body {
+    # IN high from 1.0 V up in the sweeps, as an enabled receiver reads
     ::ucpadmod::characterise::collect [iv_job early {early 1.0}]
-} -returnCodes error -match glob -result {*corner p+0.00_v3.30_c1.800_t+25.0: the disabled sweep up against vssio left the receiver's branch: IN at 1.8 V with PAD at 1 V*}
+} -returnCodes error -match glob -result {*iv_g1_c0_vssio*the drive sweep up against vssio: IN at 1.8 V with PAD at 1 V, at or above 0.9 V, so the input buffer was not disabled*}
 
 test iv-6.4 {a ramp that ends early fails} -body {
     ::ucpadmod::characterise::collect [iv_job short {ramp_end 2.5e-5}]

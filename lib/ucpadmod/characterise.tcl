@@ -399,9 +399,13 @@ proc ::ucpadmod::characterise::grid_index {grid v} {
     return $last
 }
 
-# Grid voltage at which a driving sweep is checked with an operating point
+# Grid voltage at which a driving sweep is checked by a second solution.
+# With the input buffer disabled the pad has two DC states between the
+# receiver's thresholds, whose driving currents differ by up to 0.1 mA
+# (at 1.0 V at p = 0, 3.30 V, 1.80 V, 0 C); at 3.0 V, beyond every
+# threshold against either rail, both give the same current.
 proc ::ucpadmod::characterise::iv_op_voltage {} {
-    return 1.0
+    return 3.0
 }
 
 # Time and index points of the slow ramp, PAD at a fixed slew from the
@@ -469,6 +473,7 @@ proc ::ucpadmod::characterise::IvDeck {pad ports mode folder name corner models 
     }
     set signals [::ucpadmod::decks::mode_signals $pad $mode 1]
     dict set signals OE_N oen
+    dict set signals INP_DIS inpdis
     dict for {port node} $signals {
         if {$node eq "0"} {
             dict set signals $port sig
@@ -525,7 +530,6 @@ proc ::ucpadmod::characterise::manifest {folder} {
 # Measure every job of a run folder into table entries per corner
 proc ::ucpadmod::characterise::collect {folder {skip {}}} {
     set results [dict create]
-    set branches [dict create]
     set disabled [dict create]
     set failures {}
     foreach job [manifest $folder] {
@@ -545,7 +549,7 @@ proc ::ucpadmod::characterise::collect {folder {skip {}}} {
             continue
         }
         if {[dict get $job kind] eq "iv"} {
-            if {[catch {CollectIv results branches disabled $job $run} message]} {
+            if {[catch {CollectIv results disabled $job $run} message]} {
                 lappend failures "[Locate $job $log]: $message"
             }
             continue
@@ -600,14 +604,6 @@ proc ::ucpadmod::characterise::collect {folder {skip {}}} {
         }
     }
 
-    # Check every disabled sweep against the receiver's thresholds of its
-    # corner, from the ramp of the corner's job against VSSIO
-    dict for {id sweeps} $branches {
-        if {[catch {Branches $id [dict get $results $id] $sweeps} message]} {
-            lappend failures "corner $id: $message"
-        }
-    }
-
     # Check that the clamp tables of each corner swept against both rails
     # add up to the disabled pad's current
     dict for {id sweeps} $disabled {
@@ -624,11 +620,11 @@ proc ::ucpadmod::characterise::collect {folder {skip {}}} {
     return $results
 }
 
-# Table entries of one I-V job, with the checks of its operating point
-# and its capacitances with the driver on and off; the PAD and IN of its
-# disabled sweeps go into branches for the check of the receiver's branch
-proc ::ucpadmod::characterise::CollectIv {var branch_var disabled_var job run} {
-    upvar 1 $var results $branch_var branches $disabled_var disabled
+# Table entries of one I-V job, with the checks of its operating point,
+# of the disabled input buffer and of its capacitances with the driver on
+# and off
+proc ::ucpadmod::characterise::CollectIv {var disabled_var job run} {
+    upvar 1 $var results $disabled_var disabled
     set corner [lindex [dict get $job corners] 0]
     set id [corner_id $corner]
     set grid [dict get $job grid]
@@ -652,10 +648,20 @@ proc ::ucpadmod::characterise::CollectIv {var branch_var disabled_var job run} {
     lassign [IvTables $run $grid $rail $corner [dict get $job devices] [iv_shunt_points $text $start]] \
         entries sweeps
 
-    # Check the driving sweep against its operating point
+    # Check that the input buffer stayed disabled at every point
+    foreach state {drive off} {
+        foreach part {up down} {
+            if {[catch {::ucpadmod::measure::iv_receiver_off [dict get $sweeps $state ${part}_in] \
+                    [dict get $sweeps $state ${part}_pad] [expr {0.5 * [dict get $corner vccd]}]} message]} {
+                error "the $state sweep $part against $rail: $message"
+            }
+        }
+    }
+
+    # Check the driving sweep against its check point
     set op [::ucpadmod::measure::meas_values $log ucpadmod_op_current]
     if {[llength $op] != 1} {
-        error "[llength $op] operating-point currents in the log, expected 1"
+        error "[llength $op] check-point currents in the log, expected 1"
     }
     set k [lsearch -exact -real $grid [iv_op_voltage]]
     ::ucpadmod::measure::iv_cross_check [lindex [dict get $sweeps drive pin] $k] [lindex $op 0]
@@ -681,15 +687,6 @@ proc ::ucpadmod::characterise::CollectIv {var branch_var disabled_var job run} {
     # Keep PAD's disabled current for the check of the clamp tables' sum
     dict set disabled $id $rail [dict get $sweeps off pin]
     dict set disabled $id grid $grid
-
-    # Keep the disabled sweeps with the direction that PAD moves in each:
-    # the index rises with PAD against VSSIO and falls with it against VDDIO
-    set off [dict get $sweeps off]
-    foreach part {up down} {
-        set rising [expr {($part eq "up") == ($rail eq "vssio")}]
-        dict lappend branches $id [list $rail $part [expr {$rising ? "rise" : "fall"}] \
-            [dict get $off ${part}_pad] [dict get $off ${part}_in]]
-    }
 }
 
 # Check a corner's clamp tables against PAD's disabled current of its
@@ -710,30 +707,6 @@ proc ::ucpadmod::characterise::ClampSum {item sweeps} {
     }
     return [::ucpadmod::measure::clamp_sum $grid [dict get $item corner vddio] \
         {*}$tables [dict get $sweeps vssio] [dict get $sweeps vddio]]
-}
-
-# Margin of the branch check around a threshold, in V
-proc ::ucpadmod::characterise::branch_margin {} {
-    return 0.01
-}
-
-# Check a corner's disabled sweeps against its thresholds: a sweep on which
-# PAD rises against Vinh, one on which it falls against Vinl
-proc ::ucpadmod::characterise::Branches {id item sweeps} {
-    set entries [dict get $item entries]
-    foreach key {input.vinh input.vinl} {
-        if {![dict exists $entries $key]} {
-            error "no $key from the ramp of the job against VSSIO, so the disabled sweeps' branch is not checked"
-        }
-    }
-    set level [expr {0.5 * [dict get $item corner vccd]}]
-    foreach sweep $sweeps {
-        lassign $sweep rail part direction pad in
-        set threshold [dict get $entries [expr {$direction eq "rise" ? "input.vinh" : "input.vinl"}]]
-        if {[catch {::ucpadmod::measure::iv_branch $pad $in $threshold $level [branch_margin]} message]} {
-            error "the disabled sweep $part against $rail left the receiver's branch: $message"
-        }
-    }
 }
 
 # Table entries of one I-V run folder: the driver's table with the

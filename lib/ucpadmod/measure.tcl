@@ -400,30 +400,26 @@ proc ::ucpadmod::measure::ramp_thresholds {time pad in level} {
     return [list [value_at $time $pad $t_up] [value_at $time $pad $t_down]]
 }
 
-# Check that a disabled sweep follows the input receiver's branch: IN is
-# above the level wherever PAD is above the branch's threshold (Vinh for a
-# sweep up, Vinl for a sweep down) and below it elsewhere. Points within
-# margin of the threshold are not judged, because the ramp's threshold
-# lags the static switching point. Returns the count of points judged.
-proc ::ucpadmod::measure::iv_branch {pad in threshold level margin} {
+# Check that the input buffer stays disabled along a sweep: IN below the
+# level at every point, so that no point of the sweep saw the receiver
+# switch. Returns the count of points judged.
+proc ::ucpadmod::measure::iv_receiver_off {in pad level} {
     if {[llength $pad] != [llength $in] || ![llength $pad]} {
-        error "a branch check needs two equal lists"
+        error "a check of the disabled input buffer needs two equal lists"
     }
-    set judged 0
+    if {![string is double -strict $level]} {
+        error "a check of the disabled input buffer needs a level, got '$level'"
+    }
     foreach v $pad n $in {
         if {![string is double -strict $v] || ![string is double -strict $n]} {
-            error "a branch check needs numbers, got '$v' and '$n'"
+            error "a check of the disabled input buffer needs numbers, got '$v' and '$n'"
         }
-        if {abs($v - $threshold) <= $margin} {
-            continue
+        if {$n >= $level} {
+            error [format "IN at %.4g V with PAD at %.4g V, at or above %.4g V, so the input buffer was not disabled" \
+                $n $v $level]
         }
-        if {($v > $threshold) != ($n > $level)} {
-            error [format "IN at %.4g V with PAD at %.4g V, on the other side of %.4g V from PAD's threshold %.4g V" \
-                $n $v $level $threshold]
-        }
-        incr judged
     }
-    return $judged
+    return [llength $pad]
 }
 
 # Check that the clamp tables of one corner add up to the disabled pad's

@@ -252,14 +252,16 @@ proc ::ucpadmod::flow::TrainFinish {setup failed} {
     }
 }
 
-# Clamp tables of the clamp design's runs: every other entry of a run
-# is left out, because those corners are not in the training design
+# I-V tables of the clamp design's runs, the driver tables with the clamp
+# tables, so that every I-V table has the design's five temperatures:
+# every other entry of a run is left out, because those corners are not
+# in the training design of the other kinds
 proc ::ucpadmod::flow::ClampResults {folder skip} {
     set names [lmap name $skip {expr {[string match clamp/* $name] ? [string range $name 6 end] : [continue]}}]
     set results [::ucpadmod::characterise::collect $folder $names]
     dict for {id item} $results {
         dict set results $id entries [dict filter [dict get $item entries] script {key value} {
-            regexp {^iv\.(gnd|power)_clamp\.} $key
+            regexp {^iv\.(pulldown|pullup|gnd_clamp|power_clamp)\.} $key
         }]
     }
     return $results
