@@ -141,6 +141,121 @@ test band-5.3 {an excluded corner stays out of the design} -body {
     list [llength $again] [expr {[key $excluded] in $again}]
 } -result {20 0}
 
+puts "band: checking the training temperatures"
+
+test band-6.1 {the 3v3 band's training temperatures are those of the grid and the clamp design} -body {
+    ::ucpadmod::band::training_temperatures 3v3
+} -result {-40 1.25 42.5 83.75 125}
+
+test band-6.2 {an extra level takes its place among the training temperatures} -setup {
+    set saved $::ucpadmod::band::extra_levels
+    set ::ucpadmod::band::extra_levels {3v3 {-20 42.5}}
+} -body {
+    ::ucpadmod::band::training_temperatures 3v3
+} -cleanup {
+    set ::ucpadmod::band::extra_levels $saved
+} -result {-40 -20 1.25 42.5 83.75 125}
+
+test band-6.3 {a garbled extra level or one outside the band fails} -setup {
+    set saved $::ucpadmod::band::extra_levels
+} -body {
+    set messages {}
+    foreach levels {{-2O} {125.1} {-40.1}} {
+        set ::ucpadmod::band::extra_levels [list 3v3 $levels]
+        catch {::ucpadmod::band::training_temperatures 3v3} message
+        lappend messages $message
+    }
+    join $messages \n
+} -cleanup {
+    set ::ucpadmod::band::extra_levels $saved
+} -result {extra training temperature '-2O' of the 3v3 band is no number
+extra training temperature 125.1 C lies outside the 3v3 band's range -40 to 125
+extra training temperature -40.1 C lies outside the 3v3 band's range -40 to 125}
+
+set levels [::ucpadmod::band::training_temperatures 3v3]
+
+test band-7.1 {a corner 5.0 K from a level fails and one 5.1 K from it passes, on both sides} -body {
+    set results {}
+    foreach temp {47.5 47.6 37.5 37.4} {
+        set corner [dict create temp $temp name validation_1]
+        if {[catch {::ucpadmod::band::check_distance $corner $::levels 5.0} message]} {
+            lappend results $message
+        } else {
+            lappend results "kept at [dict get $message temp] C"
+        }
+    }
+    join $results \n
+} -result {the corner validation_1 at 47.5 C lies within 5 K of the training temperature 42.5 C
+kept at 47.6 C
+the corner validation_1 at 37.5 C lies within 5 K of the training temperature 42.5 C
+kept at 37.4 C}
+
+test band-7.2 {the nearest level within the distance is named, with the levels in either order} -body {
+    # 44 C lies 4 K from 40 C and 1.5 K from 42.5 C
+    lmap levels {{40 42.5} {42.5 40}} {
+        catch {::ucpadmod::band::check_distance {temp 44} $levels 5.0} message
+        set message
+    }
+} -result {{the corner at 44 C lies within 5 K of the training temperature 42.5 C} {the corner at 44 C lies within 5 K of the training temperature 42.5 C}}
+
+test band-7.3 {a garbled level, a negative distance or a corner without T fails} -body {
+    list [catch {::ucpadmod::band::check_distance {temp 20} {-40 1,25} 5.0} a] $a \
+        [catch {::ucpadmod::band::check_distance {temp 20} {-40} -1} b] $b \
+        [catch {::ucpadmod::band::check_distance {process 0} {-40} 5.0} c] $c
+} -result {1 {training temperature '1,25' is no number} 1 {distance '-1' is no number of kelvin from 0 up} 1 {corner has no temperature to compare with the training temperatures}}
+
+puts "band: checking the refused intervals"
+
+test band-8.1 {the 3v3 band refuses no temperature yet} -body {
+    ::ucpadmod::band::refused_row 3v3 {temp -20}
+} -result {}
+
+test band-8.2 {a corner just inside a refused interval gives its row, one at an end or just outside none} -setup {
+    set saved $::ucpadmod::band::refused
+    set ::ucpadmod::band::refused {3v3 {{-40 1.25 ucpadmod:ibis:iv_cold}}}
+} -body {
+    lmap temp {-40 -39.9 1.2 1.25 1.3} {
+        list $temp [::ucpadmod::band::refused_row 3v3 [dict create temp $temp]]
+    }
+} -cleanup {
+    set ::ucpadmod::band::refused $saved
+} -result {{-40 {}} {-39.9 ucpadmod:ibis:iv_cold} {1.2 ucpadmod:ibis:iv_cold} {1.25 {}} {1.3 {}}}
+
+test band-8.3 {the first interval that holds a corner gives the row} -setup {
+    set saved $::ucpadmod::band::refused
+    set ::ucpadmod::band::refused {3v3 {{-40 1.25 ucpadmod:ibis:iv_cold} {-20 10 ucpadmod:ibis:clamp_cold}}}
+} -body {
+    lmap temp {-30 -10 5} {::ucpadmod::band::refused_row 3v3 [dict create temp $temp]}
+} -cleanup {
+    set ::ucpadmod::band::refused $saved
+} -result {ucpadmod:ibis:iv_cold ucpadmod:ibis:iv_cold ucpadmod:ibis:clamp_cold}
+
+test band-8.4 {an interval with low at or above high, a garbled end or row name fails} -setup {
+    set saved $::ucpadmod::band::refused
+} -body {
+    set messages {}
+    foreach interval {
+        {1.25 1.25 ucpadmod:ibis:iv_cold}
+        {1.25 -40 ucpadmod:ibis:iv_cold}
+        {-40 1.2x ucpadmod:ibis:iv_cold}
+        {-40 1.25 iv_cold}
+        {-40 1.25 ucpadmod:ibis}
+        {-40 1.25}
+    } {
+        set ::ucpadmod::band::refused [list 3v3 [list $interval]]
+        catch {::ucpadmod::band::refused_row 3v3 {temp -20}} message
+        lappend messages $message
+    }
+    join $messages \n
+} -cleanup {
+    set ::ucpadmod::band::refused $saved
+} -result {refused interval 1 of the 3v3 band runs from 1.25 C to 1.25 C, so its low end is not below its high end
+refused interval 1 of the 3v3 band runs from 1.25 C to -40 C, so its low end is not below its high end
+refused interval 1 of the 3v3 band has the end '1.2x', which is no number
+refused interval 1 of the 3v3 band names the row 'iv_cold', which is no NAME:CHECK:ITEM key
+refused interval 1 of the 3v3 band names the row 'ucpadmod:ibis', which is no NAME:CHECK:ITEM key
+refused interval 1 of the 3v3 band is not {low high row}: -40 1.25}
+
 # Remove the scratch folder
 file delete -force $scratch
 catch {file delete build/test-tmp}

@@ -210,6 +210,186 @@ test heldout-6.3 {a plan lacking a point or an axis fails} -body {
         [catch {::ucpadmod::band::draw_triples 3v3 $lacking_axis 84} message] $message
 } -result {1 {held-out triple 1 of the 3v3 band has no typical point} 1 {held-out point heldout_1_weak lacks 'temp'}}
 
+# Whether a corner lies within a distance of a level, both ends included
+proc near_level {corner levels distance} {
+    foreach level $levels {
+        if {abs([dict get $corner temp] - $level) <= $distance + 1e-9} {
+            return 1
+        }
+    }
+    return 0
+}
+
+set levels [::ucpadmod::band::training_temperatures 3v3]
+puts "heldout: drawing 12 validation corners of the 3v3 band with seed 84"
+set validation [::ucpadmod::band::validation 3v3 12 84 $levels]
+
+test heldout-8.1 {the validation draw gives the count asked for, named in order} -body {
+    lmap corner $validation {dict get $corner name}
+} -result {validation_1 validation_2 validation_3 validation_4 validation_5 validation_6 validation_7 validation_8 validation_9 validation_10 validation_11 validation_12}
+
+test heldout-8.2 {the first four validation corners lie below 0 C} -body {
+    set cold [lmap corner $validation {expr {[dict get $corner temp] < 0 ? [dict get $corner name] : [continue]}}]
+    list [expr {[llength $cold] >= 4}] [lrange $cold 0 3]
+} -result {1 {validation_1 validation_2 validation_3 validation_4}}
+
+test heldout-8.3 {no validation corner lies within 5 K of a training temperature or on the grid} -body {
+    set misses {}
+    foreach corner $validation {
+        if {[catch {::ucpadmod::band::check 3v3 $corner} message]} {
+            lappend misses "[dict get $corner name]: $message"
+        }
+        if {[near_level $corner $levels 5.0]} {
+            lappend misses "[dict get $corner name] at [dict get $corner temp] C"
+        }
+        if {[on_grid 3v3 $corner]} {
+            lappend misses "[dict get $corner name] is a training-grid point"
+        }
+        foreach axis {process vddio vccd temp} step {0.001 0.001 0.001 0.1} {
+            if {![on_step [dict get $corner $axis] $step]} {
+                lappend misses "[dict get $corner name]: $axis not a multiple of $step"
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test heldout-8.4 {the same seed gives the same validation corners and another seed others} -body {
+    list [expr {[::ucpadmod::band::validation 3v3 12 84 $levels] eq $validation}] \
+        [expr {[::ucpadmod::band::validation 3v3 12 85 $levels] ne $validation}]
+} -result {1 1}
+
+test heldout-8.5 {levels in either order give the same validation corners} -body {
+    expr {[::ucpadmod::band::validation 3v3 12 84 [lreverse $levels]] eq $validation}
+} -result 1
+
+test heldout-8.6 {a draw 5.0 K from a level is drawn again and one 5.1 K from it kept} -body {
+    # Draw T from -40.0 and -39.9 only: a level at -45 C refuses -40.0
+    # at 5 K, and at 5.1 K refuses both
+    set temps {}
+    for {set seed 1} {$seed <= 20} {incr seed} {
+        set corner [lindex [::ucpadmod::band::validation 3v3 1 $seed {-45} -cold 1 -below -39.8] 0]
+        lappend temps [dict get $corner temp]
+    }
+    list [lsort -unique -real $temps] \
+        [catch {::ucpadmod::band::validation 3v3 1 1 {-45} -cold 1 -below -39.8 -distance 5.1} message] $message
+} -result {-39.9 1 {point validation_1 falls on the 3v3 band's training grid, within 5.1 K of a training temperature or inside a refused interval at every one of 100 draws}}
+
+test heldout-8.7 {a count that the draw cannot meet fails} -body {
+    # Levels 10 K apart leave no T farther than 5 K from all of them
+    set dense {}
+    for {set t -40} {$t <= 130} {incr t 10} {
+        lappend dense $t
+    }
+    list [catch {::ucpadmod::band::validation 3v3 3 84 $levels} a] $a \
+        [catch {::ucpadmod::band::validation 3v3 12 84 $dense} b] $b \
+        [catch {::ucpadmod::band::validation 3v3 0 84 $levels} c] $c \
+        [catch {::ucpadmod::band::validation 3v3 12 84 $levels -below -40} d] $d
+} -result {1 {-cold 4 asks for more corners below 0.0 C than the 3 drawn} 1 {point validation_1 falls on the 3v3 band's training grid, within 5 K of a training temperature or inside a refused interval at every one of 100 draws} 1 {validation count '0' is no whole number from 1 up} 1 {-below -40 leaves no temperature of the 3v3 band below it (the band starts at -40 C)}}
+
+test heldout-8.8 {a garbled level, a seed out of range or an unknown option fails} -body {
+    list [catch {::ucpadmod::band::validation 3v3 12 84 {-40 1.25 4z.5}} a] $a \
+        [catch {::ucpadmod::band::validation 3v3 12 2147483647 $levels} b] $b \
+        [catch {::ucpadmod::band::validation 3v3 12 84 $levels -colder 2} c] $c \
+        [catch {::ucpadmod::band::validation 3v3 12 84 $levels -cold} d] $d \
+        [catch {::ucpadmod::band::validation 3v3 12 84 $levels -distance -5} e] $e
+} -result {1 {training temperature '4z.5' is no number} 1 {validation seed '2147483647' is no whole number from 1 to 2147483646} 1 {unknown option '-colder', expected -cold, -below or -distance} 1 {option -cold has no value} 1 {distance '-5' is no number of kelvin from 0 up}}
+
+# Plan of triples whose typical point lies in the coldest interval
+set cold_plan {}
+for {set i 0} {$i < 10} {incr i} {
+    lappend cold_plan {
+        weak    {process {-1 -0.301} vddio box vccd box temp box}
+        typical {process {-0.3 0.3} vddio box vccd box temp coldest}
+        strong  {process {0.301 1} vddio box vccd box temp box}
+    }
+}
+puts "heldout: drawing 10 triples with a cold typical point"
+set cold_triples [::ucpadmod::band::draw_triples 3v3 $cold_plan 84 $levels]
+
+test heldout-9.1 {the coldest interval runs from -35 C to -3.75 C, with the levels in either order} -body {
+    lmap order [list $levels [lreverse $levels]] {
+        ::ucpadmod::band::Coldest [::ucpadmod::band::Levels $order] 5.0 heldout_1_typical
+    }
+} -result {{-35.0 -3.75} {-35.0 -3.75}}
+
+test heldout-9.2 {every cold typical point lies inside the coldest interval on its 0.1 C steps} -body {
+    set misses {}
+    foreach triple $cold_triples {
+        set corner [dict get $triple typical]
+        set temp [dict get $corner temp]
+        if {$temp <= -35.0 || $temp >= -3.75 || ![on_step $temp 0.1]} {
+            lappend misses "[dict get $corner name] at $temp C"
+        }
+    }
+    set misses
+} -result {}
+
+test heldout-9.3 {every point drawn with levels lies farther than 5 K from every level} -body {
+    set misses {}
+    foreach triple $cold_triples {
+        dict for {role corner} $triple {
+            if {[near_level $corner $levels 5.0]} {
+                lappend misses "[dict get $corner name] at [dict get $corner temp] C"
+            }
+            if {[on_grid 3v3 $corner]} {
+                lappend misses "[dict get $corner name] is a training-grid point"
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test heldout-9.4 {levels in either order give the same triples} -body {
+    expr {[::ucpadmod::band::draw_triples 3v3 $cold_plan 84 [lreverse $levels]] eq $cold_triples}
+} -result 1
+
+test heldout-9.5 {without levels the draw gives the committed triples} -body {
+    set plan [dict get $::ucpadmod::band::heldout_plans 3v3]
+    expr {[::ucpadmod::band::draw_triples 3v3 $plan 84 {} 5.0 {}] eq $triples}
+} -result 1
+
+test heldout-9.6 {a fixed temperature within 5 K of a level fails, naming the point} -body {
+    set plan [dict get $::ucpadmod::band::heldout_plans 3v3]
+    set near {{weak {process -0.5 vddio 2.97 vccd 1.60 temp 47.5}
+               typical {process 0 vddio 3.30 vccd 1.775 temp 60}
+               strong {process 0.5 vddio 3.63 vccd 1.95 temp 100}}}
+    set far [lreplace $near 0 0 [dict replace [lindex $near 0] weak {process -0.5 vddio 2.97 vccd 1.60 temp 47.6}]]
+    list [catch {::ucpadmod::band::draw_triples 3v3 $plan 84 $levels} a] $a \
+        [catch {::ucpadmod::band::draw_triples 3v3 $near 84 $levels} b] $b \
+        [dict get [lindex [::ucpadmod::band::draw_triples 3v3 $far 84 $levels] 0] weak temp]
+} -result {1 {held-out point heldout_1_weak has the fixed temperature 125 C, within 5 K of the training temperature 125 C} 1 {held-out point heldout_1_weak has the fixed temperature 47.5 C, within 5 K of the training temperature 42.5 C} 47.6}
+
+test heldout-9.7 {the coldest interval without two levels, or between levels too close, fails} -body {
+    list [catch {::ucpadmod::band::draw_triples 3v3 $cold_plan 84} a] $a \
+        [catch {::ucpadmod::band::draw_triples 3v3 $cold_plan 84 {-40}} b] $b \
+        [catch {::ucpadmod::band::draw_triples 3v3 $cold_plan 84 {-40 -30 125}} c] $c \
+        [catch {::ucpadmod::band::draw_triples 3v3 $cold_plan 84 {-40 1.25 x}} d] $d
+} -result {1 {held-out point heldout_1_typical asks for the coldest interval, which needs two training temperatures (0 given)} 1 {held-out point heldout_1_typical asks for the coldest interval, which needs two training temperatures (1 given)} 1 {held-out point heldout_1_typical asks for the coldest interval, but -40 C and -30 C lie no more than twice 5 K apart} 1 {training temperature 'x' is no number}}
+
+test heldout-9.8 {a point inside a refused interval is drawn again, and a fixed one fails} -body {
+    # Refuse everything above 1.25 C, which leaves the coldest interval
+    set refused {{1.25 125 ucpadmod:ibis:iv_warm}}
+    set plan [lrange $cold_plan 0 2]
+    set warm {}
+    foreach triple [::ucpadmod::band::draw_triples 3v3 $plan 84 $levels 5.0 $refused] {
+        dict for {role corner} $triple {
+            set temp [dict get $corner temp]
+            if {$temp <= -35.0 || $temp >= -3.75} {
+                lappend warm "[dict get $corner name] at $temp C"
+            }
+        }
+    }
+    set fixed {{weak {process -0.5 vddio 2.97 vccd 1.60 temp 20}
+                typical {process 0 vddio 3.30 vccd 1.775 temp coldest}
+                strong {process 0.5 vddio 3.63 vccd 1.95 temp -20}}}
+    list $warm [catch {::ucpadmod::band::draw_triples 3v3 $fixed 84 $levels 5.0 $refused} message] $message
+} -result {{} 1 {held-out point heldout_1_weak has the fixed temperature 20 C, inside the refused interval from 1.25 C to 125 C (pending row ucpadmod:ibis:iv_warm)}}
+
+test heldout-9.9 {a garbled refused interval fails the draw} -body {
+    ::ucpadmod::band::draw_triples 3v3 $cold_plan 84 $levels 5.0 {{125 1.25 ucpadmod:ibis:iv_warm}}
+} -returnCodes error -result {refused interval 1 of the 3v3 band runs from 125 C to 1.25 C, so its low end is not below its high end}
+
 test heldout-7.1 {the held-out report equals what its script prints} -body {
     puts "heldout: running doc/runs/heldout.tcl"
     set printed [exec [info nameofexecutable] doc/runs/heldout.tcl]

@@ -282,7 +282,7 @@ test models-7.1 {a request 1 mV outside the band is refused and writes no file} 
 } -result {1 1 0}
 
 test models-7.2 {a request for a band not built or a mode not built is refused} -body {
-    set request [dict create pad sky130_fd_io__top_gpiov2 band 1v8 modes all]
+    set request [dict replace [::ucpadmod::request::read requests/default_3v3.tcl] band 1v8 modes all]
     set band [catch {::ucpadmod::flow::CheckRequest $::pad $request} first]
     dict set request band 3v3
     dict set request modes {push_pull weak}
@@ -290,6 +290,54 @@ test models-7.2 {a request for a band not built or a mode not built is refused} 
     dict set request modes {push_pull}
     list $band $first $mode $second [::ucpadmod::flow::CheckRequest $::pad $request]
 } -result {1 {the request names the 1v8 band; only the 3v3 band is built} 1 {the request names the mode weak, which is not built (push_pull)} {}}
+
+# Refuse the temperatures between the two coldest training temperatures
+set cold_refused {3v3 {{-40 1.25 ucpadmod:ibis:iv_cold}}}
+
+test models-7.3 {a request with a corner in a refused interval is refused by its row and writes no file} -setup {
+    set saved $::ucpadmod::band::refused
+    set ::ucpadmod::band::refused $::cold_refused
+} -body {
+    puts "models: asking for a corner at -20 C with -40 C to 1.25 C refused"
+    set out [file join $::scratch refused_cold]
+    file delete -force $out
+    set code [catch {::ucpadmod::flow::ibis [list -request tests/cases/request_cold.tcl -out $out]} message]
+    list $code $message [file exists $out]
+} -cleanup {
+    set ::ucpadmod::band::refused $saved
+} -result {1 {the request's max corner at -20 C lies in the temperature interval from -40 C to 1.25 C, where the I-V model misses and is not written (pending row ucpadmod:ibis:iv_cold)} 0}
+
+test models-7.4 {a corner just inside a refused interval is refused, one at its end or just outside passes} -setup {
+    set saved $::ucpadmod::band::refused
+    set ::ucpadmod::band::refused $::cold_refused
+} -body {
+    set default [::ucpadmod::request::read requests/default_3v3.tcl]
+    set results {}
+    foreach {role temp} {typ 1.2 min -39.9 max 1.25 max 1.3 max -40} {
+        set request [dict replace $default $role [dict replace [dict get $default $role] temp $temp]]
+        if {[catch {::ucpadmod::flow::CheckRequest $::pad $request} message]} {
+            lappend results $message
+        } else {
+            lappend results "$role at $temp C passes"
+        }
+    }
+    join $results \n
+} -cleanup {
+    set ::ucpadmod::band::refused $saved
+} -result {the request's typ corner at 1.2 C lies in the temperature interval from -40 C to 1.25 C, where the I-V model misses and is not written (pending row ucpadmod:ibis:iv_cold)
+the request's min corner at -39.9 C lies in the temperature interval from -40 C to 1.25 C, where the I-V model misses and is not written (pending row ucpadmod:ibis:iv_cold)
+max at 1.25 C passes
+max at 1.3 C passes
+max at -40 C passes}
+
+test models-7.5 {a garbled refused interval fails the request check} -setup {
+    set saved $::ucpadmod::band::refused
+    set ::ucpadmod::band::refused {3v3 {{1.25 -40 ucpadmod:ibis:iv_cold}}}
+} -body {
+    ::ucpadmod::flow::CheckRequest $::pad [::ucpadmod::request::read requests/default_3v3.tcl]
+} -cleanup {
+    set ::ucpadmod::band::refused $saved
+} -returnCodes error -result {refused interval 1 of the 3v3 band runs from 1.25 C to -40 C, so its low end is not below its high end}
 
 # A held-out triple and the notes that the writer gives its columns
 set triple [dict create weak {process -0.304 vddio 3.401 vccd 1.682 temp 17.2} \

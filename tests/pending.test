@@ -130,4 +130,44 @@ test pending-9.2 {a row without a reason does not count} -body {
     ::ucpadmod::flow::CheckLeftOut "ucpadmod:ibis:gnd_clamp\n" {gnd_clamp}
 } -returnCodes error -result {the IBIS files leave out the gnd_clamp table, which has no row ucpadmod:ibis:gnd_clamp}
 
+test pending-9.3 {a refused interval whose row stands passes and one whose row is missing fails} -body {
+    set text "ucpadmod:ibis:iv_cold      the I-V model misses from -40 C to 1.25 C\n"
+    list [::ucpadmod::flow::CheckRefused $text {3v3 {{-40 1.25 ucpadmod:ibis:iv_cold}}}] \
+        [catch {::ucpadmod::flow::CheckRefused $text {3v3 {{-40 1.25 ucpadmod:ibis:iv_cool}}}} message] $message
+} -result {{} 1 {the 3v3 band refuses the temperatures from -40 C to 1.25 C by the row ucpadmod:ibis:iv_cool, which the list does not hold}}
+
+test pending-9.4 {a row without a reason does not hold a refused interval} -body {
+    ::ucpadmod::flow::CheckRefused "ucpadmod:ibis:iv_cold\n" {3v3 {{-40 1.25 ucpadmod:ibis:iv_cold}}}
+} -returnCodes error -result {the 3v3 band refuses the temperatures from -40 C to 1.25 C by the row ucpadmod:ibis:iv_cold, which the list does not hold}
+
+test pending-9.5 {a refused interval with a garbled row name fails} -body {
+    ::ucpadmod::flow::CheckRefused "iv_cold  misses\n" {3v3 {{-40 1.25 iv_cold}}}
+} -returnCodes error -result {refused interval 1 of the 3v3 band names the row 'iv_cold', which is no NAME:CHECK:ITEM key}
+
+test pending-9.7 {pending -check fails on a refused interval whose row is missing and passes with it} -setup {
+    set saved $::ucpadmod::band::refused
+    set folder build/test-tmp/pending
+    file mkdir $folder
+    set list [file join $folder pending]
+    set f [open $list w]
+    puts $f "ucpadmod:ibis:iv_cold      the I-V model misses from -40 C to 1.25 C"
+    close $f
+} -body {
+    puts "pending: running pending -check with a refused interval"
+    set ::ucpadmod::band::refused {3v3 {{-40 1.25 ucpadmod:ibis:iv_cold}}}
+    set standing [catch {::ucpadmod::flow::pending [list -check -list $list]} first]
+    set ::ucpadmod::band::refused {3v3 {{-40 1.25 ucpadmod:ibis:iv_cool}}}
+    set missing [catch {::ucpadmod::flow::pending [list -check -list $list]} second]
+    list $standing $first $missing $second
+} -cleanup {
+    set ::ucpadmod::band::refused $saved
+    file delete -force $folder
+    catch {file delete build/test-tmp}
+} -result {0 {} 1 {the 3v3 band refuses the temperatures from -40 C to 1.25 C by the row ucpadmod:ibis:iv_cool, which the list does not hold}}
+
+test pending-9.6 {the committed list holds the row of every refused interval} -body {
+    puts "pending: checking the refused intervals against signoff/pending"
+    ::ucpadmod::flow::CheckRefused [::ucpadmod::flow::Read signoff/pending] $::ucpadmod::band::refused
+} -result {}
+
 cleanupTests

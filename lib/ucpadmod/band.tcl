@@ -187,6 +187,175 @@ proc ::ucpadmod::band::Same {a b} {
     return 1
 }
 
+namespace eval ::ucpadmod::band {
+    # Further training temperatures of each band in C, beyond those of the
+    # three-level grid and the clamp design, for a design that adds a level
+    variable extra_levels {3v3 {}}
+
+    # Temperature intervals of each band in C where a model misses and is
+    # not written, each {low high row} with the row of signoff/pending that
+    # gives the reason. Both ends are open, so that a corner at a training
+    # temperature at an interval's end is written.
+    variable refused {3v3 {}}
+
+    # Temperature levels of every I-V model candidate compared, fixed
+    # before the validation draw: the design's, the clamp design's and a
+    # level at the midpoint of the coldest interval between them
+    variable candidate_levels {3v3 {-40 -19.375 1.25 42.5 83.75 125}}
+
+    # Seed of the validation draw, which is made once, after the
+    # candidates' levels were fixed and before any candidate was judged
+    variable validation_seed 7151
+}
+
+# Temperature levels of every I-V model candidate of a band
+proc ::ucpadmod::band::candidate_levels {band} {
+    variable candidate_levels
+    box $band
+    if {![dict exists $candidate_levels $band]} {
+        error "the $band band has no list of candidate temperature levels"
+    }
+    return [Levels [dict get $candidate_levels $band]]
+}
+
+# Training temperatures of a band in C, sorted: those of the three-level
+# grid, of the clamp design and the band's extra levels
+proc ::ucpadmod::band::training_temperatures {band} {
+    variable extra_levels
+    lassign [dict get [box $band] temp] low high
+
+    # Collect the design levels
+    set temps {}
+    foreach corner [concat [grid3 $band] [clamp_design $band]] {
+        lappend temps [dict get $corner temp]
+    }
+
+    # Add the extra levels, each inside the band
+    if {[dict exists $extra_levels $band]} {
+        foreach level [dict get $extra_levels $band] {
+            if {![string is double -strict $level]} {
+                error "extra training temperature '$level' of the $band band is no number"
+            }
+            if {$level < $low || $level > $high} {
+                error "extra training temperature $level C lies outside the $band band's range $low to $high"
+            }
+            lappend temps $level
+        }
+    }
+    return [lsort -real -unique $temps]
+}
+
+# Levels of temperature in C, sorted, refusing one that is no number
+proc ::ucpadmod::band::Levels {levels} {
+    if {[catch {llength $levels}]} {
+        error "the training temperatures '$levels' are not a list"
+    }
+    foreach level $levels {
+        if {![string is double -strict $level]} {
+            error "training temperature '$level' is no number"
+        }
+    }
+    return [lsort -real -unique $levels]
+}
+
+# Distance in K, refusing one that is no number or below 0
+proc ::ucpadmod::band::Distance {distance} {
+    if {![string is double -strict $distance] || $distance < 0} {
+        error "distance '$distance' is no number of kelvin from 0 up"
+    }
+    return $distance
+}
+
+# Nearest level within the distance of a temperature, or "" where none is.
+# A difference within 1e-9 K of the distance counts as within, so that a
+# temperature on the 0.1 C steps exactly 5 K from a level is refused.
+proc ::ucpadmod::band::Near {temp levels distance} {
+    set nearest ""
+    set best 0.0
+    foreach level $levels {
+        set gap [expr {abs($temp - $level)}]
+        if {$gap <= $distance + 1e-9 && ($nearest eq "" || $gap < $best)} {
+            set nearest $level
+            set best $gap
+        }
+    }
+    return $nearest
+}
+
+# Refuse a corner whose temperature lies within the distance of a level,
+# naming the nearest such level; return the corner otherwise
+proc ::ucpadmod::band::check_distance {corner levels distance} {
+    set levels [Levels $levels]
+    set distance [Distance $distance]
+    if {![dict exists $corner temp] || ![string is double -strict [dict get $corner temp]]} {
+        error "corner has no temperature to compare with the training temperatures"
+    }
+    set temp [dict get $corner temp]
+    set level [Near $temp $levels $distance]
+    if {$level ne ""} {
+        set name [expr {[dict exists $corner name] ? "the corner [dict get $corner name]" : "the corner"}]
+        error [format "%s at %g C lies within %g K of the training temperature %g C" \
+            $name $temp $distance $level]
+    }
+    return $corner
+}
+
+# Refuse a list of refused intervals that is garbled; return it otherwise
+proc ::ucpadmod::band::check_refused {band intervals} {
+    if {[catch {llength $intervals}]} {
+        error "the refused intervals of the $band band are not a list"
+    }
+    set number 0
+    foreach interval $intervals {
+        incr number
+        if {[catch {llength $interval} count] || $count != 3} {
+            error "refused interval $number of the $band band is not {low high row}: $interval"
+        }
+        lassign $interval low high row
+        foreach value [list $low $high] {
+            if {![string is double -strict $value]} {
+                error "refused interval $number of the $band band has the end '$value', which is no number"
+            }
+        }
+        if {$low >= $high} {
+            error "refused interval $number of the $band band runs from $low C to $high C, so its low end is not below its high end"
+        }
+        if {![regexp {^[A-Za-z0-9_]+:[A-Za-z0-9_]+:[A-Za-z0-9_./-]+$} $row]} {
+            error "refused interval $number of the $band band names the row '$row', which is no NAME:CHECK:ITEM key"
+        }
+    }
+    return $intervals
+}
+
+# Refused interval {low high row} of a band that holds a corner's
+# temperature strictly inside it, the first in the list, or ""
+proc ::ucpadmod::band::refused_interval {band corner} {
+    variable refused
+    box $band
+    if {![dict exists $corner temp] || ![string is double -strict [dict get $corner temp]]} {
+        error "corner has no temperature to compare with the refused intervals"
+    }
+    set intervals [expr {[dict exists $refused $band] ? [dict get $refused $band] : {}}]
+    return [Holding [check_refused $band $intervals] [dict get $corner temp]]
+}
+
+# First interval of a checked list that holds a temperature strictly
+# inside it, or ""
+proc ::ucpadmod::band::Holding {intervals temp} {
+    foreach interval $intervals {
+        lassign $interval low high
+        if {$temp > $low + 1e-9 && $temp < $high - 1e-9} {
+            return $interval
+        }
+    }
+    return ""
+}
+
+# Row of signoff/pending of the refused interval that holds a corner, or ""
+proc ::ucpadmod::band::refused_row {band corner} {
+    return [lindex [refused_interval $band $corner] 2]
+}
+
 # Voltage grid of a band's I-V tables, ascending, in V
 proc ::ucpadmod::band::iv_grid {band} {
     variable iv_grids
@@ -229,7 +398,9 @@ namespace eval ::ucpadmod::band {
 
     # Plan of each band's held-out triples. A single number is fixed, a
     # pair is an inclusive range to draw from, and the word box draws over
-    # the band's own range. The first triple's typical point lies at mid
+    # the band's own range. A draw given training temperatures also takes
+    # the word coldest for temp, which draws from the interval between
+    # the two lowest of them. The first triple's typical point lies at mid
     # supply near 84 C, off the training temperatures, where the clamp
     # knees are judged.
     variable heldout_plans {
@@ -262,10 +433,17 @@ proc ::ucpadmod::band::heldout {band} {
     return [draw_triples $band [dict get $heldout_plans $band] $heldout_seed]
 }
 
-# Draw the triples of a plan from a seed
-proc ::ucpadmod::band::draw_triples {band plan seed} {
+# Draw the triples of a plan from a seed. Given training temperatures in
+# levels, every point lies more than distance K from each of them, and a
+# rule's temp may be the word coldest, the interval between the two
+# lowest levels shrunk by the distance at each end. A point whose T lies
+# inside an interval of refused, a list of {low high row} as the band's
+# variable refused holds, is drawn again. Without levels and refused the
+# draw is the one that made the committed triples.
+proc ::ucpadmod::band::draw_triples {band plan seed {levels {}} {distance 5.0} {refused {}}} {
     set box [box $band]
     set grid [grid3 $band]
+    set keep [Keep $band $levels $distance $refused]
     set state [Seed $seed]
     set triples {}
     set number 0
@@ -277,7 +455,7 @@ proc ::ucpadmod::band::draw_triples {band plan seed} {
                 error "held-out triple $number of the $band band has no $role point"
             }
             set name heldout_${number}_$role
-            set corner [DrawCorner $band $box $grid [dict get $triple $role] state $name]
+            set corner [DrawCorner $band $box $grid [dict get $triple $role] state $name $keep]
             dict set result $role [dict merge $corner [dict create name $name]]
         }
         lappend triples $result
@@ -285,11 +463,117 @@ proc ::ucpadmod::band::draw_triples {band plan seed} {
     return $triples
 }
 
-# Draw one corner of a plan, drawing again while it lies on the training grid
-proc ::ucpadmod::band::DrawCorner {band box grid rule stateVar name} {
+# What a draw keeps away from: sorted levels, the distance and the checked
+# refused intervals, or an empty dict where there is none of them
+proc ::ucpadmod::band::Keep {band levels distance refused} {
+    set levels [Levels $levels]
+    set refused [check_refused $band $refused]
+    if {![llength $levels] && ![llength $refused]} {
+        return {}
+    }
+    return [dict create levels $levels distance [Distance $distance] refused $refused]
+}
+
+# Validation corners of a band: count corners drawn over the band's box
+# with the held-out generator and steps, from a fresh seed, each named
+# validation_K. The first -cold N (4) of them have T drawn from the band's
+# low end to one step below -below (0 C), the rest T over the whole box.
+# A corner is drawn again while its T lies within -distance K (5, both
+# ends included) of one of levels, or while it falls on the three-level
+# grid.
+proc ::ucpadmod::band::validation {band count seed levels args} {
+    variable heldout_steps
+    set box [box $band]
+
+    # Read the options
+    set options [dict create -cold 4 -below 0.0 -distance 5.0]
+    if {[llength $args] % 2} {
+        error "option [lindex $args end] has no value"
+    }
+    foreach {option value} $args {
+        if {![dict exists $options $option]} {
+            error "unknown option '$option', expected -cold, -below or -distance"
+        }
+        dict set options $option $value
+    }
+    set cold [dict get $options -cold]
+    set below [dict get $options -below]
+
+    # Check the count against the cold corners asked for
+    if {![string is entier -strict $count] || $count < 1} {
+        error "validation count '$count' is no whole number from 1 up"
+    }
+    if {![string is entier -strict $cold] || $cold < 0} {
+        error "-cold '$cold' is no whole number from 0 up"
+    }
+    if {![string is double -strict $below]} {
+        error "-below '$below' is no temperature"
+    }
+    if {$cold > $count} {
+        error "-cold $cold asks for more corners below $below C than the $count drawn"
+    }
+
+    # Take the cold range up to one step below -below
+    set step [dict get $heldout_steps temp]
+    lassign [dict get $box temp] low high
+    set top [expr {min($below - $step, $high)}]
+    if {$cold > 0 && $top < $low} {
+        error "-below $below leaves no temperature of the $band band below it (the band starts at $low C)"
+    }
+
+    # Draw the corners
+    set keep [dict create levels [Levels $levels] distance [Distance [dict get $options -distance]] \
+        refused {}]
+    set grid [grid3 $band]
+    set state [Seed $seed validation]
+    set result {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set rule {process box vddio box vccd box temp box}
+        if {$k <= $cold} {
+            dict set rule temp [list $low $top]
+        }
+        set name validation_$k
+        set corner [DrawCorner $band $box $grid $rule state $name $keep]
+        lappend result [dict merge $corner [dict create name $name]]
+    }
+    return $result
+}
+
+# Draw one corner of a plan, drawing again while it lies on the training
+# grid, or with keep, within the distance of a level or in a refused interval
+proc ::ucpadmod::band::DrawCorner {band box grid rule stateVar name {keep {}}} {
     upvar 1 $stateVar state
     variable axes
     variable heldout_steps
+    set levels {}
+    set distance 0.0
+    set refused {}
+    if {[dict size $keep]} {
+        set levels [dict get $keep levels]
+        set distance [dict get $keep distance]
+        set refused [dict get $keep refused]
+    }
+
+    # Take the coldest interval, and refuse a fixed temperature that no
+    # draw can move off a level or out of a refused interval
+    if {[dict exists $rule temp]} {
+        set temp [dict get $rule temp]
+        if {$temp eq "coldest"} {
+            dict set rule temp [Coldest $levels $distance $name]
+        } elseif {[string is double -strict $temp] && [dict size $keep]} {
+            set level [Near $temp $levels $distance]
+            if {$level ne ""} {
+                error [format "held-out point %s has the fixed temperature %g C, within %g K of the training temperature %g C" \
+                    $name $temp $distance $level]
+            }
+            set interval [Holding $refused $temp]
+            if {$interval ne ""} {
+                lassign $interval low high row
+                error [format "held-out point %s has the fixed temperature %g C, inside the refused interval from %g C to %g C (pending row %s)" \
+                    $name $temp $low $high $row]
+            }
+        }
+    }
 
     # Give up after a fixed count, because a plan that holds grid points only would loop
     for {set attempt 0} {$attempt < 100} {incr attempt} {
@@ -317,17 +601,44 @@ proc ::ucpadmod::band::DrawCorner {band box grid rule stateVar name} {
                 break
             }
         }
+        set temp [dict get $corner temp]
+        if {[Near $temp $levels $distance] ne ""} {
+            set taken 1
+        }
+        if {[Holding $refused $temp] ne ""} {
+            set taken 1
+        }
         if {!$taken} {
             return $corner
         }
     }
+    if {[dict size $keep]} {
+        error [format "point %s falls on the %s band's training grid, within %g K of a training temperature or inside a refused interval at every one of 100 draws" \
+            $name $band $distance]
+    }
     error "held-out point $name falls on the $band band's training grid at every draw"
 }
 
+# Range of the coldest interval between the two lowest levels, shrunk by
+# the distance at each end
+proc ::ucpadmod::band::Coldest {levels distance name} {
+    if {[llength $levels] < 2} {
+        error "held-out point $name asks for the coldest interval, which needs two training temperatures ([llength $levels] given)"
+    }
+    lassign $levels first second
+    set low [expr {$first + $distance}]
+    set high [expr {$second - $distance}]
+    if {$high <= $low} {
+        error [format "held-out point %s asks for the coldest interval, but %g C and %g C lie no more than twice %g K apart" \
+            $name $first $second $distance]
+    }
+    return [list $low $high]
+}
+
 # Start the held-out generator from a seed
-proc ::ucpadmod::band::Seed {seed} {
+proc ::ucpadmod::band::Seed {seed {what held-out}} {
     if {![string is entier -strict $seed] || $seed < 1 || $seed > 2147483646} {
-        error "held-out seed '$seed' is no whole number from 1 to 2147483646"
+        error "$what seed '$seed' is no whole number from 1 to 2147483646"
     }
 
     # Discard the first draws, which stay near the low end of every range

@@ -31,7 +31,8 @@ proc ::ucpadmod::flow::ibis {options} {
     WriteIbis $pad $request $fits $path $command
 }
 
-# Refuse a request for another pad or band, or for modes not built
+# Refuse a request for another pad or band, for modes not built, or with
+# a corner in a temperature interval where the model is not written
 proc ::ucpadmod::flow::CheckRequest {pad request} {
     variable band
     variable ibis_models
@@ -47,6 +48,20 @@ proc ::ucpadmod::flow::CheckRequest {pad request} {
             if {![dict exists $ibis_models $mode]} {
                 error "the request names the mode $mode, which is not built ([dict keys $ibis_models])"
             }
+        }
+    }
+
+    # Refuse a corner inside a refused interval, naming its pending row
+    foreach role {typ min max} {
+        if {![dict exists $request $role]} {
+            error "the request has no $role corner"
+        }
+        set corner [dict get $request $role]
+        set interval [::ucpadmod::band::refused_interval $band $corner]
+        if {$interval ne ""} {
+            lassign $interval low high row
+            error [format "the request's %s corner at %g C lies in the temperature interval from %g C to %g C, where the I-V model misses and is not written (pending row %s)" \
+                $role [dict get $corner temp] $low $high $row]
         }
     }
 }
@@ -499,7 +514,7 @@ proc ::ucpadmod::flow::HeldoutPlan {pad i netlist} {
         [::ucpadmod::decks::models $pad] [Read decks/iv.sp] \
         [::ucpadmod::characterise::iv_options] [::ucpadmod::characterise::iv_behaviour] \
         [::ucpadmod::characterise::iv_step] [::ucpadmod::characterise::iv_ramp] \
-        $grid $corners] \n]]
+        [::ucpadmod::characterise::iv_op_voltage] $grid $corners] \n]]
     set cache [file join build heldout [string range $key 0 15]]
     return [dict create triple $i corners $corners grid $grid netlist $netlist cache $cache \
         results_file [file join $cache results.tcl]]

@@ -14,6 +14,8 @@ proc ::ucpadmod::flow::pending {options} {
         variable ibis_left_out
         CheckLeftOut $text $ibis_left_out
         puts "pending: every I-V table left out of the IBIS files stands on the list"
+        CheckRefused $text $::ucpadmod::band::refused
+        puts "pending: every refused temperature interval names a row on the list"
     }
 }
 
@@ -29,6 +31,25 @@ proc ::ucpadmod::flow::CheckLeftOut {text tables} {
     foreach table $tables {
         if {"ucpadmod:ibis:$table" ni $keys} {
             error "the IBIS files leave out the $table table, which has no row ucpadmod:ibis:$table"
+        }
+    }
+}
+
+# Fail unless the row of every refused temperature interval of every band
+# stands on the list
+proc ::ucpadmod::flow::CheckRefused {text refused} {
+    set keys {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\S+)\s+\S} [string trim $line] -> key]} {
+            lappend keys $key
+        }
+    }
+    dict for {band intervals} $refused {
+        foreach interval [::ucpadmod::band::check_refused $band $intervals] {
+            lassign $interval low high row
+            if {$row ni $keys} {
+                error "the $band band refuses the temperatures from $low C to $high C by the row $row, which the list does not hold"
+            }
         }
     }
 }
