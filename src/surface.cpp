@@ -318,6 +318,84 @@ std::string number(double value)
     return text;
 }
 
+// Check a term list: whole vectors, no negative exponent, no repeat
+void checkTerms(const std::vector<int>& exponents, int dimension, const std::string& what)
+{
+    if (exponents.empty() || exponents.size() % static_cast<size_t>(dimension) != 0) {
+        throw std::runtime_error(what + "s must be exponent vectors of "
+                                 + std::to_string(dimension) + " entries each");
+    }
+    std::set<std::vector<int>> seen;
+    for (size_t t = 0; t < exponents.size() / dimension; ++t) {
+        std::vector<int> term(exponents.begin() + t * dimension,
+                              exponents.begin() + (t + 1) * dimension);
+        for (int e : term) {
+            if (e < 0) {
+                throw std::runtime_error(what + " " + std::to_string(t + 1) + " has a negative exponent");
+            }
+        }
+        if (!seen.insert(term).second) {
+            throw std::runtime_error(what + " " + std::to_string(t + 1) + " appears twice");
+        }
+    }
+}
+
+// Select terms greedily by PRESS from candidates whose first is the intercept
+SurfaceFit selectTerms(const std::vector<double>& points, int dimension,
+                       const std::vector<double>& values, int rows,
+                       const std::vector<int>& all, double ridge)
+{
+    const int candidates = static_cast<int>(all.size() / dimension);
+    const Matrix full = modelMatrix(points, dimension, all);
+    const std::vector<bool> penalised = penalisedTerms(all, dimension);
+    const Vector y = Eigen::Map<const Vector>(values.data(), rows);
+
+    // Start from the intercept
+    std::vector<int> chosen{0};
+    Evaluation current = evaluate(full.col(0), y, {false}, ridge);
+    if (!current.valid) {
+        throw std::runtime_error(current.problem);
+    }
+
+    // Stop once PRESS is down at rounding and ridge noise; on exact data,
+    // terms that fit only that noise would otherwise slip in
+    const double centred = (y.array() - y.mean()).matrix().squaredNorm();
+    const double noiseFloor = 1e-14 * centred + 1e-28 * y.squaredNorm();
+
+    // Add terms greedily while PRESS falls
+    const int maximum = std::min(candidates, rows - 2);
+    while (static_cast<int>(chosen.size()) < maximum) {
+        int bestTerm = -1;
+        Evaluation best;
+        for (int t = 0; t < candidates; ++t) {
+            if (std::find(chosen.begin(), chosen.end(), t) != chosen.end()) {
+                continue;
+            }
+            std::vector<int> trial = chosen;
+            trial.push_back(t);
+            Matrix model(rows, static_cast<Eigen::Index>(trial.size()));
+            std::vector<bool> trialPenalised;
+            for (size_t k = 0; k < trial.size(); ++k) {
+                model.col(k) = full.col(trial[k]);
+                trialPenalised.push_back(penalised[trial[k]]);
+            }
+            Evaluation trialFit = evaluate(model, y, trialPenalised, ridge);
+            if (trialFit.valid && trialFit.press < best.press) {
+                best = trialFit;
+                bestTerm = t;
+            }
+        }
+        const double gain = current.press - best.press;
+        if (bestTerm < 0 || gain <= 1e-9 * current.press + noiseFloor) {
+            break;
+        }
+        chosen.push_back(bestTerm);
+        current = best;
+    }
+
+    return makeFit(current, rows, dimension, pickTerms(all, dimension, chosen));
+}
+
 }  // namespace
 
 SurfaceFit::SurfaceFit()
@@ -370,57 +448,24 @@ SurfaceFit fitSelect(const std::vector<double>& points, int dimension,
                      const std::vector<double>& values, int order, double ridge)
 {
     checkOrder(order);
+    checkFitData(points, dimension, values, ridge);
+    return fitSelectFrom(points, dimension, values, candidateTerms(dimension, order), ridge);
+}
+
+SurfaceFit fitSelectFrom(const std::vector<double>& points, int dimension,
+                         const std::vector<double>& values,
+                         const std::vector<int>& exponents, double ridge)
+{
     const int rows = checkFitData(points, dimension, values, ridge);
-    const std::vector<int> all = candidateTerms(dimension, order);
-    const int candidates = static_cast<int>(all.size() / dimension);
-    const Matrix full = modelMatrix(points, dimension, all);
-    const std::vector<bool> penalised = penalisedTerms(all, dimension);
-    const Vector y = Eigen::Map<const Vector>(values.data(), rows);
+    checkTerms(exponents, dimension, "candidate");
 
-    // Start from the intercept
-    std::vector<int> chosen{0};
-    Evaluation current = evaluate(full.col(0), y, {false}, ridge);
-    if (!current.valid) {
-        throw std::runtime_error(current.problem);
-    }
-
-    // Stop once PRESS is down at rounding and ridge noise; on exact data,
-    // terms that fit only that noise would otherwise slip in
-    const double centred = (y.array() - y.mean()).matrix().squaredNorm();
-    const double noiseFloor = 1e-14 * centred + 1e-28 * y.squaredNorm();
-
-    // Add terms greedily while PRESS falls
-    const int maximum = std::min(candidates, rows - 2);
-    while (static_cast<int>(chosen.size()) < maximum) {
-        int bestTerm = -1;
-        Evaluation best;
-        for (int t = 0; t < candidates; ++t) {
-            if (std::find(chosen.begin(), chosen.end(), t) != chosen.end()) {
-                continue;
-            }
-            std::vector<int> trial = chosen;
-            trial.push_back(t);
-            Matrix model(rows, static_cast<Eigen::Index>(trial.size()));
-            std::vector<bool> trialPenalised;
-            for (size_t k = 0; k < trial.size(); ++k) {
-                model.col(k) = full.col(trial[k]);
-                trialPenalised.push_back(penalised[trial[k]]);
-            }
-            Evaluation trialFit = evaluate(model, y, trialPenalised, ridge);
-            if (trialFit.valid && trialFit.press < best.press) {
-                best = trialFit;
-                bestTerm = t;
-            }
+    // Refuse a list that does not start from the intercept
+    for (int j = 0; j < dimension; ++j) {
+        if (exponents[j] != 0) {
+            throw std::runtime_error("candidate 1 must be the intercept, all exponents 0");
         }
-        const double gain = current.press - best.press;
-        if (bestTerm < 0 || gain <= 1e-9 * current.press + noiseFloor) {
-            break;
-        }
-        chosen.push_back(bestTerm);
-        current = best;
     }
-
-    return makeFit(current, rows, dimension, pickTerms(all, dimension, chosen));
+    return selectTerms(points, dimension, values, rows, exponents, ridge);
 }
 
 SurfaceFit fitTerms(const std::vector<double>& points, int dimension,
@@ -429,24 +474,7 @@ SurfaceFit fitTerms(const std::vector<double>& points, int dimension,
 {
     const int rows = checkFitData(points, dimension, values, ridge);
 
-    // Check the term list
-    if (exponents.empty() || exponents.size() % static_cast<size_t>(dimension) != 0) {
-        throw std::runtime_error("terms must be exponent vectors of "
-                                 + std::to_string(dimension) + " entries each");
-    }
-    std::set<std::vector<int>> seen;
-    for (size_t t = 0; t < exponents.size() / dimension; ++t) {
-        std::vector<int> term(exponents.begin() + t * dimension,
-                              exponents.begin() + (t + 1) * dimension);
-        for (int e : term) {
-            if (e < 0) {
-                throw std::runtime_error("term " + std::to_string(t + 1) + " has a negative exponent");
-            }
-        }
-        if (!seen.insert(term).second) {
-            throw std::runtime_error("term " + std::to_string(t + 1) + " appears twice");
-        }
-    }
+    checkTerms(exponents, dimension, "term");
 
     // Fit the given terms
     const Vector y = Eigen::Map<const Vector>(values.data(), rows);
@@ -672,15 +700,11 @@ double ivInverse(double value, int sign)
     return sign * current;
 }
 
-SurfaceFit fitCurrent(const std::vector<double>& points, int dimension,
-                      const std::vector<double>& currents, int sign, int order, double ridge)
-{
-    checkSign(sign, true);
-    if (sign == 0) {
-        return fitSelect(points, dimension, currents, order, ridge);
-    }
+namespace {
 
-    // Transform every current, naming the row that fails
+// Transform every current, naming the row that fails
+std::vector<double> transformCurrents(const std::vector<double>& currents, int sign)
+{
     std::vector<double> values(currents.size());
     for (size_t i = 0; i < currents.size(); ++i) {
         try {
@@ -689,7 +713,30 @@ SurfaceFit fitCurrent(const std::vector<double>& points, int dimension,
             throw std::runtime_error("row " + std::to_string(i + 1) + ": " + error.what());
         }
     }
-    return fitSelect(points, dimension, values, order, ridge);
+    return values;
+}
+
+}  // namespace
+
+SurfaceFit fitCurrent(const std::vector<double>& points, int dimension,
+                      const std::vector<double>& currents, int sign, int order, double ridge)
+{
+    checkSign(sign, true);
+    if (sign == 0) {
+        return fitSelect(points, dimension, currents, order, ridge);
+    }
+    return fitSelect(points, dimension, transformCurrents(currents, sign), order, ridge);
+}
+
+SurfaceFit fitCurrentFrom(const std::vector<double>& points, int dimension,
+                          const std::vector<double>& currents, int sign,
+                          const std::vector<int>& exponents, double ridge)
+{
+    checkSign(sign, true);
+    if (sign == 0) {
+        return fitSelectFrom(points, dimension, currents, exponents, ridge);
+    }
+    return fitSelectFrom(points, dimension, transformCurrents(currents, sign), exponents, ridge);
 }
 
 double predictCurrent(const std::vector<int>& exponents,

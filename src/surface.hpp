@@ -42,6 +42,11 @@ std::vector<int> candidateTerms(int dimension, int order);
 SurfaceFit fitSelect(const std::vector<double>& points, int dimension,
                      const std::vector<double>& values, int order, double ridge);
 
+// Fit with the same selection over given candidates, the first of them the intercept
+SurfaceFit fitSelectFrom(const std::vector<double>& points, int dimension,
+                         const std::vector<double>& values,
+                         const std::vector<int>& exponents, double ridge);
+
 // Fit a fixed set of terms
 SurfaceFit fitTerms(const std::vector<double>& points, int dimension,
                     const std::vector<double>& values,
@@ -72,6 +77,11 @@ double ivInverse(double value, int sign);
 // Fit an I-V entry, on the current or on its transform
 SurfaceFit fitCurrent(const std::vector<double>& points, int dimension,
                       const std::vector<double>& currents, int sign, int order, double ridge);
+
+// Fit an I-V entry by selection over given candidates
+SurfaceFit fitCurrentFrom(const std::vector<double>& points, int dimension,
+                          const std::vector<double>& currents, int sign,
+                          const std::vector<int>& exponents, double ridge);
 
 // Evaluate an I-V surface at one point, in amperes
 double predictCurrent(const std::vector<int>& exponents,

@@ -633,4 +633,257 @@ test ivfit-7.7 {predicted depths that cross between two levels fail, and rising 
         [catch {::ucpadmod::model::PredictClamp 3v3 $crossing gnd_clamp {-0.65 -0.9} $corner {}} message] $message
 } -result {-0.003162 -2.0 1 {the gnd_clamp table's predicted depth does not rise from 0.001 A to 0.01 A at process 0, VDDIO 3.3 V, VCCD 1.8 V, 25 C (0.7 V, then 0.6 V)}}
 
+# Spline form in temperature. Its corners stand at six temperature levels,
+# all spaced differently, eight at each; process, VDDIO and VCCD follow
+# Weyl sequences, so that no two corners share a value of those axes and
+# no prediction point below stands on a training value of VDDIO or VCCD.
+set spline_levels {-40 -10 1.25 42.5 83.75 125}
+set spline_corners {}
+set i 0
+foreach temp $spline_levels {
+    for {set j 0} {$j < 8} {incr j} {
+        incr i
+        lappend spline_corners [dict create \
+            process [expr {2.0 * fmod($i * 0.41421356237, 1.0) - 1.0}] \
+            vddio [expr {2.97 + 0.66 * fmod($i * 0.73205080757, 1.0)}] \
+            vccd [expr {1.6 + 0.35 * fmod($i * 0.2360679775, 1.0)}] temp $temp]
+    }
+}
+
+# Build an entry inside the rails at the spline corners
+proc spline_training {function {corners {}}} {
+    if {![llength $corners]} {
+        set corners $::spline_corners
+    }
+    set data [dict create header {} corners {}]
+    set i 0
+    foreach corner $corners {
+        dict set data corners [format s%02d $i] \
+            [dict create corner $corner entries [dict create iv.pulldown.3 [$function $corner]]]
+        incr i
+    }
+    return $data
+}
+
+# Current of a natural cubic spline in T through values at the levels, not
+# monotonic, times a linear term in the other axes, plus a quadratic in them
+proc spline_current {corner} {
+    set basis [::ucpadmod::model::temperature_basis $::spline_levels [dict get $corner temp]]
+    set spline 0.0
+    foreach value $basis ordinate {0.010 0.013 0.012 0.016 0.015 0.019} {
+        set spline [expr {$spline + $value * $ordinate}]
+    }
+    dict with corner {
+        expr {$spline * (1.0 + 0.2 * $process + 0.3 * ($vddio - 3.3) - 0.4 * ($vccd - 1.775))
+            + 0.003 * $process ** 2 + 0.004 * ($vccd - 1.775) ** 2
+            - 0.002 * ($vddio - 3.3) * ($vccd - 1.775) + 0.001 * $process * $vddio}
+    }
+}
+
+# Current of a knee whose depth falls 1.6 mV/K and flattens toward the
+# cold end by 75 mV over 30 K, so that it peaks near -26.6 C, between the
+# two coldest levels
+proc knee_like {corner} {
+    dict with corner {
+        set depth [expr {-0.0016 * ($temp - 42.5) - 0.075 * exp(-($temp + 40.0) / 30.0)}]
+        expr {0.02 + 0.002 * $process + 0.005 * ($vddio - 3.3) + 0.05 * $depth}
+    }
+}
+
+# Return the meets or misses of a ratio to the bound
+proc verdict {ratio} {
+    expr {$ratio < 1.0 ? "meets" : "misses"}
+}
+
+test ivfit-8.1 {the polynomial form is the default and its fits hold no knots} -body {
+    set fits [::ucpadmod::model::fit 3v3 [training [list iv.pulldown.3 inside]] 8 $grid]
+    list $::ucpadmod::model::temperature_form [dict exists $fits models iv.pulldown.3 knots]
+} -result {polynomial 0}
+
+test ivfit-8.2 {the spline form predicts a spline in T times a linear term to rounding at a level, between levels and in the last interval} -setup {
+    set ::ucpadmod::model::temperature_form spline
+} -body {
+    set fits [::ucpadmod::model::fit 3v3 [spline_training spline_current] 8 $grid]
+    set model [dict get $fits models iv.pulldown.3]
+    puts [format "ivfit: the spline form keeps %d of %d candidate terms on %d corners" \
+        [llength [dict get $model terms]] \
+        [llength [::ucpadmod::model::SplineCandidates $::spline_levels]] [dict get $model n]]
+
+    # Compare at a level, in the first, an inner and the last interval;
+    # the ridge of 1e-9 holds the error above the double's rounding
+    set result [list [dict get $model knots]]
+    foreach corner {
+        {process 0.3 vddio 3.17 vccd 1.71 temp -10}
+        {process 0.1 vddio 3.41 vccd 1.92 temp -31}
+        {process -0.6 vddio 3.52 vccd 1.83 temp 20}
+        {process 0.8 vddio 3.05 vccd 1.66 temp 105}
+    } {
+        set predicted [dict get [::ucpadmod::model::predict $fits $corner] iv.pulldown.3]
+        lappend result [near $predicted [spline_current $corner] 1e-8]
+    }
+    lappend result [llength [dict get $model terms]]
+} -cleanup {
+    set ::ucpadmod::model::temperature_form polynomial
+} -result {{-40 -10 1.25 42.5 83.75 125} 1 1 1 1 28}
+
+test ivfit-8.3 {a knee that peaks between the two coldest levels is followed better by the spline form than by the polynomial form} -body {
+    set corner {process 0.2 vddio 3.2 vccd 1.7 temp -25}
+    set truth [knee_like $corner]
+    set result {}
+    foreach form {polynomial spline} {
+        set ::ucpadmod::model::temperature_form $form
+        set fits [::ucpadmod::model::fit 3v3 [spline_training knee_like] 8 $grid]
+        set predicted [dict get [::ucpadmod::model::predict $fits $corner] iv.pulldown.3]
+        set ratio [expr {abs($predicted - $truth) / [::ucpadmod::model::iv_bound $truth]}]
+        puts [format "ivfit: at -25 C the %s form keeps %d terms and gives %.5f A for %.5f A, %.3f of the bound" \
+            $form [llength [dict get $fits models iv.pulldown.3 terms]] $predicted $truth $ratio]
+        lappend result $form [format %.3f $ratio]
+    }
+    set result
+} -cleanup {
+    set ::ucpadmod::model::temperature_form polynomial
+} -result {polynomial 0.201 spline 0.113}
+
+test ivfit-8.4 {a pullup table in the spline form is fitted inside and outside the rails, predicted and reported} -setup {
+    set ::ucpadmod::model::temperature_form spline
+} -body {
+    set data [training [list iv.pullup.0 {arrhenius 1} iv.pullup.3 inside iv.pullup.6 {arrhenius -1}]]
+    set fits [::ucpadmod::model::fit 3v3 $data 8 $grid]
+    set result {}
+    foreach key {iv.pullup.0 iv.pullup.3 iv.pullup.6} {
+        lappend result [dict get $fits models $key form] [dict get $fits models $key knots]
+    }
+
+    # Compare inside to rounding and outside with the bound
+    foreach corner [list $hot {process -0.5 vddio 3.1 vccd 1.65 temp 110}] {
+        set predicted [::ucpadmod::model::predict $fits $corner]
+        set worst 0.0
+        foreach key {iv.pullup.0 iv.pullup.6} sign {1 -1} {
+            set truth [arrhenius $sign $corner]
+            set worst [expr {max($worst, abs([dict get $predicted $key] - $truth) / [::ucpadmod::model::iv_bound $truth])}]
+        }
+        puts [format "ivfit: at %s C the spline form's pullup outside the rails is %.3f of the bound" \
+            [dict get $corner temp] $worst]
+        lappend result [near [dict get $predicted iv.pullup.3] [inside $corner] 1e-6] [verdict $worst]
+    }
+
+    # Report leave-one-out. The corners stand at three temperatures, the
+    # spline's knots, so no refit leaves a temperature out and the figure
+    # says nothing of the error between them.
+    lassign [dict get [::ucpadmod::model::iv_loo_report $fits] pullup] ratio key id
+    puts [format "ivfit: worst leave-one-out error of pullup %.3g of the bound (%s at %s)" $ratio $key $id]
+    lappend result [expr {$ratio < 1e-3}]
+} -cleanup {
+    set ::ucpadmod::model::temperature_form polynomial
+} -result {logcurrent {-40 42.5 125} current {-40 42.5 125} logcurrent {-40 42.5 125} 1 meets 1 meets 1}
+
+test ivfit-8.5 {a clamp table in the spline form is fitted at fixed currents by PRESS, predicted and reported} -setup {
+    set ::ucpadmod::model::temperature_form spline
+} -body {
+    set fits [::ucpadmod::model::fit 3v3 [knee_training 60.0] 8 $knee_grid]
+    set clamp [dict get $fits clamps gnd_clamp]
+    set counts [lmap surface [dict get $clamp surfaces] {llength [dict get $surface terms]}]
+    set entries [lmap key [lsort -dictionary [dict keys [dict get $fits models]]] {
+        llength [dict get $fits models $key terms]
+    }]
+    puts [format "ivfit: the spline form keeps %d to %d of %d terms at the %d levels and %s terms in the entries, on %d corners" \
+        [tcl::mathfunc::min {*}$counts] [tcl::mathfunc::max {*}$counts] \
+        [llength [::ucpadmod::model::SplineCandidates [dict get $clamp knots]]] [llength $counts] \
+        [join $entries {, }] [llength [dict get $clamp ids]]]
+
+    # Compare the log form and the fixed currents at the points between
+    set plain $fits
+    dict unset plain clamps
+    set result [list [dict get $clamp knots]]
+    foreach corner $::knee_points {
+        set depth [knee_worst $fits 60.0 $corner]
+        set log [knee_worst $plain 60.0 $corner]
+        puts [format "ivfit: spline form at %s C: log form %.3f, fixed currents %.3f of the bound" \
+            [dict get $corner temp] $log $depth]
+        lappend result [verdict $log] [verdict $depth]
+    }
+    lassign [dict get [::ucpadmod::model::iv_loo_report $fits] gnd_clamp] ratio key id
+    puts [format "ivfit: worst leave-one-out error of gnd_clamp %.3f of the bound (%s at %s)" $ratio $key $id]
+    lappend result [verdict $ratio]
+} -cleanup {
+    set ::ucpadmod::model::temperature_form polynomial
+} -result {{-40 1.25 42.5 83.75 125} meets meets meets meets meets misses meets meets meets meets meets meets meets}
+
+test ivfit-8.6 {the spline form refuses a corner outside its knots, for an entry and for a clamp table} -setup {
+    set ::ucpadmod::model::temperature_form spline
+} -body {
+    set cool [lsearch -all -inline -not -glob $::spline_corners {* temp 125}]
+    set fits [::ucpadmod::model::fit 3v3 [spline_training spline_current $cool] 8 $grid]
+    set corner {process 0 vddio 3.3 vccd 1.775 temp 100}
+    set result [list [dict get $fits models iv.pulldown.3 knots]]
+    catch {::ucpadmod::model::predict $fits $corner} message
+    lappend result $message
+
+    # Ask a clamp of constant depths on four knots
+    set clamp [dict create rows {0 1} sign -1 levels [list [expr {log(1e-3)}] [expr {log(1e-2)}]] \
+        surfaces {{terms {{0 0 0 0 0 0}} coef 0.6 d 6} {terms {{0 0 0 0 0 0}} coef 0.7 d 6}} \
+        knots {-40 1.25 42.5 83.75}]
+    catch {::ucpadmod::model::PredictClamp 3v3 $clamp gnd_clamp {-0.65 -0.9} $corner {}} message
+    lappend result $message
+    join $result \n
+} -cleanup {
+    set ::ucpadmod::model::temperature_form polynomial
+} -result {-40 -10 1.25 42.5 83.75
+entry iv.pulldown.3 was fitted on corners whose temp does not reach this corner's
+the gnd_clamp table outside the rails was fitted on corners from -40 to 83.75 C, which do not reach 100 C}
+
+test ivfit-8.7 {the spline form refuses an entry at two temperatures and keeps the clamp table's five} -setup {
+    set ::ucpadmod::model::temperature_form spline
+} -body {
+    set data [training [list iv.pulldown.3 inside]]
+    dict for {id item} [dict get $data corners] {
+        if {[dict get $item corner temp] > 100} {
+            dict unset data corners $id
+        }
+    }
+    catch {::ucpadmod::model::fit 3v3 $data 6 $grid} entry
+    set data [knee_training 60.0]
+    dict for {id item} [dict get $data corners] {
+        if {abs([dict get $item corner temp] - 83.75) < 1e-9} {
+            dict unset data corners $id
+        }
+    }
+    catch {::ucpadmod::model::fit 3v3 $data 8 $knee_grid} clamp
+    join [list $entry $clamp] \n
+} -cleanup {
+    set ::ucpadmod::model::temperature_form polynomial
+} -result {entry iv.pulldown.3 has corners at 2 temperatures (-40, 42.5 C), the spline in temperature needs 3 or more
+the gnd_clamp table outside the rails needs corners at 5 temperatures or more, the training data hold 4 (-40, 1.25, 42.5, 125 C)}
+
+test ivfit-8.8 {a pulldown entry on fewer corners than candidate terms fits in the spline form} -setup {
+    set ::ucpadmod::model::temperature_form spline
+} -body {
+    set data [training [list iv.pulldown.3 inside]]
+    set kept 0
+    dict for {id item} [dict get $data corners] {
+        if {[incr kept] > 8} {
+            dict unset data corners $id entries iv.pulldown.3
+        }
+    }
+    set fits [::ucpadmod::model::fit 3v3 $data 8 $grid]
+    set model [dict get $fits models iv.pulldown.3]
+    set corner {process -1 vddio 3.3 vccd 1.775 temp 84}
+    set predicted [dict get [::ucpadmod::model::predict $fits $corner] iv.pulldown.3]
+    set ratio [expr {abs($predicted - [inside $corner]) / [::ucpadmod::model::iv_bound [inside $corner]]}]
+    puts [format "ivfit: %d corners keep %d of %d candidate terms, %.3g of the bound at 84 C" \
+        [dict get $model n] [llength [dict get $model terms]] \
+        [llength [::ucpadmod::model::SplineCandidates [dict get $model knots]]] $ratio]
+    list [dict get $model knots] [expr {[llength [dict get $model terms]] <= 6}] [verdict $ratio]
+} -cleanup {
+    set ::ucpadmod::model::temperature_form polynomial
+} -result {{-40 42.5 125} 1 meets}
+
+test ivfit-8.9 {an unknown temperature form fails} -setup {
+    set ::ucpadmod::model::temperature_form cubic
+} -body {
+    ::ucpadmod::model::fit 3v3 [training [list iv.pulldown.3 inside]] 8 $grid
+} -cleanup {
+    set ::ucpadmod::model::temperature_form polynomial
+} -returnCodes error -result {temperature_form must be polynomial or spline, got "cubic"}
+
 cleanupTests

@@ -265,6 +265,93 @@ test model-4.3 {loo_report takes the worst residual of either sign, in either or
     set result
 } -result {{5.8235 a.b.2} {5.8235 a.b.2}}
 
+# Set the six temperature levels, all spaced differently
+set levels {-40 -10 1.25 42.5 83.75 125}
+
+# Round a list of values for comparison
+proc rounded {values} {
+    lmap value $values {format %.12f $value}
+}
+
+test model-5.1 {the temperature basis is 1 at its own knot and 0 at the others} -body {
+    set rows {}
+    foreach knot $levels {
+        lappend rows [lmap value [::ucpadmod::model::temperature_basis $levels $knot] {format %.12g $value}]
+    }
+    join $rows \n
+} -result {1 0 0 0 0 0
+0 1 0 0 0 0
+0 0 1 0 0 0
+0 0 0 1 0 0
+0 0 0 0 1 0
+0 0 0 0 0 1}
+
+test model-5.2 {the temperature basis reproduces a constant and a straight line off the knots} -body {
+    set result {}
+    foreach t {-33.3 -2 17 60 100.5 124.9} {
+        set constant 0.0
+        set line 0.0
+        foreach value [::ucpadmod::model::temperature_basis $levels $t] knot $levels {
+            set constant [expr {$constant + 2.5 * $value}]
+            set line [expr {$line + (0.3 - 0.02 * $knot) * $value}]
+        }
+        lappend result [expr {abs($constant - 2.5) < 1e-12}] \
+            [expr {abs($line - (0.3 - 0.02 * $t)) < 1e-12}]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test model-5.3 {the natural spline through three knots takes its hand-calculated value} -body {
+    # Knots 0, 1, 3 with values 2, 4, 1: h0 = 1, h1 = 2, M0 = M2 = 0, and
+    # 2 (h0 + h1) M1 = 6 ((1 - 4) / 2 - (4 - 2) / 1) gives M1 = -3.5. On
+    # [1, 3] at t = 2, a = b = 0.5 and a^3 - a = -0.375, so
+    # S = 0.5 x 4 + 0.5 x 1 - 0.375 x (-3.5) x 2^2 / 6 = 3.375; the same
+    # sum with unit values gives the basis -0.25, 0.875, 0.375
+    set basis [::ucpadmod::model::temperature_basis {0 1 3} 2]
+    set value 0.0
+    foreach n $basis y {2 4 1} {
+        set value [expr {$value + $n * $y}]
+    }
+    list [rounded $basis] [format %.12f $value]
+} -result {{-0.250000000000 0.875000000000 0.375000000000} 3.375000000000}
+
+test model-5.4 {the temperature basis is the same with the knots in either order} -body {
+    set result {}
+    foreach t {-25 1.25 30 104.375} {
+        lappend result [expr {[rounded [::ucpadmod::model::temperature_basis $levels $t]]
+            eq [rounded [::ucpadmod::model::temperature_basis [lreverse $levels] $t]]}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test model-5.5 {the temperature basis refuses t just outside its knots} -body {
+    set result {}
+    foreach t {-40.000001 125.000001} {
+        catch {::ucpadmod::model::temperature_basis $levels $t} message
+        lappend result $message
+    }
+    join $result \n
+} -result {temperature_basis: -40.000001 C lies outside the knots' range -40 to 125 C
+temperature_basis: 125.000001 C lies outside the knots' range -40 to 125 C}
+
+test model-5.6 {the temperature basis refuses garbled knots, a garbled t, two knots and two equal knots} -body {
+    set result {}
+    foreach {knots t} {{-40 1.25x 125} 0 {-40 NaN 125} 0 {-40 42.5 125} 25C {-40 125} 0
+            {-40 42.5 42.5000005 125} 0} {
+        catch {::ucpadmod::model::temperature_basis $knots $t} message
+        lappend result $message
+    }
+
+    # Try a knot list that is no list
+    lappend result [catch {::ucpadmod::model::temperature_basis "\{-40 1.25 125" 0}]
+    join $result \n
+} -result {temperature_basis: "1.25x" is not a finite temperature
+temperature_basis: "NaN" is not a finite temperature
+temperature_basis: "25C" is not a finite temperature
+temperature_basis: need 3 knots or more, got "-40 125"
+temperature_basis: knots 42.5 and 42.5000005 are equal
+1}
+
 # Remove the scratch folder
 file delete -force $scratch
 catch {file delete build/test-tmp}

@@ -214,4 +214,77 @@ test surface-5.5 {doptimal fails with count above the candidate count} -body {
     doptimal [grid2] 10 1
 } -returnCodes error -result {count 10 exceeds the 9 candidates}
 
+# Fit a quadratic in 2-D with a little scatter, by selection
+proc scattered {count} {
+    set X [scatter $count]
+    set y {}
+    set k 0
+    foreach point $X {
+        lassign $point a b
+        lappend y [expr {1 + 2*$a - 0.8*$a*$a + 0.3*$a*$b + 0.01*sin(5.0 * [incr k])}]
+    }
+    return [list $X $y]
+}
+
+# List the candidates of the 2-D quadratic in fitSelect's order
+set quadratic {{0 0} {1 0} {0 1} {2 0} {0 2} {1 1}}
+
+test surface-6.1 {selection from the quadratic's candidates gives the terms and coefficients of fitSelect} -body {
+    lassign [scattered 15] X y
+    set chosen [fit $X $y]
+    set given [fit $X $y -candidates $quadratic]
+    puts "surface: both selections keep [llength [dict get $chosen terms]] of 6 terms"
+    list [expr {[dict get $given terms] eq [dict get $chosen terms]}] \
+        [expr {[dict get $given coef] eq [dict get $chosen coef]}] \
+        [expr {[dict get $given loo] eq [dict get $chosen loo]}] [dict get $given terms]
+} -result {1 1 1 {{0 0} {1 0} {2 0} {1 1}}}
+
+test surface-6.2 {fit_current from the quadratic's candidates equals its default selection on both transforms} -body {
+    lassign [scattered 15] X y
+    set result {}
+    foreach sign {0 -1} {
+        set currents [lmap value $y {expr {$sign == 0 ? $value : -exp($value - 8.0)}}]
+        set chosen [fit_current $X $currents $sign]
+        set given [fit_current $X $currents $sign -candidates $quadratic]
+        lappend result [expr {$given eq $chosen}]
+    }
+    set result
+} -result {1 1}
+
+test surface-6.3 {selection picks only from the candidates it is given} -body {
+    lassign [scattered 15] X y
+    dict get [fit $X $y -candidates {{0 0} {0 1} {1 0}}] terms
+} -result {{0 0} {1 0}}
+
+test surface-6.4 {a candidate list that does not start with the intercept fails} -body {
+    lassign [scattered 15] X y
+    fit $X $y -candidates {{1 0} {0 0} {2 0}}
+} -returnCodes error -result {fit -candidates: the first candidate "1 0" is not the intercept}
+
+test surface-6.5 {a candidate list with a repeated term fails} -body {
+    lassign [scattered 15] X y
+    fit_current $X $y 0 -candidates {{0 0} {1 0} {0 1} {1 0}}
+} -returnCodes error -result {fit_current -candidates: term "1 0" appears twice}
+
+test surface-6.6 {a candidate of the wrong length fails} -body {
+    lassign [scattered 15] X y
+    fit $X $y -candidates {{0 0} {1 0 0}}
+} -returnCodes error -result {fit -candidates: term "1 0 0" does not have 2 exponents}
+
+test surface-6.7 {fit fails when given both terms and candidates} -body {
+    lassign [scattered 15] X y
+    fit $X $y -terms {{0 0} {1 0}} -candidates $quadratic
+} -returnCodes error -result {fit: give -terms or -candidates, not both}
+
+test surface-6.8 {the extension refuses a bad candidate list on its own} -body {
+    set points {0 0 1 1 2 4 3 9 4 16}
+    set values {1 2 3 5 8}
+    set result {}
+    foreach exponents {{1 0 0 0} {0 0 1 0 1 0} {0 0 1}} {
+        catch {ucpadmodfit::fitSelectFrom $points 2 $values $exponents 1e-9} message
+        lappend result $message
+    }
+    set result
+} -result {{candidate 1 must be the intercept, all exponents 0} {candidate 3 appears twice} {candidates must be exponent vectors of 2 entries each}}
+
 cleanupTests

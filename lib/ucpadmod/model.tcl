@@ -16,6 +16,143 @@ namespace eval ::ucpadmod::model {
         {0 0 2 0} {0 0 0 2} {1 1 0 0} {1 0 1 0} {1 0 0 1} {0 1 1 0} {0 1 0 1} {0 0 1 1}
         {0 0 0 3} {0 0 0 4}}
     variable clamp_temperatures 5
+
+    # Form in temperature of the I-V surfaces: polynomial (a quadratic in T
+    # inside the rails, in 1/T outside them and the clamp_terms at fixed
+    # currents) or spline (a natural cubic spline through the temperatures
+    # of the corners, times the linear terms of the other axes). A fit in
+    # the spline form keeps its knots, from which predict knows its form
+    # whatever this setting is by then.
+    variable temperature_form polynomial
+}
+
+# Values at t of the cardinal natural cubic splines through the knots, in
+# ascending order of the knots, so that the sum of y_k N_k(t) is the
+# natural cubic spline through the points (knot_k, y_k)
+proc ::ucpadmod::model::temperature_basis {knots t} {
+    if {[catch {llength $knots} count] || $count < 3} {
+        error "temperature_basis: need 3 knots or more, got \"$knots\""
+    }
+    foreach knot [concat $knots [list $t]] {
+        if {![string is double -strict $knot] || [string match -nocase *n* $knot]} {
+            error "temperature_basis: \"$knot\" is not a finite temperature"
+        }
+    }
+
+    # Sort and check the knots
+    set x [lsort -real $knots]
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $x $i] - [lindex $x [expr {$i - 1}]] <= 1e-6} {
+            error "temperature_basis: knots [lindex $x [expr {$i - 1}]] and [lindex $x $i] are equal"
+        }
+    }
+
+    # Refuse t outside the knots
+    set low [lindex $x 0]
+    set high [lindex $x end]
+    if {$t < $low - 1e-9 || $t > $high + 1e-9} {
+        error "temperature_basis: $t C lies outside the knots' range $low to $high C"
+    }
+    set t [expr {min(max(double($t), $low), $high)}]
+
+    # Find the interval of t
+    set h [lmap a [lrange $x 0 end-1] b [lrange $x 1 end] {expr {$b - $a}}]
+    set j 0
+    while {$j < $count - 2 && $t > [lindex $x [expr {$j + 1}]]} {
+        incr j
+    }
+
+    # Factorise the system of the inner second derivatives
+    set inner [expr {$count - 2}]
+    set pivots {}
+    set ratios {}
+    for {set i 0} {$i < $inner} {incr i} {
+        set below [lindex $h $i]
+        set above [lindex $h [expr {$i + 1}]]
+        set diagonal [expr {2.0 * ($below + $above)}]
+        if {$i > 0} {
+            set ratio [expr {$below / [lindex $pivots end]}]
+            set diagonal [expr {$diagonal - $ratio * $below}]
+            lappend ratios $ratio
+        } else {
+            lappend ratios 0.0
+        }
+        lappend pivots $diagonal
+    }
+
+    # Solve for each knot's unit ordinate
+    set width [lindex $h $j]
+    set a [expr {([lindex $x [expr {$j + 1}]] - $t) / $width}]
+    set b [expr {1.0 - $a}]
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        set right {}
+        for {set i 0} {$i < $inner} {incr i} {
+            set y0 [expr {$k == $i ? 1.0 : 0.0}]
+            set y1 [expr {$k == $i + 1 ? 1.0 : 0.0}]
+            set y2 [expr {$k == $i + 2 ? 1.0 : 0.0}]
+            set value [expr {6.0 * (($y2 - $y1) / [lindex $h [expr {$i + 1}]] - ($y1 - $y0) / [lindex $h $i])}]
+            if {$i > 0} {
+                set value [expr {$value - [lindex $ratios $i] * [lindex $right end]}]
+            }
+            lappend right $value
+        }
+        set curvature [lrepeat $count 0.0]
+        for {set i [expr {$inner - 1}]} {$i >= 0} {incr i -1} {
+            set value [lindex $right $i]
+            if {$i < $inner - 1} {
+                set value [expr {$value - [lindex $h [expr {$i + 1}]] * [lindex $curvature [expr {$i + 2}]]}]
+            }
+            lset curvature [expr {$i + 1}] [expr {$value / [lindex $pivots $i]}]
+        }
+
+        # Evaluate the interval's cubic
+        set left [expr {$k == $j ? 1.0 : 0.0}]
+        set next [expr {$k == $j + 1 ? 1.0 : 0.0}]
+        lappend result [expr {$a * $left + $b * $next + (($a ** 3 - $a) * [lindex $curvature $j]
+            + ($b ** 3 - $b) * [lindex $curvature [expr {$j + 1}]]) * $width * $width / 6.0}]
+    }
+    return $result
+}
+
+# Checked value of the temperature form
+proc ::ucpadmod::model::TemperatureForm {} {
+    variable temperature_form
+    if {$temperature_form ni {polynomial spline}} {
+        error "temperature_form must be polynomial or spline, got \"$temperature_form\""
+    }
+    return $temperature_form
+}
+
+# Spline coordinates of a corner: the normalised process, VDDIO and VCCD,
+# then every basis value but the first, which the intercept spans
+proc ::ucpadmod::model::SplineCoordinates {band corner knots} {
+    set x [::ucpadmod::band::normalise $band $corner]
+    set basis [temperature_basis $knots [dict get $corner temp]]
+    return [concat [lrange $x 0 2] [lrange $basis 1 end]]
+}
+
+# Candidate terms on the spline coordinates: a quadratic in process, VDDIO
+# and VCCD, and each basis value alone and times each of the three
+proc ::ucpadmod::model::SplineCandidates {knots} {
+    set count [expr {[llength $knots] - 1}]
+    set zero [lrepeat [expr {3 + $count}] 0]
+    set terms [list $zero]
+
+    # Add the linear terms, squares and cross terms of the supply axes
+    foreach exponents {{1 0 0} {0 1 0} {0 0 1} {2 0 0} {0 2 0} {0 0 2} {1 1 0} {1 0 1} {0 1 1}} {
+        lappend terms [lreplace $zero 0 2 {*}$exponents]
+    }
+
+    # Add each basis value and its products with the linear terms
+    for {set k 0} {$k < $count} {incr k} {
+        set term [lreplace $zero [expr {3 + $k}] [expr {3 + $k}] 1]
+        lappend terms $term
+        foreach axis {0 1 2} {
+            lappend terms [lreplace $term $axis $axis 1]
+        }
+    }
+    return $terms
 }
 
 # Read a training file: corners with their table entries
@@ -197,6 +334,7 @@ proc ::ucpadmod::model::FitClamp {band table corners grid} {
     variable clamp_step
     variable clamp_terms
     variable clamp_temperatures
+    set form [TemperatureForm]
     lassign [ClampRows $band $table $grid] rows sign
     if {![llength $rows]} {
         return {}
@@ -257,28 +395,51 @@ proc ::ucpadmod::model::FitClamp {band table corners grid} {
         lappend levels [expr {log($clamp_floor) + $m * $clamp_step}]
     }
 
-    # Fit each level's depth against the corners
+    # Fit each level's depth against the corners, selecting its terms by
+    # PRESS in the spline form
     set X {}
     set depths {}
     foreach id $ids {
-        lappend X [::ucpadmod::band::normalise_reciprocal $band [dict get $corners $id corner]]
+        set corner [dict get $corners $id corner]
+        if {$form eq "spline"} {
+            lappend X [SplineCoordinates $band $corner $temperatures]
+        } else {
+            lappend X [::ucpadmod::band::normalise_reciprocal $band $corner]
+        }
         lappend depths [ClampDepths [dict get $corners $id entries] $table $rows $sign $grid $levels $id]
     }
     set surfaces {}
     for {set m 0} {$m < [llength $levels]} {incr m} {
         set y [lmap row $depths {lindex $row $m}]
-        set model [::ucpadmod::surface::fit $X $y -terms $clamp_terms]
+        if {$form eq "spline"} {
+            set model [::ucpadmod::surface::fit $X $y -candidates [SplineCandidates $temperatures]]
+        } else {
+            set model [::ucpadmod::surface::fit $X $y -terms $clamp_terms]
+        }
         lappend surfaces [dict create terms [dict get $model terms] coef [dict get $model coef] \
             d [dict get $model d]]
     }
-    return [dict create rows $rows sign $sign levels $levels surfaces $surfaces ids $ids]
+    set clamp [dict create rows $rows sign $sign levels $levels surfaces $surfaces ids $ids]
+    if {$form eq "spline"} {
+        dict set clamp knots $temperatures
+    }
+    return $clamp
 }
 
 # Currents of a clamp table's rows at a corner from its fitted depths, for
 # the rows whose depth lies between the lowest and highest level; the
 # other rows keep the prediction of their own entry
 proc ::ucpadmod::model::PredictClamp {band clamp table grid corner values} {
-    set x [::ucpadmod::band::normalise_reciprocal $band $corner]
+    if {[dict exists $clamp knots]} {
+        set knots [dict get $clamp knots]
+        set t [dict get $corner temp]
+        if {$t < [lindex $knots 0] - 1e-9 || $t > [lindex $knots end] + 1e-9} {
+            error "the $table table outside the rails was fitted on corners from [lindex $knots 0] to [lindex $knots end] C, which do not reach $t C"
+        }
+        set x [SplineCoordinates $band $corner $knots]
+    } else {
+        set x [::ucpadmod::band::normalise_reciprocal $band $corner]
+    }
     set depths [lmap surface [dict get $clamp surfaces] {::ucpadmod::surface::predict $surface $x}]
     set levels [dict get $clamp levels]
     set sign [dict get $clamp sign]
@@ -373,8 +534,12 @@ proc ::ucpadmod::model::IvEntry {key grid} {
     return [list $table $index]
 }
 
-# Coordinates of a corner for one surface form
-proc ::ucpadmod::model::Coordinates {band corner form} {
+# Coordinates of a corner for one surface form, on the spline in
+# temperature where knots are given
+proc ::ucpadmod::model::Coordinates {band corner form {knots {}}} {
+    if {[llength $knots]} {
+        return [SplineCoordinates $band $corner $knots]
+    }
     if {$form eq "logcurrent"} {
         return [::ucpadmod::band::normalise_reciprocal $band $corner]
     }
@@ -382,18 +547,20 @@ proc ::ucpadmod::model::Coordinates {band corner form} {
 }
 
 # Fit one I-V entry, on the current inside the rails and on its logarithm
-# against 1/T outside them
+# outside them, against 1/T or else on the spline in temperature
 proc ::ucpadmod::model::FitCurrent {band key corners grid minimum} {
     lassign [IvEntry $key $grid] table index
     set voltage [lindex $grid $index]
     set sign [::ucpadmod::surface::iv_sign $table $voltage [::ucpadmod::band::lowest $band vddio]]
     set form [expr {$sign == 0 ? "current" : "logcurrent"}]
+    set spline [expr {[TemperatureForm] eq "spline"}]
 
     # Collect and check the currents of the corners that hold the entry
     set ids {}
     set rows {}
     set box {}
     set currents {}
+    set temperatures {}
     dict for {id item} $corners {
         if {![dict exists $item entries $key]} {
             continue
@@ -407,16 +574,32 @@ proc ::ucpadmod::model::FitCurrent {band key corners grid minimum} {
         }
         set corner [dict get $item corner]
         lappend ids $id
-        lappend rows [Coordinates $band $corner $form]
+        if {!$spline} {
+            lappend rows [Coordinates $band $corner $form]
+        }
         lappend box [::ucpadmod::band::normalise $band $corner]
         lappend currents [expr {double($current)}]
+        lappend temperatures [dict get $corner temp]
     }
-    if {[llength $rows] < $minimum} {
-        error "entry $key has [llength $rows] training corners, fewer than $minimum"
+    if {[llength $ids] < $minimum} {
+        error "entry $key has [llength $ids] training corners, fewer than $minimum"
     }
 
     # Fit and keep what the leave-one-out report needs
-    set model [::ucpadmod::surface::fit_current $rows $currents $sign]
+    if {$spline} {
+        set knots [lsort -unique -real $temperatures]
+        if {[llength $knots] < 3} {
+            error "entry $key has corners at [llength $knots] temperatures ([join $knots {, }] C), the spline in temperature needs 3 or more"
+        }
+        foreach id $ids {
+            lappend rows [SplineCoordinates $band [dict get $corners $id corner] $knots]
+        }
+        set model [::ucpadmod::surface::fit_current $rows $currents $sign \
+            -candidates [SplineCandidates $knots]]
+        dict set model knots $knots
+    } else {
+        set model [::ucpadmod::surface::fit_current $rows $currents $sign]
+    }
     dict set model form $form
     dict set model table $table
     dict set model voltage $voltage
@@ -447,8 +630,12 @@ proc ::ucpadmod::model::predict {fits corner} {
         if {$form eq "log"} {
             dict set result $key [expr {exp([::ucpadmod::surface::predict $model $x])}]
         } else {
+            set knots {}
+            if {[dict exists $model knots]} {
+                set knots [dict get $model knots]
+            }
             dict set result $key [::ucpadmod::surface::predict_current $model \
-                [Coordinates $band $corner $form]]
+                [Coordinates $band $corner $form $knots]]
         }
     }
     if {[dict exists $fits clamps]} {

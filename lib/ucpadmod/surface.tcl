@@ -82,9 +82,35 @@ proc ::ucpadmod::surface::Exponents {terms width what} {
     return $flat
 }
 
-# Fit a quadratic response surface with PRESS term selection
+# Check a candidate list: the intercept first, no term twice
+proc ::ucpadmod::surface::Candidates {terms width what} {
+    if {[llength $terms] == 0} {
+        error "$what: the candidate list is empty"
+    }
+    set flat [Exponents $terms $width $what]
+    foreach exponent [lindex $terms 0] {
+        if {$exponent != 0} {
+            error "$what: the first candidate \"[lindex $terms 0]\" is not the intercept"
+        }
+    }
+    set seen {}
+    foreach term $terms {
+        set key [lmap exponent $term {expr {int($exponent)}}]
+        if {[dict exists $seen $key]} {
+            error "$what: term \"$term\" appears twice"
+        }
+        dict set seen $key 1
+    }
+    return $flat
+}
+
+# Fit a quadratic response surface with PRESS term selection, or select
+# from the given candidates, or fit the given terms
 proc ::ucpadmod::surface::fit {X y args} {
-    set options [Options fit $args {-ridge 1e-9 -order 2 -terms {}}]
+    set options [Options fit $args {-ridge 1e-9 -order 2 -terms {} -candidates {}}]
+    if {[dict exists $args -terms] && [dict exists $args -candidates]} {
+        error "fit: give -terms or -candidates, not both"
+    }
     set order [Order [dict get $options -order] fit]
     set ridge [Number [dict get $options -ridge] "fit -ridge"]
     if {$ridge < 0} {
@@ -96,7 +122,10 @@ proc ::ucpadmod::surface::fit {X y args} {
 
     # Fit in C++ and copy the result out
     set terms [dict get $options -terms]
-    if {[llength $terms] > 0} {
+    if {[dict exists $args -candidates]} {
+        set exponents [Candidates [dict get $options -candidates] $d "fit -candidates"]
+        set handle [ucpadmodfit::fitSelectFrom $points $d $values $exponents $ridge]
+    } elseif {[llength $terms] > 0} {
         set exponents [Exponents $terms $d "fit -terms"]
         set handle [ucpadmodfit::fitTerms $points $d $values $exponents $ridge]
     } else {
@@ -235,9 +264,10 @@ proc ::ucpadmod::surface::iv_inverse {value sign} {
     return [ucpadmodfit::ivInverse [Number $value "iv_inverse value"] [Sign $sign iv_inverse]]
 }
 
-# Fit an I-V entry, on its transform where the sign is not 0
+# Fit an I-V entry, on its transform where the sign is not 0, selecting
+# terms of the given order or from the given candidates
 proc ::ucpadmod::surface::fit_current {X currents sign args} {
-    set options [Options fit_current $args {-ridge 1e-9 -order 2}]
+    set options [Options fit_current $args {-ridge 1e-9 -order 2 -candidates {}}]
     set order [Order [dict get $options -order] fit_current]
     set ridge [Number [dict get $options -ridge] "fit_current -ridge"]
     if {$ridge < 0} {
@@ -245,7 +275,13 @@ proc ::ucpadmod::surface::fit_current {X currents sign args} {
     }
     set sign [Sign $sign fit_current]
     lassign [Data fit_current $X $currents] n d points values
-    set model [Model [ucpadmodfit::fitCurrent $points $d $values $sign $order $ridge] $n $d]
+    if {[dict exists $args -candidates]} {
+        set exponents [Candidates [dict get $options -candidates] $d "fit_current -candidates"]
+        set handle [ucpadmodfit::fitCurrentFrom $points $d $values $sign $exponents $ridge]
+    } else {
+        set handle [ucpadmodfit::fitCurrent $points $d $values $sign $order $ridge]
+    }
+    set model [Model $handle $n $d]
     dict set model sign $sign
     return $model
 }
