@@ -712,18 +712,16 @@ unsettled state, and a point that could hold one is refused.
 The receiver has about 0.6 V of hysteresis. At the check corner
 (tt, 3.63 V, 1.95 V, -40 C) a slow ramp of the disabled pad switches IN at
 1.978 V going up and 1.361 V going down, and at 1.8 V the receiver draws
-2.23 mA on the rising branch and 0.17 mA in the other state, where the
-sweep of the earlier deck had it (``tclsh doc/runs/ivdeck.tcl`` at commit
-8e5c5e7). PAD's own current does not carry the receiver's current, so the
-clamp tables take no branch-dependent term from it, but Vinh and Vinl
-depend on the branch. Every entry that
-depends on this state comes from the branch that a slowly moving PAD
-follows. The sweep against VSSIO moves PAD up from 0 V and the sweep
-against VDDIO moves it down from VDDIO, and the collection checks every
-point of both disabled sweeps: IN must be above half of VCCD where PAD
-lies above the branch's threshold (Vinh going up, Vinl going down), and
-below it elsewhere. Points within 10 mV of a threshold are not judged,
-because the ramp's threshold lags the static switching point.
+2.23 mA on the rising branch and 0.17 mA in the other state (``tclsh
+doc/runs/ivdeck.tcl`` at commit 8e5c5e7). The sweeps therefore run with
+the input buffer disabled (INP_DIS high), and only the slow ramp and the
+AC runs have it enabled, as the mode is characterised. With the buffer
+enabled, the DC continuation cannot step across the end of the
+receiver's hysteresis branch at some corners, as the next subsection
+shows. The collection checks that the buffer stayed disabled: IN must lie
+below half of VCCD at every point of all four sweeps, PAD at 7.26 V
+included (tests ``iv-3.6`` to ``iv-3.9`` and ``iv-6.3``). PAD's own
+current hardly depends on the buffer, which the same subsection measures.
 
 Vinh and Vinl are the PAD voltages at which IN passes half of VCCD on a
 slow ramp of the disabled pad in the job against VSSIO, from 0 V up to
@@ -737,10 +735,19 @@ lower, and Vinl within 0.033 V of the ramp's (``tclsh
 doc/runs/thresholds.tcl`` on the training data of commit f549021 against
 those of commit 349a3c9).
 
-Each job also checks one point of its driving sweep, at 1.0 V on the
-grid, against an ``op`` analysis at the same PAD voltage (1 uA and 0.1 %),
-and takes PAD's capacitance at its rail from a 100 MHz AC run with the
-driver on and with it off.
+Each job also checks one point of its driving sweep, at 3.0 V on the
+grid, against a second solution at the same PAD voltage (1 uA and 0.1 %),
+and takes PAD's capacitance at its rail from 100 MHz AC runs with the
+driver off and then on, with the input buffer enabled. The second solution
+is Newton's iteration from the far end of the sweep down, 6.63 V away. An
+``op`` analysis from the junctions' initial voltages, which the earlier
+deck used at 1.0 V, needs the transient operating point at the cold
+corners once the buffer is disabled. Between the receiver's thresholds
+the pad with its buffer disabled also has two DC states, whose driving
+currents differ by 0.105 mA at 1.0 V at p = 0, 3.30 V, 1.80 V, 0 C
+(67.512 mA on the sweep and 67.407 mA from an ``op`` analysis or from the
+far end, which is the current with the buffer enabled). At 3.0 V, beyond
+every threshold against either rail, both states give the same current.
 
 The compatibility mode
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -307,11 +307,11 @@ for {set i 0} {$i < 10} {incr i} {
 puts "heldout: drawing 10 triples with a cold typical point"
 set cold_triples [::ucpadmod::band::draw_triples 3v3 $cold_plan 84 $levels]
 
-test heldout-9.1 {the coldest interval runs from -35 C to -3.75 C, with the levels in either order} -body {
+test heldout-9.1 {the coldest interval runs from -35 C to -24.375 C, with the levels in either order} -body {
     lmap order [list $levels [lreverse $levels]] {
         ::ucpadmod::band::Coldest [::ucpadmod::band::Levels $order] 5.0 heldout_1_typical
     }
-} -result {{-35.0 -3.75} {-35.0 -3.75}}
+} -result {{-35.0 -24.375} {-35.0 -24.375}}
 
 test heldout-9.2 {every cold typical point lies inside the coldest interval on its 0.1 C steps} -body {
     set misses {}

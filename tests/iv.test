@@ -366,6 +366,7 @@ proc iv_job {name {change {}}} {
     if {[dict exists $change start]} {
         puts $f [dict get $change start]
     }
+    puts $f "Circuit Equations = 9717"
     puts $f "ucpadmod started 0"
     foreach rows {21 5 1 21 5 1 1 61} {
         puts $f "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"
@@ -411,57 +412,57 @@ test iv-6.7 {a starting state from the transient operating point passes, and a l
         [string match {*the log does not show the starting state found} $message]
 } -result {0.01 1 1}
 
-test iv-6.8 {a source stepping before the start gives the shunt of the log's equations, and one after it or a gmin stepping alone none} -body {
+test iv-6.8 {every sweep point carries gshunt on each equation that the log counts, whatever the steppings before the start} -body {
     set before "Warning: True gmin stepping failed\nNote: Starting source stepping\nCircuit Equations = 9717\nucpadmod started 0\n"
-    set after "Circuit Equations = 9717\nucpadmod started 0\nNote: Starting source stepping\n"
-    set failed "Warning: Dynamic gmin stepping failed\nCircuit Equations = 9717\nucpadmod started 0\n"
     set none "Note: Dynamic gmin stepping completed\nCircuit Equations = 9717\nucpadmod started 0\n"
-    lmap text [list $before $after $failed $none] {
-        format %.4g [::ucpadmod::characterise::iv_shunt $text [string first "ucpadmod started" $text]]
+    set sweeps [string repeat "Doing analysis at TEMP = 25\nNo. of Data Rows : 81\n" 4]
+    lmap text [list $before$sweeps $none$sweeps] {
+        set points [::ucpadmod::characterise::iv_shunt_points $text [string first "ucpadmod started" $text]]
+        list [format %.4g [dict get $points conductance]] [dict get $points drive_up] [dict get $points off_down]
     }
-} -result {9.717e-09 0 0 0}
+} -result {{9.717e-09 {1 {}} {1 {}}} {9.717e-09 {1 {}} {1 {}}}}
 
-test iv-6.11 {a source stepping inside a sweep leaves the shunt from the first index printed after it, and a gmin stepping that completes removes it from the last printed before it} -body {
+test iv-6.11 {a source stepping inside a sweep takes the shunt off from the point after the last index printed before it to the first printed after it, and a gmin stepping changes nothing} -body {
     set text "Circuit Equations = 9717\nucpadmod started 0\n"
     append text "Doing analysis at TEMP = 83.75\n Reference value :  7.9e+01 Reference value :  9.0e+01Note: Starting source stepping\nNote: Source stepping completed\n Reference value :  9.05e+01\nNo. of Data Rows : 81\n"
     append text "Doing analysis at TEMP = 83.75\nNo. of Data Rows : 317\n"
     append text "Doing analysis at TEMP = 83.75\nNo. of Data Rows : 1\n"
     append text "Doing analysis at TEMP = 83.75\n Reference value :  8.0e+01Note: Dynamic gmin stepping completed\nNo. of Data Rows : 81\n"
-    append text "Doing analysis at TEMP = 83.75\nNo. of Data Rows : 317\n"
+    append text "Doing analysis at TEMP = 83.75\nNote: Starting source stepping\n Reference value :  7.5e+01\nNo. of Data Rows : 317\n"
     set points [::ucpadmod::characterise::iv_shunt_points $text [string first "ucpadmod started" $text]]
     list [format %.4g [dict get $points conductance]] {*}[lmap sweep {drive_up drive_down off_up off_down} {
         dict get $points $sweep
     }]
-} -result {9.717e-09 {0 {{90.5 1 at}}} {1 {}} {1 {{80.0 0 at}}} {0 {}}}
+} -result {9.717e-09 {1 {{90.0 0 after} {90.5 1 after}}} {1 {}} {1 {}} {0 {{75.0 1 after}}}}
 
 test iv-6.12 {a log with a sweep too few after the start fails} -body {
-    set text "ucpadmod started 0\n[string repeat "Doing analysis at TEMP = 25\nNo. of Data Rows : 81\n" 3]"
+    set text "Circuit Equations = 9717\nucpadmod started 0\n[string repeat "Doing analysis at TEMP = 25\nNo. of Data Rows : 81\n" 3]"
     ::ucpadmod::characterise::iv_shunt_points $text 0
 } -returnCodes error -result {the log shows 3 sweeps after the start, the deck runs 4}
 
-test iv-6.13 {a shunt-sized miss passes at and after the point that takes the shunt, fails before it, and a stepping on no point of the sweep fails} -body {
+test iv-6.13 {a shunt-sized miss passes where the shunt is on, fails on the span of a source stepping, and a change on no point of the sweep fails} -body {
     # At 0.5 V (index 3) no current into PAD and 0.98 nA out of the
     # grounds: 969 devices allow 0.969 nA, and the shunt 1 nS at 3.3 V more
     lassign [sweep_pair shunted 0.0 1 {3 {vpad 0.0 vss 9.8e-10 vddio 0.0}}] up down
-    set result [lmap points [list {up {0 {{3.0 1 at}}}} {up {0 {{4.0 1 at}}}} {up {0 {{2.0 1 after}}}} \
-            {up {0 {{3.0 1 after}}}} {up {1 {}}} {up {1 {{2.0 0 after}}}}] {
+    set result [lmap points [list {up {1 {}}} {up {1 {{2.0 0 after} {3.0 1 after}}}} \
+            {up {1 {{2.0 0 after} {4.0 1 after}}}} {up {0 {{3.0 1 after}}}} {up {1 {{3.0 0 after}}}}] {
         catch {::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1 3e-3 1e-12 969 1e-9 3.3 $points}
     }]
     lappend result [catch {::ucpadmod::measure::iv_sweep $up $down $::grid 0.0 1 3e-3 1e-12 969 1e-9 3.3 \
         {up {1 {{3.5 0 after}}}}} message] [string match {*stepping at sweep index 3.5 falls on no point*} $message]
-} -result {0 1 0 1 0 1 1 1}
+} -result {0 1 1 1 0 1 1}
 
-test iv-6.9 {a source stepping without a count of equations fails} -body {
+test iv-6.9 {a log without a count of circuit equations fails} -body {
     set bare "Note: Starting source stepping\nucpadmod started 0\n"
-    ::ucpadmod::characterise::iv_shunt $bare [string first "ucpadmod started" $bare]
-} -returnCodes error -result {source stepping ran, but the log gives no count of circuit equations}
+    ::ucpadmod::characterise::iv_shunt_points $bare [string first "ucpadmod started" $bare]
+} -returnCodes error -result {the log gives no count of circuit equations, which the rails' check needs}
 
 # The shunt's cause, on ngspice itself: a divider of two 1e12 ohm resistors
 # sits at 0.5 V, and a conductance g to ground on its middle node moves it
 # to 1 / (2 + g R). Returns the conductance that each of two operating
 # points in a row gives.
 proc shunt_conductances {gminsteps} {
-    set folder [file join $::scratch shunt_$gminsteps]
+    set folder [file join $::scratch shunt_[string map {" " _ = _} $gminsteps]]
     file mkdir $folder
     set f [open tests/cases/shunt_divider.sp]
     set text [string map [list @GMINSTEPS@ $gminsteps] [read $f]]
@@ -480,11 +481,11 @@ proc shunt_conductances {gminsteps} {
     }
 }
 
-test iv-6.10 {ngspice leaves gmin on the diagonal after a source stepping and not after a gmin stepping} -body {
+test iv-6.10 {with gshunt, ngspice keeps it on the diagonal after a gmin and after a source stepping, and the source stepping's own solution lacks it} -body {
     need_program ngspice
-    list [shunt_conductances gminsteps=0] [shunt_conductances gminsteps=1] \
-        [dict get [::ucpadmod::characterise::iv_tolerances] gmin]
-} -result {{0 1e-12} {0 0} 1e-12}
+    list [shunt_conductances "gminsteps=0 gshunt=1e-12"] [shunt_conductances "gminsteps=1 gshunt=1e-12"] \
+        [shunt_conductances gminsteps=0] [dict get [::ucpadmod::characterise::iv_tolerances] gshunt]
+} -result {{0 1e-12} {1e-12 1e-12} {0 1e-12} 1e-12}
 
 test iv-6.3 {a sweep in which IN rises fails, because the input buffer was not disabled} -body {
     # IN high from 1.0 V up in the sweeps, as an enabled receiver reads

@@ -85,16 +85,8 @@ test ivcorners-1.2 {at p = 0, 3.30 V, 1.80 V, 5 C both jobs collect with no tran
     list [late_optran [lindex $corners 1]] [corner_jobs [lindex $corners 1]]
 } -result {{vssio 0 vddio 0} 406}
 
-# Listed miss: the job against VDDIO at this corner still takes the
-# transient operating point in its driving sweep, and stands in
-# signoff/pending as ucpadmod:decks:iv_convergence
-test ivcorners-1.3 {at p = +0.5, 3.63 V, 1.95 V, 2 C the job against VSSIO collects and the one against VDDIO still fails} -body {
-    set corner [lindex $corners 2]
-    set counts [late_optran $corner]
-    set code [catch {corner_jobs $corner} message]
-    list [dict get $counts vssio] [expr {[dict get $counts vddio] > 0}] $code \
-        [string match {*iv_g1_c2_vddio*transient operating point, which is no DC solution*} $message] \
-        [string match {*iv_g1_c2_vssio*} $message]
-} -result {0 1 1 1 0}
+test ivcorners-1.3 {at p = +0.5, 3.63 V, 1.95 V, 2 C both jobs collect with no transient operating point after the start} -body {
+    list [late_optran [lindex $corners 2]] [corner_jobs [lindex $corners 2]]
+} -result {{vssio 0 vddio 0} 406}
 
 cleanupTests

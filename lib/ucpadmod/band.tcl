@@ -153,20 +153,20 @@ proc ::ucpadmod::band::design {band count seed {exclude {}}} {
     return $result
 }
 
-# Corners of a band's disabled state between the training temperatures,
-# at the quarter points of the band's temperature range: at each, half of
-# the corners of the process and supply box and its centre, the two
-# temperatures taking opposite halves
+# Corners of the I-V design between the training temperatures: at the
+# quarter points of the band's temperature range and at the eighth point
+# in the coldest quarter, where the clamp knees bend most, half of the
+# corners of the process and supply box and its centre at each, the two
+# quarter points taking opposite halves
 proc ::ucpadmod::band::clamp_design {band} {
     set box [box $band]
     lassign [dict get $box temp] cold hot
+    set first {-1 -1 -1  1  1 -1  1 -1  1 -1  1  1}
+    set second { 1 -1 -1 -1  1 -1 -1 -1  1  1  1  1}
     set result {}
-    foreach quarter {1 3} half {
-        {-1 -1 -1  1  1 -1  1 -1  1 -1  1  1}
-        { 1 -1 -1 -1  1 -1 -1 -1  1  1  1  1}
-    } {
+    foreach fraction {0.125 0.25 0.75} half [list $first $first $second] {
         foreach {p v c} [concat $half {0 0 0}] {
-            set corner [dict create temp [expr {$cold + 0.25 * $quarter * ($hot - $cold)}]]
+            set corner [dict create temp [expr {$cold + $fraction * ($hot - $cold)}]]
             foreach axis {process vddio vccd} level [list $p $v $c] {
                 lassign [dict get $box $axis] low high
                 dict set corner $axis [expr {$level == 0 ? 0.5 * ($low + $high) : ($level < 0 ? $low : $high)}]

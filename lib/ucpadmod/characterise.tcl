@@ -249,37 +249,27 @@ proc ::ucpadmod::characterise::Deck {pad ports template folder name chunk models
 # sweeps against VDDIO and moved no entry by a thousandth of a tenth of
 # its bound (doc/runs/ivsweep.tcl, method document, section I-V tables);
 # abstol is ngspice's own default, written out because the rails' check
-# takes its limit from it
+# takes its limit from it. gshunt puts 1e-12 S from every equation to
+# ground at every point: without it a net of the output driver's bias
+# stack, tied to the rest only by junction gmin, fails Newton's iteration
+# at every point of the driving sweep against VDDIO at some corners.
 proc ::ucpadmod::characterise::iv_tolerances {} {
-    return {reltol 3e-3 abstol 1e-12 gmin 1e-12}
+    return {reltol 3e-3 abstol 1e-12 gmin 1e-12 gshunt 1e-12}
 }
 
 proc ::ucpadmod::characterise::iv_options {} {
     set tolerances [iv_tolerances]
-    return "reltol=[dict get $tolerances reltol] abstol=[dict get $tolerances abstol]"
+    return "reltol=[dict get $tolerances reltol] abstol=[dict get $tolerances abstol]\
+        gshunt=[dict get $tolerances gshunt]"
 }
 
-# Conductance that source stepping leaves from every equation of the
-# circuit to ground: ngspice ends a source stepping that got past its
-# first step by setting the matrix's diagonal gmin to gmin, where it is
-# otherwise 0, and it stays there for every later analysis of the run
-# until a gmin stepping resets it. The log does not say whether the first
-# step passed, so a source stepping while the starting state was found
-# (before start, the log's offset of the start marker) gives gmin on each
-# equation that the log counts, and a run without one gives none.
-proc ::ucpadmod::characterise::iv_shunt {text start} {
-    if {[string first "Starting source stepping" [string range $text 0 $start]] < 0} {
-        return 0.0
-    }
-    return [ShuntConductance $text]
-}
-
-# Shunt of one source stepping: gmin on each equation that the log counts
+# Conductance of the shunt from every equation of the circuit to ground:
+# gshunt on each equation that the log counts
 proc ::ucpadmod::characterise::ShuntConductance {text} {
     if {![regexp {Circuit Equations = (\d+)} $text -> equations]} {
-        error "source stepping ran, but the log gives no count of circuit equations"
+        error "the log gives no count of circuit equations, which the rails' check needs"
     }
-    return [expr {[dict get [iv_tolerances] gmin] * $equations}]
+    return [expr {[dict get [iv_tolerances] gshunt] * $equations}]
 }
 
 # Sweeps of an I-V deck in the order that its log runs them
@@ -287,74 +277,55 @@ proc ::ucpadmod::characterise::iv_sweep_order {} {
     return {drive_up drive_down off_up off_down}
 }
 
-# Shunt of each sweep after the start, from the steppings that the log
-# shows: a source stepping leaves the shunt from its point on, and a gmin
-# stepping that completes removes it. Each analysis starts at "Doing
-# analysis"; the sweeps are the first analyses of more than one data row,
-# in the deck's order. ngspice prints the sweep index of some points only,
-# so a stepping's point lies after the last index printed before its note
-# and at or before the first printed after it. The shunt is taken from
-# the first index printed after a source stepping and dropped from the
-# last printed before a gmin stepping, so that no point gets the shunt
-# that it may lack. Returns the shunt's conductance and, for each sweep,
-# its state at the first point and its changes, each an index, the new
-# state and whether it holds at or after that index.
+# Shunt of each sweep after the start. Every point carries gshunt on its
+# diagonal, and a gmin stepping ends on it too, but the solution that a
+# source stepping finds carries none: ngspice steps the sources with the
+# diagonal at 0 and sets it back to gshunt afterwards. Each analysis
+# starts at "Doing analysis"; the sweeps are the first analyses of more
+# than one data row, in the deck's order. ngspice prints the index of a
+# point after solving it, and of some points only, so the point that a
+# source stepping solved lies after the last index printed before its
+# note and at or before the first printed after it. Every point of that
+# span is allowed no shunt, so that no point gets the shunt that it may
+# lack. Returns the shunt's conductance and, for each sweep, its state at
+# the first point and its changes, each an index, the new state and
+# whether it holds at or after that index.
 proc ::ucpadmod::characterise::iv_shunt_points {text start} {
-    set state [expr {[iv_shunt $text $start] > 0.0}]
-    set conductance 0.0
-    if {[string first "Starting source stepping" $text] >= 0} {
-        set conductance [ShuntConductance $text]
-    }
     set sweeps [iv_sweep_order]
-    set result [dict create conductance $conductance]
+    set result [dict create conductance [ShuntConductance $text]]
     set body [string range $text $start end]
     set starts [regexp -all -indices -inline {Doing analysis at TEMP} $body]
     set n 0
+    set pattern {Reference value :\s*([-+0-9.eE]+)}
     foreach range $starts next [lrange $starts 1 end] {
         set from [lindex $range 0]
         set to [expr {$next eq "" ? [string length $body] : [lindex $next 0] - 1}]
         set segment [string range $body $from $to]
-        set sweep ""
-        if {[regexp {No\. of Data Rows : (\d+)} $segment -> rows] && $rows > 1 && $n < [llength $sweeps]} {
-            set sweep [lindex $sweeps $n]
-            incr n
-            set changes {}
-            set first $state
+        if {![regexp {No\. of Data Rows : (\d+)} $segment -> rows] || $rows <= 1
+                || $n >= [llength $sweeps]} {
+            continue
         }
+        set sweep [lindex $sweeps $n]
+        incr n
+        set first 1
+        set changes {}
 
-        # Follow the steppings of the analysis in the order of the log
-        set events [regexp -all -indices -inline {Starting source stepping|gmin stepping completed} $segment]
-        foreach event $events {
-            set word [string range $segment {*}$event]
-            set state [expr {[string match *source* $word] ? 1 : 0}]
-            if {$sweep eq ""} {
-                continue
+        # Take the shunt off the span of each source stepping
+        foreach event [regexp -all -indices -inline {Starting source stepping} $segment] {
+            set before ""
+            foreach {- value} [regexp -all -inline $pattern [string range $segment 0 [lindex $event 0]]] {
+                set before $value
             }
-            if {$state} {
-                # Take the shunt from the first index printed after the note
-                if {[regexp {Reference value :\s*([-+0-9.eE]+)} \
-                        [string range $segment [lindex $event 1] end] -> index]} {
-                    lappend changes [list [expr {double($index)}] 1 at]
-                }
-                continue
-            }
-
-            # Drop the shunt from the last index printed before the note
-            set index ""
-            foreach {- value} [regexp -all -inline {Reference value :\s*([-+0-9.eE]+)} \
-                    [string range $segment 0 [lindex $event 0]]] {
-                set index $value
-            }
-            if {$index eq ""} {
+            if {$before eq ""} {
                 set first 0
-                set changes {}
             } else {
-                lappend changes [list [expr {double($index)}] 0 at]
+                lappend changes [list [expr {double($before)}] 0 after]
+            }
+            if {[regexp $pattern [string range $segment [lindex $event 1] end] -> after]} {
+                lappend changes [list [expr {double($after)}] 1 after]
             }
         }
-        if {$sweep ne ""} {
-            dict set result $sweep [list $first $changes]
-        }
+        dict set result $sweep [list $first $changes]
     }
     if {$n < [llength $sweeps]} {
         error "the log shows $n sweeps after the start, the deck runs [llength $sweeps]"

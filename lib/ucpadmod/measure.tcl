@@ -327,6 +327,15 @@ proc ::ucpadmod::measure::iv_sweep {up down grid base sign {reltol 3e-3} {abstol
         if {$k != $to + $step} {
             error "$path: the sweep ends before grid point $k"
         }
+        # Count a change after the last point as met, for no point follows
+        set c 0
+        foreach change $changes {
+            lassign $change at state when
+            if {$when eq "after" && $previous ne "" && abs($at - $previous) < 1e-9} {
+                lappend met $c
+            }
+            incr c
+        }
         for {set c 0} {$c < [llength $changes]} {incr c} {
             if {$c ni $met} {
                 error "$path: the log's stepping at sweep index [lindex $changes $c 0] falls on no point of the sweep"
@@ -348,9 +357,9 @@ proc ::ucpadmod::measure::iv_sweep {up down grid base sign {reltol 3e-3} {abstol
 # PAD. Each current is a sum of the devices' currents, each converged to
 # reltol of itself plus abstol, so the returned current may miss PAD's by
 # reltol of the largest of the five plus abstol for each device of the
-# netlist. A shunt conductance that a failed gmin stepping left on the
-# circuit's equations returns current to ground outside every source, at
-# most the shunt times the larger of PAD's voltage and vmax (VDDIO).
+# netlist. A shunt conductance from every equation of the circuit to
+# ground (gshunt) returns current to ground outside every source, at most
+# the shunt times the larger of PAD's voltage and vmax (VDDIO).
 proc ::ucpadmod::measure::iv_rails {path v pin ground vddio vccd signals reltol abstol devices
         {shunt 0.0} {vmax 0.0}} {
     set returned [expr {$ground + $vddio + $vccd + $signals}]

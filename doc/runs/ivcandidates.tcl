@@ -1,0 +1,145 @@
+# I-V model candidates at leave-one-out and at the probe corners
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+lappend auto_path [file join $root lib]
+cd $root
+package require ucpadmod::flow
+set ::ucpadmod::flow::root $root
+
+# Read the training data, the probe runs and the runs of the cold level
+set training [::ucpadmod::model::read_training [expr {[info exists ::env(TRAINING)] ? $::env(TRAINING) : $::ucpadmod::flow::training_file}]]
+set header [dict get $training header]
+set grid [dict get $header iv_grid]
+lassign [::ucpadmod::flow::SplitClamp [dict get $training corners]] design clamp
+set probes [dict get [::ucpadmod::model::read_training build/doc-runs/ivsets/probes/results.tcl] corners]
+set cold {}
+if {[file exists build/doc-runs/ivsets/coldlevel/results.tcl]} {
+    set cold [dict get [::ucpadmod::model::read_training build/doc-runs/ivsets/coldlevel/results.tcl] corners]
+}
+set tables {pulldown gnd_clamp pullup power_clamp}
+
+# Corners of one table for a candidate: the 20 design corners, the clamp
+# design's corners for the tables it names, and the cold level's
+proc table_data {table candidate} {
+    dict with candidate {}
+    set corners [dict create]
+    set sources [list $::design]
+    if {$table in $clamp_tables} {
+        lappend sources $::clamp
+    }
+    if {$cold_level} {
+        lappend sources $::cold
+    }
+    foreach source $sources {
+        dict for {id item} $source {
+            set entries [dict filter [dict get $item entries] key iv.$table.*]
+            if {[dict size $entries]} {
+                dict set corners $id [dict create corner [dict get $item corner] entries $entries]
+            }
+        }
+    }
+    return [dict create header $::header corners $corners]
+}
+
+# Worst ratio to the bound of one table's rows at a corner, with its row;
+# a prediction that fails counts as infinitely far, with its message
+proc worst {fits table corner entries} {
+    if {[catch {::ucpadmod::model::predict $fits $corner} predicted]} {
+        return [list Inf "no prediction: $predicted"]
+    }
+    set result {0.0 {}}
+    for {set k 0} {$k < [llength $::grid]} {incr k} {
+        set direct [dict get $entries iv.$table.$k]
+        set ratio [expr {abs([dict get $predicted iv.$table.$k] - $direct) / [::ucpadmod::model::iv_bound $direct]}]
+        if {$ratio > [lindex $result 0]} {
+            set result [list $ratio [lindex $::grid $k]]
+        }
+    }
+    return $result
+}
+
+# Measure one candidate: leave-one-out by refitting without each corner,
+# and every probe corner that is none of its training corners
+set ::fixed $::ucpadmod::model::clamp_terms
+proc measure {candidate} {
+    set ::ucpadmod::model::temperature_form [dict get $candidate form]
+    set ::ucpadmod::model::clamp_terms [concat $::fixed [dict get $candidate extra_terms]]
+    set result {}
+    foreach table $::tables {
+        puts stderr "ivcandidates: [dict get $candidate name], $table"
+        set data [table_data $table $candidate]
+        set loo {0.0 {} {}}
+        dict for {id item} [dict get $data corners] {
+            set rest $data
+            dict unset rest corners $id
+            set fits [::ucpadmod::model::fit 3v3 $rest]
+            lassign [worst $fits $table [dict get $item corner] [dict get $item entries]] ratio row
+            if {$ratio > [lindex $loo 0]} {
+                set loo [list $ratio $id $row]
+            }
+            if {$ratio == Inf} {
+                break
+            }
+        }
+        set fits [::ucpadmod::model::fit 3v3 $data]
+        set probe {0.0 {} {}}
+        set count 0
+        dict for {id item} $::probes {
+            if {[dict exists $data corners $id]} {
+                continue
+            }
+            incr count
+            lassign [worst $fits $table [dict get $item corner] [dict get $item entries]] ratio row
+            if {$ratio > [lindex $probe 0]} {
+                set probe [list $ratio $id $row]
+            }
+        }
+        dict set result $table [dict create loo $loo probe $probe probes $count \
+            corners [dict size [dict get $data corners]]]
+    }
+    return $result
+}
+
+# Candidates: the form in temperature, the tables fitted with the clamp
+# design's corners, and whether the cold level is in
+set candidates {
+    A {name "polynomial, driver tables on the 20 design corners" form polynomial
+        clamp_tables {gnd_clamp power_clamp} cold_level 0 cost 0}
+    B {name "polynomial, every table on 30 corners" form polynomial
+        clamp_tables {pulldown gnd_clamp pullup power_clamp} cold_level 0 cost 0}
+    C {name "spline in T, every table on 30 corners" form spline
+        clamp_tables {pulldown gnd_clamp pullup power_clamp} cold_level 0 cost 0}
+    D {name "polynomial, every table on 35 corners with a level at -19.375 C" form polynomial
+        clamp_tables {pulldown gnd_clamp pullup power_clamp} cold_level 1 cost cold}
+    E {name "spline in T, every table on 35 corners with a level at -19.375 C" form spline
+        clamp_tables {pulldown gnd_clamp pullup power_clamp} cold_level 1 cost cold}
+    F {name "as D, with the cube of the process coordinate in the clamp depths" form polynomial
+        clamp_tables {pulldown gnd_clamp pullup power_clamp} cold_level 1 cost cold
+        extra_terms {{3 0 0 0}}}
+    G {name "as D, with the cube of the process coordinate and its square times 1/T in the clamp depths"
+        form polynomial clamp_tables {pulldown gnd_clamp pullup power_clamp} cold_level 1 cost cold
+        extra_terms {{3 0 0 0} {2 0 0 1}}}
+}
+dict for {key candidate} $candidates {
+    if {![dict exists $candidate extra_terms]} {
+        dict set candidates $key extra_terms {}
+    }
+}
+set chosen [expr {[llength $argv] ? $argv : [dict keys $candidates]}]
+file mkdir build/doc-runs/ivcandidates
+foreach key $chosen {
+    set candidate [dict get $candidates $key]
+    if {[dict get $candidate cold_level] && ![dict size $cold]} {
+        error "candidate $key needs the runs of the cold level: tclsh doc/runs/ivsets.tcl coldlevel"
+    }
+    set result [measure $candidate]
+    set f [open build/doc-runs/ivcandidates/$key.tcl w]
+    puts $f [list $key $candidate $result]
+    close $f
+    foreach table $tables {
+        set item [dict get $result $table]
+        puts [format "%s %-12s loo %s (%s at %s V) probes %s (%s at %s V) over %d probes, %d corners" \
+            $key $table {*}[dict get $item loo] {*}[dict get $item probe] [dict get $item probes] \
+            [dict get $item corners]]
+    }
+}

@@ -11,7 +11,7 @@ You need two commands.
 | command | what it does |
 |---|---|
 | `make models` | installs what is missing, builds the extension, extracts the pad, simulates every training corner, writes the Liberty files under `build/lib/` and the IBIS file of the embedded default request under `build/ibis/`, and runs the `outpad` and `padin` benches at both kit corners and the `heldout` bench at every held-out triple, with their reports in `doc/reports/` |
-| `make test` | runs the tcltest files, then extracts the pad, writes the Liberty files and the default request's IBIS file from the committed training data, and runs `signoff run signoff/gpiov2.toml` once. The direct PAD to IN runs of the `padin` bench at both kit corners, the direct I-V runs of the `heldout` bench at the first held-out triple, and the repeat of five jobs of one training corner against the committed training data go through one pool (`bin/ucpadmod direct`), longest job first, on the cores that `signoff`'s own runs leave free. Where they leave none free, the pool runs before `signoff` on every core |
+| `make test` | extracts the pad, runs the tcltest files (among them the I-V jobs of three corners, which need the extracted netlist), writes the Liberty files and the default request's IBIS file from the committed training data, and runs `signoff run signoff/gpiov2.toml` once. The direct PAD to IN runs of the `padin` bench at both kit corners, the direct I-V runs of the `heldout` bench at the first held-out triple, and the repeat of five jobs of one training corner against the committed training data go through one pool (`bin/ucpadmod direct`), longest job first, on the cores that `signoff`'s own runs leave free. Where they leave none free, the pool runs before `signoff` on every core |
 
 `make test` is what CI runs. Its time is given in the method document, section Proof at the kit corners.
 
