@@ -6,16 +6,16 @@ cd $root
 package require ucpadmod::flow
 set ::ucpadmod::flow::root $root
 
-# Read the training data, the probe runs and the runs of the cold level
+# Read the training data and the probe runs. The I-V design's corners at
+# the eighth point of the temperature range form the cold level, which
+# only some candidates take.
 set training [::ucpadmod::model::read_training [expr {[info exists ::env(TRAINING)] ? $::env(TRAINING) : $::ucpadmod::flow::training_file}]]
 set header [dict get $training header]
 set grid [dict get $header iv_grid]
-lassign [::ucpadmod::flow::SplitClamp [dict get $training corners]] design clamp
+lassign [::ucpadmod::flow::SplitClamp [dict get $training corners]] design extra
+set clamp [dict filter $extra script {id item} {expr {abs([dict get $item corner temp] + 19.375) > 1e-6}}]
+set cold [dict filter $extra script {id item} {expr {abs([dict get $item corner temp] + 19.375) <= 1e-6}}]
 set probes [dict get [::ucpadmod::model::read_training build/doc-runs/ivsets/probes/results.tcl] corners]
-set cold {}
-if {[file exists build/doc-runs/ivsets/coldlevel/results.tcl]} {
-    set cold [dict get [::ucpadmod::model::read_training build/doc-runs/ivsets/coldlevel/results.tcl] corners]
-}
 set tables {pulldown gnd_clamp pullup power_clamp}
 
 # Corners of one table for a candidate: the 20 design corners, the clamp
@@ -130,7 +130,7 @@ file mkdir build/doc-runs/ivcandidates
 foreach key $chosen {
     set candidate [dict get $candidates $key]
     if {[dict get $candidate cold_level] && ![dict size $cold]} {
-        error "candidate $key needs the runs of the cold level: tclsh doc/runs/ivsets.tcl coldlevel"
+        error "candidate $key needs the I-V design's corners at -19.375 C in the training data"
     }
     set result [measure $candidate]
     set f [open build/doc-runs/ivcandidates/$key.tcl w]
