@@ -47,7 +47,7 @@ test heldout-1.2 {two calls give the same list} -body {
     expr {[::ucpadmod::band::heldout 3v3] eq $triples}
 } -result 1
 
-test heldout-1.3 {the list holds the drawn values of seed 84} -body {
+test heldout-1.3 {the list holds the drawn values of seed 40817} -body {
     set rows {}
     foreach triple $triples {
         dict for {role corner} $triple {
@@ -55,12 +55,12 @@ test heldout-1.3 {the list holds the drawn values of seed 84} -body {
         }
     }
     join $rows \n
-} -result {heldout_1_weak -0.500 2.970 1.600 125.0
-heldout_1_typical -0.074 3.300 1.775 84.6
-heldout_1_strong 0.500 3.630 1.950 -40.0
-heldout_2_weak -0.856 3.376 1.624 73.7
-heldout_2_typical -0.016 3.073 1.627 3.2
-heldout_2_strong 0.808 3.584 1.931 108.5}
+} -result {heldout_1_weak -0.500 2.970 1.600 98.3
+heldout_1_typical -0.170 3.300 1.775 74.9
+heldout_1_strong 0.500 3.630 1.950 -31.8
+heldout_2_weak -0.633 2.971 1.691 63.4
+heldout_2_typical 0.208 3.298 1.798 65.2
+heldout_2_strong 0.681 3.207 1.829 48.5}
 
 test heldout-1.4 {every point lies inside the box, on its steps and off the grid} -body {
     set misses {}
@@ -97,24 +97,25 @@ test heldout-1.5 {no point is a point of the training design} -body {
     set hits
 } -result {}
 
-test heldout-2.1 {the first triple's weak point holds p = -0.5, 125 C and the low supplies} -body {
+test heldout-2.1 {the first triple's weak point holds p = -0.5 and the low supplies, between the two hottest training temperatures} -body {
     set weak [dict get $first weak]
-    list [dict get $weak process] [dict get $weak temp] [dict get $weak vddio] [dict get $weak vccd]
-} -result {-0.5 125.0 2.97 1.6}
+    list [dict get $weak process] [dict get $weak vddio] [dict get $weak vccd] \
+        [expr {[dict get $weak temp] >= 88.8 && [dict get $weak temp] <= 120.0}]
+} -result {-0.5 2.97 1.6 1}
 
-test heldout-2.2 {the first triple's strong point holds p = +0.5, -40 C and the high supplies} -body {
+test heldout-2.2 {the first triple's strong point holds p = +0.5 and the high supplies, in the coldest interval} -body {
     set strong [dict get $first strong]
-    list [dict get $strong process] [dict get $strong temp] [dict get $strong vddio] [dict get $strong vccd]
-} -result {0.5 -40.0 3.63 1.95}
+    list [dict get $strong process] [dict get $strong vddio] [dict get $strong vccd] \
+        [expr {[dict get $strong temp] >= -35.0 && [dict get $strong temp] <= -24.375}]
+} -result {0.5 3.63 1.95 1}
 
-test heldout-2.3 {the first triple's typical point lies at mid supply near 84 C} -body {
+test heldout-2.3 {the first triple's typical point lies at mid supply between 42.5 C and 83.75 C} -body {
     set typical [dict get $first typical]
     set temp [dict get $typical temp]
     set process [dict get $typical process]
     list [dict get $typical vddio] [dict get $typical vccd] \
-        [expr {abs($temp - 84.0) <= 2.0}] [expr {$temp ni {-40.0 42.5 125.0}}] \
-        [expr {$process >= -0.3 && $process <= 0.3}]
-} -result {3.3 1.775 1 1 1}
+        [expr {$temp >= 47.6 && $temp <= 78.7}] [expr {$process >= -0.3 && $process <= 0.3}]
+} -result {3.3 1.775 1 1}
 
 test heldout-2.4 {the first triple holds three different VDDIO values} -body {
     llength [lsort -unique -real [lmap role {weak typical strong} {dict get $first $role vddio}]]
@@ -183,7 +184,7 @@ test heldout-5.4 {a range of one value gives it, and an empty range fails} -body
 
 test heldout-5.5 {another seed gives another list} -body {
     set plan [dict get $::ucpadmod::band::heldout_plans 3v3]
-    expr {[::ucpadmod::band::draw_triples 3v3 $plan 85] ne $triples}
+    expr {[::ucpadmod::band::draw_triples 3v3 $plan 40818 [::ucpadmod::band::training_temperatures 3v3]] ne $triples}
 } -result 1
 
 test heldout-6.1 {a plan that holds grid points only fails} -body {
@@ -344,13 +345,17 @@ test heldout-9.4 {levels in either order give the same triples} -body {
     expr {[::ucpadmod::band::draw_triples 3v3 $cold_plan 84 [lreverse $levels]] eq $cold_triples}
 } -result 1
 
-test heldout-9.5 {without levels the draw gives the committed triples} -body {
+test heldout-9.5 {the committed triples are the draw of the committed plan and seed with the training temperatures} -body {
     set plan [dict get $::ucpadmod::band::heldout_plans 3v3]
-    expr {[::ucpadmod::band::draw_triples 3v3 $plan 84 {} 5.0 {}] eq $triples}
-} -result 1
+    list [expr {[::ucpadmod::band::draw_triples 3v3 $plan $::ucpadmod::band::heldout_seed \
+        [::ucpadmod::band::training_temperatures 3v3] 5.0 {}] eq $triples}] \
+        [catch {::ucpadmod::band::draw_triples 3v3 $plan $::ucpadmod::band::heldout_seed}]
+} -result {1 1}
 
 test heldout-9.6 {a fixed temperature within 5 K of a level fails, naming the point} -body {
-    set plan [dict get $::ucpadmod::band::heldout_plans 3v3]
+    set plan {{weak {process -0.5 vddio 2.97 vccd 1.60 temp 125}
+               typical {process 0 vddio 3.30 vccd 1.775 temp 60}
+               strong {process 0.5 vddio 3.63 vccd 1.95 temp 100}}}
     set near {{weak {process -0.5 vddio 2.97 vccd 1.60 temp 47.5}
                typical {process 0 vddio 3.30 vccd 1.775 temp 60}
                strong {process 0.5 vddio 3.63 vccd 1.95 temp 100}}}

@@ -392,23 +392,27 @@ proc ::ucpadmod::band::normalise_reciprocal {band corner} {
 }
 
 namespace eval ::ucpadmod::band {
-    # Seed of the held-out draw, which is made once: a new seed would move
-    # every held-out point away from the direct runs already made at it
-    variable heldout_seed 84
+    # Seed of the held-out draw, drawn again once the I-V model was chosen,
+    # because the earlier triples took part in choosing the clamp tables;
+    # triples judge a model and never choose one
+    variable heldout_seed 40817
 
     # Plan of each band's held-out triples. A single number is fixed, a
     # pair is an inclusive range to draw from, and the word box draws over
     # the band's own range. A draw given training temperatures also takes
     # the word coldest for temp, which draws from the interval between
-    # the two lowest of them. The first triple's typical point lies at mid
-    # supply near 84 C, off the training temperatures, where the clamp
-    # knees are judged.
+    # the two lowest of them. Every point lies more than 5 K from every
+    # training temperature and outside every refused interval. The first
+    # triple, which CI runs, has its strong point in the coldest interval
+    # and its weak and typical points between the hotter levels, with the
+    # supplies at the ends of the box and the middle, so that its columns
+    # keep the order that the IBIS Quality checks ask.
     variable heldout_plans {
         3v3 {
             {
-                weak    {process -0.5 vddio 2.97 vccd 1.60 temp 125}
-                typical {process {-0.3 0.3} vddio 3.30 vccd 1.775 temp {82 86}}
-                strong  {process 0.5 vddio 3.63 vccd 1.95 temp -40}
+                weak    {process -0.5 vddio 2.97 vccd 1.60 temp {88.8 120.0}}
+                typical {process {-0.3 0.3} vddio 3.30 vccd 1.775 temp {47.6 78.7}}
+                strong  {process 0.5 vddio 3.63 vccd 1.95 temp coldest}
             }
             {
                 weak    {process {-1 -0.301} vddio box vccd box temp box}
@@ -430,7 +434,10 @@ proc ::ucpadmod::band::heldout {band} {
     if {![dict exists $heldout_plans $band]} {
         error "the $band band has no list of held-out points yet"
     }
-    return [draw_triples $band [dict get $heldout_plans $band] $heldout_seed]
+    variable refused
+    set intervals [expr {[dict exists $refused $band] ? [dict get $refused $band] : {}}]
+    return [draw_triples $band [dict get $heldout_plans $band] $heldout_seed \
+        [training_temperatures $band] 5.0 $intervals]
 }
 
 # Draw the triples of a plan from a seed. Given training temperatures in
