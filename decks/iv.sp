@@ -46,10 +46,11 @@ alter vout dc=@OUT_LEVEL@
 alter voen dc=0
 alter vinpdis dc=@VCCD@
 
-* Find the starting state once, at the first sweep's first point, from
-* which every later analysis starts. At some corners ngspice reaches this
-* operating point only through its transient operating point; no later
-* point may need it.
+* Solve the first sweep's first point once before the start marker. Each
+* DC sweep solves its own first point afresh from the junctions' initial
+* voltages, so no sweep point depends on it. At some corners ngspice
+* reaches this operating point only through its transient operating point;
+* no point after the marker may need it.
 alter vindex dc=@ZERO@
 op
 rusage equations

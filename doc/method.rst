@@ -629,64 +629,49 @@ because it compares rows only. It stands in
 The collection also fails where PAD is not at its grid voltage, where the
 returned currents miss PAD's by more than the solver's tolerances allow, and
 where ngspice took an operating point of the job from its transient
-operating point. Each job first finds its starting state, an operating
-point at the first sweep's first point from which every later analysis
-starts, and only that one may come from the transient operating point. At
-the second held-out triple's typical point (3.2 C) it did in both jobs,
-and every sweep point converged after it. A transient operating point is
-the state at the end of a short transient, which ngspice takes when gmin
-and source stepping have failed. It is no DC solution, and its capacitors
-still charge.
+operating point. Each job solves the first sweep's first point once before
+its start marker, and only that operating point may come from the
+transient operating point. Each DC sweep solves its own first point afresh
+from the junctions' initial voltages: at p = 0, 3.30 V, 1.80 V, 0 C the
+sweeps were the same to the last digit whether that operating point came
+from the transient operating point or from gmin stepping (``tclsh
+doc/runs/ivconverge.tcl``). A transient operating point is the state at
+the end of a short transient, which ngspice takes when gmin and source
+stepping have failed. It is no DC solution, and its capacitors still
+charge.
 
 Each current is a sum of device currents, each converged to ``reltol`` of
 itself plus ``abstol``, so the limit is ``reltol`` of the largest of the
 five currents plus ``abstol`` for each of the netlist's 2,048 devices that
-carry DC current (2.05 nA). Where the run took source stepping while its
-starting state was found, the limit adds gmin times the count of circuit
-equations that the log gives, times
-the larger of PAD's voltage and VDDIO. At the
-second held-out triple's typical point the returned currents missed PAD's
-by 11 nA to 23 nA at every point of both jobs, with the signal inputs'
-source carrying nothing, against 0.3 nA on average at the same triple's
-strong point, where nothing failed (``bin/ucpadmod heldout -triples all``
-at commit f549021). No source carries that current. It is what a
-conductance of gmin (1e-12 S) from each of the 9,717 circuit equations
-(the count that every I-V job's log gives, in the run of the same command
-at commit 7efda7e) to ground returns at about 1.2 V. There, the starting
-state's gmin stepping and source stepping both failed. ngspice ends a
-source stepping that got past its first step by setting the diagonal gmin
-of the matrix to gmin, where it is 0 otherwise, whether the stepping then
-succeeds or fails, and leaves it there for every later analysis of the run
-until a gmin stepping resets it (function ``gillespie_src`` of ngspice's
-operating-point code, read in the ngspice repository at commit 6c48657). A
-divider of two 1e12 ohm resistors shows the same in ngspice 45: an
-operating point after one that took
-source stepping finds a conductance of 1e-12 S from the middle node to
-ground, and one after a gmin stepping finds none (test ``iv-6.10``). The
-shunt is no current of the pad. The log does not say whether the first
-step passed, so the term applies to every point after a source stepping.
-A job whose starting state took one has the term from its first point.
-A source stepping later in a job gives it to the end of the job or to a
-gmin stepping that completes, which resets the diagonal. ngspice prints
-the sweep index of some points only, so a stepping's point lies after the
-last index printed before its note and at or before the first printed
-after it. The shunt is therefore taken from the first index printed after
-a source stepping and dropped from the last printed before a completed
-gmin stepping, so that no point is allowed a shunt that it may lack. The
-sweeps are the first four analyses of more than one data row after the
-start, in the deck's order (test ``iv-6.11``). A point from the index that
-takes the shunt is allowed it, a point before it is not, and a stepping
-whose index is no point of the sweep fails (test ``iv-6.13``). Every
-training, clamp design, held-out and probe job of this change collects
-the same entries under this rule. One job of the clamp design (p = -1, 3.63 V, 1.60 V,
-83.75 C, against VDDIO) stepped the sources in its first sweep after the
-start, and its driving sweep down missed by 13.7 nA at 3.63 V without the
-term, against 2.1 nA that the tolerances allow (its runs of ``bin/ucpadmod
-train -kinds clamp`` at commit 0b32668, collected with the code of commit
-3c2a256, which took in a source stepping before the start only).
-The shunt on PAD's own node is gmin, 1e-12 S, which carries a few pA at
-most into the sense source, so the tables hold none of the shunt's
-current.
+carry DC current (2.05 nA). The decks set ``gshunt`` to 1e-12 S, which puts
+that conductance from every circuit equation to ground at every point (the
+next subsection gives the reason). Its current returns to ground outside
+every source, so the limit adds gshunt times the count of circuit
+equations that the log gives (9,719 in every job of this deck), times the
+larger of PAD's voltage and VDDIO, 35 nA at 3.63 V. The shunt on PAD's own
+node carries a few pA at most into the sense source, so the tables hold
+none of its current.
+
+The earlier deck had no ``gshunt``, and the same shunt came and went with
+ngspice's steppings. ngspice ends a source stepping that got past its first
+step by setting the diagonal gmin of the matrix to gmin and leaves it there
+until a gmin stepping resets it to 0 (function ``gillespie_src`` of
+ngspice's operating-point code, read in the ngspice repository at commit
+6c48657). With ``gshunt`` set, both steppings end with the diagonal at
+gshunt, and only the solution that a source stepping finds itself lacks it,
+because ngspice steps the sources with the diagonal at 0. A divider of two
+1e12 ohm resistors shows both in ngspice 45 (test ``iv-6.10``): without
+``gshunt``, an operating point after a source stepping finds 1e-12 S from
+the middle node to ground and one after a gmin stepping none, and with it,
+both find 1e-12 S and the source stepping's own solution none. ngspice
+prints the index of a point after solving it, and of some points only, so
+the point that a source stepping solved lies after the last index printed
+before its note and at or before the first printed after it. Every point of
+that span is allowed no shunt, so that no point is allowed a shunt that it
+may lack (tests ``iv-6.8``, ``iv-6.11`` and ``iv-6.13``). The sweeps are the
+first four analyses of more than one data row after the start, in the
+deck's order, and a log without a count of equations fails (test
+``iv-6.9``).
 
 The limit was a tenth of the entry's bound before. It had been loosened to
 that after the first training run of the earlier deck, in which the rails
@@ -748,6 +733,115 @@ currents differ by 0.105 mA at 1.0 V at p = 0, 3.30 V, 1.80 V, 0 C
 (67.512 mA on the sweep and 67.407 mA from an ``op`` analysis or from the
 far end, which is the current with the buffer enabled). At 3.0 V, beyond
 every threshold against either rail, both states give the same current.
+
+Sweeps at every corner
+~~~~~~~~~~~~~~~~~~~~~~
+
+On the deck of commit e526a6e, whose sweeps ran with the input buffer
+enabled and without ``gshunt``, the jobs at three corners took points from
+the transient operating point after their start. The deck of that commit
+was run again at those corners with the project's deck writer from a
+scratch script before any change, and it failed as reported:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Job and sweep
+     - Cause
+   * - p = 0, 3.30 V, 1.80 V, 0 C and 5 C
+     - against VDDIO, the disabled sweep (and at 5 C the driving sweep
+       too), as PAD falls through about 1.4 V
+     - PAD passes Vinl, where the receiver's upper branch ends. The DC
+       continuation from the last point on that branch finds no solution
+       near it, and Newton's iteration, both gmin steppings and source
+       stepping fail.
+   * - p = +0.5, 3.63 V, 1.95 V, 2 C
+     - against VSSIO, the driving sweep below -0.5 V
+     - It passed once the input buffer was disabled, and was not
+       traced further.
+   * - p = +0.5, 3.63 V, 1.95 V, 2 C
+     - against VDDIO, the driving sweep from its first point, and the
+       disabled sweep near index 94.5
+     - A net of the output driver's bias stack (``li_4745_6400#`` and
+       ``li_7636_6398#``, joined by three metal shorts of 6.5 mohm to the
+       24 PMOS of the stack, X434 to X566) has VDDIO on every side while
+       the pad drives high, so that only junction gmin and leakage tie it.
+       Its matrix entries are about 154 S against 24 pS that fix its
+       voltage, and Newton's iteration from a converged point never meets
+       its test there. Gmin stepping converged at every point until index
+       82, where the point came from the transient operating point.
+
+The receiver's branch end is no fault of the continuation. The deck now
+sweeps with the input buffer disabled, which leaves the receiver nothing to
+switch, and that alone made the jobs at 0 C and 5 C and the job against
+VSSIO at 2 C converge. The bias net needs a conductance that ties it. A
+conductance of ``gshunt`` = 1e-12 S from every equation to ground made both
+jobs at 2 C converge with no transient operating point, and at 0 C it left
+every output file of both jobs the same to the last byte, because there the
+starting operating point's source stepping had left the same conductance on
+the diagonal by chance (``tclsh doc/runs/ivconverge.tcl``, which also
+names the net and the devices). The other changes tried on the job against
+VDDIO at 2 C, each alone, all still took the transient operating point:
+``itl2`` of 200 and 1000, ``itl1`` of 1000, ``noopiter``, ``method=gear``,
+``pivrel`` of 0.5, ``srcsteps=0``, ``gminsteps=0`` for the whole deck and
+for the start only, a transient of 1 us as the start, the driving sweep
+down run first, sub-steps of 1/16 of a grid interval, a transient-only
+start by ``optran 0 0 0``, and a tie of 1 pS from the net to VDDIO.
+``rshunt`` of 1e12 ohm and a tie of 1 pS from the net to ground also
+converged, but they moved the entries at 0 C by up to 0.04 and 0.016 of
+the bound, and the tie names a net of one extraction.
+
+With the buffer disabled, PAD's current hardly changes. The I-V training
+data of all 30 corners of commit af71e80, on the deck with the buffer
+disabled and without ``gshunt``, against those of commit e526a6e, on the
+deck with it enabled (``tclsh doc/runs/inpdis.tcl e526a6e``, 13,080
+entries):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Largest change
+     - Where
+   * - [Pulldown], of the driving pad's bound
+     - 0.047
+     - p = +1, 2.97 V, 1.60 V, -40 C, at 0.8 V (62.25 mA and 62.40 mA)
+   * - [Pullup], of the driving pad's bound
+     - 0.058
+     - p = -1, 3.63 V, 1.95 V, 42.5 C, at -1.2 V (22.68 mA and 23.04 mA)
+   * - [Pullup], of its own bound
+     - 0.32
+     - the same row
+   * - [GND Clamp]
+     - 0.040
+     - p = -1, 3.63 V, 1.95 V, 1.25 C, at -0.74 V
+   * - [POWER Clamp]
+     - 0.021
+     - p = -1, 3.63 V, 1.95 V, 42.5 C, at -0.95 V
+   * - AC capacitance, driving high
+     - 1.13 %
+     - p = -1, 2.97 V, 1.60 V, 125 C
+   * - Vinl
+     - 0.29 %
+     - p = +1, 2.97 V, 1.60 V, 125 C
+
+Every change of PAD's own current stays within a tenth of its bound. The
+[Pullup] row at -1.2 V is the driving pad's 126 mA less the disabled pad's
+104 mA, each converged to ``reltol`` (0.3 %), so its own change of 0.32 of
+its bound is of the order of that tolerance, and the rows on either side
+did not move. The disabled sweeps gave the same currents to the last
+printed digit at 0 C, because the receiver's current flows from the
+supplies to the grounds and not through PAD. In the driving sweep against
+VSSIO at 0 C the enabled receiver takes 0.104 mA from VDDIO at 1.0 V, and
+PAD's current was 0.105 mA lower with it than without. The AC runs and the
+ramp keep the buffer enabled, because at PAD = 0 V the disabled buffer
+lowers PAD's capacitance by 21 fF (1.1 %) at p = 0, 3.30 V, 1.80 V, 0 C.
+They now run after the sweeps, and their operating points start from
+another state, which moved the AC capacitances and the thresholds by the
+figures above.
+
+@COLD_JOBS@
 
 The compatibility mode
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -1131,6 +1225,196 @@ and [POWER Clamp] lies less deep at -40 C than at 1.25 C at 1 mA and at
 against 1.109 V). Its current at -40 C rises early and slowly, which
 suggests a second path that carries a few milliamperes before the
 junction turns on.
+
+Paths of the current above VDDIO
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Above VDDIO the current into PAD takes two paths. The first is the
+pull-up, whose 56 fingers (sky130_fd_pr__pfet_g5v0d10v5, W = 5 um,
+L = 0.6 um) each have one diffusion at PAD in the VDDIO well. With the
+driver off, their junctions at PAD and a weakly conducting channel carry
+the current, and with the driver on, their channel carries it. The second path runs from
+PAD through two poly resistors of the analog mux (res75only_small_0 and
+res75only_small_13, 74 ohms each at -40 C) to four PMOS switches of
+amux_switch_1v2b_1 (X788, X794, X803 and X805, W = 7 um, L = 0.5 um).
+The current crosses their source and drain junctions into the VDDIO_Q
+well and leaves the pad through VDDIO_Q. The extracted netlist gives both
+terminals of these four transistors no area and no perimeter (ad, as, pd
+and ps are 0), and the diffusion of their nets is given to other fingers
+on the same nets (X774 has ad = 14.25 um2). For a junction without area
+and perimeter BSIM4 takes a saturation current of 1e-14 A, which does not
+depend on temperature, while junctions with the kit's current densities
+scale them with temperature. In the netlist 155 transistors have at least
+one such terminal and 72 have two. The four above carry all of the bare
+junctions' current in the operating points below.
+
+One such junction of X788 and the drawn drain of a pull-up finger (X587,
+ad = 2.975 um2, pd = 6.19 um) were biased alone against a well at VDDIO.
+At 0.75 V the current of the bare junction falls by 156 times from -40 C
+to 42.5 C, and that of the drawn drain rises by 612 times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - T (C)
+     - Bare junction at 0.75 V
+     - Drawn drain at 0.75 V
+     - Bare junction at 0.9 V
+     - Drawn drain at 0.9 V
+   * - -40
+     - 0.936 mA
+     - 0.347 nA
+     - 2.86 mA
+     - 82.5 nA
+   * - 1.25
+     - 0.104 mA
+     - 12.6 nA
+     - 1.23 mA
+     - 1.31 uA
+   * - 42.5
+     - 6.01 uA
+     - 212 nA
+     - 0.234 mA
+     - 11.8 uA
+
+Operating points of the whole pad at tt, 3.30 V, 1.775 V, with PAD held
+above VDDIO and OUT high, split the current among the paths. Each supply
+port returns its current through a sense source of its own, and the
+devices' terminal currents at PAD add up to the current of PAD's sense
+source within 0.0001 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - T (C)
+     - PAD - VDDIO (V)
+     - Driver
+     - I(PAD) (mA)
+     - Pull-up channel
+     - Pull-up junctions
+     - Bare junctions
+     - Other paths
+     - Out through VDDIO_Q (mA)
+   * - -40
+     - 0.6
+     - off
+     - 0.108
+     - 0.25 %
+     - 0.0 %
+     - 98.9 %
+     - 0.8 %
+     - 0.107
+   * - -40
+     - 0.6
+     - on
+     - 23.0
+     - 94.3 %
+     - 0.0 %
+     - 0.5 %
+     - 5.2 %
+     - 0.107
+   * - -40
+     - 0.9
+     - off
+     - 4.19
+     - 3.0 %
+     - 0.1 %
+     - 93.8 %
+     - 3.1 %
+     - 3.99
+   * - -40
+     - 0.9
+     - on
+     - 41.9
+     - 86.1 %
+     - 0.0 %
+     - 9.4 %
+     - 4.5 %
+     - 3.99
+   * - 42.5
+     - 0.6
+     - off
+     - 0.026
+     - 30.1 %
+     - 1.0 %
+     - 1.6 %
+     - 67.3 %
+     - 0.004
+   * - 42.5
+     - 0.6
+     - on
+     - 18.2
+     - 94.0 %
+     - 0.0 %
+     - 0.0 %
+     - 6.0 %
+     - 0.004
+   * - 42.5
+     - 0.9
+     - off
+     - 2.10
+     - 12.0 %
+     - 40.1 %
+     - 24.1 %
+     - 23.9 %
+     - 0.769
+   * - 42.5
+     - 0.9
+     - on
+     - 31.9
+     - 90.5 %
+     - 1.5 %
+     - 1.6 %
+     - 6.4 %
+     - 0.769
+
+The other paths run through the weak pull-up's resistor (com_res_weak)
+and the mux's other resistors into channels and drawn junctions behind
+them. At 1.25 C each of the four operating points reached its solution
+only through ngspice's transient operating point, and none of them is
+used. The junction runs above give the current of the bare junction at
+that temperature. The 13 ngspice jobs took 162 s on 4 workers of a shared
+machine, 10.6 core-minutes (``tclsh doc/runs/secondpath.tcl``).
+
+With the driver off, the bare junctions carry 99 % of the current at -40 C
+and 0.6 V and 94 % at 0.9 V. At 42.5 C they carry 2 % and 24 %, and at
+0.9 V the pull-up junctions at PAD then carry 40 %, against 0.1 % at
+-40 C. This explains why [POWER Clamp] lies less deep at -40 C than at
+1.25 C at 1 mA and 3 mA. At those currents the bare junctions set the
+depth, and a junction with a fixed saturation current needs less forward
+voltage the colder it is. As the current rises, the drop in the two
+resistors limits the second path. At 30 mA, which the operating points do
+not reach, the pull-up junctions should then carry most of the
+current, which agrees with the depth at that current rising toward the
+cold end in the depths along the temperature axis (Clamp tables).
+
+With the driver on, the channel of the pull-up carries 86 % to 94 % of the
+current at both temperatures. Its current falls as the temperature rises
+(36.0 mA at -40 C and 28.8 mA at 42.5 C at 0.9 V), as a channel in strong
+inversion does. The current out through VDDIO_Q is the same with the
+driver on as with it off to four digits. [Pullup] is the driving pad's
+current less the disabled pad's, so it holds none of the second path. The
+pull-up junctions at PAD are the one part of the clamp that does not
+cancel. They carry less while the channel conducts, because the channel
+current drops part of the voltage in the fingers' source and drain
+resistance (0.48 mA against 0.84 mA at 42.5 C and 0.9 V). [Pullup] at
+that point therefore holds -0.36 mA of junction current, 1.2 % of its
+entry.
+
+For the clamp tables, the depth of [POWER Clamp] at a fixed current along
+the temperature axis follows the shallower of two depths that move in
+opposite directions. The depth of the bare junctions rises with
+temperature and that of the pull-up junctions falls. The knee therefore bends where the two
+cross, between -40 C and 42.5 C at 1 mA to 3 mA, which agrees with the
+misses of the clamp tables in the coldest interval. The bend comes from
+the netlist's bare terminals and BSIM4's fixed saturation current, not
+from a junction of the silicon, and the form in temperature should not
+be chosen to follow it. A netlist that gives each such terminal its share
+of the diffusion of its net would leave the pull-up junctions, whose depth
+falls smoothly with temperature. That netlist was not tried. For the
+driver tables beyond the rails, [Pullup] above VDDIO is the channel of
+the pull-up, whose current falls smoothly with temperature, and it needs
+no term for the second path.
 
 The same run compares the clamp tables of the committed training data with
 direct runs at corners that are not training corners: along both axes, at

@@ -254,7 +254,37 @@ refused interval 1 of the 3v3 band runs from 1.25 C to -40 C, so its low end is 
 refused interval 1 of the 3v3 band has the end '1.2x', which is no number
 refused interval 1 of the 3v3 band names the row 'iv_cold', which is no NAME:CHECK:ITEM key
 refused interval 1 of the 3v3 band names the row 'ucpadmod:ibis', which is no NAME:CHECK:ITEM key
-refused interval 1 of the 3v3 band is not {low high row}: -40 1.25}
+refused interval 1 of the 3v3 band is not {low high row ?process?}: -40 1.25}
+
+test band-8.5 {an interval with a process range refuses only the corners above its low end and up to its high end} -setup {
+    set saved $::ucpadmod::band::refused
+    set ::ucpadmod::band::refused {3v3 {{1.25 83.75 ucpadmod:ibis:iv_process_end {0.5 1}}}}
+} -body {
+    lmap corner {
+        {process 0.501 temp 42.5} {process 0.5 temp 42.5} {process 1 temp 42.5}
+        {process 1 temp 1.25} {process 1 temp 83.8} {temp 42.5}
+    } {
+        ::ucpadmod::band::refused_row 3v3 $corner
+    }
+} -cleanup {
+    set ::ucpadmod::band::refused $saved
+} -result {ucpadmod:ibis:iv_process_end {} ucpadmod:ibis:iv_process_end {} {} {}}
+
+test band-8.6 {a garbled process range fails} -setup {
+    set saved $::ucpadmod::band::refused
+} -body {
+    set messages {}
+    foreach range {{0.5} {1 0.5} {0.5 x}} {
+        set ::ucpadmod::band::refused [list 3v3 [list [list 1.25 83.75 ucpadmod:ibis:iv_process_end $range]]]
+        catch {::ucpadmod::band::refused_row 3v3 {process 1 temp 42.5}} message
+        lappend messages $message
+    }
+    join $messages \n
+} -cleanup {
+    set ::ucpadmod::band::refused $saved
+} -result {refused interval 1 of the 3v3 band has the process range '0.5', which is no {low high}
+refused interval 1 of the 3v3 band has the process range '1 0.5', whose ends are no numbers in order
+refused interval 1 of the 3v3 band has the process range '0.5 x', whose ends are no numbers in order}
 
 # Remove the scratch folder
 file delete -force $scratch

@@ -330,6 +330,27 @@ max at 1.25 C passes
 max at 1.3 C passes
 max at -40 C passes}
 
+test models-7.6 {a corner inside an interval with a process range is refused above its low end, and passes at it} -setup {
+    set saved $::ucpadmod::band::refused
+    set ::ucpadmod::band::refused {3v3 {{1.25 83.75 ucpadmod:ibis:iv_process_end {0.5 1}}}}
+} -body {
+    set default [::ucpadmod::request::read requests/default_3v3.tcl]
+    set results {}
+    foreach process {1 0.501 0.5} {
+        set request [dict replace $default max [dict replace [dict get $default max] process $process temp 42.5]]
+        if {[catch {::ucpadmod::flow::CheckRequest $::pad $request} message]} {
+            lappend results $message
+        } else {
+            lappend results "p = $process passes"
+        }
+    }
+    join $results \n
+} -cleanup {
+    set ::ucpadmod::band::refused $saved
+} -result {the request's max corner at p = 1, 42.5 C lies in the temperature interval from 1.25 C to 83.75 C with the process coordinate above 0.5 and up to 1, where the I-V model misses and is not written (pending row ucpadmod:ibis:iv_process_end)
+the request's max corner at p = 0.501, 42.5 C lies in the temperature interval from 1.25 C to 83.75 C with the process coordinate above 0.5 and up to 1, where the I-V model misses and is not written (pending row ucpadmod:ibis:iv_process_end)
+p = 0.5 passes}
+
 test models-7.5 {a garbled refused interval fails the request check} -setup {
     set saved $::ucpadmod::band::refused
     set ::ucpadmod::band::refused {3v3 {{1.25 -40 ucpadmod:ibis:iv_cold}}}

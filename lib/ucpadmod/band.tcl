@@ -300,7 +300,10 @@ proc ::ucpadmod::band::check_distance {corner levels distance} {
     return $corner
 }
 
-# Refuse a list of refused intervals that is garbled; return it otherwise
+# Refuse a list of refused intervals that is garbled; return it otherwise.
+# An interval is {low high row} or {low high row {plow phigh}}, the last
+# refusing only corners whose process coordinate lies above plow and up to
+# phigh.
 proc ::ucpadmod::band::check_refused {band intervals} {
     if {[catch {llength $intervals}]} {
         error "the refused intervals of the $band band are not a list"
@@ -308,10 +311,10 @@ proc ::ucpadmod::band::check_refused {band intervals} {
     set number 0
     foreach interval $intervals {
         incr number
-        if {[catch {llength $interval} count] || $count != 3} {
-            error "refused interval $number of the $band band is not {low high row}: $interval"
+        if {[catch {llength $interval} count] || $count < 3 || $count > 4} {
+            error "refused interval $number of the $band band is not {low high row ?process?}: $interval"
         }
-        lassign $interval low high row
+        lassign $interval low high row process
         foreach value [list $low $high] {
             if {![string is double -strict $value]} {
                 error "refused interval $number of the $band band has the end '$value', which is no number"
@@ -323,12 +326,22 @@ proc ::ucpadmod::band::check_refused {band intervals} {
         if {![regexp {^[A-Za-z0-9_]+:[A-Za-z0-9_]+:[A-Za-z0-9_./-]+$} $row]} {
             error "refused interval $number of the $band band names the row '$row', which is no NAME:CHECK:ITEM key"
         }
+        if {$count == 4} {
+            if {[catch {llength $process} size] || $size != 2} {
+                error "refused interval $number of the $band band has the process range '$process', which is no {low high}"
+            }
+            lassign $process plow phigh
+            if {![string is double -strict $plow] || ![string is double -strict $phigh] || $plow >= $phigh} {
+                error "refused interval $number of the $band band has the process range '$process', whose ends are no numbers in order"
+            }
+        }
     }
     return $intervals
 }
 
-# Refused interval {low high row} of a band that holds a corner's
-# temperature strictly inside it, the first in the list, or ""
+# Refused interval {low high row ?process?} of a band that holds a
+# corner strictly inside its temperatures and within its process range,
+# the first in the list, or ""
 proc ::ucpadmod::band::refused_interval {band corner} {
     variable refused
     box $band
@@ -336,17 +349,27 @@ proc ::ucpadmod::band::refused_interval {band corner} {
         error "corner has no temperature to compare with the refused intervals"
     }
     set intervals [expr {[dict exists $refused $band] ? [dict get $refused $band] : {}}]
-    return [Holding [check_refused $band $intervals] [dict get $corner temp]]
+    return [Holding [check_refused $band $intervals] [dict get $corner temp] \
+        [expr {[dict exists $corner process] ? [dict get $corner process] : ""}]]
 }
 
 # First interval of a checked list that holds a temperature strictly
-# inside it, or ""
-proc ::ucpadmod::band::Holding {intervals temp} {
+# inside it, and the process coordinate above its process range's low end
+# and up to its high end, or "". Without a process coordinate, only the
+# intervals without a process range count.
+proc ::ucpadmod::band::Holding {intervals temp {process {}}} {
     foreach interval $intervals {
-        lassign $interval low high
-        if {$temp > $low + 1e-9 && $temp < $high - 1e-9} {
-            return $interval
+        lassign $interval low high row range
+        if {$temp <= $low + 1e-9 || $temp >= $high - 1e-9} {
+            continue
         }
+        if {[llength $range]} {
+            lassign $range plow phigh
+            if {$process eq "" || $process <= $plow + 1e-9 || $process > $phigh + 1e-9} {
+                continue
+            }
+        }
+        return $interval
     }
     return ""
 }
@@ -612,7 +635,7 @@ proc ::ucpadmod::band::DrawCorner {band box grid rule stateVar name {keep {}}} {
         if {[Near $temp $levels $distance] ne ""} {
             set taken 1
         }
-        if {[Holding $refused $temp] ne ""} {
+        if {[Holding $refused $temp [dict get $corner process]] ne ""} {
             set taken 1
         }
         if {!$taken} {

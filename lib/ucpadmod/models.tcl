@@ -59,9 +59,16 @@ proc ::ucpadmod::flow::CheckRequest {pad request} {
         set corner [dict get $request $role]
         set interval [::ucpadmod::band::refused_interval $band $corner]
         if {$interval ne ""} {
-            lassign $interval low high row
-            error [format "the request's %s corner at %g C lies in the temperature interval from %g C to %g C, where the I-V model misses and is not written (pending row %s)" \
-                $role [dict get $corner temp] $low $high $row]
+            lassign $interval low high row range
+            set where ""
+            if {[llength $range]} {
+                set where [format " with the process coordinate above %g and up to %g" {*}$range]
+                set at [format "p = %g, %g C" [dict get $corner process] [dict get $corner temp]]
+            } else {
+                set at [format "%g C" [dict get $corner temp]]
+            }
+            error [format "the request's %s corner at %s lies in the temperature interval from %g C to %g C%s, where the I-V model misses and is not written (pending row %s)" \
+                $role $at $low $high $where $row]
         }
     }
 }
