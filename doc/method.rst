@@ -1226,6 +1226,63 @@ against 1.109 V). Its current at -40 C rises early and slowly, which
 suggests a second path that carries a few milliamperes before the
 junction turns on.
 
+The same run compares the clamp tables of the committed training data with
+direct runs at corners that are not training corners: along both axes, at
+the midpoints between the five temperatures at that supply, and at the
+midpoint of the coldest interval at two opposite corners of the box.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - [GND Clamp]
+     - [POWER Clamp]
+   * - p-1.00_v3.30_c1.775_t+42.5
+     - 0.700 at -0.65 V
+     - 0.657 at -0.96 V
+   * - p-0.50_v3.30_c1.775_t+42.5
+     - 0.407 at -0.65 V
+     - 0.434 at -0.96 V
+   * - p+0.00_v3.30_c1.775_t+42.5
+     - 0.095 at -0.60 V
+     - 0.178 at -1.4 V
+   * - p+0.50_v3.30_c1.775_t+42.5
+     - 0.429 at -0.65 V
+     - 0.289 at -0.95 V
+   * - p+1.00_v3.30_c1.775_t+42.5
+     - 1.152 at -0.65 V
+     - 0.782 at -0.96 V
+   * - p+0.00_v3.30_c1.775_t-40.0
+     - 0.495 at -0.78 V
+     - 0.214 at -1.4 V
+   * - p+0.00_v3.30_c1.775_t-19.4
+     - 0.371 at -0.74 V
+     - 1.261 at -0.72 V
+   * - p+0.00_v3.30_c1.775_t+21.9
+     - 0.157 at -1.2 V
+     - 0.808 at -1.2 V
+   * - p+0.00_v3.30_c1.775_t+63.1
+     - 0.142 at -0.62 V
+     - 0.547 at -1.2 V
+   * - p+0.00_v3.30_c1.775_t+104.4
+     - 0.173 at -0.55 V
+     - 0.408 at -1.10 V
+   * - p-1.00_v2.97_c1.600_t-19.4
+     - 0.422 at -0.76 V
+     - 1.312 at -0.72 V
+   * - p+1.00_v3.63_c1.950_t-19.4
+     - 0.406 at -0.73 V
+     - 1.529 at -0.71 V
+
+Ratios are to the bound, at the grid voltage given. The clamp tables miss
+at the midpoint of the coldest interval, where [POWER Clamp] misses by 1.26
+to 1.53 times at -0.71 V to -0.72 V, and at the process end p = +1 at
+42.5 C, where [GND Clamp] misses by 1.15 times at -0.65 V. Neither held-out
+triple has a point below 1.25 C other than at -40 C, so the held-out bench
+does not see the first miss. Both stand in ``signoff/pending``
+(``ucpadmod:ibis:clamp_cold``). The 30 jobs took 649 s on 8 workers,
+76.1 core-minutes.
+
 Paths of the current above VDDIO
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1408,70 +1465,19 @@ temperature and that of the pull-up junctions falls. The knee therefore bends wh
 cross, between -40 C and 42.5 C at 1 mA to 3 mA, which agrees with the
 misses of the clamp tables in the coldest interval. The bend comes from
 the netlist's bare terminals and BSIM4's fixed saturation current, not
-from a junction of the silicon, and the form in temperature should not
-be chosen to follow it. A netlist that gives each such terminal its share
-of the diffusion of its net would leave the pull-up junctions, whose depth
-falls smoothly with temperature. That netlist was not tried. For the
+from a junction of the silicon. The tables must still follow it, because
+every bench and ``signoff`` simulate this netlist, and that decides the
+form: the depth at a fixed current is the shallower of two depths that
+move in opposite directions with temperature, so no low polynomial in T
+or 1/T follows it across the cold interval, and a level of the design
+inside that interval (at -19.375 C) is needed. A netlist that gives each
+such terminal its share of the diffusion of its net would leave the
+pull-up junctions, whose depth falls smoothly with temperature. That
+netlist was not tried, and it stands in ``signoff/pending``
+(``ucpadmod:netlist:bare_junctions``). For the
 driver tables beyond the rails, [Pullup] above VDDIO is the channel of
 the pull-up, whose current falls smoothly with temperature, and it needs
 no term for the second path.
-
-The same run compares the clamp tables of the committed training data with
-direct runs at corners that are not training corners: along both axes, at
-the midpoints between the five temperatures at that supply, and at the
-midpoint of the coldest interval at two opposite corners of the box.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - [GND Clamp]
-     - [POWER Clamp]
-   * - p-1.00_v3.30_c1.775_t+42.5
-     - 0.700 at -0.65 V
-     - 0.657 at -0.96 V
-   * - p-0.50_v3.30_c1.775_t+42.5
-     - 0.407 at -0.65 V
-     - 0.434 at -0.96 V
-   * - p+0.00_v3.30_c1.775_t+42.5
-     - 0.095 at -0.60 V
-     - 0.178 at -1.4 V
-   * - p+0.50_v3.30_c1.775_t+42.5
-     - 0.429 at -0.65 V
-     - 0.289 at -0.95 V
-   * - p+1.00_v3.30_c1.775_t+42.5
-     - 1.152 at -0.65 V
-     - 0.782 at -0.96 V
-   * - p+0.00_v3.30_c1.775_t-40.0
-     - 0.495 at -0.78 V
-     - 0.214 at -1.4 V
-   * - p+0.00_v3.30_c1.775_t-19.4
-     - 0.371 at -0.74 V
-     - 1.261 at -0.72 V
-   * - p+0.00_v3.30_c1.775_t+21.9
-     - 0.157 at -1.2 V
-     - 0.808 at -1.2 V
-   * - p+0.00_v3.30_c1.775_t+63.1
-     - 0.142 at -0.62 V
-     - 0.547 at -1.2 V
-   * - p+0.00_v3.30_c1.775_t+104.4
-     - 0.173 at -0.55 V
-     - 0.408 at -1.10 V
-   * - p-1.00_v2.97_c1.600_t-19.4
-     - 0.422 at -0.76 V
-     - 1.312 at -0.72 V
-   * - p+1.00_v3.63_c1.950_t-19.4
-     - 0.406 at -0.73 V
-     - 1.529 at -0.71 V
-
-Ratios are to the bound, at the grid voltage given. The clamp tables miss
-at the midpoint of the coldest interval, where [POWER Clamp] misses by 1.26
-to 1.53 times at -0.71 V to -0.72 V, and at the process end p = +1 at
-42.5 C, where [GND Clamp] misses by 1.15 times at -0.65 V. Neither held-out
-triple has a point below 1.25 C other than at -40 C, so the held-out bench
-does not see the first miss. Both stand in ``signoff/pending``
-(``ucpadmod:ibis:clamp_cold``). The 30 jobs took 649 s on 8 workers,
-76.1 core-minutes.
 
 IBIS files and the held-out bench
 ---------------------------------
