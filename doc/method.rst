@@ -1074,14 +1074,15 @@ never falls through a level. A prediction fails where its depths do not
 rise with the current (test ``ivfit-7.7``).
 
 The quartic in 1/T needs five temperatures, and the training design has
-three. The clamp design adds 10 corners at 1.25 C and 83.75 C, the
-quarter points of the temperature range. At each it takes half of the
-corners of the process and supply box and the box's centre, and the two
-temperatures take opposite halves (``doc/reports/training_design.md``).
-They run the whole I-V deck, and only their clamp tables are kept. The 20
-jobs took 54.1 core-minutes on 8 workers (``bin/ucpadmod train -kinds
-clamp -commit`` at commit 0b32668). Where the driving sweeps were left
-out, the deck would cost less, but that deck is not built.
+three. The I-V design adds corners between the training temperatures, at
+each of its levels half of the corners of the process and supply box and
+the box's centre. Its first 10 corners, at 1.25 C and 83.75 C, the quarter
+points of the temperature range, were added for the clamp tables, and only
+their clamp tables were kept. The I-V design now holds 25 corners at five
+levels (-19.375 C, 1.25 C, 21.875 C, 63.125 C and 83.75 C), and every I-V
+table of its runs is kept, so every I-V table is fitted on 45 corners at
+eight temperatures (``doc/reports/training_design.md``, and the section
+Temperature in the I-V surfaces below gives how the levels were chosen).
 
 The candidates were chosen by leave-one-out over each candidate's own
 corners, refitting the table without each corner in turn, and then by
@@ -1478,6 +1479,55 @@ netlist was not tried, and it stands in ``signoff/pending``
 driver tables beyond the rails, [Pullup] above VDDIO is the channel of
 the pull-up, whose current falls smoothly with temperature, and it needs
 no term for the second path.
+
+Temperature in the I-V surfaces
+-------------------------------
+
+The forms in temperature and the I-V design's levels were chosen by
+leave-one-out over each candidate's own corners, refitting the table
+without each corner in turn, and by 15 probe corners, which are
+development data: the process axis at tt, 3.30 V, 1.775 V, 42.5 C, the
+temperature axis through tt at 3.30 V, 1.775 V, and the midpoint of the
+coldest interval at two opposite corners of the box (``tclsh
+doc/runs/ivsets.tcl probes``). A probe corner that a candidate trains on is
+not counted for it. Every figure compares currents at the grid's rows, as
+a ratio to the bound, and a prediction that fails (depths that cross)
+counts as no prediction.
+
+@CANDIDATES@
+
+The spline candidates select each clamp level's terms by PRESS on its own,
+and at some corners the predicted depths of two levels then cross, so the
+table has two currents at one voltage and no prediction is made (test
+``ivfit-7.7`` refuses it). Their driver tables also miss the bound at
+leave-one-out, because every corner lies on a knot and the spline has
+nothing to tie its terms between the supply axes. The cube of the process
+coordinate changes nothing, because the training corners hold p at -1, 0
+and +1 only, where p cubed is p. @CHOICE@
+
+The validation set was drawn before any fit, with the fixed seed that
+``lib/ucpadmod/band.tcl`` states, once every candidate's levels were fixed:
+12 corners over the whole box, the first 4 below 0 C, none within 5 K of
+any candidate's level and none on the three-level grid (``tclsh
+doc/runs/ivsets.tcl validation``). It judges the chosen model once, every
+row of all four tables against a direct run (``tclsh
+doc/runs/ivvalidation.tcl``), and it never chooses a candidate, a term or a
+row.
+
+The first draw (seed 7151, levels -40 C, -19.375 C, 1.25 C, 42.5 C,
+83.75 C and 125 C) judged candidate D (``doc/reports/validation_7151.md``).
+Its four corners below 0 C (-33.3 C to -29.7 C) were within 0.45 of the
+bound in every table. [GND Clamp] missed at two corners between 1.25 C and
+42.5 C: 1.327 times the bound at -0.69 V at p = -0.652, 3.527 V, 1.601 V,
+26.7 C (4.294 mA written, 4.599 mA simulated), and 1.273 times at -0.70 V
+at p = -0.497, 3.567 V, 1.601 V, 20.6 C. By hand, the first is
+(4.599 - 4.294) / (0.05 x 4.599) = 0.305 / 0.230 = 1.33. The other tables'
+worst rows were 0.63 ([Pulldown]), 0.80 ([Pullup]) and 0.88 ([POWER
+Clamp]). Those misses led to the levels at 21.875 C and 63.125 C, so the
+first draw took part in a choice, and it was replaced by a fresh draw with
+a new seed over the levels of every candidate.
+
+@VALIDATION@
 
 IBIS files and the held-out bench
 ---------------------------------

@@ -6,36 +6,28 @@ cd $root
 package require ucpadmod::flow
 set ::ucpadmod::flow::root $root
 
-# Read the training data and the probe runs. The I-V design's corners at
-# the eighth point of the temperature range form the cold level, which
-# only some candidates take.
+# Read the training data and the probe runs. The I-V design's corners
+# come in levels of temperature, which each candidate takes or leaves.
 set training [::ucpadmod::model::read_training [expr {[info exists ::env(TRAINING)] ? $::env(TRAINING) : $::ucpadmod::flow::training_file}]]
 set header [dict get $training header]
 set grid [dict get $header iv_grid]
 lassign [::ucpadmod::flow::SplitClamp [dict get $training corners]] design extra
-set clamp [dict filter $extra script {id item} {expr {abs([dict get $item corner temp] + 19.375) > 1e-6}}]
-set cold [dict filter $extra script {id item} {expr {abs([dict get $item corner temp] + 19.375) <= 1e-6}}]
 set probes [dict get [::ucpadmod::model::read_training build/doc-runs/ivsets/probes/results.tcl] corners]
 set tables {pulldown gnd_clamp pullup power_clamp}
 
-# Corners of one table for a candidate: the 20 design corners, the clamp
-# design's corners for the tables it names, and the cold level's
+# Corners of one table for a candidate: the 20 design corners, and for
+# the tables that it names the I-V design's corners at its levels
 proc table_data {table candidate} {
     dict with candidate {}
     set corners [dict create]
-    set sources [list $::design]
-    if {$table in $clamp_tables} {
-        lappend sources $::clamp
-    }
-    if {$cold_level} {
-        lappend sources $::cold
-    }
-    foreach source $sources {
-        dict for {id item} $source {
-            set entries [dict filter [dict get $item entries] key iv.$table.*]
-            if {[dict size $entries]} {
-                dict set corners $id [dict create corner [dict get $item corner] entries $entries]
-            }
+    dict for {id item} [dict merge $::design $::extra] {
+        if {![dict exists $::design $id]
+                && ($table ni $clamp_tables || [lsearch -real -exact $levels [dict get $item corner temp]] < 0)} {
+            continue
+        }
+        set entries [dict filter [dict get $item entries] key iv.$table.*]
+        if {[dict size $entries]} {
+            dict set corners $id [dict create corner [dict get $item corner] entries $entries]
         }
     }
     return [dict create header $::header corners $corners]
@@ -100,26 +92,33 @@ proc measure {candidate} {
     return $result
 }
 
-# Candidates: the form in temperature, the tables fitted with the clamp
-# design's corners, and whether the cold level is in
-set candidates {
-    A {name "polynomial, driver tables on the 20 design corners" form polynomial
-        clamp_tables {gnd_clamp power_clamp} cold_level 0 cost 0}
-    B {name "polynomial, every table on 30 corners" form polynomial
-        clamp_tables {pulldown gnd_clamp pullup power_clamp} cold_level 0 cost 0}
-    C {name "spline in T, every table on 30 corners" form spline
-        clamp_tables {pulldown gnd_clamp pullup power_clamp} cold_level 0 cost 0}
-    D {name "polynomial, every table on 35 corners with a level at -19.375 C" form polynomial
-        clamp_tables {pulldown gnd_clamp pullup power_clamp} cold_level 1 cost cold}
-    E {name "spline in T, every table on 35 corners with a level at -19.375 C" form spline
-        clamp_tables {pulldown gnd_clamp pullup power_clamp} cold_level 1 cost cold}
-    F {name "as D, with the cube of the process coordinate in the clamp depths" form polynomial
-        clamp_tables {pulldown gnd_clamp pullup power_clamp} cold_level 1 cost cold
-        extra_terms {{3 0 0 0}}}
-    G {name "as D, with the cube of the process coordinate and its square times 1/T in the clamp depths"
-        form polynomial clamp_tables {pulldown gnd_clamp pullup power_clamp} cold_level 1 cost cold
-        extra_terms {{3 0 0 0} {2 0 0 1}}}
-}
+# Candidates: the form in temperature, the tables fitted with the I-V
+# design's corners, the I-V design's levels that they take, and the clamp
+# terms added to the fixed ones
+set quarters {1.25 83.75}
+set candidates [dict create \
+    A [list name "polynomial, driver tables on the 20 design corners" form polynomial \
+        clamp_tables {gnd_clamp power_clamp} levels $quarters] \
+    B [list name "polynomial, every table on 30 corners" form polynomial \
+        clamp_tables {pulldown gnd_clamp pullup power_clamp} levels $quarters] \
+    C [list name "spline in T, every table on 30 corners" form spline \
+        clamp_tables {pulldown gnd_clamp pullup power_clamp} levels $quarters] \
+    D [list name "polynomial, every table on 35 corners with a level at -19.375 C" form polynomial \
+        clamp_tables {pulldown gnd_clamp pullup power_clamp} levels [concat -19.375 $quarters]] \
+    E [list name "spline in T, every table on 35 corners with a level at -19.375 C" form spline \
+        clamp_tables {pulldown gnd_clamp pullup power_clamp} levels [concat -19.375 $quarters]] \
+    F [list name "as D, with the cube of the process coordinate in the clamp depths" form polynomial \
+        clamp_tables {pulldown gnd_clamp pullup power_clamp} levels [concat -19.375 $quarters] \
+        extra_terms {{3 0 0 0}}] \
+    G [list name "as D, with the cube of the process coordinate and its square times 1/T in the clamp depths" \
+        form polynomial clamp_tables {pulldown gnd_clamp pullup power_clamp} \
+        levels [concat -19.375 $quarters] extra_terms {{3 0 0 0} {2 0 0 1}}] \
+    H [list name "polynomial, every table on 45 corners with levels at -19.375 C, 21.875 C and 63.125 C" \
+        form polynomial clamp_tables {pulldown gnd_clamp pullup power_clamp} \
+        levels [concat -19.375 21.875 63.125 $quarters]] \
+    I [list name "spline in T, every table on 45 corners with levels at -19.375 C, 21.875 C and 63.125 C" \
+        form spline clamp_tables {pulldown gnd_clamp pullup power_clamp} \
+        levels [concat -19.375 21.875 63.125 $quarters]]]
 dict for {key candidate} $candidates {
     if {![dict exists $candidate extra_terms]} {
         dict set candidates $key extra_terms {}
@@ -129,8 +128,11 @@ set chosen [expr {[llength $argv] ? $argv : [dict keys $candidates]}]
 file mkdir build/doc-runs/ivcandidates
 foreach key $chosen {
     set candidate [dict get $candidates $key]
-    if {[dict get $candidate cold_level] && ![dict size $cold]} {
-        error "candidate $key needs the I-V design's corners at -19.375 C in the training data"
+    foreach level [dict get $candidate levels] {
+        if {![llength [dict keys [dict filter $extra script {id item} {
+                expr {abs([dict get $item corner temp] - $level) < 1e-6}}]]]} {
+            error "candidate $key needs the I-V design's corners at $level C in the training data"
+        }
     }
     set result [measure $candidate]
     set f [open build/doc-runs/ivcandidates/$key.tcl w]

@@ -154,17 +154,18 @@ proc ::ucpadmod::band::design {band count seed {exclude {}}} {
 }
 
 # Corners of the I-V design between the training temperatures: at the
-# quarter points of the band's temperature range and at the eighth point
-# in the coldest quarter, where the clamp knees bend most, half of the
-# corners of the process and supply box and its centre at each, the two
-# quarter points taking opposite halves
+# quarter points of the band's temperature range, at the eighth point in
+# the coldest quarter, where the clamp knees bend most, and at the
+# eighth points on either side of the middle, half of the corners of the
+# process and supply box and its centre at each, neighbouring levels
+# taking opposite halves where they can
 proc ::ucpadmod::band::clamp_design {band} {
     set box [box $band]
     lassign [dict get $box temp] cold hot
     set first {-1 -1 -1  1  1 -1  1 -1  1 -1  1  1}
     set second { 1 -1 -1 -1  1 -1 -1 -1  1  1  1  1}
     set result {}
-    foreach fraction {0.125 0.25 0.75} half [list $first $first $second] {
+    foreach fraction {0.125 0.25 0.375 0.625 0.75} half [list $first $first $second $first $second] {
         foreach {p v c} [concat $half {0 0 0}] {
             set corner [dict create temp [expr {$cold + $fraction * ($hot - $cold)}]]
             foreach axis {process vddio vccd} level [list $p $v $c] {
@@ -199,13 +200,17 @@ namespace eval ::ucpadmod::band {
     variable refused {3v3 {}}
 
     # Temperature levels of every I-V model candidate compared, fixed
-    # before the validation draw: the design's, the clamp design's and a
-    # level at the midpoint of the coldest interval between them
-    variable candidate_levels {3v3 {-40 -19.375 1.25 42.5 83.75 125}}
+    # before the validation draw: the design's, the I-V design's and the
+    # levels at the eighth points of the range that the candidates add
+    variable candidate_levels {3v3 {-40 -19.375 1.25 21.875 42.5 63.125 83.75 125}}
 
     # Seed of the validation draw, which is made once, after the
     # candidates' levels were fixed and before any candidate was judged
-    variable validation_seed 7151
+    # on it. The first draw (seed 7151, levels without 21.875 C and
+    # 63.125 C) judged the model of six temperatures and found misses
+    # between 1.25 C and 42.5 C, which led to the two further levels, so it
+    # was replaced.
+    variable validation_seed 52219
 }
 
 # Temperature levels of every I-V model candidate of a band

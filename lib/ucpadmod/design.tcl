@@ -38,11 +38,12 @@ proc ::ucpadmod::flow::design {options} {
         incr i
     }
     puts $f ""
-    puts $f "The clamp design adds the disabled pad's I-V sweeps at the quarter points of"
-    puts $f "the temperature range, where the clamp tables' fit needs two more"
-    puts $f "temperatures than the three of the training design. At each, it takes half"
-    puts $f "of the corners of the process and supply box and the box's centre, and the"
-    puts $f "two temperatures take opposite halves. Only their clamp tables are kept."
+    puts $f "The I-V design adds the I-V jobs at five temperatures between those of the"
+    puts $f "training design: the quarter points of the temperature range, the eighth"
+    puts $f "point in the coldest quarter and the eighth points on either side of the"
+    puts $f "middle. At each, it takes half of the corners of the process and supply box"
+    puts $f "and the box's centre. Its four I-V tables are kept, and none of its corners"
+    puts $f "enters the fits of the other kinds of entry."
     puts $f ""
     puts $f "| # | process | VDDIO (V) | VCCD (V) | T (C) |"
     puts $f "|---|---|---|---|---|"

@@ -31,21 +31,37 @@ temperature levels). The corner marked as checked is simulated again in CI.
 | 18 | 1 | 3.630 | 1.775 | -40 |  |
 | 19 | 1 | 3.630 | 1.950 | 125 |  |
 
-The clamp design adds the disabled pad's I-V sweeps at the quarter points of
-the temperature range, where the clamp tables' fit needs two more
-temperatures than the three of the training design. At each, it takes half
-of the corners of the process and supply box and the box's centre, and the
-two temperatures take opposite halves. Only their clamp tables are kept.
+The I-V design adds the I-V jobs at five temperatures between those of the
+training design: the quarter points of the temperature range, the eighth
+point in the coldest quarter and the eighth points on either side of the
+middle. At each, it takes half of the corners of the process and supply box
+and the box's centre. Its four I-V tables are kept, and none of its corners
+enters the fits of the other kinds of entry.
 
 | # | process | VDDIO (V) | VCCD (V) | T (C) |
 |---|---|---|---|---|
-| c0 | -1 | 2.970 | 1.600 | 1.25 |
-| c1 | 1 | 3.630 | 1.600 | 1.25 |
-| c2 | 1 | 2.970 | 1.950 | 1.25 |
-| c3 | -1 | 3.630 | 1.950 | 1.25 |
-| c4 | 0 | 3.300 | 1.775 | 1.25 |
-| c5 | 1 | 2.970 | 1.600 | 83.75 |
-| c6 | -1 | 3.630 | 1.600 | 83.75 |
-| c7 | -1 | 2.970 | 1.950 | 83.75 |
-| c8 | 1 | 3.630 | 1.950 | 83.75 |
-| c9 | 0 | 3.300 | 1.775 | 83.75 |
+| c0 | -1 | 2.970 | 1.600 | -19.375 |
+| c1 | 1 | 3.630 | 1.600 | -19.375 |
+| c2 | 1 | 2.970 | 1.950 | -19.375 |
+| c3 | -1 | 3.630 | 1.950 | -19.375 |
+| c4 | 0 | 3.300 | 1.775 | -19.375 |
+| c5 | -1 | 2.970 | 1.600 | 1.25 |
+| c6 | 1 | 3.630 | 1.600 | 1.25 |
+| c7 | 1 | 2.970 | 1.950 | 1.25 |
+| c8 | -1 | 3.630 | 1.950 | 1.25 |
+| c9 | 0 | 3.300 | 1.775 | 1.25 |
+| c10 | 1 | 2.970 | 1.600 | 21.875 |
+| c11 | -1 | 3.630 | 1.600 | 21.875 |
+| c12 | -1 | 2.970 | 1.950 | 21.875 |
+| c13 | 1 | 3.630 | 1.950 | 21.875 |
+| c14 | 0 | 3.300 | 1.775 | 21.875 |
+| c15 | -1 | 2.970 | 1.600 | 63.125 |
+| c16 | 1 | 3.630 | 1.600 | 63.125 |
+| c17 | 1 | 2.970 | 1.950 | 63.125 |
+| c18 | -1 | 3.630 | 1.950 | 63.125 |
+| c19 | 0 | 3.300 | 1.775 | 63.125 |
+| c20 | 1 | 2.970 | 1.600 | 83.75 |
+| c21 | -1 | 3.630 | 1.600 | 83.75 |
+| c22 | -1 | 2.970 | 1.950 | 83.75 |
+| c23 | 1 | 3.630 | 1.950 | 83.75 |
+| c24 | 0 | 3.300 | 1.775 | 83.75 |
