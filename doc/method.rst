@@ -841,7 +841,98 @@ They now run after the sweeps, and their operating points start from
 another state, which moved the AC capacitances and the thresholds by the
 figures above.
 
-@COLD_JOBS@
+On the present deck, both jobs of each of the three corners collect with
+no transient operating point after their start (``tclsh
+doc/runs/ivsets.tcl failing``, 6 jobs, 12.9 core-minutes on 2 workers of a
+loaded machine), and tests ``ivcorners-1.1`` to ``ivcorners-1.3`` run them
+in CI. Twelve further corners from -10 C to 15 C, each pair of temperatures
+at opposite corners of the supply box and the process coordinate from -1 to
++1, were run on the same deck (``tclsh doc/runs/ivsets.tcl cold``, 24 jobs,
+46.2 core-minutes on 2 workers). Every job collects. The steppings count
+every dynamic gmin stepping in the log, the starting operating point's
+included:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - VDDIO (V)
+     - VCCD (V)
+     - T (C)
+     - Dynamic gmin steppings, against VSSIO and VDDIO
+     - Transient operating points after the start
+   * - -1.0
+     - 2.97
+     - 1.600
+     - -10
+     - 0 and 0
+     - 0
+   * - +1.0
+     - 3.63
+     - 1.950
+     - -7.7
+     - 1 and 1
+     - 0
+   * - -0.5
+     - 3.63
+     - 1.600
+     - -5.5
+     - 1 and 0
+     - 0
+   * - +0.5
+     - 2.97
+     - 1.950
+     - -3.2
+     - 0 and 0
+     - 0
+   * - +0.0
+     - 3.30
+     - 1.775
+     - -0.9
+     - 1 and 1
+     - 0
+   * - -1.0
+     - 3.63
+     - 1.950
+     - 1.4
+     - 0 and 0
+     - 0
+   * - +1.0
+     - 2.97
+     - 1.600
+     - 3.6
+     - 0 and 0
+     - 0
+   * - -0.5
+     - 2.97
+     - 1.950
+     - 5.9
+     - 0 and 0
+     - 0
+   * - +0.5
+     - 3.63
+     - 1.600
+     - 8.2
+     - 0 and 0
+     - 0
+   * - +0.0
+     - 3.30
+     - 1.775
+     - 10.5
+     - 10 and 0
+     - 0
+   * - -1.0
+     - 3.63
+     - 1.600
+     - 12.7
+     - 0 and 0
+     - 0
+   * - +1.0
+     - 2.97
+     - 1.950
+     - 15
+     - 0 and 0
+     - 0
 
 The compatibility mode
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -1494,7 +1585,80 @@ not counted for it. Every figure compares currents at the grid's rows, as
 a ratio to the bound, and a prediction that fails (depths that cross)
 counts as no prediction.
 
-@CANDIDATES@
+The candidates, on the training data of commit 50a693b, which hold every
+I-V table of all 45 corners on the present deck (``tclsh
+doc/runs/ivcandidates.tcl``, ``doc/reports/iv_candidates.md``). Each cell
+gives the worst leave-one-out error, then the worst error at the probes
+that the candidate does not train on. The I-V design's jobs run the whole
+deck, so a candidate costs its corners' jobs whichever tables it keeps.
+The 50 jobs of all 25 corners took 89.9 core-minutes (``bin/ucpadmod train
+-kinds clamp`` on 6 workers of a loaded machine), about 3.6 core-minutes a
+corner, and the costs of 10 and 15 corners are taken in proportion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Corners of the I-V design, cost
+     - [Pulldown]
+     - [GND Clamp]
+     - [Pullup]
+     - [POWER Clamp]
+   * - A: polynomial, driver tables on the 20 design corners only (before)
+     - 10, 36 core-minutes
+     - 0.49, 0.78
+     - 1.94, 1.13
+     - 0.56, 0.99
+     - 1.36, 1.53
+   * - B: polynomial, every table on 30 corners
+     - 10, 36 core-minutes
+     - 0.71, 0.61
+     - 1.94, 1.13
+     - 0.82, 0.71
+     - 1.36, 1.53
+   * - C: spline in T, every table on 30 corners
+     - 10, 36 core-minutes
+     - 1.46, 0.22
+     - no prediction
+     - 1.76, 0.24
+     - no prediction
+   * - D: polynomial, 35 corners with a level at -19.375 C
+     - 15, 54 core-minutes
+     - 0.69, 0.65
+     - 1.69, 1.04
+     - 0.84, 0.80
+     - 1.48, 1.01
+   * - E: spline in T, as D
+     - 15, 54 core-minutes
+     - 1.46, 0.17
+     - no prediction
+     - 1.76, 0.23
+     - no prediction
+   * - F: as D, with p cubed in the clamp depths
+     - 15, 54 core-minutes
+     - 0.69, 0.65
+     - 1.69, 1.04
+     - 0.84, 0.80
+     - 1.48, 1.01
+   * - G: as D, with p cubed and p squared times 1/T in the clamp depths
+     - 15, 54 core-minutes
+     - 0.69, 0.65
+     - 1.65, 1.13
+     - 0.84, 0.80
+     - 1.48, 1.07
+   * - H: polynomial, 45 corners with levels at -19.375 C, 21.875 C and
+       63.125 C (taken)
+     - 25, 89.9 core-minutes
+     - 0.59, 0.48
+     - 1.66, 0.96
+     - 0.71, 0.58
+     - 1.17, 0.88
+   * - I: spline in T, as H
+     - 25, 89.9 core-minutes
+     - 1.44, 0.16
+     - no prediction
+     - 1.76, 0.23
+     - no prediction
 
 The spline candidates select each clamp level's terms by PRESS on its own,
 and at some corners the predicted depths of two levels then cross, so the
@@ -1503,7 +1667,20 @@ table has two currents at one voltage and no prediction is made (test
 leave-one-out, because every corner lies on a knot and the spline has
 nothing to tie its terms between the supply axes. The cube of the process
 coordinate changes nothing, because the training corners hold p at -1, 0
-and +1 only, where p cubed is p. @CHOICE@
+and +1 only, where p cubed is p. Candidate H is the only one that meets the bound at every probe corner
+that it does not train on. Over the four tables its worst leave-one-out
+error, 1.66, is within 0.01 of the lowest (candidate G's 1.65, which
+misses at the probes), and its [POWER Clamp] leave-one-out error is the
+lowest of all. Its worst probe errors lie at
+p = +1, 3.30 V, 1.775 V, 42.5 C ([GND Clamp] 0.96 at -0.65 V, [POWER Clamp]
+0.88 at -0.96 V). Its worst leave-one-out errors are 1.66 for [GND Clamp]
+(-0.78 V, with p = -1, 3.63 V, 1.775 V, -40 C left out) and 1.17 for [POWER
+Clamp] (-0.99 V, with p = -1, 3.63 V, 1.60 V, 21.875 C left out), above the
+goal of half the bound, which stands in ``signoff/pending``
+(``ucpadmod:method:adaptive_design``). Candidate D was taken first, before
+the levels at 21.875 C and 63.125 C were added, and the first validation
+draw judged it. Its misses there led to candidate H, as the next paragraphs
+give.
 
 The validation set was drawn before any fit, with the fixed seed that
 ``lib/ucpadmod/band.tcl`` states, once every candidate's levels were fixed:

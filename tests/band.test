@@ -145,7 +145,7 @@ puts "band: checking the training temperatures"
 
 test band-6.1 {the 3v3 band's training temperatures are those of the grid and the clamp design} -body {
     ::ucpadmod::band::training_temperatures 3v3
-} -result {-40 -19.375 1.25 42.5 83.75 125}
+} -result {-40 -19.375 1.25 21.875 42.5 63.125 83.75 125}
 
 test band-6.2 {an extra level takes its place among the training temperatures} -setup {
     set saved $::ucpadmod::band::extra_levels
@@ -154,7 +154,7 @@ test band-6.2 {an extra level takes its place among the training temperatures} -
     ::ucpadmod::band::training_temperatures 3v3
 } -cleanup {
     set ::ucpadmod::band::extra_levels $saved
-} -result {-40 -20 -19.375 1.25 42.5 83.75 125}
+} -result {-40 -20 -19.375 1.25 21.875 42.5 63.125 83.75 125}
 
 test band-6.3 {a garbled extra level or one outside the band fails} -setup {
     set saved $::ucpadmod::band::extra_levels

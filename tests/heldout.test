@@ -58,9 +58,9 @@ test heldout-1.3 {the list holds the drawn values of seed 40817} -body {
 } -result {heldout_1_weak -0.500 2.970 1.600 98.3
 heldout_1_typical -0.170 3.300 1.775 74.9
 heldout_1_strong 0.500 3.630 1.950 -31.8
-heldout_2_weak -0.633 2.971 1.691 63.4
-heldout_2_typical 0.208 3.298 1.798 65.2
-heldout_2_strong 0.681 3.207 1.829 48.5}
+heldout_2_weak -0.620 3.207 1.829 48.5
+heldout_2_typical -0.280 3.511 1.752 -25.0
+heldout_2_strong 0.442 2.972 1.606 55.3}
 
 test heldout-1.4 {every point lies inside the box, on its steps and off the grid} -body {
     set misses {}
@@ -354,10 +354,10 @@ test heldout-9.5 {the committed triples are the draw of the committed plan and s
 
 test heldout-9.6 {a fixed temperature within 5 K of a level fails, naming the point} -body {
     set plan {{weak {process -0.5 vddio 2.97 vccd 1.60 temp 125}
-               typical {process 0 vddio 3.30 vccd 1.775 temp 60}
+               typical {process 0 vddio 3.30 vccd 1.775 temp 75}
                strong {process 0.5 vddio 3.63 vccd 1.95 temp 100}}}
     set near {{weak {process -0.5 vddio 2.97 vccd 1.60 temp 47.5}
-               typical {process 0 vddio 3.30 vccd 1.775 temp 60}
+               typical {process 0 vddio 3.30 vccd 1.775 temp 75}
                strong {process 0.5 vddio 3.63 vccd 1.95 temp 100}}}
     set far [lreplace $near 0 0 [dict replace [lindex $near 0] weak {process -0.5 vddio 2.97 vccd 1.60 temp 47.6}]]
     list [catch {::ucpadmod::band::draw_triples 3v3 $plan 84 $levels} a] $a \
@@ -385,11 +385,11 @@ test heldout-9.8 {a point inside a refused interval is drawn again, and a fixed 
             }
         }
     }
-    set fixed {{weak {process -0.5 vddio 2.97 vccd 1.60 temp 20}
+    set fixed {{weak {process -0.5 vddio 2.97 vccd 1.60 temp 30}
                 typical {process 0 vddio 3.30 vccd 1.775 temp coldest}
                 strong {process 0.5 vddio 3.63 vccd 1.95 temp -20}}}
     list $warm [catch {::ucpadmod::band::draw_triples 3v3 $fixed 84 $levels 5.0 $refused} message] $message
-} -result {{} 1 {held-out point heldout_1_weak has the fixed temperature 20 C, inside the refused interval from 1.25 C to 125 C (pending row ucpadmod:ibis:iv_warm)}}
+} -result {{} 1 {held-out point heldout_1_weak has the fixed temperature 30 C, inside the refused interval from 1.25 C to 125 C (pending row ucpadmod:ibis:iv_warm)}}
 
 test heldout-9.9 {a garbled refused interval fails the draw} -body {
     ::ucpadmod::band::draw_triples 3v3 $cold_plan 84 $levels 5.0 {{125 1.25 ucpadmod:ibis:iv_warm}}

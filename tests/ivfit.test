@@ -574,14 +574,14 @@ test ivfit-7.2 {a knee that flattens by 30 mV over 30 K toward the cold end, lis
     set ratio [knee_worst $fits 30.0 {process -0.3 vddio 3.1 vccd 1.8 temp -20} 0.03]
     puts [format "ivfit: %.3f of the bound at -20 C, 0.625 K from a level" $ratio]
     format %.2f $ratio
-} -result {0.72}
+} -result {0.78}
 
 test ivfit-7.8 {the same knee midway between the two coldest levels, at -29.7 C} -body {
     set fits [::ucpadmod::model::fit 3v3 [knee_training 30.0 {} 0.03] 8 $knee_grid]
     set ratio [knee_worst $fits 30.0 {process -0.3 vddio 3.1 vccd 1.8 temp -29.7} 0.03]
     puts [format "ivfit: %.3f of the bound at -29.7 C" $ratio]
     format %.2f $ratio
-} -result {0.91}
+} -result {0.96}
 
 test ivfit-7.3 {the clamp fit gives the same tables with the corners in either order} -body {
     set forward [::ucpadmod::model::fit 3v3 [knee_training 60.0] 8 $knee_grid]
@@ -601,7 +601,7 @@ test ivfit-7.3 {the clamp fit gives the same tables with the corners in either o
 test ivfit-7.4 {a clamp table at four temperatures fails} -body {
     set data [knee_training 60.0]
     dict for {id item} [dict get $data corners] {
-        if {abs([dict get $item corner temp] - 83.75) < 1e-9 || abs([dict get $item corner temp] + 19.375) < 1e-9} {
+        if {[dict get $item corner temp] in {-19.375 21.875 63.125 83.75}} {
             dict unset data corners $id
         }
     }
@@ -814,7 +814,7 @@ test ivfit-8.5 {a clamp table in the spline form is fitted at fixed currents by 
     lappend result [verdict $ratio]
 } -cleanup {
     set ::ucpadmod::model::temperature_form polynomial
-} -result {{-40 -19.375 1.25 42.5 83.75 125} meets meets meets meets meets misses meets meets meets meets meets meets meets}
+} -result {{-40 -19.375 1.25 21.875 42.5 63.125 83.75 125} meets meets meets meets meets meets meets meets meets meets meets meets meets}
 
 test ivfit-8.6 {the spline form refuses a corner outside its knots, for an entry and for a clamp table} -setup {
     set ::ucpadmod::model::temperature_form spline
@@ -851,7 +851,7 @@ test ivfit-8.7 {the spline form refuses an entry at two temperatures and keeps t
     catch {::ucpadmod::model::fit 3v3 $data 6 $grid} entry
     set data [knee_training 60.0]
     dict for {id item} [dict get $data corners] {
-        if {abs([dict get $item corner temp] - 83.75) < 1e-9 || abs([dict get $item corner temp] + 19.375) < 1e-9} {
+        if {[dict get $item corner temp] in {-19.375 21.875 63.125 83.75}} {
             dict unset data corners $id
         }
     }
