@@ -206,9 +206,11 @@ test band-7.3 {a garbled level, a negative distance or a corner without T fails}
 
 puts "band: checking the refused intervals"
 
-test band-8.1 {the 3v3 band refuses no temperature yet} -body {
-    ::ucpadmod::band::refused_row 3v3 {temp -20}
-} -result {}
+test band-8.1 {the 3v3 band refuses the temperatures strictly between 1.25 C and 21.875 C, by its pending row} -body {
+    lmap temp {-20 1.25 1.3 12.7 21.8 21.875 25} {
+        ::ucpadmod::band::refused_row 3v3 [dict create temp $temp]
+    }
+} -result {{} {} ucpadmod:ibis:iv_cool ucpadmod:ibis:iv_cool ucpadmod:ibis:iv_cool {} {}}
 
 test band-8.2 {a corner just inside a refused interval gives its row, one at an end or just outside none} -setup {
     set saved $::ucpadmod::band::refused

@@ -351,6 +351,13 @@ test models-7.6 {a corner inside an interval with a process range is refused abo
 the request's max corner at p = 0.501, 42.5 C lies in the temperature interval from 1.25 C to 83.75 C with the process coordinate above 0.5 and up to 1, where the I-V model misses and is not written (pending row ucpadmod:ibis:iv_process_end)
 p = 0.5 passes}
 
+test models-7.7 {with the committed refused intervals the default request passes, and one with its typ corner at 12.7 C is refused by its row} -body {
+    set default [::ucpadmod::request::read requests/default_3v3.tcl]
+    set request [dict replace $default typ [dict replace [dict get $default typ] temp 12.7]]
+    list [::ucpadmod::flow::CheckRequest $::pad $default] \
+        [catch {::ucpadmod::flow::CheckRequest $::pad $request} message] $message
+} -result {{} 1 {the request's typ corner at 12.7 C lies in the temperature interval from 1.25 C to 21.875 C, where the I-V model misses and is not written (pending row ucpadmod:ibis:iv_cool)}}
+
 test models-7.5 {a garbled refused interval fails the request check} -setup {
     set saved $::ucpadmod::band::refused
     set ::ucpadmod::band::refused {3v3 {{1.25 -40 ucpadmod:ibis:iv_cold}}}

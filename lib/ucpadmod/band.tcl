@@ -197,7 +197,7 @@ namespace eval ::ucpadmod::band {
     # not written, each {low high row} with the row of signoff/pending that
     # gives the reason. Both ends are open, so that a corner at a training
     # temperature at an interval's end is written.
-    variable refused {3v3 {}}
+    variable refused {3v3 {{1.25 21.875 ucpadmod:ibis:iv_cool}}}
 
     # Temperature levels of every I-V model candidate compared, fixed
     # before the validation draw: the design's, the I-V design's and the
