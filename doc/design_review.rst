@@ -92,7 +92,10 @@ First review
        (the same command at commit 0b32668). Test ``ivfit-7.1`` runs a
        synthetic knee whose depth moves with temperature as the pad's
        does: the log form misses at four of six points, the fixed
-       currents meet all six. Test ``ivfit-7.2`` is a listed miss.
+       currents meet all six. Test ``ivfit-7.2`` was a listed miss at -20 C,
+       which the I-V design's level at -19.375 C now meets (0.78), and test
+       ``ivfit-7.8`` gives the same knee midway between the two coldest
+       levels (0.96).
    * - DR7
      - One corner was estimated at ten minutes where the kit's grids cost
        one to three orders of magnitude more.
@@ -382,7 +385,8 @@ the candidates at hand. The review found ten cases.
        a rule before they ran (``tclsh doc/runs/clampaxes.tcl``): at
        -19.4 C [POWER Clamp] misses by 1.26 to 1.53 times, and at
        p = +1, 42.5 C [GND Clamp] by 1.15 times
-       (``ucpadmod:ibis:clamp_cold``).
+       (``ucpadmod:ibis:clamp_cold`` then). On the model of eight
+       temperatures the probes meet the bound (DR28).
    * - DR19
      - The first held-out triple's typical point lies 0.85 K from the
        clamp design's centre at 83.75 C, and the triples chose among the
@@ -450,3 +454,142 @@ the candidates at hand. The review found ten cases.
        (``bin/ucpadmod ibis`` timed once each, 7.6 s at commit 0b32668
        against 7.1 s at commit 65dade9),
        and CI runs no clamp design job.
+
+Review of the I-V tables at every corner
+----------------------------------------
+
+The input buffer disabled in the sweeps, ``gshunt`` on every equation, the
+I-V design's level at -19.375 C with every I-V table kept, the choice of
+candidate D, the validation draw, the refused regions and the fresh
+triples change the plan. They were reviewed from the requirements and the
+plan only, with the candidates' figures at hand. The review found twelve
+cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 20 34
+
+   * - Id
+     - Failing case
+     - State
+     - Rule or test
+   * - DR28
+     - The chosen model misses at probe corners that lie at a training
+       temperature (p = +1, 3.30 V, 1.775 V, 42.5 C), which a validation
+       draw 5 K away from every level never reaches, and its leave-one-out
+       errors exceed the whole bound.
+     - open
+     - Candidate H meets the bound at every probe (worst 0.96 and 0.88
+       at p = +1, 42.5 C), the validation draw of seed 52219 at every
+       corner (worst 0.73), and eleven of the twelve convergence corners.
+       At the twelfth [GND Clamp] misses by 1.178 times, and requests
+       between 1.25 C and 21.875 C are refused (``ucpadmod:ibis:iv_cool``,
+       tests ``band-8.1`` and ``models-7.7``). A miss at a training level
+       would need a refused interval with a process range, which the band
+       file takes (tests ``band-8.5``, ``band-8.6`` and ``models-7.6``).
+       The leave-one-out errors above half the bound stand in
+       ``ucpadmod:method:adaptive_design``, and a check in CI that
+       recomputes every miss's refusal in ``ucpadmod:validation:recomputed``.
+   * - DR29
+     - The cold path above VDDIO runs through junctions that the
+       extraction gave no area, where BSIM4 takes a fixed saturation
+       current; a later BSIM4 takes none there, and real junctions have
+       area, so the cold tables follow an artefact of the netlist.
+     - open
+     - The method document states the mechanism, and a junction deck of
+       one such device beside a drawn drain gives its current at three
+       temperatures (``tclsh doc/runs/secondpath.tcl``). A netlist that
+       gives these terminals their diffusion, and a check of the model
+       version, are not built (``ucpadmod:netlist:bare_junctions``).
+   * - DR30
+     - No candidate follows the mechanism of two paths with opposite
+       trends in temperature, and a quartic in 1/T can swing between
+       levels 20 K to 41 K apart.
+     - open
+     - Candidates A to G with their costs stand in the method document. A
+       form of two exponential paths was not tried
+       (``ucpadmod:method:adaptive_design``).
+   * - DR31
+     - The sweeps with the input buffer disabled judge every check
+       against the disabled pad, and the check of IN cannot see the
+       receiver, whose output the disable holds low.
+     - stated
+     - PAD's current with and without the buffer was compared at the 30
+       corners where the enabled deck converged, within 0.058 of its
+       bound (``tclsh doc/runs/inpdis.tcl e526a6e``), and at 0 C, where
+       the driving sweep against VSSIO differed by 0.105 mA at 1.0 V (the
+       deck of commit e526a6e against the present one, run from a scratch
+       script). The check of IN shows that the disable took effect at
+       every point. The validation and the held-out runs are judged
+       against the disabled pad, so this shift is not in their figures.
+   * - DR32
+     - The second solution of the check point lies at 3.0 V, where both DC
+       states of the disabled pad agree, so a sweep on the wrong state
+       between the thresholds passes it.
+     - stated
+     - Between the thresholds the two states differ by 0.105 mA, half of
+       the bound's floor, at 1.0 V at 0 C. A check of both states inside
+       the hysteresis band at every corner is not built
+       (``ucpadmod:decks:iv_two_states``).
+   * - DR33
+     - ``gshunt`` hides a net that only gmin ties, so the tables could
+       depend on the shunt's value, and points that a source stepping
+       solved lack it.
+     - tested
+     - Against gshunt of 1e-12 S, values of 1e-13 S and 1e-11 S moved
+       every row of all four tables by at most 0.024 of the bound at
+       p = +1, 3.63 V, 1.95 V, -40 C and at p = +0.5, 3.63 V, 1.95 V, 2 C,
+       and both jobs converged at each value (``tclsh
+       doc/runs/gshunt.tcl``, 12 jobs, 33.1 core-minutes). A point that a
+       source stepping solved is allowed no shunt (test ``iv-6.13``).
+   * - DR34
+     - The twelve further corners from -10 C to 15 C and the attribution of
+       each fix to its failure are missing, and a failed job at a drawn
+       corner could be redrawn.
+     - fixed
+     - ``tclsh doc/runs/ivsets.tcl cold`` runs them, and the method
+       document gives each job. Each failure's fix is given alone in the
+       method document. A job that does not collect fails its stage, and
+       the draws take no run into account.
+   * - DR35
+     - Nothing records that the validation seed and the levels were fixed
+       before any fit, that the set was judged once, or that every miss
+       became a refusal.
+     - stated
+     - The seed 7151 and the candidates' levels were committed in commit
+       5bf70a7, before the first candidate fit and before the validation
+       runs. The set was judged once, by ``tclsh
+       doc/runs/ivvalidation.tcl``. A check in CI that recomputes the
+       misses from stored runs is not built
+       (``ucpadmod:validation:recomputed``).
+   * - DR36
+     - The probes' worst cases lie at a training level, CI's triple fixes
+       p and the supplies, and no held-out point lies in several of the
+       written intervals.
+     - stated
+     - The method document gives each probe, each validation corner and
+       each triple's point. The second triple is drawn over the whole box.
+       A held-out point in every written interval is not required.
+   * - DR37
+     - Each of the 198 levels of a clamp table is fitted on its own, so a
+       prediction could give depths that cross, and leave-one-out on the
+       depth would say little about the current.
+     - no case
+     - A prediction whose depths do not rise with the current fails (test
+       ``ivfit-7.7``). Leave-one-out, the probes and the validation all
+       compare currents at the grid's rows.
+   * - DR38
+     - A driver table beyond the rails is the difference of two currents
+       near 0.1 A, each converged to ``reltol``, and the log form cannot
+       hold a difference of the other sign.
+     - stated
+     - The method document gives the size of that difference at one row
+       (0.32 of the row's own bound, 0.058 of the driving pad's). A
+       current against its region's sign by more than 0.1 mA fails the
+       fit (method document, section I-V tables).
+   * - DR39
+     - The AC capacitances and Vinl moved although their runs keep the
+       buffer enabled.
+     - stated
+     - They now run after the sweeps, and their operating points start
+       from another state; the method document gives the changes.

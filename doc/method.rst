@@ -1371,9 +1371,11 @@ at the midpoint of the coldest interval, where [POWER Clamp] misses by 1.26
 to 1.53 times at -0.71 V to -0.72 V, and at the process end p = +1 at
 42.5 C, where [GND Clamp] misses by 1.15 times at -0.65 V. Neither held-out
 triple has a point below 1.25 C other than at -40 C, so the held-out bench
-does not see the first miss. Both stand in ``signoff/pending``
-(``ucpadmod:ibis:clamp_cold``). The 30 jobs took 649 s on 8 workers,
-76.1 core-minutes.
+does not see the first miss. The 30 jobs took 649 s on 8 workers,
+76.1 core-minutes. These figures are those of the model of commit 0b32668,
+before the I-V design had its levels at -19.375 C, 21.875 C and 63.125 C.
+On the present deck and model the probes meet the bound (section
+Temperature in the I-V surfaces).
 
 Paths of the current above VDDIO
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1704,7 +1706,114 @@ Clamp]). Those misses led to the levels at 21.875 C and 63.125 C, so the
 first draw took part in a choice, and it was replaced by a fresh draw with
 a new seed over the levels of every candidate.
 
-@VALIDATION@
+The fresh draw (seed 52219) keeps 5 K from every candidate's levels, the
+two added ones included, and judged candidate H once (``tclsh
+doc/runs/ivvalidation.tcl``, ``doc/reports/validation_52219.md``). Its 24
+jobs took 32.8 core-minutes on 6 workers. Seven of its corners lie below
+0 C, and every corner meets the bound in every table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - p, VDDIO (V), VCCD (V), T (C)
+     - [Pulldown]
+     - [GND Clamp]
+     - [Pullup]
+     - [POWER Clamp]
+   * - 1
+     - -0.860, 3.281, 1.615, -31.3
+     - 0.155
+     - 0.139
+     - 0.237
+     - 0.426
+   * - 2
+     - +0.284, 3.609, 1.807, -13.0
+     - 0.469
+     - 0.363
+     - 0.581
+     - 0.366
+   * - 3
+     - -0.314, 3.208, 1.760, -6.5
+     - 0.438
+     - 0.127
+     - 0.579
+     - 0.619
+   * - 4
+     - +0.869, 3.388, 1.908, -4.2
+     - 0.512
+     - 0.609
+     - 0.602
+     - 0.612
+   * - 5
+     - -0.936, 3.191, 1.780, 11.3
+     - 0.317
+     - 0.488
+     - 0.366
+     - 0.621
+   * - 6
+     - +0.583, 3.270, 1.809, 33.8
+     - 0.201
+     - 0.479
+     - 0.236
+     - 0.518
+   * - 7
+     - +0.994, 3.054, 1.918, 7.7
+     - 0.309
+     - 0.727
+     - 0.348
+     - 0.569
+   * - 8
+     - +0.382, 3.202, 1.671, 95.3
+     - 0.338
+     - 0.289
+     - 0.549
+     - 0.574
+   * - 9
+     - +0.331, 3.392, 1.726, 11.3
+     - 0.346
+     - 0.322
+     - 0.364
+     - 0.604
+   * - 10
+     - -0.047, 3.087, 1.930, -24.5
+     - 0.248
+     - 0.127
+     - 0.372
+     - 0.317
+   * - 11
+     - -0.793, 3.130, 1.889, -34.4
+     - 0.085
+     - 0.404
+     - 0.105
+     - 0.357
+   * - 12
+     - -0.128, 3.058, 1.945, -24.5
+     - 0.234
+     - 0.127
+     - 0.360
+     - 0.322
+
+The worst row of [GND Clamp], at corner 7 at -0.70 V, is 4.348 mA written
+against 4.196 mA simulated, and by hand (4.348 - 4.196) / (0.05 x 4.196) =
+0.152 / 0.210 = 0.73, as the report gives.
+
+The twelve convergence corners from -10 C to 15 C are unseen corners too,
+and candidate H was judged there in the same way (``tclsh
+doc/runs/ivvalidation.tcl set cold``, ``doc/reports/iv_cold_corners.md``).
+Eleven meet the bound. At p = -1, 3.63 V, 1.60 V, 12.7 C [GND Clamp] misses
+by 1.178 times at -0.71 V (4.006 mA written, 4.257 mA simulated), in the
+same region of the box as the first draw's misses (low p, high VDDIO, VCCD
+at 1.60 V, 12 C to 27 C). The model is therefore not written between the
+training temperatures 1.25 C and 21.875 C that hold it: ``bin/ucpadmod
+ibis`` refuses a request with a typ, min or max corner strictly between
+them, naming the pending row ``ucpadmod:ibis:iv_cool`` (tests ``band-8.1``,
+``models-7.3`` to ``models-7.7``). A corner at 1.25 C or at 21.875 C is
+written. The other sets of direct runs, the three corners that had failed,
+the probes and the held-out triples, meet the bound everywhere under
+candidate H. The held-out triples lie where the model is written, because
+their draw refuses every point inside a refused interval.
+
 
 IBIS files and the held-out bench
 ---------------------------------
@@ -1733,13 +1842,19 @@ waveforms, so it reads a copy of the file with a stand-in [Ramp] that the
 own reader reads as well.
 
 The held-out list of the 3v3 band holds two triples of weak, typical and
-strong points, drawn once with a fixed seed off the training grid
-(``doc/reports/heldout_points.md``). The first triple has p = -0.5 at
-125 C, 2.97 V and 1.60 V, p = -0.074 at 84.6 C and mid supply, and
-p = +0.5 at -40 C, 3.63 V and 1.95 V. The ``heldout`` bench simulates the
-points of a triple directly with ``decks/iv.sp``, writes the triple as
-one IBIS file, reads it back and compares every row of every column with
-the direct run at the point that the file's [Notes] give that column. The
+strong points, drawn with the fixed seed of ``lib/ucpadmod/band.tcl`` off
+the training grid, every point more than 5 K from every training
+temperature and outside every refused interval
+(``doc/reports/heldout_points.md``). They were drawn again once candidate H
+was chosen, because the earlier triples had chosen among the clamp
+tables' candidates, and they judge the model and never choose it. The
+first triple, which CI runs, has p = -0.5 at 98.3 C, 2.97 V and 1.60 V,
+p = -0.17 at 74.9 C and mid supply, and p = +0.5 at -31.8 C, 3.63 V and
+1.95 V, in the coldest interval between training temperatures. The second
+is drawn over the whole box. The ``heldout`` bench simulates the points of
+a triple directly with ``decks/iv.sp``, writes the triple as one IBIS
+file, reads it back and compares every row of every column with the
+direct run at the point that the file's [Notes] give that column. The
 writer puts the point with the larger predicted OUT to PAD delay in min,
 so a triple whose weak point is the faster one is reordered, and each
 column is then judged at the point that it holds (tests ``models-8.1`` to
@@ -1748,49 +1863,39 @@ roles and fails on a value, 10 times the bound). The error ratio is the
 current error divided by 5 % of the direct current or 0.2 mA, whichever
 is larger. CI runs the first triple and ``make models`` both.
 
-The held-out errors of ``bin/ucpadmod heldout -triples all`` at commit
-0b32668, with every table written, on the training data of that commit
-(``doc/reports/heldout_all.md``), in ratios to the bound:
+The held-out errors of ``bin/ucpadmod heldout`` at commit 9bda41b, on the
+training data of candidate H (``doc/reports/heldout_all.md``, and
+``-triples 1`` and ``-triples 2`` alone for each triple's figures), in
+ratios to the bound:
 
 .. list-table::
    :header-rows: 1
 
    * - Table
      - Triple 1
-     - Both triples
+     - Triple 2
      - Worst point
    * - [Pulldown]
-     - 0.51
-     - 0.74
-     - triple 2, typical point (3.2 C), -0.65 V
+     - 0.44
+     - 0.44
+     - triple 2, strong point (55.3 C), -0.65 V
    * - [Pullup]
-     - 0.62
-     - 0.95
-     - triple 2, typical point (3.2 C), -0.94 V
+     - 0.71
+     - 0.52
+     - triple 1, typical point (74.9 C), -0.92 V
    * - [GND Clamp]
-     - 0.24
-     - 0.55
-     - triple 2, weak point (73.7 C), -0.60 V
+     - 0.32
+     - 0.37
+     - triple 2, weak point (48.5 C), -0.64 V
    * - [POWER Clamp]
-     - 0.35
-     - 0.42
-     - triple 2, strong point (108.5 C), -1.10 V
+     - 0.58
+     - 0.58
+     - triple 1, weak point (98.3 C), -1.10 V
 
-The driver tables did not move, because the change touched the clamp
-tables only. Before it, the clamp tables missed by 4.66 and 3.08 times at
-the first triple and by 9.75 and 4.94 times over both (the same command
-at commit 7efda7e), and they were left out of the files. The first
-triple's typical point (p = -0.074, 3.30 V, 1.775 V, 84.6 C) lies 0.85 K
-and 0.074 in p from the clamp design's centre at 83.75 C, so at that
-point the clamp tables are judged close to a training corner. The second
-triple's file also gives 17 findings of the quality checks, because that
-triple's typical point is its coldest and its lowest VDDIO: its
-temperatures and voltages are not in the order that IQ asks, and at
-several voltages of the driver tables its three columns' currents are not
-either. CI runs the first triple, whose file gives none.
-
-The direct runs of the first triple took 293 s on 8 workers, 18.1
-core-minutes, and those of the second 226 s, 16.4 core-minutes, against
-124 and 75 core-minutes on the earlier deck. The longest job was the
-strong point's against VSSIO at -40 C, 293 s, where the earlier deck's two
-jobs at that point had taken 2,402 s and 2,684 s.
+The first triple's file gives no finding. The second triple's file gives
+28 findings of the quality checks, because its typical point is its
+coldest and has its highest VDDIO, so its temperatures, its voltages and
+at many rows its three columns' currents are not in the order that IQ
+asks. The direct runs of the first triple took 12.0 core-minutes (290 s on
+3 workers) and those of the second 6.4 core-minutes (210 s on 2 workers),
+both on a loaded machine.
