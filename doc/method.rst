@@ -387,6 +387,19 @@ its logic run at tt waited for its time-out. Neither run met the CI
 goals of 35 minutes on 8 cores and 60 on 2 (``signoff/pending``); the
 2-core run ended 11 minutes inside the 120-minute limit.
 
+The CI run of commit 2a62c86 on 8 cores, in a fresh clone with an empty
+HOME, took 2,151 s: install and build 20 s, netlist 112 s, unit tests
+159 s (754 passed, among them the six I-V jobs of tests ``ivcorners-1.1``
+to ``ivcorners-1.3``, 126 s on 8 workers and 8.9 core-minutes), Liberty
+and IBIS files 11 s, and ``signoff`` 1,849 s (logic 1,834 s to its
+time-out, spec 888 s, arcs 347 s, faults 14 s). The pool of direct runs
+took 877 s on 4 workers beside ``signoff``, 55.8 core-minutes (PAD to IN
+34.0, the first held-out triple 9.2, the repeat 12.7), and the repeat gave
+its 260 entries to every written digit. The figures were ``heldout_iv``
+0.709, ``pad_to_in`` 0.3766, ``kit_median`` 6.9356 % and ``heldout_files``
+0. Its 2-core run under ``taskset -c 0,1`` is given in that change's
+closing note.
+
 With straight input ramps, the transient of OUT rising in 0.01 ns stopped
 gaining time at the end of the ramp, and the check timed out after 30
 minutes, at both corners in the CI runs of commits ca70fa7 and 4bdc4ce,
