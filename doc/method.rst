@@ -645,10 +645,11 @@ where ngspice took an operating point of the job from its transient
 operating point. Each job solves the first sweep's first point once before
 its start marker, and only that operating point may come from the
 transient operating point. Each DC sweep solves its own first point afresh
-from the junctions' initial voltages: at p = 0, 3.30 V, 1.80 V, 0 C the
-sweeps were the same to the last digit whether that operating point came
-from the transient operating point or from gmin stepping (``tclsh
-doc/runs/ivconverge.tcl``). A transient operating point is the state at
+from the junctions' initial voltages: in the runs of ``tclsh
+doc/runs/ivconverge.tcl`` at p = 0, 3.30 V, 1.80 V, 0 C, that operating
+point came from the transient operating point on the deck without
+``gshunt`` and from gmin stepping on the deck with it, and the sweeps'
+files were the same byte for byte. A transient operating point is the state at
 the end of a short transient, which ngspice takes when gmin and source
 stepping have failed. It is no DC solution, and its capacitors still
 charge.
@@ -1708,7 +1709,7 @@ row.
 
 The first draw (seed 7151, levels -40 C, -19.375 C, 1.25 C, 42.5 C,
 83.75 C and 125 C) judged candidate D (``doc/reports/validation_7151.md``).
-Its four corners below 0 C (-33.3 C to -29.7 C) were within 0.45 of the
+Its five corners below 0 C (-33.3 C to -29.7 C) were within 0.45 of the
 bound in every table. [GND Clamp] missed at two corners between 1.25 C and
 42.5 C: 1.327 times the bound at -0.69 V at p = -0.652, 3.527 V, 1.601 V,
 26.7 C (4.294 mA written, 4.599 mA simulated), and 1.273 times at -0.70 V
