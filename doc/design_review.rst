@@ -528,7 +528,8 @@ cases.
        between the thresholds passes it.
      - stated
      - Between the thresholds the two states differ by 0.105 mA, half of
-       the bound's floor, at 1.0 V at 0 C. A check of both states inside
+       the bound's floor, at 1.0 V at 0 C (method document, section I-V
+       tables, with its run). A check of both states inside
        the hysteresis band at every corner is not built
        (``ucpadmod:decks:iv_two_states``).
    * - DR33

@@ -745,7 +745,10 @@ corners once the buffer is disabled. Between the receiver's thresholds
 the pad with its buffer disabled also has two DC states, whose driving
 currents differ by 0.105 mA at 1.0 V at p = 0, 3.30 V, 1.80 V, 0 C
 (67.512 mA on the sweep and 67.407 mA from an ``op`` analysis or from the
-far end, which is the current with the buffer enabled). At 3.0 V, beyond
+far end, which is the current with the buffer enabled), in the collection
+of ``tclsh doc/runs/ivsets.tcl failing`` on the deck of commit af71e80
+while its check point still lay at 1.0 V, which failed on that
+difference. At 3.0 V, beyond
 every threshold against either rail, both states give the same current.
 
 Sweeps at every corner
@@ -851,6 +854,9 @@ VSSIO at 0 C the enabled receiver takes 0.104 mA from VDDIO at 1.0 V, and
 PAD's current was 0.105 mA lower with it than without. The AC runs and the
 ramp keep the buffer enabled, because at PAD = 0 V the disabled buffer
 lowers PAD's capacitance by 21 fF (1.1 %) at p = 0, 3.30 V, 1.80 V, 0 C.
+These three figures come from the deck of commit e526a6e run at that
+corner from a scratch script, once as it was and once with INP_DIS high
+in every analysis but the ramp.
 They now run after the sweeps, and their operating points start from
 another state, which moved the AC capacitances and the thresholds by the
 figures above.
