@@ -747,8 +747,8 @@ currents differ by 0.105 mA at 1.0 V at p = 0, 3.30 V, 1.80 V, 0 C
 (67.512 mA on the sweep and 67.407 mA from an ``op`` analysis or from the
 far end, which is the current with the buffer enabled), in the collection
 of ``tclsh doc/runs/ivsets.tcl failing`` on the deck of commit af71e80
-while its check point still lay at 1.0 V, which failed on that
-difference. At 3.0 V, beyond
+with its check point still at 1.0 V, as it was before that commit moved
+it, which failed on that difference. At 3.0 V, beyond
 every threshold against either rail, both states give the same current.
 
 Sweeps at every corner
