@@ -282,7 +282,8 @@ that ``bin/ucpadmod liberty`` writes at commit 8fd384e), so that a
 pad-to-pad path in OpenSTA never extrapolates the receiver.
 ``bin/ucpadmod liberty`` refuses a library whose OUT to PAD tables hold a
 transition beyond that index. Each input pin carries the mean of its
-measured rise and fall capacitance.
+measured rise and fall capacitance, and each bit of DM the mean of the
+three bits' values.
 
 Proof at the kit corners
 ------------------------
