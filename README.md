@@ -29,7 +29,7 @@ An IBIS file is read back by the project's own reader and by the IBIS parser of 
 
 1. `bin/ucpadmod netlist` extracts the pad's layout with Magic (capacitance only, 0.1 fF threshold), maps the two out-of-bin ESD transistors of the input path to `sky130_fd_pr__nfet_g5v0d10v5` of the same size, drops conductors that only capacitors touch, fails on a floating node, writes the capacitors in a canonical form (merged by node pair, rounded to three significant digits, sorted) so that two extractions give the same file, and compares a device-only extraction with the kit's schematic in netgen. The result is `build/netlist/sky130_fd_io__top_gpiov2.spice`, the netlist that every run and `signoff` simulate.
 2. `bin/ucpadmod design` writes the fixed training design, a D-optimal subset of the band's three-level grid, and the I-V design of 25 further corners at five temperatures between the training temperatures (`doc/reports/training_design.md`).
-3. `bin/ucpadmod train` simulates the training corners with the decks in `decks/`, one ngspice process for each job, and parses every waveform back. `-commit` replaces the committed training data in `pads/training/`, `-check` repeats five fixed jobs of the check corner (the I-V sweeps against VSSIO, OUT to PAD into 0.01 pF and 14.46 pF, PAD to IN into 0.01 pF, and the pin capacitances) and fails on a difference beyond one part in a million, `-resume` runs again only the jobs of an earlier run that did not finish, `-loads 6,10` simulates only those OUT to PAD loads of the grid and adds them to the committed data, and `-kinds pad_in` (or `iv`) simulates only that kind of run and adds it to the committed data. Training also runs the I-V jobs at the 25 corners of the I-V design (`-kinds clamp` alone), at five temperatures between the training temperatures, and keeps their four I-V tables, so that every I-V table is fitted on 45 corners at eight temperatures. A job that ngspice does not finish fails the run with its corner and edge named. `-skip JOB` leaves such a job out, the training data list it, and `bin/ucpadmod pending -check` fails unless `signoff/pending` holds the row `ucpadmod:training:JOB`. The training data carry the SHA-256 hash of the netlist they were simulated on, and every later stage fails on another netlist.
+3. `bin/ucpadmod train` simulates the training corners with the decks in `decks/`, one ngspice process for each job, and parses every waveform back. `-commit` replaces the committed training data in `pads/training/`, `-check` repeats five fixed jobs of the check corner (the I-V sweeps against VSSIO, OUT to PAD into 0.01 pF and 14.46 pF, PAD to IN into 0.01 pF, and the pin capacitances) and fails on a difference beyond one part in a million, `-resume` runs again only the jobs of an earlier run that did not finish, `-loads 6,10` simulates only those OUT to PAD loads of the grid and adds them to the committed data, and `-kinds pad_in` (or `iv`) simulates only that kind of run and adds it to the committed data. Training also runs the I-V jobs at the 25 corners of the I-V design (`-kinds clamp` alone) and keeps their four I-V tables, so that every I-V table is fitted on 45 corners at eight temperatures. A job that ngspice does not finish fails the run with its corner and edge named. `-skip JOB` leaves such a job out, the training data list it, and `bin/ucpadmod pending -check` fails unless `signoff/pending` holds the row `ucpadmod:training:JOB`. The training data carry the SHA-256 hash of the netlist they were simulated on, and every later stage fails on another netlist.
 4. `bin/ucpadmod liberty` fits one surface per table entry and writes a Liberty file per kit corner.
 5. `bin/ucpadmod ibis -request FILE` writes the IBIS file of a request (`requests/default_3v3.tcl` unless you name another). A request names the pad, the band, the typ, min and max corners, the drive modes, the fixtures and the package, as the default shows. A request outside the band's box, with a missing or unknown key or a garbled value, or with a corner in a temperature interval where the I-V model misses (listed in `lib/ucpadmod/band.tcl` with its pending row), is refused with a message that names what is wrong, and no file is written. The corner with the larger predicted OUT to PAD delay goes to the min column and the other to max, whichever order the request gives them in, and the command says when it reordered them. Every file is read back by the project's own reader, checked against the IBIS Quality checks that its keywords fall under, and read by PyIBIS-AMI's parser, and it is not written where a check fails. PyIBIS-AMI refuses an I/O model without `[Ramp]`, so until the V-t waveforms are built it reads a copy of the file with a stand-in `[Ramp]`, which both readers read.
 6. `bin/ucpadmod kit` is a bench that `signoff` runs besides its own checks. It compares the written tables with the kit's own table of the same corner. `bin/ucpadmod outpad -report FILE` simulates OUT to PAD at the kit corner at every grid point and in the middle of every cell of the written tables, and writes a short report. `make models` runs it, and CI leaves it to `signoff`'s own arcs check. `bin/ucpadmod padin` does the same for PAD to IN, which `signoff` does not simulate, and `signoff` runs it as its `padin` bench (spec row `pad_to_in`). `bin/ucpadmod heldout` simulates the I-V sweeps directly at the held-out triples, writes each triple as one IBIS file, reads it back and compares every row of every column with the direct run at that column's own corner, and `signoff` runs it as its `heldout` bench (spec rows `heldout_iv` and `heldout_files`).
